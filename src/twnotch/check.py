@@ -25,7 +25,9 @@ def rows_for(spec: list[Row], blocks=None, corner_set="short", views=("schematic
     return want
 
 
-def check(spec: list[Row], recs: list[dict], blocks=None, corner_set="short", views=("schematic",)):
+def check(spec: list[Row], recs: list[dict], blocks=None, corner_set="short", views=("schematic",),
+          need_full: bool = False):
+    """One row per (spec row, view, corner). need_full: a short-form result fails (the datasheet's rule)."""
     by = {}
     for rec in recs:
         by[(rec["block"], rec["view"], rec["corner"])] = rec
@@ -42,6 +44,8 @@ def check(spec: list[Row], recs: list[dict], blocks=None, corner_set="short", vi
             row.update(value=None, margin=None, passed=False, note="no run produced it")
         elif "error" in rec:
             row.update(value=None, margin=None, passed=False, note=rec["error"][:200])
+        elif need_full and rec.get("short"):
+            row.update(value=None, margin=None, passed=False, note="only a short-form result; the full form was not run")
         elif r.name not in rec["figures"]:
             row.update(value=None, margin=None, passed=False, note=f"bench did not report {r.name}")
         else:

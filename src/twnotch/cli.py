@@ -129,6 +129,8 @@ def build_parser() -> argparse.ArgumentParser:
     sp = add("datasheet", cmd_datasheet, "full forms, all corners, Monte Carlo, docs/datasheet.md",
              measures=False)
     sp.add_argument("--jobs", type=int, default=None)
+    sp.add_argument("--blocks", default=None, help="comma-separated blocks to run now; the others' stored "
+                    "full-form results are shown, dated")
 
     for mod in ("twnotch.inductor", "twnotch.signoff"):
         try:

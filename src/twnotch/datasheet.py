@@ -35,13 +35,29 @@ def _plots(block: str) -> list[str]:
     return [str(p.relative_to(docs)) for p in pngs]
 
 
-def render(rows, chk, seconds, recs=()) -> str:
+def _cols(cells):
+    """(min, max, worst corner, 'n/N pass' or FAIL text) of one row in one view."""
+    if not cells:
+        return "-", "-", "-", "not run"
+    vals = [c for c in cells if c["value"] is not None]
+    lo = f"{min(c['value'] for c in vals):.4g}" if vals else "-"
+    hi = f"{max(c['value'] for c in vals):.4g}" if vals else "-"
+    worst = min(vals, key=lambda c: c["margin"])["corner"] if vals else "-"
+    n_ok = sum(c["passed"] for c in cells)
+    res = f"pass {n_ok}/{len(cells)}" if n_ok == len(cells) else f"**FAIL** {len(cells) - n_ok}/{len(cells)}"
+    return lo, hi, worst, res
+
+
+def render(rows, chk, seconds, recs=(), blocks_run=None) -> str:
     byrow = defaultdict(list)
     for c in chk:
         byrow[(c["block"], c["figure"], c["view"])].append(c)
     lines = ["# twnotch datasheet", "",
-             f"Run {time.strftime('%Y-%m-%d %H:%M UTC', time.gmtime())}, {seconds / 60:.1f} min. "
-             "Every figure is a simulation at the named corners; a failed or missing bench is a FAIL row.", ""]
+             f"Written {time.strftime('%Y-%m-%d %H:%M UTC', time.gmtime())} by `make datasheet` "
+             f"({seconds / 60:.1f} min). Every figure is a simulation at the named corners, full forms only "
+             "(a short-form result, a failed or a missing bench is a FAIL row). Columns: min/max over the "
+             "corners of the spec, the corner with the least margin, and how many corners pass; "
+             "schematic = pre-layout netlist, layout = extracted (RC) netlist.", ""]
     for k, v in tool_versions().items():
         lines.append(f"- {k}: {v}")
     blocks = []
@@ -50,23 +66,21 @@ def render(rows, chk, seconds, recs=()) -> str:
             blocks.append(r.block)
     for b in blocks:
         lines += ["", f"## {b}", ""]
+        stamp = _stamp(b)
+        if stamp:
+            lines += [f"Results of {stamp}" + ("" if blocks_run is None or b in blocks_run
+                                              else " (not re-run by this invocation)") + ".", ""]
         if (env.REPO / "docs" / f"{b}.md").is_file():
             lines += [f"Design notes: [{b}.md]({b}.md).", ""]
-        lines += [
-                  "| figure | unit | brief | milestone-1 | schematic min | schematic max | worst corner | layout | result |",
-                  "|---|---|---|---|---|---|---|---|---|"]
+        lines += ["| figure | unit | brief | milestone-1 | sch min | sch max | sch worst | schematic | "
+                  "lay min | lay max | lay worst | layout |",
+                  "|---|---|---|---|---|---|---|---|---|---|---|---|"]
         for r in (r for r in rows if r.block == b):
-            sch = byrow.get((b, r.name, "schematic"), [])
-            lay = byrow.get((b, r.name, "layout"), [])
-            vals = [c for c in sch if c["value"] is not None]
-            lo = f"{min(c['value'] for c in vals):.4g}" if vals else "-"
-            hi = f"{max(c['value'] for c in vals):.4g}" if vals else "-"
-            worst = min(vals, key=lambda c: c["margin"])["corner"] if vals else "-"
-            ok = bool(sch) and all(c["passed"] for c in sch)
-            lay_txt = ("pass" if lay and all(c["passed"] for c in lay) else "FAIL") if lay else "not run"
+            s = _cols(byrow.get((b, r.name, "schematic"), []))
+            l = _cols(byrow.get((b, r.name, "layout"), []))
             brief = "-" if r.brief_limit is None else f"{r.relation} {r.brief_limit:g}"
-            lines.append(f"| {r.name} | {r.unit} | {brief} | {r.relation} {r.m1_limit:g} | {lo} | {hi} | "
-                         f"{worst} | {lay_txt} | {'pass' if ok else 'FAIL'} |")
+            lines.append(f"| {r.name} | {r.unit} | {brief} | {r.relation} {r.m1_limit:g} | "
+                         + " | ".join(s) + " | " + " | ".join(l) + " |")
         errs = [r for r in recs if r.get("block") == b and "error" in r]
         for e in errs:
             lines.append(f"\nFailed bench at {e['corner']} ({e['view']}): `{e['error'][:300]}`")
@@ -74,7 +88,17 @@ def render(rows, chk, seconds, recs=()) -> str:
     return "\n".join(lines) + "\n"
 
 
-def write(rows, chk, recs, seconds):
+def _stamp(block: str) -> str:
+    """Date range of the result files of a block (they may come from several invocations)."""
+    ps = list((results.RESULTS / block).glob("*/*.json"))
+    if not ps:
+        return ""
+    ts = sorted(p.stat().st_mtime for p in ps)
+    f = lambda t: time.strftime("%Y-%m-%d %H:%M UTC", time.gmtime(t))
+    return f(ts[0]) if f(ts[0]) == f(ts[-1]) else f"{f(ts[0])} to {f(ts[-1])}"
+
+
+def write(rows, chk, recs, seconds, blocks_run=None):
     path = env.REPO / "docs" / "datasheet.md"
-    results.write_atomic(path, render(rows, chk, seconds, recs))
+    results.write_atomic(path, render(rows, chk, seconds, recs, blocks_run))
     return path

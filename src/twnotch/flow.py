@@ -58,19 +58,44 @@ def _layout_job(name):
         return name, f"{type(e).__name__}: {e}", time.time() - t0
 
 
-def build_layouts(names, jobs=None) -> list[str]:
+def build_layouts(names, jobs=None) -> dict[str, str | None]:
     """Build each block's layout from its Magic Tcl and extract it (for the layout-view benches).
-    DRC and LVS of the same cells are pytest's (tests/test_layout_flow.py)."""
-    ok = []
+    DRC and LVS of the same cells are pytest's (tests/test_layout_flow.py). Returns {name: error or None}."""
+    out = {}
     if not names:
-        return ok
+        return out
     with ProcessPoolExecutor(max_workers=max(1, min(jobs or workers(), len(names)))) as ex:
         for name, err, dt in ex.map(_layout_job, names):
             print(f"layout {name}: {'built and extracted' if not err else 'FAILED: ' + err[:300]} ({dt:.0f} s)",
                   flush=True)
-            if not err:
-                ok.append(name)
-    return ok
+            out[name] = err
+    return out
+
+
+def layout_view(blocks, corner_names, short, jobs=None) -> tuple[list[str], list[dict]]:
+    """Build and extract the layouts of `blocks`, re-simulate the signed-off ones (LAYOUT_VIEW).
+    A layout that fails to build gives an error record at every corner (failing rows, never missing ones).
+    Returns (blocks whose layout view is checked, records)."""
+    built = build_layouts([b for b in blocks if b in layout_blocks()], jobs=jobs)
+    pending = [b for b in built if not layout_view_ready(b)]
+    if pending:
+        print(f"layout view not yet signed off (post-layout re-simulation open): {', '.join(pending)}; "
+              f"their layout-view rows are NOT RUN", flush=True)
+    ready = [b for b in built if b not in pending]
+    recs = [{"block": b, "view": "layout", "corner": c, "error": f"layout build/extraction failed: {built[b]}"}
+            for b in ready if built[b] for c in corner_names]
+    recs += run_benches([b for b in ready if not built[b]], corner_names, short, view="layout", jobs=jobs)
+    return ready, recs
+
+
+def this_run(recs: list[dict], blocks=None) -> list[dict]:
+    """Records to check: this invocation's (a failed bench stays failed: the earlier good result of the
+    same block/view/corner in build/results is not used), plus the stored ones of blocks not run now."""
+    mine = {(r["block"], r["view"], r["corner"]) for r in recs}
+    ran = {r["block"] for r in recs}
+    old = [r for r in results.gather() if (r["block"], r["view"], r["corner"]) not in mine
+           and r["block"] not in ran and (blocks is None or r["block"] in blocks)]
+    return list(recs) + old
 
 
 def known_open() -> dict:
@@ -121,24 +146,17 @@ def test(args) -> int:
     print(f"spec: {len(rows)} rows; blocks with benches: {', '.join(blocks) or 'none'}", flush=True)
 
     t = time.time()
-    run_benches(blocks, SETS["short"], short=True, jobs=args.jobs)
+    recs = run_benches(blocks, SETS["short"], short=True, jobs=args.jobs)
     times["benches_short"] = round(time.time() - t, 1)
 
     t = time.time()
-    laid = build_layouts([b for b in blocks if b in layout_blocks()], jobs=args.jobs)
-    pending = [b for b in laid if not layout_view_ready(b)]
-    laid = [b for b in laid if b not in pending]
-    if pending:
-        print(f"layout view not yet signed off (post-layout re-simulation open): {', '.join(pending)}; "
-              f"their layout-view rows are NOT RUN", flush=True)
-    times["layout_build_extract"] = round(time.time() - t, 1)
-    t = time.time()
-    run_benches(laid, SETS["short"], short=True, view="layout", jobs=args.jobs)
-    times["benches_short_layout"] = round(time.time() - t, 1)
+    laid, lrecs = layout_view(blocks, SETS["short"], short=True, jobs=args.jobs)
+    recs += lrecs
+    times["layout_build_extract_resim"] = round(time.time() - t, 1)
 
     t = time.time()
-    chk = check.check(rows, results.gather(), blocks, "short", ("schematic",))
-    chk += check.check(rows, results.gather(), laid, "short", ("layout",))
+    chk = check.check(rows, recs, blocks, "short", ("schematic",))
+    chk += check.check(rows, recs, laid, "short", ("layout",))
     print(check.fmt(chk), flush=True)
     planned = sorted({r.block for r in rows} - set(blocks))
     if planned:
@@ -174,13 +192,21 @@ def datasheet(args) -> int:
     env.preflight()
     rows = spec.load()
     blocks = [b for b in bench.available() if any(r.block == b for r in rows)]
+    if args.blocks:
+        unknown = set(args.blocks.split(",")) - set(blocks)
+        if unknown:
+            raise bench.BenchError(f"datasheet --blocks: no benches for {', '.join(sorted(unknown))}")
+        blocks = [b for b in blocks if b in args.blocks.split(",")]
     print(f"datasheet: full forms of {', '.join(blocks)} at {len(SETS['full'])} corners", flush=True)
     recs = run_benches(blocks, SETS["full"], short=False, jobs=args.jobs)
-    laid = build_layouts([b for b in blocks if b in layout_blocks()], jobs=args.jobs)
-    recs += run_benches([b for b in laid if layout_view_ready(b)], SETS["full"], short=False, view="layout",
-                        jobs=args.jobs)
-    chk = check.check(rows, results.gather(), None, "full", ("schematic", "layout"))
+    laid, lrecs = layout_view(blocks, SETS["full"], short=False, jobs=args.jobs)
+    recs += lrecs
+    every = this_run(recs)
+    lay_ok = sorted(set(laid) | {r["block"] for r in every if r["view"] == "layout" and r["block"] not in blocks})
+    chk = check.check(rows, every, None, "full", ("schematic",), need_full=True)
+    chk += check.check(rows, every, lay_ok, "full", ("layout",), need_full=True)
     print(check.fmt(chk))
-    path = ds.write(rows, chk, recs, time.time() - t_all)
-    print(f"wrote {path} in {_stamp(t_all)}")
-    return 0 if all(r["passed"] for r in chk) else 1
+    path = ds.write(rows, chk, recs, time.time() - t_all, blocks_run=blocks)
+    n_f = sum(not r["passed"] for r in chk)
+    print(f"datasheet summary: {len(chk) - n_f} of {len(chk)} rows pass; wrote {path} in {_stamp(t_all)}")
+    return 0 if n_f == 0 else 1
