@@ -89,3 +89,22 @@ def test_fault_no_ring_fails_layout_check():
     bad = [f for f in res if not f.ok]
     assert [f.cell for f in bad] == ["spiral_ln"], layoutcheck.as_dicts(res)
     assert "no guard ring" in bad[0].problems[0]
+
+
+def test_rf_routes_short_and_spirals_at_stubs(built):
+    """RC extraction: each spiral model sits on the extracted node of its own stub (not on the
+    net's label), and the RF nets' wire resistance from the spiral stub to the devices is a few
+    ohm (the netlist router's long Metal3/Metal4 trunks gave 490-670 ohm)."""
+    p = lna_layout.extracted_core(OD)
+    text = p.read_text()
+    xs = re.findall(r"^XL(\S+) (\S+) (\S+) \S+ sp_\w+$", text, re.M)
+    assert len(xs) == len(DESIGN_SPIRALS)
+    for name, a, b in xs:
+        for node in (a, b):
+            if node.split(".")[0] in ("vdd", "gnd"):
+                continue            # the supply / ground port labels sit on stubs' plates
+            assert "." in node, f"spiral L{name} attached at the bare net {node}, not at its stub's node"
+    r = lna_layout.route_resistance(p, OD)
+    for net in ("s1", "d1", "ntank", "ntankd"):
+        assert r[net]["from"][0].startswith(net + ".")
+        assert 0.0 < r[net]["to_mos"] < 10.0, (net, r[net])

@@ -18,6 +18,7 @@ Magic can neither draw nor extract the spirals, so:
 """
 from __future__ import annotations
 
+import math
 import re
 from pathlib import Path
 
@@ -134,7 +135,8 @@ def tcl_vars(b, od: Path, fault: str = "") -> list:
 
 def merge_spirals(gds: Path, od: Path, fault: str = "") -> int:
     """Place the real spiral cells into lna_core (wherever lna_core is in this GDS) at the
-    places the layout script wrote to <od>/lna_core_spirals.txt (device x y, mirrored about the x axis)."""
+    places the layout script wrote to <od>/lna_core_spirals.txt (device x y [m|r]: mirrored about
+    the x axis (pins above the winding, the default) or as drawn (r, pins below))."""
     import klayout.db as kdb
     from .inductor.layout import draw
     place = od / "lna_core_spirals.txt"
@@ -152,9 +154,10 @@ def merge_spirals(gds: Path, od: Path, fault: str = "") -> int:
     n = 0
     for ln in place.read_text().splitlines():
         t = ln.split()
-        if len(t) != 3:
+        if len(t) not in (3, 4):
             continue
         dev, x, y = t[0], float(t[1]), float(t[2])
+        raw = len(t) == 4 and t[3] == "r"        # as drawn (pins below), else mirrored (pins above)
         role, sp = sps[model_of[dev]]
         cname = f"spiral_{dev[1:].lower()}"
         cell = ly.cell(cname)
@@ -171,16 +174,73 @@ def merge_spirals(gds: Path, od: Path, fault: str = "") -> int:
                 li = ly.find_layer(*lay)
                 if li is not None:
                     cell.shapes(li).clear()
-        core.insert(kdb.DCellInstArray(cell.cell_index(), kdb.DTrans(kdb.DTrans.M0, kdb.DVector(x, y))))
+        core.insert(kdb.DCellInstArray(cell.cell_index(),
+                                        kdb.DTrans(kdb.DTrans.R0 if raw else kdb.DTrans.M0, kdb.DVector(x, y))))
         n += 1
     ly.write(str(gds))
     return n
 
 
+def _spiral_places(od: Path) -> dict:
+    """device -> (x, y, flipped) from <od>/lna_core_spirals.txt ("dev x y [m|r]": m = mirrored about
+    the x axis, pins above the winding (the default); r = as drawn, pins below)."""
+    res = {}
+    for ln in (od / "lna_core_spirals.txt").read_text().splitlines():
+        t = ln.split()
+        if len(t) in (3, 4):
+            res[t[0]] = (float(t[1]), float(t[2]), len(t) == 4 and t[3] == "r")
+    return res
+
+
+def spiral_pin_xy(od: Path) -> dict:
+    """(device, term) -> (x, y) in um, lna_core frame: the middle of the pin's edge on the IND
+    marker, where the spiral's lead meets the TopMetal1 stub the layout script drew."""
+    from . import netlist
+    sps = spirals_by_model()
+    text = netlist.xschem_netlist(CORE_SCH, lvs=True).read_text()
+    model_of = {"L" + m.group(1): m.group(5) for m in SPIRAL_X.finditer(text)}
+    res = {}
+    for dev, (x, y, raw) in _spiral_places(od).items():
+        sp = sps[model_of[dev]][1]
+        yp = y + sp.y_pin_um if raw else y - sp.y_pin_um
+        res[(dev, "p1")] = (x + sp.x_outer_pin_um, yp)
+        res[(dev, "p2")] = (x + sp.x_under_um, yp)
+    return res
+
+
+def _rnodes(od: Path, cell: str = "lna_core") -> dict:
+    """extresist's node places: name -> (x, y) um (<cell>.res.ext, `scale r c l`: l in centimicrons)."""
+    f = od / f"{cell}.res.ext"
+    if not f.is_file():
+        return {}
+    text = f.read_text()
+    m = re.search(r"^scale\s+\S+\s+\S+\s+(\S+)", text, re.M)
+    unit = float(m.group(1)) / 100.0 if m else 0.005
+    return {n: (float(x) * unit, float(y) * unit)
+            for n, x, y in re.findall(r'^rnode\s+"([^"]+)"\s+\S+\s+\S+\s+(-?\d+)\s+(-?\d+)', text, re.M)}
+
+
+def _attach_node(net: str, xy, nodes: dict, names: set, tol: float = 12.0) -> str:
+    """The extracted node of `net` nearest to xy (um) that the netlist uses; the net's own name when
+    extraction made no sub-nodes of it (C-only extraction)."""
+    cands = [(math.dist(xy, p), n) for n, p in nodes.items()
+             if n.split(".")[0] == net and n in names]
+    if not cands:
+        if net in names:
+            return net
+        raise RuntimeError(f"extracted lna_core: no node of net {net} near the spiral pin at {xy}")
+    d, n = min(cands)
+    if d > tol:
+        raise RuntimeError(f"extracted lna_core: nearest node of {net} to the spiral pin at "
+                           f"({xy[0]:.1f}, {xy[1]:.1f}) um is {n}, {d:.1f} um away: the stub is not extracted")
+    return n
+
+
 def extracted_core(od: Path | None = None, rc: bool = True) -> Path:
     """Extracted lna_core (Magic RC, MOS pre_layout=0) with each spiral back as its model
-    subcircuit on its pins' nets: build/layout/lna/lna_core_extracted.spice, .subckt lna_core
-    with the schematic's ports (the benches' spiral library defines sp_*)."""
+    subcircuit, attached at the extracted node of its TopMetal1 stub (where the lead meets the
+    stub; with rc=False, on the pin's net): build/layout/lna/lna_core_extracted.spice,
+    .subckt lna_core with the schematic's ports (the benches' spiral library defines sp_*)."""
     from . import magic
     od = od or magic.out_dir("lna")
     if not (od / "lna_core.mag").is_file():
@@ -188,15 +248,78 @@ def extracted_core(od: Path | None = None, rc: bool = True) -> Path:
     text = magic._extract_cell("lna_core", od, rc, parent=False)
     from . import netlist
     sch = netlist.xschem_netlist(CORE_SCH, lvs=True).read_text()
-    xs = [f"X{m.group(1)} {m.group(2)} {m.group(3)} {m.group(4)} {m.group(5)}" for m in SPIRAL_X.finditer(sch)]
-    nets = set(re.findall(r"\S+", text))
-    for x in xs:
-        for net in x.split()[1:4]:
-            if net not in nets:
-                raise RuntimeError(f"extracted lna_core has no net {net} for spiral {x.split()[0]}")
-    text = re.sub(r"^(\.ends\b.*)$", "* spirals (not extracted by Magic): the models on their pins' nets\n"
+    names = set(re.findall(r"\S+", text))
+    nodes = _rnodes(od) if rc else {}
+    pins = spiral_pin_xy(od)
+    xs = []
+    for m in SPIRAL_X.finditer(sch):
+        name, p1, p2, sub, model = m.groups()
+        dev = "L" + name
+        got = []
+        for term, net in (("p1", p1), ("p2", p2)):
+            if net not in names and not any(n.split(".")[0] == net for n in names):
+                raise RuntimeError(f"extracted lna_core has no net {net} for spiral X{name}")
+            got.append(_attach_node(net, pins[(dev, term)], nodes, names) if rc else net)
+        xs.append(f"X{name} {got[0]} {got[1]} {sub} {model}")
+    text = re.sub(r"^(\.ends\b.*)$", "* spirals (not extracted by Magic): the models at their stubs' nodes\n"
                   + "\n".join(xs).replace("\\", r"\\") + r"\n\1", text, count=1, flags=re.M)
     out = od / "lna_core_extracted.spice"
     out.write_text("* lna_core: Magic RC extraction of build/layout/lna (spirals as models)\n"
                    + magic._postprocess_spice(text))
+    return out
+
+
+# RF nets of lna_core whose route resistance is reported (route_resistance)
+RF_NETS = ("in", "g1", "s1", "d1", "g2", "ntank", "ntankd", "nt", "out")
+
+
+def route_resistance(spice: Path, od: Path | None = None) -> dict:
+    """Wire resistance of each RF net in an extracted lna_core (RC): from the spiral stub node (or,
+    for nets without a spiral, the port label / the net's named node) to all the MOS terminals of
+    the net taken together (shorted), ohm; and the same to the MIM terminals on the net."""
+    import numpy as np
+    lines = [l.split() for l in Path(spice).read_text().splitlines() if l and l[0] in "RX"]
+    res_edges, mos, caps, spir = [], {}, {}, {}
+    for t in lines:
+        if t[0].startswith("R") and len(t) >= 4 and "=" not in t[3] and not any("rppd" in x for x in t):
+            try:
+                res_edges.append((t[1], t[2], float(t[3])))
+            except ValueError:
+                pass
+        elif t[0].startswith("X"):
+            if any(re.match(r"sg13_lv_[np]mos", x) for x in t):
+                for n in t[1:4]:
+                    mos.setdefault(n.split(".")[0], set()).add(n)
+            elif "cap_cmim" in t:
+                for n in t[1:3]:
+                    caps.setdefault(n.split(".")[0], set()).add(n)
+            elif t[-1].startswith("sp_"):
+                for n in t[1:3]:
+                    spir.setdefault(n.split(".")[0], set()).add(n)
+    out = {}
+    for net in RF_NETS:
+        edges = [e for e in res_edges if e[0].split(".")[0] == net and e[1].split(".")[0] == net]
+        nodes = sorted({n for e in edges for n in e[:2]} | mos.get(net, set()) | caps.get(net, set())
+                       | spir.get(net, set()) | {net})
+        idx = {n: i for i, n in enumerate(nodes)}
+        src = sorted(spir.get(net, set())) or [net]
+
+        def reff(a, bs):
+            bs = [b for b in bs if b != a]
+            if not bs:
+                return 0.0
+            n = len(nodes)
+            G = np.zeros((n, n))
+            for x, y, r in edges:
+                g = 1.0 / max(r, 1e-6)
+                i, j = idx[x], idx[y]
+                G[i, i] += g; G[j, j] += g; G[i, j] -= g; G[j, i] -= g
+            gnd = [idx[b] for b in bs]
+            keep = [i for i in range(n) if i not in gnd]
+            Gk = G[np.ix_(keep, keep)] + np.eye(len(keep)) * 1e-12
+            I = np.zeros(len(keep)); I[keep.index(idx[a])] = 1.0
+            return float(np.linalg.solve(Gk, I)[keep.index(idx[a])])
+        out[net] = {"from": src,
+                    "to_mos": max(reff(a, sorted(mos.get(net, set()))) for a in src),
+                    "to_mim": max(reff(a, sorted(caps.get(net, set()))) for a in src)}
     return out

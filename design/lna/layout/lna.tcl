@@ -47,36 +47,385 @@ tw::finish $tw::ports
 save idac
 
 # ---------------------------------------------------------------- cell lna_core
+# RF floor plan: the four spirals in two rows with their pins facing the circuit between them.
+#   bottom: Ln, Lnd (mirrored, pins up); above them the notch tank caps Cn/Cnd on the ntank/ntankd
+#           pins and a Cdec unit on each supply pin; then the negative-Gm pair midway between the
+#           two tank pins (symmetric), the notch stage M2 on the Ln tank pin; bias and resistors;
+#           M1 under the Ls pin; Cd on the Ld pin, Cc beside it, Cin; a Cdec unit on the Ld supply
+#           pin and one on the Ls ground pin (bottom plate)
+#   top:    Ls, Ld (as drawn, pins down)
+# The netlist router (tw::finish) connects every pin as in the other blocks (LVS by construction);
+# the RF current takes the TopMetal1 straps drawn here, in parallel: spiral stub -> tank/decoupling
+# capacitor plate -> via stack onto the device's Metal3 track.  Every spiral stub lands on a device
+# terminal (a MIM plate or M1's source track), so the RC extraction has a node at the stub
+# (twnotch.lna_layout.extracted_core attaches the spiral model there).
 tw::read_netlist $::TW_NETLIST(lna_core) lna_core
 tw::begin lna_core
-# the RF nets (input, degeneration, LNA drain, notch tanks, interstage, output) cross the cell to
-# the spirals and the trunks: route them wide (see tw::_wide), not on 0.3 um signal wires
-set tw::WIDE {in 6.0 s1 8.0 d1 8.0 ntank 3.0 ntankd 3.0 g1 3.0 g2 3.0 out 4.0}
-# and the MIM caps' plates with cut arrays and wide risers (tw::cap_row)
+set tw::WIDE {in 4.0 s1 6.0 d1 6.0 ntank 3.0 ntankd 3.0 g1 4.0 g2 2.0 out 3.0}
 set tw::CAPRF 1
-# every MOS row of the core in a contacted guard ring (substrate / n-well tie all round)
-set tw::RING 1
-# NMOS: input device M1 between dummies; the bias mirror devices
-tw::mos_row n gnd [list [single m1 MM1] [single mb1 MMb1] [single mbn MMbn] [single mtd MMtd]]
-# NMOS: negative-Gm pair M3/M4 interleaved ABBA (symmetric drains on ntank/ntankd, shared source nt)
-# with the tail Mt beside it
-tw::mos_row n gnd [list [list ngm [concat D [abba MM3 MM4] D]] [single mt MMt]]
-# PMOS: notch stage M2 and its bias Mbp
-tw::mos_row p vdd [list [single m2 MM2] [single mbp MMbp]]
-set tw::RING 0
-tw::res_row [tw::devices R*]
-set cs {}
-foreach c [tw::devices C*] { if {$c ne "CCdec"} { lappend cs $c } }
-tw::cap_row $cs
-tw::cap_row {CCdec}
-# spirals: source degeneration and load; the notch tank and its dummy side by side
+set tw::PTRW 6.0
+set SW 10.0    ;# TopMetal1 strap width (um)
+
+# one MIM unit of device c, MIM left edge xa, row base y0 (tw::cap_row's drawing, CAPRF form);
+# returns {xa ya xb yb xright}
+proc cap_unit {c xa y0} {
+    set w [tw::snap [expr {[tw::dget $c w]*1e6}]]; set l [tw::snap [expr {[tw::dget $c l]*1e6}]]
+    set xa [tw::snap $xa]; set ya [expr {$y0 + 1.6}]
+    set xb [expr {$xa + $w}]; set yb [expr {$ya + $l}]
+    tw::R m5 [expr {$xa-0.6}] [expr {$ya-0.6}] [expr {$xb+0.6}] [expr {$yb+0.6}]
+    tw::R mimcap $xa $ya $xb $yb
+    tw::R mimcc [expr {$xa+0.2}] [expr {$ya+0.2}] [expr {$xb-0.2}] [expr {$yb-0.2}]
+    set xp [expr {$xa + 0.5}]; set yp [expr {$y0 + 0.8}]
+    tw::R m5 [expr {$xp-0.7}] [expr {$yp-0.7}] [expr {$xp+0.7}] [expr {$ya}]
+    tw::via_array v4 $xp $yp 3 3; tw::via_array v3 $xp $yp 3 3; tw::via_array v2 $xp $yp 3 3
+    tw::pin [tw::net $c n] $xp $yp 1.2
+    set xt [expr {$xb + 2.6}]
+    tw::R m6 [expr {$xb-1.0}] [expr {$ya+0.2}] [expr {$xt+1.0}] [expr {$ya+2.8}]
+    tw::R m5 [expr {$xt-0.9}] [expr {$ya+0.3}] [expr {$xt+0.9}] [expr {$ya+2.7}]
+    tw::R via5 [expr {$xt-0.5}] [expr {$ya+0.9}] [expr {$xt+0.5}] [expr {$ya+1.9}]
+    set ys [expr {$y0 + 0.8}]
+    tw::R m5 [expr {$xt-0.7}] [expr {$ys-0.7}] [expr {$xt+0.7}] [expr {$ya+0.3}]
+    tw::via_array v4 $xt $ys 3 3; tw::via_array v3 $xt $ys 3 3; tw::via_array v2 $xt $ys 3 3
+    tw::pin [tw::net $c p] $xt $ys 1.2
+    return [list $xa $ya $xb $yb [expr {$xt + 1.0}]]
+}
+# a row of MIM units centred at given x: {{dev xcentre} ...}; returns {dev {xa ya xb yb}} per unit
+proc caps_at {list} {
+    set y0 $tw::ycur; set ytop $y0; set xr 0.0; set res {}
+    foreach it $list {
+        lassign $it c xc
+        set w [expr {[tw::dget $c w]*1e6}]; set l [expr {[tw::dget $c l]*1e6}]
+        set g [cap_unit $c [expr {$xc - $w/2.0}] $y0]
+        lappend res [lrange $g 0 3]
+        set xr [expr {max($xr, [lindex $g 4])}]
+        set ytop [expr {max($ytop, [lindex $g 3] + 1.2)}]
+    }
+    tw::_end_row $y0 $ytop $xr
+    return $res
+}
+# one spiral place: winding centre cx cy; raw 0: mirrored about x (pins above), 1: as drawn (pins
+# below).  TopMetal1 stub on each pin, TopVia1 + via stack to a Metal2 pin registered in row ri
+# (default: the row this spiral is in).  Returns {x_p1 x_p2 y_stub_end} (stub's far end).
+proc spiral_at {d cx cy raw {ri ""}} {
+    lassign $::TW_SPIRAL($d) half ypin xa xu w ext
+    set cx [tw::snap $cx]; set cy [tw::snap $cy]
+    set f [open [file join $::TW_OUT lna_core_spirals.txt] a]
+    puts $f "$d $cx $cy [expr {$raw ? "r" : "m"}]"
+    close $f
+    set s [expr {$raw ? -1 : 1}]
+    set ypt [expr {$cy - $s * $ypin}]
+    foreach {xp term} [list $xa p1 $xu p2] {
+        set px [expr {$cx + $xp}]
+        set n [tw::net $d $term]
+        if {[info exists ::TW_PINNET($d,$term)]} { set n $::TW_PINNET($d,$term) }
+        tw::R m6 [expr {$px-$w/2}] [expr {$ypt-$s*2.0}] [expr {$px+$w/2}] [expr {$ypt+$s*7.0}]
+        set yv [expr {$ypt + $s*4.0}]
+        set hw [expr {min($w/2 - 0.5, 3.0)}]
+        tw::R m5 [expr {$px-$hw-0.6}] [expr {$yv-2.2}] [expr {$px+$hw+0.6}] [expr {$yv+2.2}]
+        tw::R via5 [expr {$px-$hw}] [expr {$yv-1.6}] [expr {$px+$hw}] [expr {$yv+1.6}]
+        tw::via_array v4 $px $yv 3 3
+        tw::via_array v3 $px $yv 3 3
+        tw::via_array v2 $px $yv 3 3
+        if {$ri eq ""} { tw::pin $n $px $yv } else { lappend tw::pins [list $n $px $yv $ri 0.26] }
+    }
+    return [list [expr {$cx + $xa}] [expr {$cx + $xu}] [expr {$ypt + $s*7.0}]]
+}
+# after tw::finish: the Metal3 track of net n in the channel of row ri: {y x0 x1}
+proc track_of {ri n} {
+    lassign [lindex $tw::rows $ri] y0 ytop ch0 nets
+    set yc $ch0; set yt ""
+    foreach m $nets {
+        set ww [tw::_wide $m]; set pw [tw::_is_power $m]
+        if {$ww > 0} { set y [expr {$yc + 0.30 + $ww/2.0}]; set yc [expr {$yc + $ww + 0.60}]
+        } elseif {$pw} { set y [expr {$yc + 0.15 + $tw::PTRW/2.0}]; set yc [expr {$yc + $tw::PTRW + 0.30}]
+        } else { set y [expr {$yc + 0.275}]; set yc [expr {$yc + $tw::TRK}] }
+        if {$m eq $n} { set yt $y }
+    }
+    if {$yt eq ""} { error "track_of: net $n has no track in row $ri" }
+    set xs {}
+    foreach p $tw::pins { if {[lindex $p 3] == $ri && [lindex $p 0] eq $n} { lappend xs [lindex $p 1] } }
+    set x1 [expr {[tcl::mathfunc::max {*}$xs] + 0.15}]
+    if {[dict exists $tw::trunk_info(lna_core) $n]} { set x1 [lindex [dict get $tw::trunk_info(lna_core) $n] 0] }
+    return [list $yt [expr {[tcl::mathfunc::min {*}$xs] - 0.15}] $x1]
+}
+# TopMetal1 strap of width sw from (x, y) vertically to net n's track in row ri, then along the
+# track to x_land (clamped into the track), and a via stack (TopVia1, Via4, Via3 arrays) onto it
+proc strap_to_track {n x y ri sw {xland ""}} {
+    lassign [track_of $ri $n] yt tx0 tx1
+    if {$xland eq ""} { set xland $x }
+    set xland [expr {min(max($xland, $tx0 + 2.0), $tx1 - 2.0)}]
+    set ww [tw::_wide $n]; if {$ww <= 0} { set ww 1.2 }
+    set ny [expr {max(1, int(($ww - 0.40) / 0.45) + 1)}]
+    set h [expr {$sw/2.0}]
+    tw::R m6 [expr {$x-$h}] $y [expr {$x+$h}] [expr {$yt + ($yt > $y ? 1 : -1) * $h}]
+    # along the track only as far as the via stack's pad (straps of two nets may meet head on)
+    if {$xland < $x} { set xa [expr {$xland-2.2}]; set xb [expr {$x+$h}] } else { set xa [expr {$x-$h}]; set xb [expr {$xland+2.2}] }
+    if {abs($xland-$x) < $h} { set xa [expr {min($xa,$x-$h)}]; set xb [expr {max($xb,$x+$h)}] }
+    tw::R m6 $xa [expr {$yt-$h}] $xb [expr {$yt+$h}]
+    tw::via_array v3 $xland $yt 3 $ny
+    tw::via_array v4 $xland $yt 3 $ny
+    tw::R m5 [expr {$xland-2.2}] [expr {$yt-$h+0.5}] [expr {$xland+2.2}] [expr {$yt+$h-0.5}]
+    tw::R via5 [expr {$xland-1.6}] [expr {$yt-$h+1.1}] [expr {$xland+1.6}] [expr {$yt+$h-1.1}]
+}
+
+# -- bottom: notch tank spirals (mirrored, pins up)
 # planted fault "notch_open": the notch spiral's tank pin left off the ntank wire (an open)
 if {$::TW_FAULT eq "notch_open"} { set ::TW_PINNET(LLn,p2) ntank_cut }
 set gap [expr {$::TW_FAULT eq "spacing" ? -0.45 : 4.0}]
-tw::spiral_row {LLs LLd}
-tw::spiral_row {LLn LLnd} $gap
+lassign $::TW_SPIRAL(LLn) hn ypn
+set Rn [expr {[lindex $::TW_SPIRAL(LLn) 0] + [lindex $::TW_SPIRAL(LLn) 5]}]
+set y0 $tw::ycur
+set cyn [expr {$y0 + $Rn}]
+set cxn [expr {0.5 + $Rn}]
+set cxnd [expr {$cxn + 2*$Rn + $gap}]
+lassign [spiral_at LLn $cxn $cyn 0] xn1 xn2 ysn
+lassign [spiral_at LLnd $cxnd $cyn 0] xnd1 xnd2 ysnd
+tw::_end_row $y0 [expr {$cyn - $ypn + [lindex $::TW_SPIRAL(LLn) 5]}] [expr {$cxnd + $Rn}]
+set rowN 0
+# the spirals are merged into the GDS later: mark their extent (non-electrical comment paint, not
+# written to GDS) so that the cell's bounding box, by which the parent places it, covers them
+tw::R comment 0.5 $y0 1.5 [expr {$y0+1.0}]
+# -- tank caps and supply decoupling on the notch spirals' pins
+set cn [caps_at [list [list CCdec $xn1] [list CCn $xn2] [list CCdec $xnd1] [list CCnd $xnd2]]]
+set rowCN 1
+# -- negative-Gm pair ABBA midway between the tank pins (symmetric), tail beside it
+set xmid [expr {($xn2 + $xnd2) / 2.0}]
+set tw::RING 1
+tw::mos_row n gnd [list [list ngm [concat D [abba MM3 MM4] D]]] [expr {$xmid - 7.0}]
+set rowGM 2
+tw::mos_row n gnd [list [single mt MMt] [single mtd MMtd]] [expr {$xmid - 12.0}]
+set rowT 3
+# -- notch stage M2 on the Ln tank pin's column, its bias beside it
+tw::mos_row p vdd [list [single m2 MM2] [single mbp MMbp]] [expr {$xn2 - 4.0}]
+set rowM2 4
+# -- bias mirrors, resistors
+tw::mos_row n gnd [list [single mb1 MMb1] [single mbn MMbn]] [expr {$xn2 + 60.0}]
+set tw::RING 0
+tw::res_row [tw::devices R*]
+# -- input device M1 under the Ls pin (its source strap lands on the s1 track's left end)
+lassign $::TW_SPIRAL(LLs) hs yps xas xus ws exs
+lassign $::TW_SPIRAL(LLd) hd ypd xad xud wd exd
+set Rs [expr {$hs + $exs}]; set Rd [expr {$hd + $exd}]
+set cxs [expr {0.5 + $Rs}]
+set cxd [expr {$cxs + $Rs + 4.0 + $Rd}]
+set xs1 [expr {$cxs + $xas}]; set xs2 [expr {$cxs + $xus}]
+set xd1 [expr {$cxd + $xad}]; set xd2 [expr {$cxd + $xud}]
+set tw::RING 1
+tw::mos_row n gnd [list [single m1 MM1]] [expr {$xs1 + 10.0}]
+set tw::RING 0
+set rowM1 [expr {[llength $tw::rows] - 1}]
+# -- Cdec on the Ls ground pin (bottom plate), Cin, Cdec on the Ld supply pin, Cd on the Ld pin, Cc
+set wdec [expr {[tw::dget CCdec w]*1e6}]
+set win [expr {[tw::dget CCin w]*1e6}]
+set wd [expr {[tw::dget CCd w]*1e6}]; set wc [expr {[tw::dget CCc w]*1e6}]
+set xin0 [expr {$xs2 + $wdec/2.0 + 6.0 + $win/2.0}]
+set xcc [expr {$xd2 + $wd/2.0 + 6.5 + $wc/2.0}]
+set ct [caps_at [list [list CCdec $xs2] [list CCin $xin0] [list CCin [expr {$xin0 + $win + 6.0}]] \
+                     [list CCdec $xd1] [list CCd $xd2] [list CCc $xcc]]]
+set rowCT [expr {[llength $tw::rows] - 1}]
+# -- top: Ls, Ld as drawn (pins down, facing the caps); pins into the rows below's channels
+set ytop_caps [lindex [lindex $tw::rows $rowCT] 1]
+set ychan [expr {$tw::ycur + 8.0}]
+set cys [expr {$ychan - $yps}]
+set cyd [expr {$ychan - $ypd}]
+set cyt [expr {max($cys, $cyd)}]
+spiral_at LLs $cxs $cyt 1 $rowCT
+spiral_at LLd $cxd $cyt 1 $rowCT
+# s1 has no track in the caps' channel: its stub's pin goes to M1's channel
+set tw::pins [lmap p $tw::pins {
+    if {[lindex $p 0] eq "s1" && [lindex $p 3] == $rowCT} { lset p 3 $rowM1 }; set p }]
+set ypin_s [expr {$cyt + $yps}]
+set y0 $tw::ycur
+tw::_end_row $y0 [expr {$cyt + $Rd}] [expr {$cxd + $Rd}] 1
+tw::R comment [expr {$cxd + $Rd - 1.0}] [expr {$cyt + $Rd - 1.0}] [expr {$cxd + $Rd}] [expr {$cyt + $Rd}]
 tw::finish $tw::ports
-set tw::WIDE {}; set tw::CAPRF 0
+
+# -- RF straps (TopMetal1)
+# tank: Ln / Lnd tank stub -> Cn / Cnd top plate -> the pair's drain tracks (mirror images) and M2
+lassign [lindex $cn 1] a ya b yb
+if {$::TW_FAULT ne "notch_open"} {
+    tw::R m6 [expr {$xn2-9.0}] [expr {$ysn-1.0}] [expr {$xn2+9.0}] [expr {$ya+$SW}]
+}
+# landing points on the pair's drain tracks: mirror images about the pair's centre
+set gx {}
+foreach p $tw::pins { if {[lindex $p 3] == $rowGM && [lindex $p 0] in {ntank ntankd}} { lappend gx [lindex $p 1] } }
+set gx0 [tcl::mathfunc::min {*}$gx]; set gx1 [tcl::mathfunc::max {*}$gx]
+set gxc [expr {($gx0 + $gx1) / 2.0}]; set gdx [expr {max(3.6, ($gx1 - $gx0) / 2.0 - 2.2)}]
+strap_to_track ntank $xn2 [expr {$ya+1.0}] $rowGM $SW [expr {$gxc - $gdx}]
+strap_to_track ntank $xn2 [expr {$ya+1.0}] $rowM2 $SW
+lassign [lindex $cn 3] a ya b yb
+tw::R m6 [expr {$xnd2-9.0}] [expr {$ysnd-1.0}] [expr {$xnd2+9.0}] [expr {$ya+$SW}]
+strap_to_track ntankd $xnd2 [expr {$ya+1.0}] $rowGM $SW [expr {$gxc + $gdx}]
+# supply pins of the notch spirals -> Cdec top plates
+foreach k {0 2} x [list $xn1 $xnd1] ys [list $ysn $ysnd] {
+    lassign [lindex $cn $k] a ya b yb
+    tw::R m6 [expr {$x-9.0}] [expr {$ys-1.0}] [expr {$x+9.0}] [expr {$ya+$SW}]
+}
+# Ls: source stub -> M1's s1 track; ground stub -> Cdec bottom plate (Metal5)
+strap_to_track s1 $xs1 [expr {$ypin_s - 5.0}] $rowM1 12.0
+lassign [lindex $ct 0] a ya b yb
+tw::R m5 [expr {$xs2-8.0}] [expr {$yb}] [expr {$xs2+8.0}] [expr {$ypin_s - 5.0}]
+# Ld: supply stub -> Cdec top plate; drain stub -> Cd top plate -> M1's d1 track; Cc's plate beside
+lassign [lindex $ct 3] a ya b yb
+tw::R m6 [expr {$xd1-9.0}] [expr {$yb-$SW}] [expr {$xd1+9.0}] [expr {$cyt + $ypd - 5.0}]
+lassign [lindex $ct 4] a ya b yb
+tw::R m6 [expr {$xd2-6.0}] [expr {$ya+2.0}] [expr {$xd2+6.0}] [expr {$cyt + $ypd - 5.0}]
+set dx {}
+foreach p $tw::pins { if {[lindex $p 3] == $rowM1 && [lindex $p 0] eq "d1"} { lappend dx [lindex $p 1] } }
+strap_to_track d1 $xd2 [expr {$ya+2.0}] $rowM1 $SW [expr {([tcl::mathfunc::min {*}$dx] + [tcl::mathfunc::max {*}$dx]) / 2.0}]
+lassign [lindex $ct 5] a2 ya2 b2 yb2
+tw::R m6 [expr {$b-1.0}] [expr {$ya+0.2}] [expr {$a2+2.0}] [expr {$ya+0.2+$SW}]
+
+# Supply and ground on the top metals (the tank currents close through them):
+#  gnd: Metal5 bar through the four bottom plates of the notch row (Cdec, Cn, Cdec, Cnd), TopMetal2
+#       verticals from it to the top row (left: to the Ls ground pin's Cdec, the gnd port; right: to
+#       Cd's bottom plate), TopMetal2 across the top-left, Metal5 through Ld's Cdec plate to Cd
+#  vdd: TopMetal2 spine from the Lnd supply pin's Cdec up to the Ld supply pin's Cdec (vdd port),
+#       TopMetal2 across the notch row's channel to the Ln supply pin's Cdec (Metal5 under the gnd
+#       vertical where they cross)
+proc stack57 {x y hw} {
+    tw::R m5 [expr {$x-$hw-0.6}] [expr {$y-$hw-0.6}] [expr {$x+$hw+0.6}] [expr {$y+$hw+0.6}]
+    tw::R via5 [expr {$x-$hw}] [expr {$y-$hw}] [expr {$x+$hw}] [expr {$y+$hw}]
+    tw::R m6 [expr {$x-$hw-1.0}] [expr {$y-$hw-1.0}] [expr {$x+$hw+1.0}] [expr {$y+$hw+1.0}]
+    tw::R via6 [expr {$x-$hw}] [expr {$y-$hw}] [expr {$x+$hw}] [expr {$y+$hw}]
+    tw::R m7 [expr {$x-$hw-1.0}] [expr {$y-$hw-1.0}] [expr {$x+$hw+1.0}] [expr {$y+$hw+1.0}]
+}
+proc stack67 {x y hw} {
+    tw::R m6 [expr {$x-$hw-1.0}] [expr {$y-$hw-1.0}] [expr {$x+$hw+1.0}] [expr {$y+$hw+1.0}]
+    tw::R via6 [expr {$x-$hw}] [expr {$y-$hw}] [expr {$x+$hw}] [expr {$y+$hw}]
+    tw::R m7 [expr {$x-$hw-1.0}] [expr {$y-$hw-1.0}] [expr {$x+$hw+1.0}] [expr {$y+$hw+1.0}]
+}
+set GW 10.0
+lassign [lindex $tw::rows $rowCN] cY0 cYt cCh
+lassign [lindex $tw::rows $rowCT] tY0 tYt tCh
+# bottom gnd bar (Metal5) through the notch row's bottom plates
+lassign [lindex $cn 0] a0 ya0 b0 yb0
+lassign [lindex $cn 3] a3 ya3 b3 yb3
+set ygb [expr {$ya0 + 11.0}]
+tw::R m5 [expr {$b0}] [expr {$ygb-5.0}] [expr {$a3}] [expr {$ygb+5.0}]
+lassign [lindex $cn 1] a1 ya1 b1 yb1
+lassign [lindex $cn 2] a2 ya2 b2 yb2
+set xgl [expr {($b0 + 3.6 + $a1 - 0.6) / 2.0}]      ;# between Ln's Cdec (its tab) and Cn
+set xgr [expr {($b2 + 3.6 + $a3 - 0.6) / 2.0}]      ;# between Lnd's Cdec and Cnd
+stack57 $xgl $ygb 3.0
+stack57 $xgr $ygb 3.0
+# top row: gnd spots left of Ls's Cdec, between Cin and Ld's Cdec, and left of Cd
+lassign [lindex $ct 0] c0a c0ya c0b c0yb
+lassign [lindex $ct 2] c2a c2ya c2b c2yb
+lassign [lindex $ct 3] c3a c3ya c3b c3yb
+lassign [lindex $ct 4] c4a c4ya c4b c4yb
+set ygt [expr {$c0ya + 11.0}]
+set xtl [expr {$c0a - 0.6 - 9.0}]
+set xtm [expr {($c2b + 3.6 + $c3a - 0.6) / 2.0}]
+set xtr [expr {($c3b + 3.6 + $c4a - 0.6) / 2.0}]
+tw::R m5 [expr {$xtl}] [expr {$ygt-5.0}] [expr {$c0a}] [expr {$ygt+5.0}]
+tw::R m5 [expr {$xtm}] [expr {$ygt-5.0}] [expr {$c3a}] [expr {$ygt+5.0}]
+tw::R m5 [expr {$c3b}] [expr {$ygt-5.0}] [expr {$c4a}] [expr {$ygt+5.0}]
+stack57 $xtl $ygt 3.0
+stack57 $xtm $ygt 3.0
+stack57 $xtr $ygt 3.0
+# TopMetal2: left vertical, top-left horizontal, right vertical
+set h [expr {$GW/2.0}]
+tw::R m7 [expr {$xgl-$h}] [expr {$ygb-$h}] [expr {$xgl+$h}] [expr {$ygt+$h}]
+tw::R m7 [expr {$xtl-$h}] [expr {$ygt-$h}] [expr {$xtm+$h}] [expr {$ygt+$h}]
+tw::R m7 [expr {$xtr-$h}] [expr {$ygb-$h}] [expr {$xtr+$h}] [expr {$ygt+$h}]
+tw::R m7 [expr {min($xgr,$xtr)-$h}] [expr {$ygb-$h}] [expr {max($xgr,$xtr)+$h}] [expr {$ygb+$h}]
+# vdd: TopVia2 spots on the TopMetal1 over each supply-pin Cdec (notch row: in its channel; Ld: between
+# its Cdec and its stub)
+set yvb [expr {$cCh + 6.0}]
+foreach k {0 2} x [list $xn1 $xnd1] {
+    lassign [lindex $cn $k] a ya b yb
+    tw::R m6 [expr {$x-5.0}] [expr {$yb-$SW}] [expr {$x+5.0}] [expr {$yvb+5.0}]
+    stack67 $x $yvb 3.0
+}
+set yvt [expr {$c3yb + 5.0}]   ;# clear of the spiral's IND marker (the kit measures d from the TopMetal2 extents)
+stack67 $xd1 $yvt 3.0
+set xsp [expr {($xnd1 + $xd1) / 2.0}]
+tw::R m7 [expr {min($xnd1,$xd1)-$h-1.0}] [expr {$yvb-$h}] [expr {max($xnd1,$xd1)+$h+1.0}] [expr {$yvb+$h}]
+tw::R m7 [expr {$xsp-$h-2.0}] [expr {$yvb-$h}] [expr {$xsp+$h+2.0}] [expr {$yvt+$h}]
+tw::R m7 [expr {min($xsp,$xd1)-$h-1.0}] [expr {$yvt-$h}] [expr {max($xsp,$xd1)+$h+1.0}] [expr {$yvt+$h}]
+# across to Ln's Cdec, under the gnd left vertical on Metal5
+set xc1 [expr {$xgl + $h + 8.0}]; set xc0 [expr {$xgl - $h - 8.0}]
+tw::R m7 [expr {$xc1-4.0}] [expr {$yvb-$h}] [expr {$xnd1}] [expr {$yvb+$h}]
+tw::R m7 [expr {$xn1}] [expr {$yvb-$h}] [expr {$xc0+4.0}] [expr {$yvb+$h}]
+stack57 $xc1 $yvb 3.0
+stack57 $xc0 $yvb 3.0
+tw::R m5 [expr {$xc0}] [expr {$yvb-$h}] [expr {$xc1}] [expr {$yvb+$h}]
+# input: the two Cin units' top plates joined (TopMetal1), their bottom plates (g1) strapped on
+# Metal5 down to M1's gate track
+lassign [lindex $ct 1] a ya b yb
+lassign [lindex $ct 2] a2 ya2 b2 yb2
+tw::R m6 [expr {$b-1.0}] [expr {$yb-$SW}] [expr {$a2+1.0}] [expr {$yb-1.0}]
+foreach k {1 2} {
+    lassign [lindex $ct $k] a ya b yb
+    set xc [expr {($a+$b)/2.0}]
+    lassign [track_of $rowM1 g1] yt
+    tw::R m5 [expr {$xc-4.0}] [expr {$yt-1.0}] [expr {$xc+4.0}] [expr {$ya}]
+    tw::via_array v4 $xc $yt 3 3
+    tw::via_array v3 $xc $yt 3 3
+}
+# ports at the RF reference points, not at the router's trunks: ntank / ntankd on the Cn / Cnd
+# plates (the tank node), in on the Cin plate, gnd on the Ls ground pin (the Cdec plate under it),
+# vdd on the Ld supply pin (the Cdec plate under it)
+proc move_port {n x y layer} {
+    lassign [dict get $tw::trunk_info(lna_core) $n] tx tya tyb
+    box values [tw::um [expr {$tx-0.1}]] [tw::um $tya] [tw::um [expr {$tx+0.1}]] [tw::um [expr {$tya+0.4}]]
+    erase labels
+    box values [tw::um [expr {$x-0.1}]] [tw::um [expr {$y-0.1}]] [tw::um [expr {$x+0.1}]] [tw::um [expr {$y+0.1}]]
+    label $n FreeSans 0.3 0 0 0 c $layer
+    port make [expr {[lsearch $tw::ports $n] + 1}]
+    port class inout
+    port use [expr {$n eq "vdd" ? "power" : ($n eq "gnd" ? "ground" : "signal")}]
+}
+foreach n {ntank ntankd} k {1 3} {
+    lassign [lindex $cn $k] a ya b yb
+    move_port $n [expr {($a+$b)/2.0}] [expr {($ya+$yb)/2.0}] metal6
+}
+lassign [lindex $ct 1] a ya b yb
+move_port in [expr {($a+$b)/2.0}] [expr {($ya+$yb)/2.0}] metal6
+lassign [lindex $ct 0] a ya b yb
+move_port gnd $xs2 [expr {$yb+0.3}] metal5
+lassign [lindex $ct 3] a ya b yb
+move_port vdd $xd1 [expr {($ya+$yb)/2.0}] metal6
+# RF nets whose current takes the straps: the router's Metal3 tracks beyond the last device pin
+# and its Metal4 trunk would only be dead-end stubs on the tank / load / input nodes (long thin
+# lines: mostly fringe capacitance).  They are erased; a port keeps one thin (0.3 um) track in row
+# `keep` and a short trunk there, for the parent's jumper (the SCA feed, the input).
+proc cut_tails {n {keep ""}} {
+    lassign [dict get $tw::trunk_info(lna_core) $n] tx tya tyb
+    set ww [tw::_wide $n]
+    foreach r $tw::rows ri [tw::_range [llength $tw::rows]] {
+        if {$n ni [lindex $r 3]} continue
+        lassign [track_of $ri $n] yt x0 x1
+        set xm -1e9
+        foreach p $tw::pins { if {[lindex $p 3] == $ri && [lindex $p 0] eq $n} { set xm [expr {max($xm, [lindex $p 1])}] } }
+        set xe [expr {$xm + 3.0}]
+        box values [tw::um $xe] [tw::um [expr {$yt-$ww/2.0}]] [tw::um [expr {$tx+$ww/2.0+0.5}]] [tw::um [expr {$yt+$ww/2.0}]]
+        erase via3
+        erase m3
+        if {$ri eq $keep} {
+            tw::R m3 [expr {$xe-0.5}] [expr {$yt-0.15}] [expr {$tx}] [expr {$yt+0.15}]
+            set ykeep $yt
+        }
+    }
+    box values [tw::um [expr {$tx-$ww/2.0-0.3}]] [tw::um [expr {$tya-$ww/2.0-0.7}]] [tw::um [expr {$tx+$ww/2.0+0.3}]] [tw::um [expr {$tyb+$ww/2.0+0.7}]]
+    erase via3
+    erase m4
+    if {[info exists ykeep]} {
+        tw::R m4 [expr {$tx-0.15}] [expr {$ykeep-1.6}] [expr {$tx+0.15}] [expr {$ykeep+1.6}]
+        tw::via v3 $tx $ykeep
+        dict set tw::trunk_info(lna_core) $n [list $tx [expr {$ykeep-1.0}] [expr {$ykeep+1.0}]]
+    }
+}
+cut_tails ntank $rowCN
+cut_tails ntankd $rowCN
+cut_tails d1
+cut_tails in $rowCT
+# the parent places the cell by its bounding box: take it again after the straps
+select top cell
+set tw::trunk_info(lna_core:bbox) [box values]
+select clear
+set tw::WIDE {}; set tw::CAPRF 0; set tw::PTRW 1.20
 save lna_core
 
 # ---------------------------------------------------------------- cell lna (the whole)
