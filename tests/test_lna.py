@@ -27,8 +27,9 @@ def test_trim_codes_reported_and_in_range(figs):
     the minimum of the three per-channel values."""
     irs = []
     for fc in ("2400.0", "2441.8", "2483.5"):
-        k, t = figs[f"trim_sca_{fc}MHz"], figs[f"trim_tail_{fc}MHz"]
+        k, kd, t = figs[f"trim_sca_{fc}MHz"], figs[f"trim_scad_{fc}MHz"], figs[f"trim_tail_{fc}MHz"]
         assert 0 <= k < lna.SCA_CODES and k == int(k)
+        assert 0 <= kd < lna.SCA_CODES and kd == int(kd)
         assert 0 <= t < lna.TAIL_CODES and t == int(t)
         irs.append(figs[f"ir_db_{fc}MHz"])
     assert figs["image_rejection_db"] == pytest.approx(min(irs))
@@ -51,7 +52,12 @@ def test_planted_fault_halved_negative_gm_fails_image_rejection():
     d.mkdir(parents=True, exist_ok=True)
     sch = d / "lna_core_fault.sch"
     sch.write_text(faulty)
-    incs = [lna.spiral_lib(), lna.core_netlist("schematic", sch)]
-    trims, table = lna.choose_trim(corners.get("tt"), incs, True)
-    ir = min(table[(t, k, ch)][0] - table[(t, k, ch)][1] for ch, (k, t) in trims.items())
+    incs = lna.includes("schematic", sch)
+    from twnotch.runner import SimulationError
+    try:
+        trims, table = lna.choose_trim(corners.get("tt"), incs, True, tag="_fault")
+    except SimulationError as e:          # no code pair's zero reachable with a DAC code: no trim at all
+        assert "reaches" in str(e) or "no notch zero" in str(e), e
+        return
+    ir = min(table[(t, k, kd, ch)][0] - table[(t, k, kd, ch)][1] for ch, (k, kd, t) in trims.items())
     assert not ROWS["image_rejection_db"].passes(ir), f"halved negative-Gm still gives {ir:.1f} dB image rejection"

@@ -72,14 +72,14 @@ C {spiral.sym} 500 500 0 0 {name=Ln model=sp_ln spiceprefix=X}
 C {lab_pin.sym} 500 470 0 0 {name=l_Ln_p1 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 500 530 0 0 {name=l_Ln_p2 sig_type=std_logic lab=ntank}
 C {lab_pin.sym} 520 500 0 0 {name=l_Ln_sub sig_type=std_logic lab=gnd}
-C {sg13g2_pr/cap_cmim.sym} 750 500 0 0 {name=Cn w=34e-6 l=34e-6 m=1 model=cap_cmim spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 750 500 0 0 {name=Cn w=34.4e-6 l=34.4e-6 m=1 model=cap_cmim spiceprefix=X}
 C {lab_pin.sym} 750 470 0 0 {name=l_Cn_c0 sig_type=std_logic lab=ntank}
 C {lab_pin.sym} 750 530 0 0 {name=l_Cn_c1 sig_type=std_logic lab=gnd}
 C {spiral.sym} 1000 500 0 0 {name=Lnd model=sp_lnd spiceprefix=X}
 C {lab_pin.sym} 1000 470 0 0 {name=l_Lnd_p1 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1000 530 0 0 {name=l_Lnd_p2 sig_type=std_logic lab=ntankd}
 C {lab_pin.sym} 1020 500 0 0 {name=l_Lnd_sub sig_type=std_logic lab=gnd}
-C {sg13g2_pr/cap_cmim.sym} 1250 500 0 0 {name=Cnd w=34e-6 l=34e-6 m=1 model=cap_cmim spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1250 500 0 0 {name=Cnd w=34.4e-6 l=34.4e-6 m=1 model=cap_cmim spiceprefix=X}
 C {lab_pin.sym} 1250 470 0 0 {name=l_Cnd_c0 sig_type=std_logic lab=ntankd}
 C {lab_pin.sym} 1250 530 0 0 {name=l_Cnd_c1 sig_type=std_logic lab=gnd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 750 0 0 {name=M3 w=80u l=0.13u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}

@@ -85,6 +85,43 @@ def cmd_check(args) -> int:
     return 0 if all(r["passed"] for r in out) else 1
 
 
+def cmd_trim(args) -> int:
+    from . import corners, trim
+    rec = trim.trim_corner(corners.get(args.corner), short=not args.full, view=args.view, osc=not args.no_osc)
+    if args.json:
+        _print(rec, True)
+    else:
+        for k, v in rec.items():
+            print(f"  {k:24} {v}")
+    return 1 if rec.get("oscillates") else 0
+
+
+def cmd_trim_table(args) -> int:
+    from . import corners, trim
+    rec = trim.trim_table(corners.get(args.corner), short=not args.full, out=args.out)
+    if args.json:
+        _print(rec, True)
+    else:
+        print(f"trim table written to {args.out}: {rec['covered']} of {rec['channels']} channels >= "
+              f"{rec['limit_db']} dB (min {rec['min_db']:.1f} dB)")
+    return 0
+
+
+def cmd_trim_mc(args) -> int:
+    from . import trim
+    png = None if args.no_png else str(env.REPO / "docs" / "img" / f"trim_mc_{'full' if args.full else 'short'}.png")
+    rec = trim.monte_carlo(args.corner, short=not args.full, runs=args.runs, png=png)
+    out = env.BUILD / "results" / "trim_mc" / f"{rec['corner']}_{'full' if args.full else 'short'}.json"
+    out.parent.mkdir(parents=True, exist_ok=True)
+    out.write_text(json.dumps(rec, indent=1, default=float))
+    if args.json:
+        _print(rec, True)
+    else:
+        print(f"{rec['corner']}: {rec['passing']} of {rec['runs']} runs >= 35 dB after trim "
+              f"(min {rec['min_db']:.1f} dB, median {rec['median_db']:.1f} dB); {out}")
+    return 0 if rec["passing"] == rec["runs"] else 1
+
+
 def cmd_test(args) -> int:
     from . import flow
     return flow.test(args)
@@ -117,6 +154,22 @@ def build_parser() -> argparse.ArgumentParser:
     sp.add_argument("--corner", default="tt")
     sp.add_argument("--short", action="store_true", help="short form (coarser steps)")
     sp.add_argument("--view", default="schematic", choices=("schematic", "layout"))
+    sp = add("trim", cmd_trim, "trim search at one corner: SCA and tail DAC codes of maximum image rejection at "
+             "the band centre, with the start-up check at the chosen and neighbouring codes")
+    sp.add_argument("--corner", default="tt")
+    sp.add_argument("--full", action="store_true", help="full-form benches (default: short form)")
+    sp.add_argument("--view", default="schematic", choices=("schematic", "layout"))
+    sp.add_argument("--no-osc", action="store_true", help="skip the start-up (oscillation) check")
+    sp = add("trim-table", cmd_trim_table, "trim of every 1 MHz channel 2400-2483 MHz -> docs/trim-table.md")
+    sp.add_argument("--corner", default="tt")
+    sp.add_argument("--full", action="store_true")
+    sp.add_argument("--out", default=str(env.REPO / "docs" / "trim-table.md"))
+    sp = add("trim-mc", cmd_trim_mc, "trimmed image rejection Monte Carlo (mismatch, fixed seed, every run "
+             "re-trimmed); short 4 runs, --full 40; histogram docs/img/trim_mc_<form>.png")
+    sp.add_argument("--corner", default="tt")
+    sp.add_argument("--full", action="store_true")
+    sp.add_argument("--runs", type=int, default=None)
+    sp.add_argument("--no-png", action="store_true")
     sp = add("check", cmd_check, "compare every result with the spec; non-zero exit on any fail")
     sp.add_argument("--spec-dir", default=None)
     sp.add_argument("--blocks", default=None, help="comma-separated blocks (default: all in spec)")

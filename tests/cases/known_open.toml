@@ -3,26 +3,27 @@
 # so that it is taken off this list. Nothing here changes a limit or hides a figure: the check table
 # and the datasheet show these rows as FAIL.
 
+
 [[open]]
-block = "lna"
-figure = "image_rejection_db"
+block = "sca"
+figure = "notch_step_mhz"
+corner = "tt"
+view = "schematic"
+issue = 5
+why = "the 4+4-bit segmented zero lattice keeps gaps of 2-3 MHz (segment boundaries) where >= 35 dB needs a zero every 1.4 MHz; 77 of 84 channels reach 35 dB at tt (docs/trim-table.md); needs a 5th fine bit"
+
+[[open]]
+block = "sca"
+figure = "notch_step_mhz"
 corner = "ss_85_lo"
 view = "schematic"
 issue = 5
-why = "4-bit SCA steps (~21 MHz) cannot land every channel's image on a notch once the MIM corner shifts the grid; needs a finer array"
+why = "as at tt (largest gap in the band 2.4 MHz)"
 
 [[open]]
-block = "lna"
-figure = "image_rejection_db"
+block = "sca"
+figure = "notch_step_mhz"
 corner = "ff_m40_hi"
 view = "schematic"
 issue = 5
-why = "as at ss_85_lo; at ff the array also runs out of range (code 15)"
-
-[[open]]
-block = "lna"
-figure = "iip3_dbm"
-corner = "ff_m40_hi"
-view = "schematic"
-issue = 4
-why = "IM3 slope 2.69 at -45..-35 dBm: not weakly nonlinear there (or a resampling floor); the slope check refuses to extrapolate"
+why = "as at tt (largest gap in the band 2.8 MHz)"

@@ -27,18 +27,10 @@ while i < np
   let v1 = b1*$vdd
   let v2 = b2*$vdd
   let v3 = b3*$vdd
-  let w0 = (1-b0)*$vdd
-  let w1 = (1-b1)*$vdd
-  let w2 = (1-b2)*$vdd
-  let w3 = (1-b3)*$vdd
   alter vb0 dc = $&v0
   alter vb1 dc = $&v1
   alter vb2 dc = $&v2
   alter vb3 dc = $&v3
-  alter vn0 dc = $&w0
-  alter vn1 dc = $&w1
-  alter vn2 dc = $&w2
-  alter vn3 dc = $&w3
   let b0 = kd - 2*floor(kd/2)
   let b1 = floor(kd/2) - 2*floor(kd/4)
   let b2 = floor(kd/4) - 2*floor(kd/8)
@@ -47,18 +39,10 @@ while i < np
   let v1 = b1*$vdd
   let v2 = b2*$vdd
   let v3 = b3*$vdd
-  let w0 = (1-b0)*$vdd
-  let w1 = (1-b1)*$vdd
-  let w2 = (1-b2)*$vdd
-  let w3 = (1-b3)*$vdd
   alter vd0 dc = $&v0
   alter vd1 dc = $&v1
   alter vd2 dc = $&v2
   alter vd3 dc = $&v3
-  alter ve0 dc = $&w0
-  alter ve1 dc = $&w1
-  alter ve2 dc = $&w2
-  alter ve3 dc = $&w3
   tran $tstep $tstop 0 $tstep
   linearize v(ntank)
   write osc_$&const.i v(ntank)

@@ -1,9 +1,10 @@
 * lna_trim.spice -- trim table: gain at a channel's RF and image (f_RF - 2 IF) frequencies for a list of
 * (tail code, SCA code, channel) points, all in one ngspice run (the operating point is re-solved per point).
 * Same source, board and probe load as lna_ac.spice (gain = v(padout) per volt of available voltage).
-* The caller sets: itoff, itlsb (tail DAC current = itoff + code x itlsb into itail), the channel
-* frequencies fc0..fc2 and fif, and (in its own .control text, run before this one) the point list as
-* vectors tl (tail codes), kl (notch SCA codes), kdl (dummy SCA codes), cl (channels) in the const plot.
+* The caller sets: itoff, itlsb (tail DAC current = itoff + code x itlsb into itail) and fif, and (in its
+* own .control text, run before this one) the channel RF frequencies as vector fcl (Hz) and the point list
+* as vectors tl (tail codes), kl (notch SCA codes), kdl (dummy SCA codes), cl (channel index into fcl), all
+* in the const plot.
 * Output trim.txt, one line per point: TRIM tail sca scad channel gRF gIM (dB).
 * (ac lin 3 from the image to the RF frequency: points 0 and 2 are used.)
 .include lna_board.spice
@@ -13,10 +14,7 @@ Cprobe padout 0 0.1p
 Rprobe padout 0 100k
 .control
 setplot const
-let fcs = vector(3)
-let fcs[0] = $fc0
-let fcs[1] = $fc1
-let fcs[2] = $fc2
+let fcs = fcl
 let fim = fcs - 2*$fif
 let np = length(tl)
 echo "# tail sca scad channel gRF gIM" > trim.txt
@@ -36,18 +34,10 @@ while i < np
   let v1 = b1*$vdd
   let v2 = b2*$vdd
   let v3 = b3*$vdd
-  let w0 = (1-b0)*$vdd
-  let w1 = (1-b1)*$vdd
-  let w2 = (1-b2)*$vdd
-  let w3 = (1-b3)*$vdd
   alter vb0 dc = $&v0
   alter vb1 dc = $&v1
   alter vb2 dc = $&v2
   alter vb3 dc = $&v3
-  alter vn0 dc = $&w0
-  alter vn1 dc = $&w1
-  alter vn2 dc = $&w2
-  alter vn3 dc = $&w3
   let b0 = kd - 2*floor(kd/2)
   let b1 = floor(kd/2) - 2*floor(kd/4)
   let b2 = floor(kd/4) - 2*floor(kd/8)
@@ -56,18 +46,10 @@ while i < np
   let v1 = b1*$vdd
   let v2 = b2*$vdd
   let v3 = b3*$vdd
-  let w0 = (1-b0)*$vdd
-  let w1 = (1-b1)*$vdd
-  let w2 = (1-b2)*$vdd
-  let w3 = (1-b3)*$vdd
   alter vd0 dc = $&v0
   alter vd1 dc = $&v1
   alter vd2 dc = $&v2
   alter vd3 dc = $&v3
-  alter ve0 dc = $&w0
-  alter ve1 dc = $&w1
-  alter ve2 dc = $&w2
-  alter ve3 dc = $&w3
   let fa = fim[ch]
   let fb = fcs[ch]
   ac lin 3 $&fa $&fb

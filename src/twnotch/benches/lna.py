@@ -10,6 +10,7 @@ import re
 from pathlib import Path
 
 import numpy as np
+from scipy.interpolate import CubicSpline
 
 from .. import env
 from ..corners import Corner
@@ -27,32 +28,35 @@ IF = 110e6
 # inductor.md: Q is an upper estimate), so every spiral gets an extra series R = QEXTRA x its model Rs,
 # i.e. Q x 1/(1 + QEXTRA) = 0.8 x model Q at 2.4 GHz.
 QEXTRA = 0.25
-# SCA stand-in (design/lna/tb/lna_board.spice, subckt sca4): 4-bit binary, bit k = 2^k x SCA_CU of cap_cmim
-# in series with a 2^k x SCA_SWU sg13_lv_nmos switch.  Same code on the notch and dummy tanks.
-SCA_CU = 50e-15            # unit (LSB) MIM capacitance, F (drawn square, kit 1.5 fF/um^2 area term)
-SCA_SWU = 6e-6             # unit switch width, m (L = 0.13 um)
+# SCA: the real design/sca/sca.sch (4-bit binary, its own wc/wsw defaults), one array on ntank and one on
+# ntankd (design/lna/tb/lna_board.spice), coded independently (docs/sca.md: why the trim uses both codes).
 SCA_CODES = 16
 # Tail DAC (port itail, current into the Mtd diode; tail = 20 x itail): code t -> TAIL_I0 + t x TAIL_LSB
 TAIL_I0, TAIL_LSB, TAIL_CODES = 8e-6, 0.25e-6, 64     # 6-bit DAC, 8.00-23.75 uA
 TMAX_DIV = 1               # two-tone: simulator max step = record step / TMAX_DIV
+NPTS_FULL = 16384          # two-tone record points, full form (3 MHz spacing: 20.3 ps grid, 20 per RF cycle)
+SETTLE_FULL = 100e-9       # two-tone settling before the record, full form
 SETTLE_SHORT = 20e-9       # two-tone settling before the record, short form (40 and 150 ns gave the same IM3)
 MAX_PROCS = 3              # at most three ngspice processes at once (shared machine)
 BOARD = dict(lg=6e-9, qg=40, cpad=31e-15, lbw=1e-9, rbw=0.2)
+# The two arrays' instance parameters (design/sca/sca.sch: unit-cap side wc, switch width per unit wsw), as
+# drawn in lna_core's parent: notch tank = fine segment, dummy tank = coarse segment (docs/sca.md).
+SCA_NOTCH = dict(wc=2.9e-6, wsw=3.0e-6)
+SCA_DUMMY = dict(wc=7.5e-6, wsw=20e-6)       # = the symbol's defaults (design/sca/sca.sym)
+BOARD.update(scan_wc=SCA_NOTCH["wc"], scan_wsw=SCA_NOTCH["wsw"], scad_wc=SCA_DUMMY["wc"], scad_wsw=SCA_DUMMY["wsw"])
 # cpad: 80x80 um bond pad (kit sg13g2_bondpad.lib default size=80u) in TopMetal2 over substrate,
 # area 3.233 aF/um^2 and fringe 31.175 aF/um (kit magic ihp-sg13g2-extract.tech, "topmetal2->subs"):
 # 6400*3.233 + 320*31.175 aF = 30.7 fF.
 
 
 def sca_params(code: int, coded: int | None = None) -> dict:
-    """Bench parameters of the two SCA stand-ins: notch-tank code `code`, dummy-tank code `coded`."""
+    """Bench parameters of the two SCAs (code bits): notch-tank code `code`, dummy-tank code `coded`."""
     coded = code if coded is None else coded
     for c in (code, coded):
         if not 0 <= c < SCA_CODES:
             raise ValueError(f"SCA code {c} outside 0..{SCA_CODES - 1}")
     p = {f"sb{k}": (code >> k) & 1 for k in range(4)}
     p.update({f"sd{k}": (coded >> k) & 1 for k in range(4)})
-    p.update({f"scaw{k}": round(math.sqrt(SCA_CU * 2 ** k / 1.5e-15), 2) * 1e-6 for k in range(4)})
-    p["swu"] = SCA_SWU
     return p
 
 
@@ -114,11 +118,17 @@ def core_netlist(view: str = "schematic", sch: Path | None = None) -> Path:
     return out
 
 
+def includes(view: str = "schematic", sch: Path | None = None) -> list[Path]:
+    """The netlists every LNA bench includes: spiral models, the SCA (design/sca/sca.sch) and lna_core."""
+    from . import sca
+    return [spiral_lib(), sca.netlists(), core_netlist(view, sch)]
+
+
 def _run(bench, c, incs, params, short, tag, extra=""):
     p = dict(BOARD)
     p.update(params)
     return run_deck(TB / bench, c, name=f"lna/{Path(bench).stem}{tag}/{c.name}", includes=incs,
-                    params=p, short=short, pads=True, timeout=900,
+                    params=p, short=short, pads=True, timeout=900 if short else 7200,
                     extra_text=extra)
 
 
@@ -127,13 +137,15 @@ def _db(x):
 
 
 # ---- individual benches (module-level so the process pool can pickle them) ----
-def job_trim(c, incs, short, points, tag=""):
-    """One ngspice run: gain (dB) at the channel's RF and image for each point (tail, sca, scad, channel).
-    Returns {(tail, sca, scad, ch): (gRF, gIM)}."""
+def job_trim(c, incs, short, points, tag="", fcs=BAND, seed=None):
+    """One ngspice run: gain (dB) at the channel's RF and image for each point (tail, sca, scad, channel),
+    channel = index into the RF frequencies fcs.  Returns {(tail, sca, scad, ch): (gRF, gIM)}."""
     p = trim_params(0, 0, 0)
-    p.update(itoff=TAIL_I0, itlsb=TAIL_LSB, fc0=BAND[0], fc1=BAND[1], fc2=BAND[2], fif=IF)
+    p.update(itoff=TAIL_I0, itlsb=TAIL_LSB, fif=IF)
     pts = list(points)
-    extra = _compose(tl=[q[0] for q in pts], kl=[q[1] for q in pts], kdl=[q[2] for q in pts], cl=[q[3] for q in pts])
+    fcl = [round(f) for f in fcs] + [round(fcs[-1])] * (len(fcs) < 2)     # a 1-element vector is a scalar
+    extra = seed_text(seed) + _compose(fcl=fcl, tl=[q[0] for q in pts], kl=[q[1] for q in pts],
+                     kdl=[q[2] for q in pts], cl=[q[3] for q in pts])
     r = _run("lna_trim.spice", c, incs, p, short, tag, extra)
     out = {}
     for line in (r.run_dir / "trim.txt").read_text().splitlines():
@@ -146,45 +158,26 @@ def job_trim(c, incs, short, points, tag=""):
     return out
 
 
+def seed_text(seed) -> str:
+    """Monte Carlo: a .control block run first that re-draws the kit's mismatch parameters from `seed`
+    (the corner must use the *_mismatch sections); every deck of one run gets the same draw."""
+    return "" if seed is None else f".control\nsetseed {int(seed)}\nreset\n.endc\n"
+
+
 def _compose(**vecs) -> str:
     """A .control block (run before the bench's own) defining integer vectors in the const plot."""
     return (".control\nsetplot const\n" + "".join(f"compose {n} values {' '.join(str(int(x)) for x in v)}\n"
                                                   for n, v in vecs.items()) + ".endc")
 
 
-IR_TARGET = 35.0           # dB: a channel whose best code misses this also gets its neighbour codes swept
-
-
-def choose_trim(c, incs, short, t_nom=16) -> tuple[dict, dict]:
-    """Per-channel trim (SCA code on both tanks, tail DAC code) from a per-code rejection table:
-    1. every SCA code at the nominal tail code t_nom (12 uA): the image lands on one code per channel;
-    2. that code at every tail code (the tail sets the tank's net loss and pulls the notch by a few MHz,
-       the rejection peak is 1-3 tail codes wide); 3. only if a channel is still below IR_TARGET, its two
-       neighbour codes at every tail code.  Each point is simulated once, ~240 points in all (one ngspice
-       run per channel and stage); the choice is the maximum rejection.
-    Returns ({channel: (sca, tail)}, {(tail, sca, ch): (gRF dB, gIM dB)})."""
-    table = {}
-
-    def run(groups, tag):
-        jobs = []
-        for i, points in enumerate(groups):
-            pts = sorted({p for p in points if p not in table and 0 <= p[0] < TAIL_CODES and 0 <= p[1] < SCA_CODES})
-            if pts:
-                jobs.append((job_trim, (c, incs, short, [(t, k, k, ch) for t, k, ch in pts], f"{tag}{i}"), {}))
-        for got in parallel(jobs, max_workers=MAX_PROCS):
-            table.update({(t, k, ch): v for (t, k, _, ch), v in got.items()})
-
-    ir = lambda p: table[p][0] - table[p][1]
-    best = lambda: {ch: max((p for p in table if p[2] == ch), key=ir) for ch in range(3)}
-    run([[(t_nom, k, ch) for k in range(SCA_CODES)] for ch in range(3)], "_s1_")
-    b = best()
-    run([[(t, b[ch][1], ch) for t in range(TAIL_CODES)] for ch in range(3)], "_s2_")
-    b = best()
-    weak = [ch for ch in range(3) if ir(b[ch]) < IR_TARGET]
-    if weak:
-        run([[(t, b[ch][1] + dk, ch) for t in range(TAIL_CODES)] for ch in weak for dk in (-1, 1)], "_s3_")
-        b = best()
-    return {ch: (p[1], p[0]) for ch, p in b.items()}, table
+def choose_trim(c, incs, short, fcs=BAND, zmap=None, tag="") -> tuple[dict, dict]:
+    """Per-channel trim (notch SCA code, dummy SCA code, tail DAC code) by twnotch.trim: the notch zero of
+    every code pair located from two sweeps, then the nearest pairs at the tail codes around their zero
+    simulated at the channel's RF and image; the choice is the maximum rejection.
+    Returns ({channel: (sca, scad, tail)}, {(tail, sca, scad, ch): (gRF dB, gIM dB)})."""
+    from .. import trim
+    zmap = zmap if zmap is not None else trim.zero_map(c, incs, short, tag=tag)
+    return trim.search(c, incs, short, fcs, zmap, tag=tag)
 
 
 def job_sp(c, incs, short, trim, tag=""):
@@ -230,20 +223,21 @@ def job_tone(c, incs, short, trim, pin_dbm):
     if short:
         df, f1, f2, npts, tsettle = 20e6, 2420e6, 2440e6, 4096, SETTLE_SHORT
     else:
-        df, f1, f2, npts, tsettle = 3e6, 2439e6, 2442e6, 32768, 300e-9
+        df, f1, f2, npts, tsettle = 3e6, 2439e6, 2442e6, NPTS_FULL, SETTLE_FULL
     ain = math.sqrt(10 ** (pin_dbm / 10) * 1e-3 * 8 * 50)   # EMF amplitude: Pavail = A^2/(8 Rs)
     tstep = 1 / (df * npts)
     tstop = tsettle + 1 / df
     r = _run("lna_iip3.spice", c, incs, {**trim_params(*trim), "ain": ain,
                                         "f1": f1, "f2": f2, "tstep": tstep, "tstop": tstop, "tmax": tstep / TMAX_DIV,
-                                        "tsettle": tsettle}, short, f"_{pin_dbm:+.0f}")
-    t = r.vec("lna_iip3.raw", "time")
-    v = r.vec("lna_iip3.raw", "v(padout)")
-    sel = t >= tsettle - 1e-15
-    t, v = t[sel], v[sel]
-    v = v[:npts]
-    if len(v) < npts:
-        raise SimulationError(f"lna two-tone: record has {len(v)} of {npts} points")
+                                        "tsettle": tsettle - 4 * tstep}, short, f"_{pin_dbm:+.0f}")   # save from a little before the record
+    t = np.real(r.vec("lna_iip3.raw", "time"))
+    v = np.real(r.vec("lna_iip3.raw", "v(padout)"))
+    grid = tsettle + np.arange(npts) * tstep
+    if len(t) < 16 or t[0] > grid[0] + 1e-15 or t[-1] < grid[-1] - 1e-15:
+        raise SimulationError(f"lna two-tone: the solution covers {t[0] if len(t) else 0:.4g}..{t[-1] if len(t) else 0:.4g} s, "
+                              f"the record needs {grid[0]:.4g}..{grid[-1]:.4g} s")
+    keep = np.concatenate(([True], np.diff(t) > 0))           # ngspice repeats breakpoint times
+    v = CubicSpline(t[keep], v[keep])(grid)                    # cubic: linear interpolation left a spur floor
     spec = np.abs(np.fft.rfft(v)) * 2 / len(v)                 # rectangular window, whole periods
     fbin = np.fft.rfftfreq(len(v), tstep)
     amp = lambda fq: float(spec[np.argmin(np.abs(fbin - fq))])
@@ -253,14 +247,14 @@ def job_tone(c, incs, short, trim, pin_dbm):
 
 
 def job_osc(c, incs, short, states, tag=""):
-    """Kick response of the notch tank for each (sca, tail) trim state, all in one ngspice run.
+    """Kick response of the notch tank for each (sca, scad, tail) trim state, all in one ngspice run.
     Ratio = peak |v(ntank)| in the last 5 ns / peak 3-8 ns (< 1: the tank rings down); run 15 ns (short), 200 ns (full)."""
     tstop = 15e-9 if short else 200e-9
     tstep = 1 / (2.2e9 * 8)
     p = trim_params(0, 0, 0)
     p.update(itoff=TAIL_I0, itlsb=TAIL_LSB, tstep=tstep, tstop=tstop)
     r = _run("lna_osc.spice", c, incs, p, short, tag,
-             extra=_compose(tl=[s[1] for s in states], kl=[s[0] for s in states], kdl=[s[0] for s in states]))
+             extra=_compose(tl=[s[2] for s in states], kl=[s[0] for s in states], kdl=[s[1] for s in states]))
     out = []
     for i, st in enumerate(states):
         t = np.real(r.vec(f"osc_{i}", "time"))
@@ -268,7 +262,8 @@ def job_osc(c, incs, short, states, tag=""):
         v = v - np.median(v[t > tstop - 10e-9])
         early = np.abs(v[(t > 3e-9) & (t < 8e-9)]).max()
         late = np.abs(v[t > tstop - 5e-9]).max()
-        out.append({"sca": st[0], "tail": st[1], "ratio": float(late / max(early, 1e-12)), "early_v": float(early)})
+        out.append({"sca": st[0], "scad": st[1], "tail": st[2], "ratio": float(late / max(early, 1e-12)),
+                    "early_v": float(early)})
     return out
 
 
@@ -284,15 +279,15 @@ def iip3_from(points) -> tuple[float, float, float]:
 
 
 def measure(corner: Corner, short: bool = True, view: str = "schematic", sch=None, detail=None) -> dict:
-    incs = [spiral_lib(), core_netlist(view, sch)]
+    incs = includes(view, sch)
     trims, table = choose_trim(corner, incs, short)
-    st = {ch: (k, k, t) for ch, (k, t) in trims.items()}          # (notch code, dummy code, tail code)
+    st = dict(trims)                                               # (notch code, dummy code, tail code)
     ctr = st[1]
     pins = [-45.0, -40.0, -35.0]
-    tmax = max(t for _, t in trims.values())
-    states = [(k, t) for t in (tmax, min(tmax + 1, TAIL_CODES - 1)) for k in range(SCA_CODES)]
-    jobs = [(job_osc, (corner, incs, short, states[:SCA_CODES], "_a"), {}),
-            (job_osc, (corner, incs, short, states[SCA_CODES:], "_b"), {}),
+    states = osc_states(trims)
+    half = (len(states) + 1) // 2
+    jobs = [(job_osc, (corner, incs, short, states[:half], "_a"), {}),
+            (job_osc, (corner, incs, short, states[half:], "_b"), {}),
             (job_sp, (corner, incs, short, ctr), {})]
     jobs += [(job_ac, (corner, incs, short, st[ch], f"_ch{ch}"), {}) for ch in range(3)]
     jobs += [(job_tone, (corner, incs, short, ctr, p), {}) for p in pins]
@@ -301,7 +296,7 @@ def measure(corner: Corner, short: bool = True, view: str = "schematic", sch=Non
     osc, sp, acs, tones, cur = res[0] + res[1], res[2], res[3:6], res[6:9], res[9]
     ac = acs[1]                                                    # NF at the centre-channel trim
     iip3, slope, iip3_raw = iip3_from(tones)
-    ch = {i: table[(trims[i][1], trims[i][0], i)] for i in range(3)}
+    ch = {i: table[(trims[i][2], trims[i][0], trims[i][1], i)] for i in range(3)}
     out = {
         "voltage_gain_db": min(g[0] for g in ch.values()),
         "nf_db": ac["nf_db_max"],
@@ -314,17 +309,18 @@ def measure(corner: Corner, short: bool = True, view: str = "schematic", sch=Non
         "osc_decay_ratio": max(o["ratio"] for o in osc),
         # information (no spec row)
         "s21_db_centre": sp["s21_db_centre"], "s22_db": sp["s22_db"], "k_min": sp["k_min"],
-        "im3_slope": slope, "iip3_dbm_unchecked": iip3_raw, "trim_points_simulated": len(table),
+        "im3_slope": slope, "iip3_dbm_unchecked": iip3_raw, "trim_points_simulated": len(table) + 2 * len(_trim_pairs()),
     }
     for i, fc in enumerate(BAND):
         m = f"{fc / 1e6:.1f}MHz"
         out[f"ir_db_{m}"] = ch[i][0] - ch[i][1]
         out[f"gain_db_{m}"] = ch[i][0]
         out[f"trim_sca_{m}"] = trims[i][0]
-        out[f"trim_tail_{m}"] = trims[i][1]
-        out[f"trim_itail_ua_{m}"] = tail_current(trims[i][1]) * 1e6
+        out[f"trim_scad_{m}"] = trims[i][1]
+        out[f"trim_tail_{m}"] = trims[i][2]
+        out[f"trim_itail_ua_{m}"] = tail_current(trims[i][2]) * 1e6
     det = dict(sp=sp, ac=ac, acs=acs, tones=tones, osc=osc, trims={str(k): v for k, v in trims.items()},
-               table={f"{k[0]},{k[1]},{k[2]}": v for k, v in table.items()}, figures=out)
+               table={",".join(map(str, k)): v for k, v in table.items()}, figures=out)
     if detail is not None:
         detail.update(det)
     # the curves behind the figures, for docs/lna.md plots (build/, not committed)
@@ -337,6 +333,24 @@ def measure(corner: Corner, short: bool = True, view: str = "schematic", sch=Non
         print(f"lna two-tone at {corner.name}: IM3 slope {slope:.2f} dB/dB is not 3 +/- 0.3 at Pin {pins} dBm "
               f"(unchecked extrapolation {iip3_raw:.1f} dBm); iip3_dbm not reported", flush=True)
     return out
+
+
+def _trim_pairs():
+    from .. import trim
+    return trim.pairs()
+
+
+def osc_states(trims: dict) -> list[tuple[int, int, int]]:
+    """Start-up states: every notch code with the dummy on the same code at the highest chosen tail code
+    plus one, and each channel's trim with the tail one code up and either array one code off."""
+    tmax = min(max(t for _, _, t in trims.values()) + 1, TAIL_CODES - 1)
+    st = [(k, k, tmax) for k in range(SCA_CODES)]
+    for k, kd, t in trims.values():
+        t1 = min(t + 1, TAIL_CODES - 1)
+        for a, b in ((k, kd), (k - 1, kd), (k + 1, kd), (k, kd - 1), (k, kd + 1)):
+            if 0 <= a < SCA_CODES and 0 <= b < SCA_CODES and (a, b, t1) not in st:
+                st.append((a, b, t1))
+    return st
 
 
 def _current(c, incs, short, trim) -> float:
@@ -360,8 +374,8 @@ def plots(detail_json: Path, out_dir: Path) -> list[Path]:
     fig, ax = plt.subplots(figsize=(5, 3.2), dpi=100)
     for ch, (a, fc) in enumerate(zip(d["acs"], BAND)):
         f, g = np.array(a["_f"]) / 1e6, np.array(a["_g"])
-        k, t = d["trims"][str(ch)]
-        ln, = ax.plot(f, g, lw=1, label=f"{fc / 1e6:.1f} MHz trim (SCA {k}, tail {t})")
+        k, kd, t = d["trims"][str(ch)]
+        ln, = ax.plot(f, g, lw=1, label=f"{fc / 1e6:.1f} MHz trim (SCA {k}/{kd}, tail {t})")
         ax.axvline((fc - 2 * IF) / 1e6, color=ln.get_color(), ls=":", lw=0.8)
         ax.axvline(fc / 1e6, color=ln.get_color(), ls="--", lw=0.6)
     ax.axvspan(BAND[0] / 1e6, BAND[2] / 1e6, color="0.9")

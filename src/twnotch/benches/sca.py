@@ -1,8 +1,10 @@
 """Switchable capacitor array benches (issue 5): design/sca/sca.sch, bench design/sca/tb/sca_ac.spice.
 
 measure() runs the array at all 16 codes at once (one AC analysis, 2.22 GHz = the image) and returns
-C(code) and Q(code) figures named as the rows of spec/sca.toml. The two notch rows
-(notch_tuning_range_mhz, notch_step_mhz) need the LNA and are measured by the trim search later.
+C(code) and Q(code) figures named as the rows of spec/sca.toml: the coarse segment (the symbol's defaults,
+on the dummy tank) under the sca_* names, the fine segment (instance parameters of the notch-tank array,
+twnotch.benches.lna.SCA_NOTCH) under sca_fine_*. The two notch rows (notch_tuning_range_mhz,
+notch_step_mhz) come from the LNA with both arrays (design/sca/tb/notch_tuning.spice, twnotch.trim).
 
 The unit-cap side `wc` and unit switch width `wsw` are parameters of the schematic (its symbol's
 template holds the defaults); netlists() writes the .subckt with those defaults, as xschem does when
@@ -99,11 +101,17 @@ def figures(s) -> dict:
             "sca_c_ratio": float(c[0] / c[-1])}
 
 
-def measure(corner, short: bool = True, view: str = "schematic", detail: bool = False) -> dict:
+def measure(corner, short: bool = True, view: str = "schematic", detail: bool = False, notch: bool = True) -> dict:
     if isinstance(corner, str):
         corner = C.get(corner)
     s = sweep(corner, short, view=view)
     figs = figures(s)
+    from . import lna
+    fine = figures(sweep(corner, short, wc=f"{lna.SCA_NOTCH['wc'] * 1e6:g}u", wsw=f"{lna.SCA_NOTCH['wsw'] * 1e6:g}u", view=view))
+    figs.update({k.replace("sca_", "sca_fine_"): v for k, v in fine.items()})
+    if notch:
+        from .. import trim
+        figs.update(trim.tuning(corner, short)[0])
     if detail:
         figs.update({"_c_pf": s["c_pf"], "_q": s["q"], "_f": s["f"], "_Y": s["Y"]})
     return figs

@@ -30,6 +30,9 @@ Both create `.venv` from `python3` on first use and install the package. `PDK` i
 | `twnotch corners` | the corner records (MOS/RES/CAP sections, temperature, supply) and the sets |
 | `twnotch hand` | hand analysis from ngspice sweeps of the kit's devices |
 | `twnotch bench <block> --corner C [--short] [--view layout]` | runs a block's benches, writes `build/results/<block>/<view>/<corner>.json` |
+| `twnotch trim --corner C [--full]` | trim search at one corner: notch/dummy SCA codes and tail DAC code of maximum rejection at the band centre, start-up check at the chosen and all neighbouring codes (src/twnotch/trim.py) |
+| `twnotch trim-table [--corner C]` | trim of every 1 MHz channel 2400-2483 MHz -> docs/trim-table.md |
+| `twnotch trim-mc [--full]` | trimmed-rejection Monte Carlo (mismatch, seed 5005, 4 / 40 runs, each re-trimmed), histogram docs/img/trim_mc_<form>.png |
 | `twnotch check [--corners short|full] [--blocks ...]` | every result against the spec; non-zero exit on any fail or missing figure |
 | `twnotch inductor ...`, `spiral-synth` | spiral model (Yue-Wong pi from the kit's stack files) and geometry synthesis |
 | `twnotch layout <block>`, `twnotch pex <block>` | Magic Tcl layout into `build/layout/<block>/` with DRC/LVS, and RC extraction (MOS `pre_layout=0`) |

@@ -86,4 +86,18 @@ the curve; monotonicity (DNL < 0.3 LSB) is what the trim needs.
 The earlier planned rows idac_full_scale_ma (>= 1.5 mA) and idac_current_ma were restated as
 idac_full_scale_ua (the DAC's own output, 1/8 of the tail) and idac_supply_ua; see spec/idac.toml.
 
+## What the LNA needs (issue 5 hand analysis; not yet in this schematic)
+
+The LNA bench still drives lna_core's `itail` pin (current *into* the Mtd diode, tail = 20 x itail) from
+an ideal stand-in (twnotch.benches.lna TAIL_I0/TAIL_LSB). Measured with the trim search (docs/sca.md):
+* resolution: the notch depth needs the tail within ~0.8 code of the zero's tail at 0.25 uA per code
+  (one pair at codes 24/25/26: 34.9 / 47.7 / 31.6 dB), i.e. **0.25 uA (1.8 % of ~14 uA)** or finer;
+* range: codes used 16-28 at tt, 19-33 at ss_85_lo, 11-18 at ff_m40_hi (11-16.25 uA), with the pairs near
+  the band edges needing ~4 codes either side: **8-24 uA -> 64 codes -> 6 bits**.
+This DAC (5 bits, 4.07 uA LSB, 28.9-155 uA, sinking into the replica loop's iref pin) does not meet that:
+its step is 16x too coarse relative to range and its output sinks. Needed: a 6-bit output branch sourcing
+into `itail` (PMOS mirror from the same reference, offset 32 units + code x 1 unit of 0.25 uA, i.e. range
+ratio 3:1 as here 5.4:1), or the replica loop's tail mirror feeding lna_core instead of Mtd. Not done in
+this change (time); the LNA's rows are measured with the ideal stand-in, as stated in spec/lna.toml.
+
 Tests: `.venv/bin/python -m pytest -q tests/test_idac.py` (~5 s). Layout view: not yet.

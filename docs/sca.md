@@ -1,20 +1,48 @@
 # Switchable capacitor array (issue 5)
 
-`design/sca/sca.sch` (symbol `sca.sym`; ports `tank`, `b0..b3`, `vss`): the notch tank's 4-bit
-switchable capacitor array (thesis fig. 2.9, sections 2.2.4 / 4.3). Branch k is 2^k unit `cap_cmim`
+`design/sca/sca.sch` (symbol `sca.sym`; ports `tank`, `b0..b3`, `vss`): a 4-bit binary switchable
+capacitor array (thesis fig. 2.9, sections 2.2.4 / 4.3). Branch k is 2^k unit `cap_cmim`
 (side `wc`) from `tank` to node d_k, in series with an `sg13_lv_nmos` switch (W = 2^k * `wsw`,
 L = 0.13 um, 2^(k+1) fingers) from d_k to `vss`, gate = bit k (0 / 1.2 V, high = branch on). No
-supply pin, no static current, no ideal element. Regenerate the tables and plot with
-`python -m twnotch.benches.issue5_doc`.
+supply pin, no static current, no ideal element.
 
-| device | W / L or side | per branch k | note |
-|---|---|---|---|
-| C0..C3 | cap_cmim `wc` x `wc`, default wc = 6 um (~55 fF at tt) | m = 2^k | `wc` is a parameter of the symbol (instance `wc=...`) |
-| MS0..MS3 | sg13_lv_nmos W = 2^k * `wsw`, L = 0.13 um, ng = 2^(k+1); default wsw = 13 um | 1 | `wsw` a parameter too; keep wsw/C ~ 0.24 um/fF when changing `wc` |
+**Two instances, segmented (coarse + fine), coded independently.** The LNA has one array on each tank
+port (design/lna/tb/lna_board.spice, sizes in `twnotch.benches.lna` SCA_NOTCH / SCA_DUMMY):
 
-**Parameters.** `wc` (unit-cap side) and `wsw` (switch width per unit cap) sit in the symbol's template;
-xschem puts them on the `.subckt` line when the array is placed in a parent (the bench module writes the
-same defaults from `sca.sym`). C(range) scales with wc^2; keep wsw proportional to the unit C to keep Q.
+| instance | tank | wc | wsw | unit C (tt) | range (tt) | notch step |
+|---|---|---|---|---|---|---|
+| coarse (symbol defaults) | dummy `ntankd` | 7.5 um | 20 um | ~74 fF | 1.11 pF | ~17-23 MHz per code |
+| fine | notch `ntank` | 2.9 um | 3 um | ~11.5 fF | 0.17 pF | ~1.1-1.7 MHz per code |
+
+8 code bits in all (4 per array): the trim shift register must hold 4 more bits than one 4-bit array.
+Both arrays keep wsw/C ~ 0.26 um/fF (Q ~ 24-28 at tt). Earlier sizes: one 6 um / 13 um array design and
+a 50 fF / 6 um stand-in in the LNA bench, same code on both tanks.
+
+**Why (numbers, tt unless stated; build by `twnotch.trim`).** The notch is a *transmission zero*: the gain
+vanishes where the notch tank's net admittance is zero, a point (f0, t0) in frequency and tail current.
+* The rejection is >= 35 dB only within ~0.7 MHz of f0 and ~0.8 tail LSB (0.25 uA) of t0: e.g. code pair
+  (4, 11): image 0.1 MHz off the zero 39.5 dB; pair (10, 7) 1.3 MHz off 30.8 dB; pair (7, 9) 2.9 MHz off
+  24 dB, each at its best tail code. Tail code 24 -> 25 -> 26 on one pair: 34.9 / 47.7 / 31.6 dB.
+* The tail does not move the zero: one array pair at tail codes 0..32 keeps its notch at 2220-2222 MHz.
+* The zero moves ~9 MHz per 48 fF on the notch tank and ~13 MHz per 48 fF on the dummy tank (fit over all
+  pairs; the cross-coupled pair couples both tanks).
+* Range needed: the zero at a fixed code moves -94 MHz (ss_85_lo) and +134 MHz (ff_m40_hi) from tt, plus the
+  83.5 MHz band: 311 MHz. With >= 35 dB needing a zero every 1.4 MHz, that is >= 222 distinct zeros, i.e.
+  **8 bits; one 4-bit array (16 zeros, 16 x 1.4 = 22 MHz of 311 MHz covered) provably cannot do it** (measured:
+  13.4 / 8.6 dB at ss / ff with the old same-code trim).
+* Smallest change: no new device. The dummy tank already has its own array and port; coding it
+  independently gives 256 (notch, dummy) zeros. With two equal arrays the zero lattice is irregular
+  (f0 ~ -9 k - 13 kd MHz, gaps of 3-7 MHz, 8 of 9 short-form channels >= 35 dB at best); sizing the two
+  as segments (dummy coarse, notch fine, fine range >= one coarse step) gives a near-uniform lattice of
+  ~1.1-1.7 MHz steps. The fixed tank capacitors Cn, Cnd (lna_core) were re-centred from 34 to 34.4 um
+  (sides) so that ss_85_lo uses coarse codes >= 1 and ff_m40_hi coarse codes <= 14.
+* What is left: the segment boundaries are not perfectly matched (the coarse step varies 17-23 MHz over the
+  range, the fine range is ~25 MHz), so the lattice keeps some gaps of 2-3 MHz; notch_step_mhz (limit 1.4
+  MHz) fails and ~8 % of the 1 MHz channels stay below 35 dB at tt (docs/trim-table.md: 77 of 84). A 5th
+  fine bit (or a continuously tunable element) closes it.
+
+Tuning rows (spec/sca.toml, `twnotch.trim.tuning`, bench design/sca/tb/notch_tuning.spice): see the table
+at the end of this file.
 
 **Drain bias through a large rppd: not used.** The documents' donut switch minimises the drain area; a
 DC bias of the off drain to VDD would reverse-bias its junction. Simulated at tt (one 46 fF branch,
@@ -23,7 +51,7 @@ rppd (0.5 x 100-200 um, 50-100 kohm) adds its own substrate capacitance and loss
 7.9-10.9 fF and the off-branch Q fell to 8-23 (vs ~2000 unbiased). The off drain is left to the switch's
 own leakage (it sits at 0 V); layout should keep the drain small (donut / shared-drain fingers).
 
-## Q versus off-state parasitic (switch width)
+## Q versus off-state parasitic (switch width; study at wc = 6 um, the ratio wsw/C is kept in both segments)
 
 ![trade](img/sca_trade.png)
 
@@ -38,7 +66,7 @@ wsw = 13 um puts Q_on >= 20 at the slow corner (ss_85_lo, wcs caps +10 %) for C_
 | Q_on ss_85_lo | 4.1 | 7.2 | 10.3 | 13.5 | 16.8 | 20.0 | 25.0 | 31.7 | 40.1 |
 | C_off/C_on ss_85_lo | 0.034 | 0.053 | 0.072 | 0.091 | 0.108 | 0.125 | 0.150 | 0.180 | 0.215 |
 
-## C(code), Q(code) at 2.22 GHz (full form)
+## C(code), Q(code) at 2.22 GHz (full form, earlier single-array size wc = 6 um, wsw = 13 um)
 
 Bench `design/sca/tb/sca_ac.spice`: 16 copies of the array, one per code, each port driven by a 1 V AC
 source; C = Im(Y)/w, Q = Im(Y)/Re(Y). Code 0's Q (~2600) is the off switches' junction loss only.
@@ -62,27 +90,31 @@ source; C = Im(Y)/w, Q = Im(Y)/Re(Y). Code 0's Q (~2600) is the off switches' ju
 | 14 | 0.7763 | 28.0 | 0.8510 | 20.2 | 0.7009 | 36.6 |
 | 15 | 0.8231 | 27.7 | 0.9029 | 20.0 | 0.7425 | 36.2 |
 
-| figure | tt | ss_85_lo | ff_m40_hi |
-|---|---|---|---|
-| sca_c_range_pf | 0.7127 | 0.7897 | 0.6343 |
-| sca_cmin_pf | 0.1104 | 0.1132 | 0.1083 |
-| sca_step_max_ff | 49.71 | 54.9 | 44.42 |
-| sca_step_min_ff | 46.81 | 51.93 | 41.6 |
-| sca_q_min | 27.71 | 20.04 | 36.23 |
-| sca_c_ratio | 0.1341 | 0.1253 | 0.1458 |
+(the table above: the earlier 6 um / 13 um single array; the figures below are the segments now used.)
 
-Spec rows (spec/sca.toml): sca_c_range_pf >= 0.6, sca_cmin_pf <= 0.2, sca_step_max_ff <= 60,
-sca_step_min_ff >= 30, sca_q_min >= 15; all 31 corners pass in the short form (worst: range 0.632 pF at
-ss_85_hi (bcs caps), Q 20.0 at ss_85_lo, max step 55.1 fF at ff_m40_lo). sca_c_ratio is reported,
-not specified. notch_tuning_range_mhz / notch_step_mhz stay planned (need the LNA; bench
-`design/sca/tb/notch_tuning.spice` from the trim-search step).
+## Figures of the segments and the notch tuning (short form)
 
-**LSB vs range.** With 4 bits the range is 15 effective LSB; the range must reach 0.6 pF at the bcs cap
-corner (-10 %), which sets the effective LSB at ~48 fF (tt), above the preliminary 40 fF. For a plain
-LC tank of ~1.5 pF a 48 fF step moves the resonance ~35 MHz; whether notch_step_mhz <= 20 MHz holds
-depends on the notch's sensitivity to the array C in the LNA (a 5th bit, or a smaller wc, is the remedy).
+| figure | limit | tt | ss_85_lo | ff_m40_hi |
+|---|---|---|---|---|
+| sca_c_range_pf (coarse) | >= 0.6 | 1.112 | 1.232 | 0.989 |
+| sca_cmin_pf (coarse) | <= 0.2 | 0.170 | 0.174 | 0.167 |
+| sca_step_max_ff (coarse) | <= 95 | 77.5 | 85.6 | 69.2 |
+| sca_step_min_ff (coarse) | >= 30 | 73.0 | 81.0 | 64.9 |
+| sca_q_min (coarse) | >= 15 | 28.1 | 20.3 | 36.6 |
+| sca_fine_q_min | >= 15 | 24.3 | 17.4 | 32.2 |
+| sca_fine_c_range_pf / step_max_ff | | 0.170 / 11.8 | 0.188 / 13.0 | 0.152 / 10.6 |
+| notch_tuning_range_mhz (margin beyond the image band) | >= 20 | 109.4 | 53.7 | 28.9 |
+| notch_step_mhz (largest gap in the band) | <= 1.4 | **3.19 FAIL** | **2.38 FAIL** | **2.75 FAIL** |
+| reachable zeros: span, MHz (count) | | 2050-2373 (229) | 2075-2317 (160) | 2151-2336 (144) |
 
-**Planted fault (issue 11).** `sca.netlists("narrow")` writes a copy of the netlist in build/ with the MSB
-switch 4x narrower (w = 2*wsw): Q falls to 7.1 at tt and sca_q_min fails (tests/test_sca.py).
+notch_step_mhz fails (KNOWN OPEN, tests/cases/known_open.toml): see "What is left" above.
+sca_step_max_ff was 60 fF for the 48 fF single array; 95 fF is the coarse segment's limit (spec row).
 
-Tests: `.venv/bin/python -m pytest -q tests/test_sca.py` (~3 s). Layout view: not yet (schematic only).
+**Planted faults.** `sca.netlists("narrow")` writes a copy of the netlist in build/ with the MSB
+switch 4x narrower (w = 2*wsw): Q falls and sca_q_min fails (issue 11); the same narrowed netlist in the
+LNA's zero map (both instances) loses the low end of the notch range and notch_tuning_range_mhz fails
+(issue 5; tests/test_sca.py): at tt reachable zeros 2169-2384 MHz instead of 2050-2373, margin 11.4 MHz
+(limit 20), largest in-band gap 21 MHz.
+
+Tests: `.venv/bin/python -m pytest -q tests/test_sca.py` (~2.5 min: two LNA zero maps). Layout view: not yet
+(schematic only). **Layout**: the arrays are two instances of sca.sch with different wc/wsw (above).
