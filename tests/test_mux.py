@@ -30,3 +30,13 @@ def test_mux_tt_meets_spec(rows, figs_tt):
 def test_mux_break_before_make_is_real(figs_tt):
     # the gap comes from the drawn delay (weak inverter into a MIM load), not from zero
     assert 1.0 < figs_tt["mux_bbm_gap_ns"] < 100.0
+
+
+def test_mux_symbol_pins_match_the_schematic():
+    """design/mux/mux.sym: its pins, in order, are the netlisted subcircuit's ports."""
+    import re
+    from twnotch import env
+    sym = (env.REPO / "design" / "mux" / "mux.sym").read_text()
+    pins = re.findall(r"^B 5 .*\{name=(\S+) dir=", sym, re.M)
+    ports = re.search(r"^\.subckt mux (.*)$", mux.netlist().read_text(), re.M).group(1).split()
+    assert pins == ports

@@ -63,3 +63,11 @@ def test_planted_fault_shorted_cc_fails_phase_margin(rows):
     assert pm.passes(good["phase_margin_deg"])
     bad = opamp.measure_loop(corners.get("tt"), short=True, net=shorted_cc_netlist())
     assert not pm.passes(bad["phase_margin_deg"]), f"shorted Cc still passes: {bad}"
+
+
+def test_opamp_symbol_pins_match_the_schematic():
+    """design/opamp/opamp.sym: its pins, in order, are the netlisted subcircuit's ports."""
+    sym = (env.REPO / "design" / "opamp" / "opamp.sym").read_text()
+    pins = re.findall(r"^B 5 .*\{name=(\S+) dir=", sym, re.M)
+    ports = re.search(r"^\.subckt opamp (.*)$", opamp.netlist().read_text(), re.M).group(1).split()
+    assert pins == ports

@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {twnotch two-stage Miller op-amp (PMOS input, NMOS CS output, rppd nulling R, cmim Cc); en=1 on, en=0 output high-Z} 0 -200 0 0 0.4 0.4 {}
+T {twnotch two-stage Miller op-amp (complementary input: PMOS pair M1/M2 + NMOS pair M9/M10 folded into the NMOS mirror through PMOS mirrors Mpa-Mpd; NMOS CS output, rppd nulling R, cmim Cc); en=1 on, en=0 output high-Z} 0 -200 0 0 0.4 0.4 {}
 C {iopin.sym} -300 -400 0 0 {name=p1 lab=vdd}
 N -300 -400 -260 -400 {lab=vdd}
 C {iopin.sym} -300 -440 0 0 {name=p2 lab=vss}
@@ -85,7 +85,7 @@ N 620 0 660 0 {lab=tail}
 C {lab_pin.sym} 660 0 2 0 {name=l16 sig_type=std_logic lab=tail}
 C {sg13g2_pr/sg13_lv_nmos.sym} 800 0 0 0 {name=M3
 l=4u
-w=1.5u
+w=8u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -101,7 +101,7 @@ N 820 0 860 0 {lab=vss}
 C {lab_pin.sym} 860 0 2 0 {name=l20 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1000 0 0 0 {name=M4
 l=4u
-w=1.5u
+w=8u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -162,8 +162,8 @@ N 1600 30 1580 30 {lab=nz}
 C {lab_pin.sym} 1580 30 0 0 {name=l34 sig_type=std_logic lab=nz}
 C {sg13g2_pr/cap_cmim.sym} 1800 0 0 0 {name=Cc
 model=cap_cmim
-w=36e-6
-l=36e-6
+w=50e-6
+l=50e-6
 m=1
 spiceprefix=X
 }
@@ -235,3 +235,163 @@ N 220 230 240 230 {lab=vss}
 C {lab_pin.sym} 240 230 2 0 {name=l51 sig_type=std_logic lab=vss}
 N 220 200 260 200 {lab=vss}
 C {lab_pin.sym} 260 200 2 0 {name=l52 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 400 0 0 {name=M12
+l=2u
+w=8u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+N 20 430 40 430 {lab=nb}
+C {lab_pin.sym} 40 430 2 0 {name=l53 sig_type=std_logic lab=nb}
+N -20 400 -40 400 {lab=ibias}
+C {lab_pin.sym} -40 400 0 0 {name=l54 sig_type=std_logic lab=ibias}
+N 20 370 40 370 {lab=vdd}
+C {lab_pin.sym} 40 370 2 0 {name=l55 sig_type=std_logic lab=vdd}
+N 20 400 60 400 {lab=vdd}
+C {lab_pin.sym} 60 400 2 0 {name=l56 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 400 0 0 {name=Mnb
+l=2u
+w=8u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+N 220 370 240 370 {lab=nb}
+C {lab_pin.sym} 240 370 2 0 {name=l57 sig_type=std_logic lab=nb}
+N 180 400 160 400 {lab=nb}
+C {lab_pin.sym} 160 400 0 0 {name=l58 sig_type=std_logic lab=nb}
+N 220 430 240 430 {lab=vss}
+C {lab_pin.sym} 240 430 2 0 {name=l59 sig_type=std_logic lab=vss}
+N 220 400 260 400 {lab=vss}
+C {lab_pin.sym} 260 400 2 0 {name=l60 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 400 0 0 {name=M11
+l=2u
+w=8u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+N 420 370 440 370 {lab=tailn}
+C {lab_pin.sym} 440 370 2 0 {name=l61 sig_type=std_logic lab=tailn}
+N 380 400 360 400 {lab=nb}
+C {lab_pin.sym} 360 400 0 0 {name=l62 sig_type=std_logic lab=nb}
+N 420 430 440 430 {lab=vss}
+C {lab_pin.sym} 440 430 2 0 {name=l63 sig_type=std_logic lab=vss}
+N 420 400 460 400 {lab=vss}
+C {lab_pin.sym} 460 400 2 0 {name=l64 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 400 0 0 {name=M9
+l=2u
+w=10u
+ng=1
+m=2
+model=sg13_lv_nmos
+spiceprefix=X
+}
+N 620 370 640 370 {lab=pc}
+C {lab_pin.sym} 640 370 2 0 {name=l65 sig_type=std_logic lab=pc}
+N 580 400 560 400 {lab=inn}
+C {lab_pin.sym} 560 400 0 0 {name=l66 sig_type=std_logic lab=inn}
+N 620 430 640 430 {lab=tailn}
+C {lab_pin.sym} 640 430 2 0 {name=l67 sig_type=std_logic lab=tailn}
+N 620 400 660 400 {lab=vss}
+C {lab_pin.sym} 660 400 2 0 {name=l68 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 400 0 0 {name=M10
+l=2u
+w=10u
+ng=1
+m=2
+model=sg13_lv_nmos
+spiceprefix=X
+}
+N 820 370 840 370 {lab=pa}
+C {lab_pin.sym} 840 370 2 0 {name=l69 sig_type=std_logic lab=pa}
+N 780 400 760 400 {lab=inp}
+C {lab_pin.sym} 760 400 0 0 {name=l70 sig_type=std_logic lab=inp}
+N 820 430 840 430 {lab=tailn}
+C {lab_pin.sym} 840 430 2 0 {name=l71 sig_type=std_logic lab=tailn}
+N 820 400 860 400 {lab=vss}
+C {lab_pin.sym} 860 400 2 0 {name=l72 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1000 400 0 0 {name=Mpa
+l=4u
+w=8u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+N 1020 430 1040 430 {lab=pa}
+C {lab_pin.sym} 1040 430 2 0 {name=l73 sig_type=std_logic lab=pa}
+N 980 400 960 400 {lab=pa}
+C {lab_pin.sym} 960 400 0 0 {name=l74 sig_type=std_logic lab=pa}
+N 1020 370 1040 370 {lab=vdd}
+C {lab_pin.sym} 1040 370 2 0 {name=l75 sig_type=std_logic lab=vdd}
+N 1020 400 1060 400 {lab=vdd}
+C {lab_pin.sym} 1060 400 2 0 {name=l76 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 400 0 0 {name=Mpb
+l=4u
+w=8u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+N 1220 430 1240 430 {lab=d1}
+C {lab_pin.sym} 1240 430 2 0 {name=l77 sig_type=std_logic lab=d1}
+N 1180 400 1160 400 {lab=pa}
+C {lab_pin.sym} 1160 400 0 0 {name=l78 sig_type=std_logic lab=pa}
+N 1220 370 1240 370 {lab=vdd}
+C {lab_pin.sym} 1240 370 2 0 {name=l79 sig_type=std_logic lab=vdd}
+N 1220 400 1260 400 {lab=vdd}
+C {lab_pin.sym} 1260 400 2 0 {name=l80 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1400 400 0 0 {name=Mpc
+l=4u
+w=8u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+N 1420 430 1440 430 {lab=pc}
+C {lab_pin.sym} 1440 430 2 0 {name=l81 sig_type=std_logic lab=pc}
+N 1380 400 1360 400 {lab=pc}
+C {lab_pin.sym} 1360 400 0 0 {name=l82 sig_type=std_logic lab=pc}
+N 1420 370 1440 370 {lab=vdd}
+C {lab_pin.sym} 1440 370 2 0 {name=l83 sig_type=std_logic lab=vdd}
+N 1420 400 1460 400 {lab=vdd}
+C {lab_pin.sym} 1460 400 2 0 {name=l84 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1600 400 0 0 {name=Mpd
+l=4u
+w=8u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+N 1620 430 1640 430 {lab=n1}
+C {lab_pin.sym} 1640 430 2 0 {name=l85 sig_type=std_logic lab=n1}
+N 1580 400 1560 400 {lab=pc}
+C {lab_pin.sym} 1560 400 0 0 {name=l86 sig_type=std_logic lab=pc}
+N 1620 370 1640 370 {lab=vdd}
+C {lab_pin.sym} 1640 370 2 0 {name=l87 sig_type=std_logic lab=vdd}
+N 1620 400 1660 400 {lab=vdd}
+C {lab_pin.sym} 1660 400 2 0 {name=l88 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1800 400 0 0 {name=Mpd3
+l=0.13u
+w=1u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+N 1820 370 1840 370 {lab=nb}
+C {lab_pin.sym} 1840 370 2 0 {name=l89 sig_type=std_logic lab=nb}
+N 1780 400 1760 400 {lab=en_n}
+C {lab_pin.sym} 1760 400 0 0 {name=l90 sig_type=std_logic lab=en_n}
+N 1820 430 1840 430 {lab=vss}
+C {lab_pin.sym} 1840 430 2 0 {name=l91 sig_type=std_logic lab=vss}
+N 1820 400 1860 400 {lab=vss}
+C {lab_pin.sym} 1860 400 2 0 {name=l92 sig_type=std_logic lab=vss}

@@ -5,12 +5,18 @@ source $::TWLIB
 tw::read_netlist $::TW_NETLIST(opamp) opamp
 tw::begin opamp
 # NMOS: current-mirror load MM3/MM4 (one finger each, side by side between dummies), the second
-# stage MM6 (20 fingers), the power-down pull-down and the enable inverter's NMOS
+# stage MM6 (20 fingers), the power-down pull-downs and the enable inverter's NMOS
 tw::mos_row n vss {
     {nload  {D MM3 MM4 D}}
     {stage2 {D MM6 MM6 MM6 MM6 MM6 MM6 MM6 MM6 MM6 MM6 MM6 MM6 MM6 MM6 MM6 MM6 MM6 MM6 MM6 MM6 D}}
-    {pdn    {MMpd2}}
+    {pdn    {MMpd2 MMpd3}}
     {inv_n  {MMi2}}
+}
+# NMOS input pair (complementary input, bulk = vss): common centroid ABBA (MM9 = A, MM10 = B),
+# and its tail MM11 beside the bias diode MMnb
+tw::mos_row n vss {
+    {npair  {D MM9 MM10 MM10 MM9 D}}
+    {nbias  {D MMnb MM11 D}}
 }
 # PMOS input pair in its own n-well tied to the tail: common centroid ABBA (MM1 = A, MM2 = B)
 tw::mos_row p tail {
@@ -22,6 +28,12 @@ tw::mos_row p tail {
 tw::mos_row p vdd {
     {pmir   {D MM7 MM7 MM7 MM7 MM7 MM7 MM7 MM7 MM7 MM7 MM5 | MM8 | MM5 MM7 MM7 MM7 MM7 MM7 MM7 MM7 MM7 MM7 MM7 D}}
     {pdp    {MMpd1 MMi1}}
+}
+# PMOS mirrors that fold the NMOS pair's drain currents into the NMOS load (MMpa -> MMpb into d1,
+# MMpc -> MMpd into n1), interleaved so both mirrors share one gradient, and the NMOS-bias source MM12
+tw::mos_row p vdd {
+    {pfold  {D MMpa MMpb MMpd MMpc D}}
+    {pbias  {D MM12 D}}
 }
 tw::res_row {RRz}
 tw::cap_row {CCc}

@@ -29,8 +29,10 @@ def netlist(view: str = "schematic"):
 
 
 def _run(tb, corner, nets, short):
+    # 900 s: the full-form break-before-make transient (5 ps steps) of the extracted layout
+    # (~1200 parasitic R) takes minutes on a shared machine; a hang still ends as an error
     return runner.run_deck(TB / tb, corner, includes=nets, params={"vcm": VCM}, short=short,
-                           pads=True)
+                           pads=True, timeout=900)
 
 
 def _db_at(r, raw, num, den, f0):

@@ -32,6 +32,7 @@ def netlist(view: str = "schematic") -> Path:
 def _run(tb, corner, net, short, **kw):
     params = {"vcm": VCM}
     params.update(kw.pop("params", {}))
+    kw.setdefault("timeout", 900)   # full-form transients on a shared machine; a hang still errors
     return runner.run_deck(TB / tb, corner, includes=[net], params=params, short=short,
                            pads=True, **kw)
 
@@ -92,15 +93,26 @@ def measure(corner: Corner, short: bool = True, view: str = "schematic") -> dict
     v = np.real(r.vec("tran.raw", "v(pad)"))
     out.update(step_figures(t, v))
 
+    if corner.name not in mc_corners():
+        return out          # the offset row is specified at its own corner set only
     offs = offset_samples(corner, short, net)
     out["opamp_offset_mean_mv"] = float(np.mean(offs) * 1e3)
     out["opamp_offset_sigma_mv"] = float(np.std(offs, ddof=1) * 1e3)
     return out
 
 
+def mc_corners() -> tuple:
+    """Corners of the spec's offset row (spec/opamp.toml, opamp_offset_sigma_mv): the 200-run
+    Monte Carlo is run where the row is checked, not at every corner of the full set."""
+    from .. import spec
+    from ..corners import SETS
+    rows = [r for r in spec.load() if r.name == "opamp_offset_sigma_mv"]
+    return tuple(SETS[rows[0].corners]) if rows else tuple(SETS["full"])
+
+
 def offset_samples(corner: Corner, short: bool = True, net: Path | None = None) -> np.ndarray:
     """Fixed-seed Monte Carlo offsets (V) of the unity-gain buffer, mismatch sections loaded."""
-    r = _run("tb_offset_mc.spice", mismatch(corner), net or netlist(), short, timeout=600)
+    r = _run("tb_offset_mc.spice", mismatch(corner), net or netlist(), short, timeout=1500)
     return np.real(r.vec("offset.raw", "offs"))
 
 

@@ -37,62 +37,136 @@ into the drawn PMOS mirror.
 
 ## Op-amp sizing (hand analysis)
 
-PMOS input pair (input range reaches down to ~0.2-0.34 V, where most bias nodes sit), NMOS mirror,
-NMOS common-source second stage, Miller Cc with an rppd nulling resistor.
+Complementary input stage: a PMOS pair (reads the low nodes, down to ~0.05-0.2 V) and an NMOS pair
+(reads the high ones) in parallel, the NMOS pair's drain currents folded into the NMOS mirror load
+through two PMOS mirrors; NMOS common-source second stage, Miller Cc with an rppd nulling resistor.
 
 | device | W/L (um) x m | Id |
 |---|---|---|
 | M8 bias diode (PMOS) | 8/2 | 10 uA (bench) |
 | M5 tail (PMOS) | 8/2 x2 | 20 uA |
 | M1, M2 input (PMOS, body = tail) | 20/2 x2 | 10 uA |
-| M3, M4 mirror (NMOS) | 1.5/4 | 10 uA |
+| M12 NMOS-bias source (PMOS) -> Mnb diode (NMOS) | 8/2, 8/2 | 10 uA |
+| M11 NMOS tail | 8/2 | 10 uA |
+| M9, M10 input (NMOS, body = vss) | 10/2 x2 | 5 uA |
+| Mpa/Mpb, Mpc/Mpd folding mirrors (PMOS) | 8/4 | 5 uA |
+| M3, M4 mirror (NMOS) | 8/4 | 10-15 uA |
 | M6 second stage (NMOS) | 4/2 x20 | 200 uA |
 | M7 output source (PMOS) | 8/2 x20 | 200 uA |
 | Rz (rppd) | w 1 um, l 16 um | ~4.2 kohm |
-| Cc (cap_cmim) | 36 x 36 um | ~1.9 pF |
-| enable: Mpd1 (P), Mpd2 (N), inverter Mi1/Mi2 | 1/0.13, 1/0.13, 1/0.13, 0.5/0.13 | |
+| Cc (cap_cmim) | 50 x 50 um | ~3.7 pF |
+| enable: Mpd1 (P), Mpd2, Mpd3 (N), inverter Mi1/Mi2 | 1/0.13, 1/0.13, 1/0.13, 1/0.13, 0.5/0.13 | |
 
-- gm1 = 0.144 mS (OP at tt), GBW = gm1 / (2 pi Cc) = 11.8 MHz (measured UGF 9.8 MHz with the
-  pad and probe load).
-- Output pole p2 = gm6 / (2 pi CL), gm6 = 2.08 mS, CL = 10 + 0.25 + pad ESD (~1.5 pF) -> ~26 MHz.
-- Nulling zero z = 1 / (2 pi Cc (Rz - 1/gm6)) = 1 / (2 pi 1.9 pF (4.2k - 0.48k)) = ~22 MHz (LHP),
-  placed on p2; the remaining pole p3 = 1 / (2 pi Rz C1) with C1 ~ 1.1 pF (M6 gate) ~ 34 MHz and
-  the mirror pole gm3 / C(d1) ~ 140 MHz set the margin: PM 73 deg tt, 68 deg at ff/-40 C/1.26 V.
-- DC gain = gm2/(gds2+gds4) x gm6/(gds6+gds7) ~ 50 x 35 at vcm = 0.6 V. The NMOS output
-  conductance at low Vds is the limit in this kit: M4 is long and narrow (L = 4 um, W/L = 0.375)
-  so that its Vds (= Vgs6) is as high as possible; gain drops below 60 dB for vcm < ~0.35 V.
-- Slew: internal 20 uA / Cc ~ 10 V/us, output 200 uA / 12 pF ~ 17 V/us (measured 4-8 V/us).
-- Systematic offset ~ -3 mV (M6/M4 are not a scaled pair; the error is divided by the first-stage
-  gain), removed by the vss calibration channel.
+Why it changed (issue 7 follow-up):
+- **DC gain at hot corners.** With M3/M4 1.5/4 the mirror's VGS (10 uA at W/L 0.375) was far above
+  M6's (200 uA at W/L 40), and M4's drain sits at VGS6 (~0.33 V at ff, 85 C): M4 left saturation and
+  the gain fell to 51.6 dB (ff_85_hi). M3/M4 8/4 (W/L 2) give the mirror the current density of M6
+  (10 uA / 2 = 5 uA per square vs 200 uA / 40), so VDS4 = VGS6 ~ VGS4 > VDSsat4 at every corner.
+- **Input range at the top.** With the PMOS pair alone, the tail sits at vin + VSG1 and M5 needs
+  VSDsat: at ss, -40 C, 1.14 V, VSG1 ~ 0.48 V at 10 uA, so at vin = 0.6 V M5 already carried only
+  9.8 of its 20 uA and at 0.8 V 0.07 uA: the 0.4 V step (to vcm + 0.2 V) crept to its final value
+  with a ~0.5 us time constant (settling 1858 ns at ss_m40_lo). No PMOS sizing fixes this (VSG1 +
+  VSDsat5 must be < 0.34 V there). The NMOS pair (tail at vin - VGS, ~0.3 V) takes over the top:
+  settling 309 ns at ss_m40_lo, swing 0.05-0.87 V there.
+- **Compensation.** Both pairs conduct around mid-supply (gm about 1.5x), and the folding mirrors add
+  a pole at gm(Mpa)/C(pa) (~50 MHz); Cc 36x36 -> 50x50 um keeps the UGF at 7-16 MHz and the PM
+  >= 65 deg. The internal slew is 20 uA / 3.7 pF ~ 5 V/us (measured 3.2-7.4 V/us).
+- DC gain = (gm2 + gm10) / (gds2 + gds4 + gdsMpd) x gm6 / (gds6 + gds7): 63.9 dB at ff_85_hi
+  (worst), 65.9 dB at tt.
+- Systematic offset is now small (the mirror and M6 are scaled); the grounded calibration channel
+  in0 still removes the rest.
+- en = 0: Mpd1 lifts ibias to vdd (all PMOS mirrors off, so no current for Mnb), Mpd3 pulls the
+  NMOS bias nb to vss, Mpd2 pulls n1 to vss (M6 off): output high-Z.
+
+## Source impedance of the muxed nodes (mux leakage limit)
+
+The leakage row used to be 1 nA "into the highest-impedance test node (about 1 Mohm, the replica
+bias)". No muxed node is near 1 Mohm. DC source impedance of each node, simulated with 1 A AC
+injected at 1 Hz into the drawn circuits (replica loop of design/ota with a 100 uA bench iref and
+the 8x tail copy as in its bench; the LNA bias network of design/lna/lna_core.sch), worst of tt,
+ss_m40_lo, ss_85_lo, ff_85_hi:
+
+| ch | node | source impedance | why |
+|---|---|---|---|
+| 0 | vss | 0 | |
+| 1 | LNA input bias (M1 gate g1) | 12.7 kohm | Rbg1 (rppd 0.5/20, ~10 kohm) + Mb1 diode / Rref |
+| 2 | LNA cascode / notch-stage bias (M2 gate g2) | 12.8 kohm | Rbg2 + Mbp/Mbn |
+| 3 | negative-Gm tail gate vtail | 0.31 kohm | OTA output inside the replica loop (Mtd diode not counted) |
+| 4 | IDAC output (replica loop iref pin) | 3.2 kohm | diode side of the PMOS cascode mirror + RREF |
+| 5 | replica node a | 1.5 ohm | held by the replica loop |
+| 6 | IF test channel (detected level) | must be <= 13 kohm | requirement on the tile's detector (not designed here) |
+| 7 | spare (vss) | 0 | |
+
+(The replica loop's vref divider, 14.8 kohm, is not a channel.) The IF channel: the 110 MHz IF
+reaches the mux only as the detector's DC output; that detector belongs to the tile and is not
+drawn yet, so its output impedance is stated here as a requirement: <= 13 kohm at DC (a detector
+with an RC output of, say, 100 kohm would read 6 mV low at 60 nA and needs a follower).
+The mux leakage flows through the source and the on-resistance, so 1 mV / (13 kohm + 3 kohm)
+= 62 nA; the limit is **60 nA** (`spec/mux.toml`, mux_leakage_na). The bench keeps the other
+inputs alternately at vss and vdd; NMOS and PMOS off-leakage then partly cancel, so a pattern with
+every other input at vdd leaks more (PMOS leakage dominates at 85 C); the row is defined on the
+alternating pattern.
 
 ## Mux
 
 Per channel: NAND4 decode (3 select bits/complements + en), a slow copy of the decode (0.3/1 um
 inverter into an 8x8 um MIM), NOR2 of the decode and its slow copy, an inverter for the PMOS gate,
-and a transmission gate NMOS 4/0.13 + PMOS 8/0.13. Turn-off follows the decode at once, turn-on
+and a transmission gate NMOS 16/0.13 (4 fingers of 4 um) + PMOS 24/0.13 (3 fingers of 8 um).
+At ss, -40 C, 1.14 V the NMOS (VGS = vdd - v) and the PMOS (VSG = v, body effect from the vdd well)
+are both barely on around 0.6-0.7 V: the old 4/8 um gates had 7.3 kohm there. Widening a single
+finger does not help in this kit (the wide-finger devices have a higher threshold: 40/80 um single
+fingers measured 14 kohm), narrow fingers do: 4 um NMOS and 8 um PMOS fingers. More width raises
+the 85 C off-leakage; the PMOS leakage dominates, so the extra width goes to the NMOS. Turn-off follows the decode at once, turn-on
 waits for the slow copy: break-before-make gap 5-11 ns, and decode glitches shorter than the delay
 (skewed select bits) never reach a gate. `com` clamp NMOS 1/0.13 when en = 0.
 
-## Results (schematic, short forms)
+## Results (schematic, full forms, all 31 corners)
 
-| figure | limit | tt | ss_85_lo | ff_m40_hi |
-|---|---|---|---|---|
-| dc_gain_db (vcm 0.6 V) | >= 60 | 66.0 | 65.7 | 67.6 |
-| phase_margin_deg | >= 60 | 72.7 | 76.7 | 68.2 |
-| ugf_mhz | >= 3 | 9.8 | 6.3 | 14.1 |
-| psrr_db (10 kHz) | >= 30 | 43.9 | 37.2 | 63.7 |
-| opamp_swing_v (10 mV error) | >= 0.5 | 0.76 (0.26-1.02) | 0.60 (0.34-0.94) | 0.88 (0.20-1.08) |
-| opamp_current_ua | <= 350 | 218 | 212 | 220 |
-| opamp_offset_sigma_mv (20 runs) | <= 3 | 1.16 (mean -3.2) | 1.16 (mean -2.8) | 1.19 (mean -2.8) |
-| slew_v_per_us | >= 2 | 6.3 | 3.9 | 8.4 |
-| settling_ns (1 mV, 0.4 V step) | <= 1000 | 134 | 443 | 120 |
-| mux_ron_ohm (0.1-1.1 V) | <= 3000 | 1090 | 2204 | 642 |
-| mux_leakage_na | <= 1 | 0.057 | 0.33 | 0.077 |
-| mux_crosstalk_db (110 MHz) | <= -40 | -121 | -121 | -121 |
-| mux_off_isolation_db (110 MHz) | >= 40 | 147 | 143 | 151 |
-| mux_path_bw_mhz | >= 1 | 17.2 | 9.4 | 25.5 |
-| mux_bbm_gap_ns | >= 1 | 7.8 | 11.4 | 5.3 |
-| mux_glitch_v | <= 0.3 | 0.004 | 0.003 | 0.004 |
+`twnotch bench opamp|mux --corner C` at every corner, `twnotch check --blocks opamp,mux --corners full`:
+468 of 468 rows pass. Worst corner of each row, and tt:
+
+| figure | limit | worst (corner) | tt |
+|---|---|---|---|
+| dc_gain_db (vcm 0.6 V) | >= 60 | 63.85 (ff_85_lo) | 65.91 |
+| phase_margin_deg | >= 60 | 65.49 (ff_85_hi) | 74.4 |
+| ugf_mhz | >= 3 | 6.907 (ss_85_lo) | 10.34 |
+| psrr_db (10 kHz) | >= 30 | 45.66 (ss_85_lo) | 52.79 |
+| opamp_swing_v (10 mV error) | >= 0.5 | 0.745 (ss_85_lo) | 0.85 |
+| opamp_current_ua | <= 350 | 252.4 (ff_85_hi) | 248.1 |
+| opamp_offset_sigma_mv (200 runs; tt, ss_85_lo, ff_m40_hi) | <= 3 | 0.6886 (ff_m40_hi) | 0.6789 |
+| slew_v_per_us | >= 2 | 3.136 (fs_85_lo) | 5.669 |
+| settling_ns (1 mV, 0.4 V step) | <= 1000 | 723 (fs_27_lo) | 146 |
+| mux_ron_ohm (0.1-1.1 V) | <= 3000 | 2438 (ss_m40_lo) | 328.5 |
+| mux_leakage_na | <= 60 | 49.63 (sf_85_hi) | 0.1857 |
+| mux_crosstalk_db (110 MHz) | <= -40 | -105.5 (ss_m40_lo) | -108.7 |
+| mux_off_isolation_db (110 MHz) | >= 40 | 126.2 (ss_85_lo) | 130.4 |
+| mux_path_bw_mhz | >= 1 | 10.05 (ss_85_lo) | 16.88 |
+| mux_bbm_gap_ns | >= 1 | 5.343 (ff_m40_hi) | 7.837 |
+| mux_glitch_v | <= 0.3 | 0.004444 (ff_85_hi) | 0.003411 |
+
+Layout view (extracted Magic layout, `--view layout`, full forms; DRC 0 on the full deck without density, LVS match, all rows pass):
+
+| figure | tt | ss_85_lo | ff_m40_hi |
+|---|---|---|---|
+| dc_gain_db (vcm 0.6 V) | 65.85 | 65.04 | 66.8 |
+| phase_margin_deg | 73.69 | 78.95 | 65.75 |
+| ugf_mhz | 11.03 | 7.206 | 16.23 |
+| psrr_db (10 kHz) | 52.45 | 45.59 | 72.28 |
+| opamp_swing_v (10 mV error) | 0.845 | 0.74 | 0.975 |
+| opamp_current_ua | 248.1 | 242.3 | 251.5 |
+| opamp_offset_sigma_mv (200 runs; tt, ss_85_lo, ff_m40_hi) | 0.696 | 0.709 | 0.7038 |
+| slew_v_per_us | 5.765 | 3.122 | 7.631 |
+| settling_ns (1 mV, 0.4 V step) | 160.8 | 639.2 | 98.15 |
+| mux_ron_ohm (0.1-1.1 V) | 433.1 | 747.4 | 308.5 |
+| mux_leakage_na | 0.189 | 0.4969 | 0.1635 |
+| mux_crosstalk_db (110 MHz) | -109.6 | -109 | -109.2 |
+| mux_off_isolation_db (110 MHz) | 128.8 | 125.4 | 131.9 |
+| mux_path_bw_mhz | 16.51 | 9.685 | 23.58 |
+| mux_bbm_gap_ns | 10.83 | 16.02 | 7.334 |
+| mux_glitch_v | 0.003375 | 0.002075 | 0.004653 |
+
+Before this change (issue 7 follow-up): dc_gain_db 51.6 dB at ff_85_hi (6 hot corners below 60 dB),
+settling 1858 ns at ss_m40_lo, mux_ron_ohm 7.3 kohm at ss_m40_lo, mux_leakage_na up to 21 nA against 1 nA.
 
 Crosstalk and off isolation are schematic figures (device capacitances only); the layout view
 adds wiring coupling and is what those rows are really for.
