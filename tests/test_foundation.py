@@ -228,3 +228,15 @@ def test_planned_row_is_reported_not_gated(capsys):
     assert out and not any(o["passed"] for o in out)
     assert all(o["note"].startswith("planned") for o in out)
     assert flow.gate(out) == 0 and "PLANNED" in capsys.readouterr().out
+
+
+def test_cli_has_every_command_the_readme_names():
+    """Each `twnotch <cmd>` written in README.md is a registered subcommand (a lost registration once hid
+    `twnotch layout` and `twnotch pex`)."""
+    import re
+    from twnotch.cli import build_parser
+    readme = (env.REPO / "README.md").read_text()
+    named = set(re.findall(r"`twnotch ([a-z][a-z0-9-]+)", readme))
+    listed = set(re.search(r"\{([^}]*)\}", build_parser().format_usage()).group(1).split(","))
+    assert {"layout", "pex", "trim"} <= listed
+    assert named <= listed, f"README names commands the CLI lacks: {sorted(named - listed)}"
