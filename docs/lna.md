@@ -76,21 +76,21 @@ R = 0.25 x model Rs (Q x 0.8), stated in `benches/lna.py` (QEXTRA) and visible i
 
 ## Results (schematic)
 Short forms after issue 5 (real SCA segments, independent codes, re-centred Cn/Cnd, twnotch.trim search;
-tail DAC still the ideal stand-in). tt full not re-run after issue 5 (the earlier tt full column: gain 20.2,
-NF 2.67, IR 38.6, IIP3 slope 1.90 FAIL).
+tail DAC still the ideal stand-in). The tt full form (2026-12-16, `twnotch bench lna --corner tt --json`,
+3 MHz two-tone, 200 ns kicks, ~36 min wall on a loaded machine) is the first column.
 
-| figure | limit | tt short | ss_85_lo short | ff_m40_hi short |
-|---|---|---|---|---|
-| voltage gain (min of 3 channels), dB | >= 15 | 19.8 | 16.9 | 22.1 |
-| NF (2395-2488.5 MHz, centre trim), dB | <= 4 | 2.68 | 3.75 | 1.87 |
-| image rejection after trim, dB | >= 35 | **37.0** | **35.4** | **38.8** |
-| ... per channel 2400 / 2441.75 / 2483.5 | | 43.8 / 46.7 / 37.0 | 36.2 / 35.4 / 37.6 | 38.8 / 45.4 / 43.0 |
-| IIP3, dBm (IM3 slope) | >= -16 | -10.6 (2.94) | -9.6 | -11.2 (2.96) |
-| current, mA | <= 4 | 3.16 | 2.60 | 3.79 |
-| S11, dB | <= -10 | -13.1 | -12.0 | -14.4 |
-| S12, dB | <= -30 | -42.6 | -42.1 | -44.4 |
-| mu_min | >= 1 | 1.42 | 1.38 | 1.47 |
-| osc decay ratio | < 1 | 0.25 | 0.25 | 0.20 |
+| figure | limit | tt full | tt short | ss_85_lo short | ff_m40_hi short |
+|---|---|---|---|---|---|
+| voltage gain (min of 3 channels), dB | >= 15 | 19.8 | 19.8 | 16.9 | 22.1 |
+| NF (2395-2488.5 MHz, centre trim), dB | <= 4 | 2.68 | 2.68 | 3.75 | 1.87 |
+| image rejection after trim, dB | >= 35 | **37.0** | **37.0** | **35.4** | **38.8** |
+| ... per channel 2400 / 2441.75 / 2483.5 | | 43.8 / 46.7 / 37.0 | 43.8 / 46.7 / 37.0 | 36.2 / 35.4 / 37.6 | 38.8 / 45.4 / 43.0 |
+| IIP3, dBm (IM3 slope) | >= -16 | -9.4 (2.97, 3 MHz) | -10.6 (2.94) | -9.6 | -11.2 (2.96) |
+| current, mA | <= 4 | 3.16 | 3.16 | 2.60 | 3.79 |
+| S11, dB | <= -10 | -13.1 | -13.1 | -12.0 | -14.4 |
+| S12, dB | <= -30 | -42.1 | -42.6 | -42.1 | -44.4 |
+| mu_min | >= 1 | 1.42 | 1.42 | 1.38 | 1.47 |
+| osc decay ratio | < 1 | 5e-9 (200 ns) | 0.25 | 0.25 | 0.20 |
 | trims (notch, dummy, tail code) per channel | | (4,9,28) (7,7,22) (10,5,16) | (5,5,33) (9,3,25) (12,1,19) | (4,14,18) (1,12,15) (1,10,11) |
 | run time short form (wall / CPU) | | 61 s / 228 s | 162 s / 426 s | 597 s / 1549 s (loaded machine) |
 
@@ -123,19 +123,18 @@ and the DAC stand-in), lna_trim (per-point .ac at a channel's RF and image), des
 lna_iip3 (two-tone), lna_osc (kick, list of trim states in one run), lna_op (current).
 Short form: .ac/.sp on coarse grids, 15 ns kicks, two-tone 2420/2440 MHz with a 50 ns record of 4096 points
 (12 ps) after 20 ns settling, Pin -45/-40/-35 dBm; full form: fine grids, 200 ns kicks, 2439/2442 MHz with a 333 ns
-record of 32768 points after 300 ns settling. Transients use trapezoidal integration. Runtime of the tt short form: ~38 s wall on 3 processes, ~160 s CPU.
+record of 16384 points (20 ps) after 100 ns settling; the simulator's own time points are put on the record grid
+by a cubic spline (see IIP3 below). Transients use trapezoidal integration. Runtime of the tt short form: ~38 s wall on 3 processes, ~160 s CPU.
 
 ## Open
 * **Image rejection per channel** (issue 5): the three spec channels pass at the short-form corners, but 7 of
   84 channels at tt stay below 35 dB (docs/trim-table.md; notch_step_mhz KNOWN OPEN): a 5th fine bit.
   The tail DAC is still the ideal stand-in (docs/idac.md: what design/idac must become).
-* **IIP3**: the IM3 slope at -45/-40/-35 dBm is 2.86 (tt), 2.96 (ss) but 2.69 at ff (check fails, bench raises);
-  at -40/-35/-30 dBm it was 2.3-2.6: the Q-enhanced tank makes the stage not weakly nonlinear at quite low
-  levels. gear integration gave step-size-dependent results (numerical damping of the high-Q tank): benches use
-  trap now. Full form (3 MHz spacing): slope 1.95 with 40 ns and 1.90 with 300 ns settling; IM3 at -45 dBm is
-  ~10 dB above the 20 MHz-spacing value, i.e. a floor ~3 MHz off the carriers, most likely from resampling
-  the variable-step solution (`linearize`) onto the FFT grid. Next step: max step = record step / 4 (TMAX_DIV in
-  benches/lna.py) or a finer record, then re-check; the full-form figure is not valid until then.
+* **IIP3 (resolved)**: the full form's IM3 slope was 1.90 because `linearize` (linear interpolation of the
+  variable-step solution onto the FFT grid) left a spur floor ~50 dB below the tones, i.e. at the IM3 level
+  at -45 dBm. The bench now writes the native time points and resamples them with a cubic spline: full form at
+  tt (pre-issue-5 design) slope 2.93 and -13.8 dBm with 16384 points / 100 ns settling, short form unchanged
+  (2.88, -15.3 dBm against 2.86 before); on the current design the tt full form gives slope 2.97, -9.4 dBm.
 * **Short-form runtime**: ~38 s wall on 3 processes, ~160 s CPU (trim ~240 .ac points ~20 s, 32 start-up
   transients ~50 s, three two-tone runs at 12 ps steps ~75 s) against the ~90 s one-core target. The two-tone step
   cannot be coarser (24 ps moved the fundamental by 0.4 dB).
