@@ -16,6 +16,10 @@ make test        # short forms of every bench at tt and two extreme corners, che
 make datasheet   # full forms, all 31 corners, Monte Carlo, layout sign-off -> docs/datasheet.md
 ```
 
+`make datasheet` takes hours of CPU (the LNA's 3 MHz two-tone alone is ~20 CPU-minutes per input power and
+corner). `.venv/bin/twnotch datasheet --blocks ota,opamp` runs the full forms of some blocks now and shows the
+others' stored full-form results, dated; a short-form, missing or failed result is a FAIL row.
+
 Both create `.venv` from `python3` on first use and install the package. `PDK` is forced to
 `ihp-sg13g2` for every child process. Everything generated goes to `build/` (git-ignored).
 
