@@ -40,9 +40,26 @@ def test_runner_nan_is_an_error():
         r.vec("nan.raw", "z")
 
 
-def test_runner_timeout_is_an_error():
+def test_runner_timeout_is_an_error(monkeypatch):
+    monkeypatch.setenv("TWNOTCH_TIMEOUT_SCALE", "1")
     with pytest.raises(runner.SimulationError, match="timed out after 2 s"):
         runner.run_deck(CASES / "slow.spice", corners.get("tt"), timeout=2)
+
+
+def test_timeout_scale_follows_cores_and_rejects_junk(monkeypatch):
+    monkeypatch.delenv("TWNOTCH_TIMEOUT_SCALE", raising=False)
+    monkeypatch.setattr(runner, "workers", lambda: 2)
+    assert runner.timeout_scale() == 4.0
+    monkeypatch.setattr(runner, "workers", lambda: 16)
+    assert runner.timeout_scale() == 1.0
+    monkeypatch.setenv("TWNOTCH_TIMEOUT_SCALE", "fast")
+    with pytest.raises(runner.SimulationError, match="TWNOTCH_TIMEOUT_SCALE"):
+        runner.timeout_scale()
+
+
+def test_ngspice_runs_single_threaded(monkeypatch):
+    monkeypatch.delenv("OMP_NUM_THREADS", raising=False)
+    assert env.child_env()["OMP_NUM_THREADS"] == "1"
 
 
 def test_runner_missing_bench():
@@ -222,8 +239,8 @@ def test_gate_fails_on_an_unlisted_failure(capsys):
 
 def test_planned_row_is_reported_not_gated(capsys):
     from twnotch import flow
-    rows = [r for r in spec.load() if r.planned]
-    assert rows, "the spec has planned rows (issue 5) while their bench is unwritten"
+    rows = spec.load_file(CASES / "spec_planned.toml")
+    assert rows and all(r.planned for r in rows)
     out = check.check(rows, [], corner_set="tt")
     assert out and not any(o["passed"] for o in out)
     assert all(o["note"].startswith("planned") for o in out)

@@ -35,6 +35,10 @@ def child_env() -> dict:
     env = dict(os.environ)
     env["PDK"] = PDK_NAME
     env["PDK_ROOT"] = str(pdk_root().parent)
+    # ngspice is built with OpenMP and otherwise spins one thread per core in every process: with the
+    # process pools already filling the cores, that oversubscribes them (on 2 cores a start-up transient
+    # ran past its 900 s timeout). One thread per simulation; the pools give the parallelism.
+    env.setdefault("OMP_NUM_THREADS", "1")
     return env
 
 

@@ -142,6 +142,7 @@ def run_deck(bench: Path | str, corner: Corner, *, name: str | None = None, incl
     deck_path.write_text("\n".join(deck))
 
     env.tool("ngspice")
+    timeout = timeout * timeout_scale()
     NGspiceSimulator.set_compatibility_mode(None)
     old_env = dict(os.environ)
     os.environ.update(env.child_env())
@@ -167,6 +168,19 @@ def run_deck(bench: Path | str, corner: Corner, *, name: str | None = None, incl
 def _call(job):
     fn, args, kwargs = job
     return fn(*args, **kwargs)
+
+
+def timeout_scale() -> float:
+    """Bench timeouts are set for an 8-core machine; with fewer usable cores the same pools share them,
+    so a bench's wall time grows. TWNOTCH_TIMEOUT_SCALE overrides (a timeout catches a hung simulator,
+    it is not a speed requirement)."""
+    v = os.environ.get("TWNOTCH_TIMEOUT_SCALE")
+    if v:
+        try:
+            return max(0.01, float(v))
+        except ValueError:
+            raise SimulationError(f"TWNOTCH_TIMEOUT_SCALE={v!r} is not a number") from None
+    return max(1.0, 8.0 / workers())
 
 
 def workers() -> int:
