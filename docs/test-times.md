@@ -25,3 +25,17 @@ stopped: with the machine shared it was not a measurement of 2 cores. It is stil
 
 The LNA short form dominates the schematic benches (about 160-400 s of CPU per corner: three
 two-tone transients and 32 start-up transients of the Q-enhanced tank).
+
+## 2026-12-16, second session (issue-5 trim, 19-bit shift register, OMP fix)
+
+Fresh clone, `CI=true bash .ci/run`, 8 cores, machine otherwise quiet except one helper-free session:
+schematic short benches 575 s (the LNA ff_m40_hi short form is the longest chain, 575 s), layout build +
+extraction + layout-view re-simulation 167 s, check < 1 s (219 pass, 3 KNOWN OPEN notch_step_mhz rows),
+pytest 291 s (185 passed, 1 xfailed: the trimmed-rejection MC); one test failed on a stale flip-flop count
+(28 -> 38 for the 19-bit frame, fixed in the next commit).
+
+2-core attempt (`taskset -c 0,1`, before the OMP fix): after 40 min the LNA ss_85_lo short form failed
+with a start-up transient past its 900 s timeout: each ngspice ran OpenMP threads on every core (~200 % CPU
+per process) on top of the process pools. Now every child gets OMP_NUM_THREADS=1 and bench timeouts scale
+with 8 / usable cores. The 2-core measurement is still owed; from the 8-core run's ~60-70 CPU-minutes of
+benches plus pytest, expect ~45-60 min on 2 cores, so the LNA short-form zero map needs to get cheaper.
