@@ -28,7 +28,7 @@ two-tone transients and 32 start-up transients of the Q-enhanced tank).
 
 ## 2026-12-16, second session (issue-5 trim, 19-bit shift register, OMP fix)
 
-Fresh clone, `CI=true bash .ci/run`, 8 cores, machine otherwise quiet except one helper-free session:
+Fresh clone, `CI=true bash .ci/run`, 8 cores, no other jobs on the machine:
 schematic short benches 575 s (the LNA ff_m40_hi short form is the longest chain, 575 s), layout build +
 extraction + layout-view re-simulation 167 s, check < 1 s (219 pass, 3 KNOWN OPEN notch_step_mhz rows),
 pytest 291 s (185 passed, 1 xfailed: the trimmed-rejection MC); one test failed on a stale flip-flop count
