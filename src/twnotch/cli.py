@@ -6,7 +6,7 @@ import importlib
 import json
 import sys
 
-from . import env
+from . import env, results
 
 
 def _print(obj, as_json: bool, text: str | None = None):
@@ -112,8 +112,7 @@ def cmd_trim_mc(args) -> int:
     png = None if args.no_png else str(env.REPO / "docs" / "img" / f"trim_mc_{'full' if args.full else 'short'}.png")
     rec = trim.monte_carlo(args.corner, short=not args.full, runs=args.runs, png=png)
     out = env.BUILD / "results" / "trim_mc" / f"{rec['corner']}_{'full' if args.full else 'short'}.json"
-    out.parent.mkdir(parents=True, exist_ok=True)
-    out.write_text(json.dumps(rec, indent=1, default=float))
+    results.write_atomic(out, json.dumps(rec, indent=1, default=float))
     if args.json:
         _print(rec, True)
     else:

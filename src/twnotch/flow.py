@@ -88,14 +88,11 @@ def layout_view(blocks, corner_names, short, jobs=None) -> tuple[list[str], list
     return ready, recs
 
 
-def this_run(recs: list[dict], blocks=None) -> list[dict]:
+def this_run(recs: list[dict]) -> list[dict]:
     """Records to check: this invocation's (a failed bench stays failed: the earlier good result of the
     same block/view/corner in build/results is not used), plus the stored ones of blocks not run now."""
-    mine = {(r["block"], r["view"], r["corner"]) for r in recs}
     ran = {r["block"] for r in recs}
-    old = [r for r in results.gather() if (r["block"], r["view"], r["corner"]) not in mine
-           and r["block"] not in ran and (blocks is None or r["block"] in blocks)]
-    return list(recs) + old
+    return list(recs) + [r for r in results.gather() if r["block"] not in ran]
 
 
 def known_open() -> dict:

@@ -23,7 +23,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import env
+from . import env, results
 from .runner import SimulationError, parallel
 
 PAIR_SPAN = 15              # |notch code - dummy code| explored (the zero moves ~12 MHz per code of either array)
@@ -119,8 +119,7 @@ def zero_map(c, incs, short, prs=None, procs=3, tag="", tails=None, seed=None) -
     if not out:
         raise SimulationError(f"trim at {c.name}: no notch zero found for any SCA code pair")
     if cache is not None:
-        cache.parent.mkdir(parents=True, exist_ok=True)
-        cache.write_text(json.dumps({f"{k},{kd}": v for (k, kd), v in out.items()}))
+        results.write_atomic(cache, json.dumps({f"{k},{kd}": v for (k, kd), v in out.items()}))
     return out
 
 
@@ -245,10 +244,7 @@ def tuning_figures(zmap: dict) -> dict:
     lo, hi = IMAGE_BAND[0] / 1e6, IMAGE_BAND[1] / 1e6
     margin = min(f.max() - hi, lo - f.min())
     inb = f[(f >= lo - 10) & (f <= hi + 10)]
-    if len(inb) < 2 or margin < 0:
-        step = float("inf") if margin < 0 or len(inb) < 2 else float(np.diff(inb).max())
-    else:
-        step = float(np.diff(inb).max())
+    step = float(np.diff(inb).max()) if margin >= 0 and len(inb) >= 2 else float("inf")
     return {"notch_tuning_range_mhz": float(margin), "notch_step_mhz": step,
             "notch_span_mhz": float(f.max() - f.min()), "notch_f_lo_mhz": float(f.min()),
             "notch_f_hi_mhz": float(f.max()), "notch_zeros_reachable": int(len(f))}
@@ -293,7 +289,7 @@ def trim_table(corner, short=True, out=None, limit=35.0) -> dict:
         lines += [f"| {r[0] / 1e6:.0f} | {r[1][0]} | {r[1][1]} | {r[1][2]} | {r[2]:.1f}{'' if r[2] >= limit else ' *'} | {r[3]:.1f} |"
                   for r in rows]
         lines += ["", "(* below the limit)", ""]
-        Path(out).write_text("\n".join(lines))
+        results.write_atomic(Path(out), "\n".join(lines))
     return rec
 
 
