@@ -1,6 +1,7 @@
 """xschem netlisting with the kit's xschemrc, into build/netlist/<block>/."""
 from __future__ import annotations
 
+import fcntl
 import os
 import shutil
 import subprocess
@@ -39,8 +40,12 @@ def xschem_netlist(sch: Path | str, *, lvs: bool = False, out_dir: Path | None =
     cmd = [env.tool("xschem"), "-n", "-s", "-q", "-x", "--rcfile", str(xschemrc()),
            "-o", str(tmp), "-N", out.name, "--tcl", tcl, str(sch)]
     try:
-        p = subprocess.run(cmd, env=env.child_env(), capture_output=True, text=True, timeout=120,
-                           cwd=sch.parent)
+        # one xschem at a time: on a machine where ~/.xschem does not exist yet, concurrent first runs race
+        # to create it and one exits 1 silently (measured: 2 of 80 runs of 4 at once on a fresh HOME)
+        with open(env.BUILD / ".xschem.lock", "a") as lock:
+            fcntl.flock(lock, fcntl.LOCK_EX)
+            p = subprocess.run(cmd, env=env.child_env(), capture_output=True, text=True, timeout=120,
+                               cwd=sch.parent)
         made = tmp / out.name
         text = made.read_text() if made.is_file() else ""
         if text.strip():
