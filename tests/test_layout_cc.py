@@ -20,12 +20,18 @@ from twnotch import magic, signoff  # noqa: E402
 PAIRS = {
     "ota": [("ota", "M1", "M2"), ("ota", "MP1", "MP2"), ("ota", "MN1", "MN2"),
             ("ota", "MPC1", "MPC2"), ("ota", "MNC1", "MNC2"),
+            ("ota", "MPB", "MP3"),                    # bias mirror of the folding sources
             ("replica_loop", "MR1", "MR2"), ("replica_loop", "MR1C", "MR2C")],
-    "opamp": [("opamp", "M1", "M2")],
+    # both input pairs, the first-stage mirror load, and the two folding mirrors (each mirror and
+    # each side: A C B D D B C A)
+    "opamp": [("opamp", "M1", "M2"), ("opamp", "M9", "M10"), ("opamp", "M3", "M4"),
+              ("opamp", "MPA", "MPB"), ("opamp", "MPC", "MPD"), ("opamp", "MPA", "MPC"),
+              ("opamp", "MPB", "MPD")],
 }
 # devices whose centroids must coincide though finger counts differ (tail x2 around the diode)
 CENTRED = {"ota": [("ota", "MT", "MB0")], "opamp": [("opamp", "M5", "M8")]}
 TOL = 0.005     # um
+GAP = 1.5       # um: largest channel-to-channel gap inside one stack
 
 
 def is_common_centroid(seq: str) -> bool:
@@ -90,9 +96,8 @@ class Layout:
         return sorted(c for c, o in self.owner.items() if o == name)
 
 
-@pytest.fixture(scope="module", params=sorted(PAIRS))
-def built(request):
-    block = request.param
+def _read_back(block):
+    """Build `block`, LVS each cell, and read the fingers back: {cell: Layout}."""
     b = magic.build(block)
     nets = {c: p for c, p in b["netlists"].items()}
     out = {}
@@ -101,7 +106,13 @@ def built(request):
         r = signoff.lvs(gds, cell, nets[cell])
         assert r["match"], f"{block}/{cell}: LVS {r['outcome']}"
         out[cell] = Layout(gds, r["report"])
-    return block, out
+    return out
+
+
+@pytest.fixture(scope="module", params=sorted(PAIRS))
+def built(request):
+    block = request.param
+    return block, _read_back(block)
 
 
 def _script_order(block, cell):
@@ -116,49 +127,73 @@ def _script_order(block, cell):
 def test_pairs_common_centroid(built):
     block, lays = built
     for cell, a, b in PAIRS[block]:
-        lay = lays[cell]
-        fa, fb = lay.fingers(a), lay.fingers(b)
-        assert fa and fb, f"{cell}: no fingers found for {a} / {b}"
-        assert len(fa) == len(fb), f"{cell}: {a} has {len(fa)} fingers, {b} {len(fb)}"
-        rows = {(round(c[2], 3), round(c[3], 3)) for c in fa + fb}
-        assert len(rows) == 1, f"{cell}: {a}/{b} fingers are not in one row: {rows}"
-        ca = sum((c[0] + c[1]) / 2 for c in fa) / len(fa)
-        cb = sum((c[0] + c[1]) / 2 for c in fb) / len(fb)
-        assert abs(ca - cb) < TOL, f"{cell}: centroid {a} {ca:.3f} um != {b} {cb:.3f} um"
-        # order along the row over the span of the pair (other devices' fingers as '.')
-        x0, x1 = min(c[0] for c in fa + fb), max(c[1] for c in fa + fb)
-        y0, y1 = rows.pop()
-        span = sorted(c for c in lay.channels if c[0] >= x0 - 1e-6 and c[1] <= x1 + 1e-6
-                      and abs(c[2] - y0) < 1e-3)
-        seq = "".join("A" if c in fa else "B" if c in fb else "." for c in span)
-        assert is_common_centroid(seq), f"{cell}: {a}/{b} order {seq} is not common-centroid"
-        # dummies: a poly-only stripe of the same length right beyond each end of the strip
-        strip = sorted(c for c in lay.channels if abs(c[2] - y0) < 1e-3 and abs(c[3] - y1) < 1e-3)
-        i0, i1 = strip.index(span[0]), strip.index(span[-1])
-        while i0 > 0 and span[0][0] - strip[i0 - 1][1] < 1.0:      # same diffusion strip
-            i0 -= 1
-        while i1 < len(strip) - 1 and strip[i1 + 1][0] - span[-1][1] < 1.0:
-            i1 += 1
-        left, right = strip[i0], strip[i1]
-        lg = span[0][1] - span[0][0]
-        for end, side in ((left, "left"), (right, "right")):
-            near = [d for d in lay.dummies if abs((d[1] - d[0]) - lg) < TOL and d[2] < y0 and d[3] > y1
-                    and (0 < end[0] - d[1] < 1.0 if side == "left" else 0 < d[0] - end[1] < 1.0)]
-            assert near, f"{cell}: no dummy finger at the {side} end of the {a}/{b} strip"
-        # the script's recorded order is what is drawn
-        script = _script_order(block, cell)
-        want = {f"M{a}": "A", f"M{b}": "B"}
-        found = False
-        for label, fl in script.items():
-            names = [n for n, _ in fl]
-            if f"M{a}" in names and f"M{b}" in names:
-                found = True
-                drawn = {round((c[0] + c[1]) / 2, 3): ("A" if c in fa else "B") for c in fa + fb}
-                for n, x in fl:
-                    if n in want:
-                        assert drawn.get(round(x, 3)) == want[n], \
-                            f"{cell}/{label}: script put {n} at x={x}, the layout has {drawn.get(round(x, 3))}"
-        assert found, f"{cell}: the script recorded no stack with {a} and {b}"
+        check_pair(block, lays[cell], cell, a, b)
+
+
+def test_planted_fault_aabb_mirror_fails(tmp_path, monkeypatch):
+    """Planted fault: the op-amp's mirror load drawn AABB (the real script with that one change,
+    built in its own folder) -> LVS still matches, the common-centroid check fails."""
+    src = (magic.env.REPO / magic.block("opamp").script).read_text()
+    bad = src.replace("{nload  {D MM3 MM4 MM4 MM3 D}}", "{nload  {D MM3 MM3 MM4 MM4 D}}")
+    assert bad != src, "the op-amp script no longer has the ABBA mirror row this fault edits"
+    script = tmp_path / "opamp_aabb.tcl"
+    script.write_text(bad)
+    name = "opamp_fault_aabb"
+    monkeypatch.setitem(magic.BLOCKS, name, magic.Block(name, magic.block("opamp").cells, str(script)))
+    lays = _read_back(name)
+    check_pair(name, lays["opamp"], "opamp", "M1", "M2")          # the untouched pair still passes
+    with pytest.raises(AssertionError, match="M3"):
+        check_pair(name, lays["opamp"], "opamp", "M3", "M4")
+
+
+def check_pair(block, lay, cell, a, b):
+    """Assert that devices a and b of `cell` are drawn common-centroid with dummies at the stack ends,
+    in the order the script recorded."""
+    fa, fb = lay.fingers(a), lay.fingers(b)
+    assert fa and fb, f"{cell}: no fingers found for {a} / {b}"
+    assert len(fa) == len(fb), f"{cell}: {a} has {len(fa)} fingers, {b} {len(fb)}"
+    rows = {(round(c[2], 3), round(c[3], 3)) for c in fa + fb}
+    assert len(rows) == 1, f"{cell}: {a}/{b} fingers are not in one row: {rows}"
+    ca = sum((c[0] + c[1]) / 2 for c in fa) / len(fa)
+    cb = sum((c[0] + c[1]) / 2 for c in fb) / len(fb)
+    assert abs(ca - cb) < TOL, f"{cell}: centroid {a} {ca:.3f} um != {b} {cb:.3f} um"
+    # order along the row over the span of the pair (other devices' fingers as '.')
+    x0, x1 = min(c[0] for c in fa + fb), max(c[1] for c in fa + fb)
+    y0, y1 = rows.pop()
+    span = sorted(c for c in lay.channels if c[0] >= x0 - 1e-6 and c[1] <= x1 + 1e-6
+                  and abs(c[2] - y0) < 1e-3)
+    seq = "".join("A" if c in fa else "B" if c in fb else "." for c in span)
+    assert is_common_centroid(seq), f"{cell}: {a}/{b} order {seq} is not common-centroid"
+    # dummies: a poly-only stripe of the same length right beyond each end of the strip
+    strip = sorted(c for c in lay.channels if abs(c[2] - y0) < 1e-3 and abs(c[3] - y1) < 1e-3)
+    i0, i1 = strip.index(span[0]), strip.index(span[-1])
+    # same stack: neighbouring channels 0.42 um apart, 1.34 um across a diffusion break; a
+    # dummy (>= 0.13 um poly plus spacing) or another stack lies further
+    while i0 > 0 and strip[i0][0] - strip[i0 - 1][1] < GAP:
+        i0 -= 1
+    while i1 < len(strip) - 1 and strip[i1 + 1][0] - strip[i1][1] < GAP:
+        i1 += 1
+    left, right = strip[i0], strip[i1]
+    lg = span[0][1] - span[0][0]
+    for end, side in ((left, "left"), (right, "right")):
+        near = [d for d in lay.dummies if abs((d[1] - d[0]) - lg) < TOL and d[2] < y0 and d[3] > y1
+                and (0 < end[0] - d[1] < 1.0 if side == "left" else 0 < d[0] - end[1] < 1.0)]
+        assert near, f"{cell}: no dummy finger at the {side} end of the {a}/{b} strip"
+    # the script's recorded order is what is drawn
+    script = _script_order(block, cell)
+    want = {f"M{a}": "A", f"M{b}": "B"}
+    found = False
+    for label, fl in script.items():
+        fl = [(n.upper(), x) for n, x in fl]
+        names = [n for n, _ in fl]
+        if f"M{a}" in names and f"M{b}" in names:
+            found = True
+            drawn = {round((c[0] + c[1]) / 2, 3): ("A" if c in fa else "B") for c in fa + fb}
+            for n, x in fl:
+                if n in want:
+                    assert drawn.get(round(x, 3)) == want[n], \
+                        f"{cell}/{label}: script put {n} at x={x}, the layout has {drawn.get(round(x, 3))}"
+    assert found, f"{cell}: the script recorded no stack with {a} and {b}"
 
 
 def test_mirror_centred(built):

@@ -86,7 +86,7 @@ C {lab_pin.sym} 660 0 2 0 {name=l16 sig_type=std_logic lab=tail}
 C {sg13g2_pr/sg13_lv_nmos.sym} 800 0 0 0 {name=M3
 l=4u
 w=8u
-ng=1
+ng=2
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
@@ -102,7 +102,7 @@ C {lab_pin.sym} 860 0 2 0 {name=l20 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1000 0 0 0 {name=M4
 l=4u
 w=8u
-ng=1
+ng=2
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
@@ -318,7 +318,7 @@ C {lab_pin.sym} 860 400 2 0 {name=l72 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1000 400 0 0 {name=Mpa
 l=4u
 w=8u
-ng=1
+ng=2
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
@@ -334,7 +334,7 @@ C {lab_pin.sym} 1060 400 2 0 {name=l76 sig_type=std_logic lab=vdd}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1200 400 0 0 {name=Mpb
 l=4u
 w=8u
-ng=1
+ng=2
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
@@ -350,7 +350,7 @@ C {lab_pin.sym} 1260 400 2 0 {name=l80 sig_type=std_logic lab=vdd}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1400 400 0 0 {name=Mpc
 l=4u
 w=8u
-ng=1
+ng=2
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
@@ -366,7 +366,7 @@ C {lab_pin.sym} 1460 400 2 0 {name=l84 sig_type=std_logic lab=vdd}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1600 400 0 0 {name=Mpd
 l=4u
 w=8u
-ng=1
+ng=2
 m=1
 model=sg13_lv_pmos
 spiceprefix=X

@@ -4,10 +4,11 @@
 source $::TWLIB
 tw::read_netlist $::TW_NETLIST(opamp) opamp
 tw::begin opamp
-# NMOS: current-mirror load MM3/MM4 (one finger each, side by side between dummies), the second
+# NMOS: current-mirror load MM3/MM4 (two fingers each, common centroid ABBA: the mirror sets the
+# op-amp's offset like its input pairs), the second
 # stage MM6 (20 fingers), the power-down pull-downs and the enable inverter's NMOS
 tw::mos_row n vss {
-    {nload  {D MM3 MM4 D}}
+    {nload  {D MM3 MM4 MM4 MM3 D}}
     {stage2 {D MM6 MM6 MM6 MM6 MM6 MM6 MM6 MM6 MM6 MM6 MM6 MM6 MM6 MM6 MM6 MM6 MM6 MM6 MM6 MM6 D}}
     {pdn    {MMpd2 MMpd3}}
     {inv_n  {MMi2}}
@@ -30,9 +31,10 @@ tw::mos_row p vdd {
     {pdp    {MMpd1 MMi1}}
 }
 # PMOS mirrors that fold the NMOS pair's drain currents into the NMOS load (MMpa -> MMpb into d1,
-# MMpc -> MMpd into n1), interleaved so both mirrors share one gradient, and the NMOS-bias source MM12
+# MMpc -> MMpd into n1), two fingers each, nested about one centre (A C B D D B C A): each mirror
+# (pa/pb, pc/pd) and each side (pa/pc, pb/pd) is common-centroid; and the NMOS-bias source MM12
 tw::mos_row p vdd {
-    {pfold  {D MMpa MMpb MMpd MMpc D}}
+    {pfold  {D MMpa MMpc MMpb MMpd MMpd MMpb MMpc MMpa D}}
     {pbias  {D MM12 D}}
 }
 tw::res_row {RRz}

@@ -50,7 +50,10 @@ tw::mos_row n vss {
     {rep    {D MMREP D}}
 } [expr {$tw::xmax - 8.0}]
 tw::res_row {RRREF RRZ}
-tw::res_row {RRD1 RRD2 RRD3}
+# the vref divider (RRD1-3), where the schematic has it: with the loop wired to the LNA tail, vref
+# is an input (the real tail's drain level) and the cell has no divider
+set div [tw::devices RRD*]
+if {$div ne {}} { tw::res_row $div }
 tw::cap_row {CCC}
 tw::finish $tw::ports
 tw::write_fingers [file join $::TW_OUT replica_loop_fingers.txt]
