@@ -68,3 +68,26 @@ def test_interrupted_write_keeps_last_datasheet(tmp_path, monkeypatch):
     with pytest.raises(KeyboardInterrupt):
         datasheet.write(ROWS, [], [], 1.0)
     assert (tmp_path / "docs" / "datasheet.md").read_text() == "last good\n"
+
+
+def test_offset_mc_missing_is_shown_not_run(tmp_path, monkeypatch):
+    monkeypatch.setattr(env, "BUILD", tmp_path)
+    txt = "\n".join(datasheet._mc_lines())
+    assert "NOT RUN" in txt and "extracted netlist" in txt
+
+
+def test_offset_mc_record_is_rendered(tmp_path, monkeypatch):
+    import json
+    monkeypatch.setattr(env, "BUILD", tmp_path)
+    rec = results.record("ota", "ota_offset_mc", "layout", "tt", False,
+                         {"ota_offset_sigma_mv": 0.917, "ota_offset_worst_mv": 2.39, "ota_offset_mean_mv": 0.1,
+                          "runs": 40.0, "seed": 20240611.0})
+    results.write_atomic(datasheet.mc_path("layout", "tt"), json.dumps(rec))
+    txt = "\n".join(datasheet._mc_lines())
+    assert "NOT RUN" not in txt
+    assert "layout netlist, tt: 40 runs, seed 20240611: sigma 0.917 mV, worst |2.390| mV" in txt
+
+
+def test_layout_pictures_are_listed():
+    for b in ("ota", "opamp", "mux"):
+        assert f"img/{b}_layout.png" in datasheet._plots(b)

@@ -84,8 +84,30 @@ def render(rows, chk, seconds, recs=(), blocks_run=None) -> str:
         errs = [r for r in recs if r.get("block") == b and "error" in r]
         for e in errs:
             lines.append(f"\nFailed bench at {e['corner']} ({e['view']}): `{e['error'][:300]}`")
+        if b == "ota":
+            lines += _mc_lines()
         lines += [f"\n![{p}]({p})" for p in _plots(b)]
     return "\n".join(lines) + "\n"
+
+
+def _mc_lines() -> list[str]:
+    """The OTA offset Monte Carlo runs of offset_mc_figure (full form, fixed seed), dated; says so
+    when the extracted-netlist run is missing."""
+    import json
+    out = []
+    ps = sorted((env.BUILD / "mc").glob("ota_offset_*.json"))
+    for p in ps:
+        r = json.loads(p.read_text())
+        f = r["figures"]
+        when = time.strftime("%Y-%m-%d %H:%M UTC", time.gmtime(p.stat().st_mtime))
+        out.append(f"\nOffset Monte Carlo, {r['view']} netlist, {r['corner']}: {int(f['runs'])} runs, seed "
+                   f"{int(f['seed'])}: sigma {f['ota_offset_sigma_mv']:.3f} mV, worst |{f['ota_offset_worst_mv']:.3f}| mV, "
+                   f"mean {f['ota_offset_mean_mv']:.3f} mV ({when}; `python -m twnotch.datasheet --view {r['view']}`, "
+                   f"histogram docs/img/ota_offset_mc_{r['view']}.png).")
+    if not any("_layout_" in p.name for p in ps):
+        out.append("\nOffset Monte Carlo on the extracted netlist (full form, 40 runs): **NOT RUN** "
+                   "(`python -m twnotch.datasheet --view layout`).")
+    return out
 
 
 def _stamp(block: str) -> str:
@@ -102,3 +124,58 @@ def write(rows, chk, recs, seconds, blocks_run=None):
     path = env.REPO / "docs" / "datasheet.md"
     results.write_atomic(path, render(rows, chk, seconds, recs, blocks_run))
     return path
+
+
+def mc_path(view: str, corner: str):
+    """Outside build/results (whose records are the benches' and are checked row by row)."""
+    return env.BUILD / "mc" / f"ota_offset_{view}_{corner}.json"
+
+
+def offset_mc_figure(corner: str = "tt", view: str = "layout") -> dict:
+    """The OTA offset Monte Carlo in the full form (40 runs, the bench's fixed seed) on the `view`
+    netlist (layout: the extracted RC netlist of `twnotch pex ota`), its figures and histogram
+    docs/img/ota_offset_mc_<view>.png. The figures go to build/mc/ota_offset_<view>_<corner>.json
+    (atomically; a failed run raises and keeps the last good one)."""
+    import json
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+    import numpy as np
+
+    from . import corners as C
+    from .benches import ota
+    t0 = time.time()
+    res = ota.offset_mc(C.get(corner), short=False, nets=ota.netlists(view=view))
+    vos = np.asarray(res["_vos_mv"])
+    if len(vos) != 40:
+        raise results.ResultError(f"ota offset MC ({view}, {corner}): {len(vos)} runs, the full form has 40")
+    figs = {"ota_offset_sigma_mv": res["ota_offset_sigma_mv"], "ota_offset_worst_mv": res["ota_offset_worst_mv"],
+            "ota_offset_mean_mv": float(np.mean(vos)), "runs": float(len(vos)), "seed": float(ota.SEED)}
+    rec = results.record("ota", "ota_offset_mc", view, corner, False, figs)
+    rec["seconds"] = round(time.time() - t0, 1)
+    rec["vos_mv"] = [round(float(v), 5) for v in vos]
+    png = env.REPO / "docs" / "img" / f"ota_offset_mc_{view}.png"
+    fig, ax = plt.subplots(figsize=(4.5, 2.8), dpi=90)
+    ax.hist(vos, bins=12)
+    ax.set_xlabel(f"OTA input offset (mV), {view}, {corner}, 40 runs, seed {ota.SEED}", fontsize=8)
+    ax.set_ylabel("runs")
+    ax.set_title(f"sigma {figs['ota_offset_sigma_mv']:.3f} mV, worst |{figs['ota_offset_worst_mv']:.3f}| mV",
+                 fontsize=9)
+    fig.tight_layout()
+    tmp = png.with_suffix(".tmp.png")
+    fig.savefig(tmp)
+    plt.close(fig)
+    tmp.replace(png)
+    results.write_atomic(mc_path(view, corner), json.dumps(rec, indent=1) + "\n")
+    return rec
+
+
+if __name__ == "__main__":
+    import argparse
+    import json
+    ap = argparse.ArgumentParser(description="OTA offset Monte Carlo figure (full form) for the datasheet")
+    ap.add_argument("--corner", default="tt")
+    ap.add_argument("--view", default="layout", choices=("schematic", "layout"))
+    a = ap.parse_args()
+    r = offset_mc_figure(a.corner, a.view)
+    print(json.dumps({k: v for k, v in r.items() if k != "vos_mv"}, indent=1))

@@ -13,7 +13,7 @@
   lna             the LNA core with its spirals (design/lna/layout/lna.tcl): the parts Magic cannot
                   draw or extract are in twnotch.lna_layout (Block.hooks); its LVS runs in the kit's
                   deep mode (lvs_mode).
-  png(block)      KLayout -zz picture with the kit's layer properties -> docs/img/<top>_layout.png
+  png(block)      KLayout -zz picture with the kit's layer properties -> docs/img/<block>_layout.png
 """
 from __future__ import annotations
 
@@ -490,7 +490,7 @@ def _signoff(name: str, out: Path | None = None) -> dict:
 def png(name: str, dest: Path | None = None, width: int = 900) -> Path:
     b = block(name)
     gds = out_dir(name) / f"{b.top}.gds"
-    dest = dest or env.REPO / "docs" / "img" / f"{b.top}_layout.png"
+    dest = dest or env.REPO / "docs" / "img" / f"{name}_layout.png"   # by block: the datasheet shows docs/img/<block>*
     dest.parent.mkdir(parents=True, exist_ok=True)
     lyp = env.pdk_root() / "libs.tech" / "klayout" / "tech" / "sg13g2.lyp"
     script = out_dir(name) / "_png.py"
@@ -542,7 +542,7 @@ def register_cli(subparsers) -> None:
     p = subparsers.add_parser("layout", help="build a block's layout from its Magic Tcl (+ DRC/LVS)")
     p.add_argument("block", choices=sorted(BLOCKS))
     p.add_argument("--no-signoff", action="store_true", help="skip KLayout DRC and LVS")
-    p.add_argument("--png", action="store_true", help="also write docs/img/<top>_layout.png")
+    p.add_argument("--png", action="store_true", help="also write docs/img/<block>_layout.png")
     p.add_argument("--json", action="store_true")
     p.set_defaults(func=_cmd_layout)
     p = subparsers.add_parser("pex", help="Magic RC extraction of a built layout")
