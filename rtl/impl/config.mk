@@ -20,3 +20,7 @@ export PLACE_DENSITY = 0.55
 export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2
 # no metal fill: density is met at chip level
 export USE_FILL = 0
+
+# All pins on the east edge, >= 3 um apart (the tile routes them from there; rtl/impl/io.tcl)
+export IO_CONSTRAINTS   = $(IMPL_DIR)/io.tcl
+export PLACE_PINS_ARGS  = -min_distance 3

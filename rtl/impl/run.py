@@ -47,7 +47,7 @@ REPORTS = OUT / "reports" / "ihp-sg13g2" / DESIGN / "base"
 LOGS = OUT / "logs" / "ihp-sg13g2" / DESIGN / "base"
 FINAL_GDS = RESULTS / "6_final.gds"
 FINAL_V = RESULTS / "6_final.v"
-INPUTS = [RTL / "trim_sr.v", IMPL / "config.mk", IMPL / "constraint.sdc"]
+INPUTS = [RTL / "trim_sr.v", IMPL / "config.mk", IMPL / "constraint.sdc", IMPL / "io.tcl"]
 TB = RTL / "tb_trim_sr.v"
 SUMMARY_RE = re.compile(r"^(\d+) passed, (\d+) failed$", re.M)
 

@@ -94,20 +94,22 @@ def side_slots(span: float, n: int) -> tuple[list[float], list[list[tuple[str, f
     return offs, [fill_run(g) for g in gaps]
 
 
-def build(size: float = 1000.0, seal: float = 70.0, pinout=None, gap: float = BOND_GAP) -> dict:
-    pinout = pinout or PINOUT
+def draw_ring(ly, top, size: float, seal: float, pinout, gap: float = BOND_GAP,
+              label_layer=(134, 25)) -> tuple[list[dict], dict]:
+    """Draw the pad ring into cell `top` of layout `ly` (kit cells as ghost references).
+    pinout: per side a list of (pin, kit cell) or None (an empty slot, closed with fillers).
+    Returns (pads, refs): per pad its pin, cell, side and transform (a DTrans of the cell), and
+    the referenced cells by name."""
     o = seal + BOND + gap                # tile edge -> outer (pad) edge of the IO cells
     span = size - 2 * o - 2 * CORNER     # one side's length between the corners
     if span <= 0:
         raise ValueError("tile too small for the ring")
-    ly = db.Layout()
-    ly.dbu = 0.001
-    top = ly.create_cell(TOP)
-    refs: dict[str, db.Cell] = {}
+    refs: dict = {}
 
     def ref(name):
         if name not in refs:
-            refs[name] = ly.create_cell(name)
+            c = ly.cell(name) if ly.has_cell(name) else None
+            refs[name] = c or ly.create_cell(name)
         return refs[name].cell_index()
 
     def place(name, rot, x, y):
@@ -130,15 +132,20 @@ def build(size: float = 1000.0, seal: float = 70.0, pinout=None, gap: float = BO
     pads = []
     bond = BOND_CELL
     for side, (rot, at) in sides.items():
-        offs, fills = side_slots(span, len(pinout[side]))
-        # fillers: each gap from its start
+        slots = pinout[side]
+        offs, fills = side_slots(span, len(slots))
+        # fillers: each gap from its start, and every empty slot
         starts = [0.0] + [u + PAD_W for u in offs]
-        for g0, run in zip(starts, fills):
+        runs = list(zip(starts, fills)) + [(u, fill_run(PAD_W)) for u, e in zip(offs, slots) if e is None]
+        for g0, run in runs:
             u = g0
             for name, w in run:
                 place(name, rot, *at(u))
                 u += w
-        for u, (pin, cell) in zip(offs, pinout[side]):
+        for u, entry in zip(offs, slots):
+            if entry is None:
+                continue
+            pin, cell = entry
             place(cell, rot, *at(u))
             # bond pad (centred PCell) beyond the pad edge: cell offset (5, -70 - gap)
             cell_t = db.DTrans(rot, False, *at(u))
@@ -148,9 +155,41 @@ def build(size: float = 1000.0, seal: float = 70.0, pinout=None, gap: float = BO
                 for L in BRIDGE_LAYERS:
                     top.shapes(ly.layer(*L)).insert(cell_t * db.DBox(5, -gap, PAD_W - 5, 0))
             # label the pin on the bond pad (TopMetal2 text 134/25) at its centre
-            top.shapes(ly.layer(134, 25)).insert(db.DText(pin, db.DTrans(t.disp)))
-            pads.append({"pin": pin, "cell": cell, "side": side,
+            if label_layer:
+                top.shapes(ly.layer(*label_layer)).insert(db.DText(pin, db.DTrans(t.disp)))
+            pads.append({"pin": pin, "cell": cell, "side": side, "trans": cell_t,
                          "bondpad_centre_um": [round(t.disp.x, 3), round(t.disp.y, 3)]})
+    return pads, refs
+
+
+def merge_refs(ref_gds: Path, top: str, extra=()) -> db.Layout:
+    """The layout of `ref_gds` with its ghost cells filled in from the kit's IO GDS, the bond pad
+    and any `extra` GDS files (read, never copied into the repo)."""
+    m = db.Layout()
+    m.read(str(ref_gds))
+    m.read(str(IO_GDS))
+    m.read(str(io_survey.bondpad_gds(BOND_CELL)))
+    for e in extra:
+        m.read(str(e))
+    t = m.cell(top)
+    keep = {t.cell_index(), *t.called_cells()}
+    m.delete_cells([c.cell_index() for c in m.each_cell() if c.cell_index() not in keep])
+    ghosts = [c.name for c in m.each_cell() if c.is_ghost_cell()]
+    if ghosts:
+        raise RuntimeError(f"unresolved references after merge: {ghosts}")
+    return m
+
+
+def build(size: float = 1000.0, seal: float = 70.0, pinout=None, gap: float = BOND_GAP) -> dict:
+    pinout = pinout or PINOUT
+    o = seal + BOND + gap
+    s = size
+    ly = db.Layout()
+    ly.dbu = 0.001
+    top = ly.create_cell(TOP)
+    pads, refs = draw_ring(ly, top, size, seal, pinout, gap)
+    for p in pads:
+        p.pop("trans")
     # tile outline
     top.shapes(ly.layer(189, 4)).insert(db.DBox(0, 0, s, s))
     for c in refs.values():
@@ -160,16 +199,7 @@ def build(size: float = 1000.0, seal: float = 70.0, pinout=None, gap: float = BO
     ly.write(str(ref_gds))
 
     # merged copy for DRC: fill the ghost cells from the kit's GDS and the bond pad
-    m = db.Layout()
-    m.read(str(ref_gds))
-    m.read(str(IO_GDS))
-    m.read(str(io_survey.bondpad_gds(BOND_CELL)))
-    t = m.cell(TOP)
-    keep = {t.cell_index(), *t.called_cells()}
-    m.delete_cells([c.cell_index() for c in m.each_cell() if c.cell_index() not in keep])
-    ghosts = [c.name for c in m.each_cell() if c.is_ghost_cell()]
-    if ghosts:
-        raise RuntimeError(f"unresolved references after merge: {ghosts}")
+    m = merge_refs(ref_gds, TOP)
     merged = BUILD / "padframe_merged.gds"
     m.write(str(merged))
     core = size - 2 * (o + PAD_H)

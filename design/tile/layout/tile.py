@@ -1,0 +1,724 @@
+"""twnotch tile (issue 10): pad ring, blocks placed and wired, kit fill, kit DRC, core LVS.
+
+    python design/tile/layout/tile.py [--steps build,drc,fill,drcd,lvs] [--rebuild-blocks]
+
+Everything goes to build/tile/:
+  blocks/<block>/      the Magic blocks built by their own flow (twnotch.magic.build) into a
+                       folder of the tile's own; the trim shift register comes from the ORFS
+                       run (rtl/impl/run.py, build/rtl/impl/.../6_final.gds), started if missing
+  tile.gds             top cell ``twnotch_tile``: the kit IO cells and the bond pad by reference
+                       (ghost cells), cell ``tile_core`` (blocks + wiring + power) in full
+  tile_merged.gds      the same with the referenced kit cells merged in (for DRC)
+  tile_core.gds        cell tile_core alone, for LVS against design/tile/tile_core.sch
+  tile_filled.gds      tile_merged.gds + the kit's seal ring and filler (libs.tech/klayout scripts)
+  tile.json            pin-out, placements, routing, DRC/LVS results
+
+Floor plan (um, tile origin lower left, SIZE x SIZE): the pad ring of padring.draw_ring; in the
+core the LNA (pins on its east edge) next to the east pads (rf_in, rf_out between VSS pads), the
+west column (trim_sr, replica loop, mux, op-amp, right-aligned, pins east) and a routing field
+between them.  Power: a TopMetal1 VSS ring inside the pad ring that overlaps the IO cells' inner
+TopMetal1 rail (VSS), a TopMetal2 VDD bus along the south side tied to the IOPadVdd cells' own
+TopMetal2; from each block's Metal4 supply trunks Metal5 strips run east to a TopMetal1 (VSS)
+and a TopMetal2 (VDD) stripe that go down to the ring and the bus.  Signals: each block pin gets
+a Metal5 escape strip on a 2 um routing grid; a maze router (Metal4 vertical, Metal5
+horizontal, Via4 at the turns) joins the pins of every net; IO cell core pins (Metal3 at the
+cell's inner edge) are reached by a Metal3 stub and a Via3.
+"""
+from __future__ import annotations
+
+import argparse
+import json
+import os
+import re
+import shutil
+import subprocess
+import sys
+import time
+from collections import deque
+from pathlib import Path
+
+import numpy as np
+
+HERE = Path(__file__).resolve().parent
+REPO = HERE.parents[2]
+sys.path.insert(0, str(HERE))
+sys.path.insert(0, str(REPO / "src"))
+import padring  # noqa: E402
+from padring import (A, V, G, IV, IG, IN, OUT, BOND, BOND_GAP, CORNER, PAD_H, PAD_W,  # noqa: E402
+                     draw_ring, merge_refs)
+import io_survey  # noqa: E402
+from twnotch import env, signoff  # noqa: E402
+
+import klayout.db as db  # noqa: E402
+
+BUILD = REPO / "build" / "tile"
+TOP, CORE = "twnotch_tile", "tile_core"
+SIZE, SEAL = 1800.0, 70.0
+O = SEAL + BOND + BOND_GAP            # tile edge -> pad edge of the IO cells
+C0, C1 = O + PAD_H, SIZE - O - PAD_H  # core box (inner edge of the IO cells)
+GRID = 2.0                            # routing grid pitch
+WW = 0.4                              # signal wire width (Metal4 / Metal5)
+
+L = {"M3": (30, 0), "M4": (50, 0), "M5": (67, 0), "TM1": (126, 0), "TM2": (134, 0),
+     "V3": (49, 0), "V4": (66, 0), "TV1": (125, 0), "TV2": (133, 0)}
+TXT = {"M3": (30, 25), "M4": (50, 25), "M5": (67, 25), "TM1": (126, 25), "TM2": (134, 25)}
+
+# ------------------------------------------------------------------ pin-out
+# per side in the ring's running order (south W->E, east S->N, north E->W, west N->S);
+# 14 slots per side at SIZE 1800, None = empty slot (kit fillers)
+_ = None
+PINOUT = {
+    "south": [("vss", G), _, ("iovss", IG), ("vdd", V), _, _, _, _, _, ("vdd", V), _, _, ("vss", G), _],
+    "east": [_, _, _, _, _, _, ("vss", G), ("rf_out", A), ("vss", G), ("rf_in", A), ("vss", G), _, _, _],
+    "north": [_, _, _, ("vss", G), _, _, _, _, ("ibias", A), _, ("iref", A), _, ("iovdd", IV), _],
+    "west": [_, ("buf_out", A), ("vss", G), _, _, _, _, ("sr_sdo", OUT), ("sr_rb", IN), ("sr_ld", IN),
+             ("sr_sdi", IN), ("sr_rst_n", IN), ("sr_clk", IN), _],
+}
+# IO cell core-side pin (cell coordinates, Metal3 at the inner edge) per cell type
+CORE_PIN = {A: (26.105, 50.875), IN: (39.725, 40.225), OUT: (38.145, 41.855)}
+
+# ------------------------------------------------------------------ blocks
+SR_GDS = REPO / "build" / "rtl" / "impl" / "results" / "ihp-sg13g2" / "trim_sr" / "base" / "6_final.gds"
+SR_V = SR_GDS.with_name("6_final.v")
+MAGIC_BLOCKS = {"lna": "lna", "ota": "replica_loop", "opamp": "opamp", "mux": "mux"}
+XR = 600.0                            # west column: right edge of every block
+PLACE = {  # cell -> (x of the right edge or left edge, y of the bottom), set in place_blocks
+}
+POWER = {"vdd": "vdd", "vss": "vss"}
+# block pin -> tile net (unlisted pins of a block: that block's pin name prefixed, left open)
+NETS = {
+    "lna": {"in": "rf_in_c", "out": "rf_out_c", "vdd": "vdd", "gnd": "vss",
+            "b0": "sca0", "b1": "sca1", "b2": "sca2", "b3": "sca3",
+            "bd0": "sca4", "bd1": "sca5", "bd2": "sca6", "bd3": "sca7",
+            "d0": "idac0", "d1": "idac1", "d2": "idac2", "d3": "idac3", "d4": "idac4"},
+    "replica_loop": {"vdd": "vdd", "vss": "vss", "iref": "iref_c", "vtail": "vtail", "vref": "vref"},
+    "opamp": {"vdd": "vdd", "vss": "vss", "inp": "mux_com", "inn": "buf_out_c", "out": "buf_out_c",
+              "ibias": "ibias_c", "en": "mux_en"},
+    "mux": {"vdd": "vdd", "vss": "vss", "in0": "vss", "in1": "vref", "in2": "vss", "in3": "vtail",
+            "in4": "iref_c", "in5": "vss", "in6": "vss", "in7": "vss", "com": "mux_com",
+            "sel0": "mux_sel0", "sel1": "mux_sel1", "sel2": "mux_sel2", "en": "mux_en"},
+    "trim_sr": {"clk": "sr_clk_c", "rst_n": "sr_rst_n_c", "sdi": "sr_sdi_c", "ld": "sr_ld_c",
+                "rb": "sr_rb_c", "sdo": "sr_sdo_c", "mux_en": "mux_en", "lna_en": "lna_en",
+                **{f"sca[{i}]": f"sca{i}" for i in range(8)},
+                **{f"idac[{i}]": f"idac{i}" for i in range(6)},
+                **{f"mux_sel[{i}]": f"mux_sel{i}" for i in range(3)},
+                "VDD": "vdd", "VSS": "vss"},
+}
+# pad pin -> core net (IO cell core-side pin)
+PAD_NET = {"rf_in": "rf_in_c", "rf_out": "rf_out_c", "buf_out": "buf_out_c", "iref": "iref_c",
+           "ibias": "ibias_c", "sr_clk": "sr_clk_c", "sr_rst_n": "sr_rst_n_c", "sr_sdi": "sr_sdi_c",
+           "sr_ld": "sr_ld_c", "sr_rb": "sr_rb_c", "sr_sdo": "sr_sdo_c"}
+RF_NETS = {"rf_in_c", "rf_out_c"}
+
+
+def dbox(x0, y0, x1, y1) -> db.DBox:
+    return db.DBox(min(x0, x1), min(y0, y1), max(x0, x1), max(y0, y1))
+
+
+# ------------------------------------------------------------------ inputs
+def sr_width() -> int:
+    """Frame width from rtl/trim_sr.v (SCA_W + IDAC_W + MUX_W + 2), never hard-coded."""
+    t = (REPO / "rtl" / "trim_sr.v").read_text()
+    w = {k: int(re.search(rf"parameter\s+{k}\s*=\s*(\d+)", t).group(1)) for k in ("SCA_W", "IDAC_W", "MUX_W")}
+    return w["SCA_W"] + w["IDAC_W"] + w["MUX_W"] + 2, w
+
+
+def ensure_blocks(rebuild: bool = False) -> dict:
+    """GDS per block: Magic blocks built into build/tile/blocks/<b>/ by twnotch.magic; the SR by ORFS."""
+    from twnotch import magic
+    out = {}
+    for b, cell in MAGIC_BLOCKS.items():
+        od = BUILD / "blocks" / b
+        gds = od / f"{cell}.gds"
+        if rebuild or not gds.is_file():
+            magic.build(b, out=od)
+        out[cell] = gds
+    if rebuild or not (SR_GDS.is_file() and SR_V.is_file()):
+        p = subprocess.run([sys.executable, str(REPO / "rtl" / "impl" / "run.py"), "--reuse", "--steps", "orfs"],
+                           env=env.child_env(), capture_output=True, text=True)
+        if p.returncode != 0 or not SR_GDS.is_file():
+            raise RuntimeError(f"ORFS run of trim_sr failed:\n{p.stdout[-1500:]}\n{p.stderr[-1500:]}")
+    out["trim_sr"] = SR_GDS
+    return out
+
+
+def block_pins(ly: db.Layout, cell: db.Cell) -> dict:
+    """Top-level pin texts of a block -> (layer name, DBox of the metal under the text)."""
+    res = {}
+    for lname in ("M3", "M4", "M2", "TM1", "TM2"):
+        lt = {"M2": (10, 25)}.get(lname, TXT.get(lname))
+        ld = {"M2": (10, 0)}.get(lname, L.get(lname))
+        li, lm = ly.find_layer(*lt), ly.find_layer(*ld)
+        if li is None or lm is None:
+            continue
+        metal = db.Region(cell.begin_shapes_rec(lm)).merged()
+        for s in cell.shapes(li).each(db.Shapes.STexts):
+            p = s.text.trans.disp
+            hit = metal.interacting(db.Region(db.Box(p, p).enlarged(1, 1)))
+            if hit.is_empty():
+                continue
+            # the pin's own run: the metal under the text cut along a thin vertical and a thin
+            # horizontal line through the text (y extent and x extent of the trunk there)
+            poly = db.Region(next(iter(hit.each())))
+            pb = poly.bbox()
+            v = [q.bbox() for q in (poly & db.Region(db.Box(p.x - 50, pb.bottom, p.x + 50, pb.top))).each()
+                 if q.bbox().contains(p)]
+            h = [q.bbox() for q in (poly & db.Region(db.Box(pb.left, p.y - 50, pb.right, p.y + 50))).each()
+                 if q.bbox().contains(p)]
+            box = db.Box(h[0].left, v[0].bottom, h[0].right, v[0].top) if v and h else pb
+            res.setdefault(s.text_string, []).append((lname, box.to_dtype(ly.dbu)))
+    return res
+
+
+# ------------------------------------------------------------------ geometry helpers
+class Tile:
+    def __init__(self):
+        self.ly = db.Layout()
+        self.ly.dbu = 0.001
+        self.top = self.ly.create_cell(TOP)
+        self.core = self.ly.create_cell(CORE)
+        self.top.insert(db.DCellInstArray(self.core.cell_index(), db.DTrans()))
+        # routing grid over the core box: node (i, j) at (GX0 + i*GRID, GY0 + j*GRID)
+        self.gx0 = self.gy0 = C0 + GRID
+        self.n = int((C1 - C0 - 2 * GRID) / GRID) + 1
+        # owner per layer (0 = Metal4, 1 = Metal5): -1 free, -2 blocked, k >= 0 net id (a terminal)
+        self.near = np.full((2, self.n, self.n), -1, dtype=np.int32)
+        self.on = np.zeros((2, self.n, self.n), dtype=bool)
+        self.own = None
+        self.net_ids: dict[str, int] = {}
+        self.terms: dict[str, list] = {}      # net -> list of terminal groups (lists of nodes)
+        self.log: list[str] = []
+
+    # coordinates
+    def gx(self, i):
+        return self.gx0 + i * GRID
+
+    def gi(self, x):
+        return int(round((x - self.gx0) / GRID))
+
+    def nid(self, net):
+        return self.net_ids.setdefault(net, len(self.net_ids))
+
+    def box(self, layer, b: db.DBox, cell=None):
+        (cell or self.core).shapes(self.ly.layer(*L[layer])).insert(b)
+
+    def text(self, layer, s, x, y, cell=None):
+        (cell or self.core).shapes(self.ly.layer(*TXT[layer])).insert(db.DText(s, db.DTrans(x, y)))
+
+    def via4(self, x, y, cell=None, pad=WW):
+        self.box("V4", dbox(x - 0.095, y - 0.095, x + 0.095, y + 0.095), cell)
+        for m in ("M4", "M5"):
+            self.box(m, dbox(x - pad / 2, y - pad / 2, x + pad / 2, y + pad / 2), cell)
+
+    def via_array(self, vl, b: db.DBox, size, space, encl):
+        """Vias of layer vl filling box b (inset by encl)."""
+        pitch = size + space
+        w, h = b.width() - 2 * encl, b.height() - 2 * encl
+        nx, ny = max(1, int((w - size) / pitch) + 1), max(1, int((h - size) / pitch) + 1)
+        x0 = b.center().x - ((nx - 1) * pitch) / 2
+        y0 = b.center().y - ((ny - 1) * pitch) / 2
+        for i in range(nx):
+            for j in range(ny):
+                x, y = x0 + i * pitch, y0 + j * pitch
+                self.box(vl, dbox(x - size / 2, y - size / 2, x + size / 2, y + size / 2))
+
+    def stack(self, b: db.DBox, lo: str, hi: str):
+        """Via stack over box b from metal lo up to metal hi, with every metal in between."""
+        order = ["M3", "M4", "M5", "TM1", "TM2"]
+        vias = {"M3": ("V3", 0.19, 0.22, 0.06), "M4": ("V4", 0.19, 0.22, 0.06),
+                "M5": ("TV1", 0.42, 0.42, 0.45), "TM1": ("TV2", 0.9, 1.06, 0.55)}
+        a, z = order.index(lo), order.index(hi)
+        for k in range(a, z + 1):
+            self.box(order[k], b)
+        for k in range(a, z):
+            vl, size, space, encl = vias[order[k]]
+            self.via_array(vl, b, size, space, encl)
+
+    # occupancy: every shape that matters to the router is marked on the grid nodes within
+    # `margin` of it; a node is a terminal of net k if it lies on a shape of k and no other net's
+    # shape is near; blocked if any other shape is near; free otherwise (finalize()).
+    def mark(self, k, b: db.DBox, owner, margin=1.0):
+        i0, i1 = max(0, self.gi(b.left - margin)), min(self.n - 1, self.gi(b.right + margin))
+        j0, j1 = max(0, self.gi(b.bottom - margin)), min(self.n - 1, self.gi(b.top + margin))
+        if i1 < i0 or j1 < j0:
+            return
+        xs = self.gx0 + np.arange(i0, i1 + 1) * GRID
+        ys = self.gy0 + np.arange(j0, j1 + 1) * GRID
+        nx = (xs >= b.left - margin) & (xs <= b.right + margin)
+        ny = (ys >= b.bottom - margin) & (ys <= b.top + margin)
+        near = np.outer(nx, ny)
+        sub = self.near[k, i0:i1 + 1, j0:j1 + 1]
+        upd = np.where((sub == -1) | (sub == owner), owner, -3)
+        sub[near] = upd[near]
+        if owner >= 0:
+            onm = np.outer((xs >= b.left - 1e-6) & (xs <= b.right + 1e-6), (ys >= b.bottom - 1e-6) & (ys <= b.top + 1e-6))
+            self.on[k, i0:i1 + 1, j0:j1 + 1] |= onm
+
+    def finalize(self):
+        self.own = np.where((self.near >= 0) & self.on, self.near, np.where(self.near == -1, -1, -2)).astype(np.int32)
+
+    def block_area(self, b: db.DBox, margin=1.0):
+        for k in (0, 1):
+            self.mark(k, b, -3, margin)
+
+    def shape(self, layer, b: db.DBox, net=None, cell=None):
+        """Draw a Metal box and mark it for the router (Metal4/Metal5 only)."""
+        self.box(layer, b, cell)
+        if layer in ("M4", "M5"):
+            self.mark(0 if layer == "M4" else 1, b, self.nid(net) if net else -3)
+
+    # ---------------------------------------------------------- maze router
+    def route(self, net: str, groups: list) -> list:
+        """Join the terminal groups of a net (each a list of (k, i, j) nodes): the first group is
+        the tree; each further group is reached by a breadth-first search from the tree
+        (Metal4 moves in y, Metal5 in x, Via4 between them).  Returns the paths."""
+        k = self.nid(net)
+        own = self.own
+        tree = set(groups[0])
+        paths = []
+        for g in groups[1:]:
+            target = set(g)
+            if tree & target:
+                tree |= target
+                continue
+            prev = {}
+            dq = deque()
+            for s in tree:
+                prev[s] = None
+                dq.append(s)
+            hit = None
+            while dq:
+                node = dq.popleft()
+                if node in target:
+                    hit = node
+                    break
+                l, i, j = node
+                nbrs = [(1 - l, i, j)]
+                nbrs += [(l, i, j - 1), (l, i, j + 1)] if l == 0 else [(l, i - 1, j), (l, i + 1, j)]
+                for nb in nbrs:
+                    ll, ii, jj = nb
+                    if not (0 <= ii < self.n and 0 <= jj < self.n) or nb in prev:
+                        continue
+                    o = own[ll, ii, jj]
+                    if o == -1 or o == k:
+                        prev[nb] = node
+                        dq.append(nb)
+            if hit is None:
+                raise RuntimeError(f"router: no path for net {net} to terminal group at {self.xy(g[0])}")
+            path = []
+            n = hit
+            while n is not None:
+                path.append(n)
+                n = prev[n]
+            path.reverse()
+            self.draw_path(net, path)
+            for (l, i, j) in path:
+                own[l, i, j] = k
+            tree |= set(path) | target
+            paths.append(path)
+        return paths
+
+    def xy(self, node):
+        l, i, j = node
+        return (round(self.gx(i), 3), round(self.gy0 + j * GRID, 3), "M4" if l == 0 else "M5")
+
+    def draw_path(self, net, path):
+        h = WW / 2
+        run = [path[0]]
+        for a, b in zip(path, path[1:]):
+            if a[0] != b[0]:                     # via
+                self._run(run)
+                x, y, _ = self.xy(a)
+                self.via4(x, y)
+                run = [b]
+            else:
+                run.append(b)
+        self._run(run)
+
+    def _run(self, run):
+        h = WW / 2
+        (x0, y0, m), (x1, y1, _) = self.xy(run[0]), self.xy(run[-1])
+        self.box(m, dbox(x0 - h, y0 - h, x1 + h, y1 + h))
+
+    # ---------------------------------------------------------- blocks
+    def place(self, cell_name: str, gds: Path, x: float, y: float) -> dict:
+        """Read a block's GDS into the tile layout and place its top cell with its bbox's lower
+        left corner at (x, y) on whole microns."""
+        src = db.Layout()
+        src.read(str(gds))
+        scell = src.cell(cell_name)
+        if scell is None:
+            raise RuntimeError(f"{gds}: no cell {cell_name}")
+        names = {c.name for c in self.ly.each_cell()}
+        clash = [c.name for c in src.each_cell() if c.name in names and not
+                 (c.name.startswith("sg13g2_") and src.cell(c.name) is not None)]
+        if clash:
+            raise RuntimeError(f"{gds}: cell names already in the tile: {clash[:5]}")
+        self.ly.read(str(gds))
+        cell = self.ly.cell(cell_name)
+        bb = cell.dbbox()
+        t = db.DTrans(x - bb.left, y - bb.bottom)
+        self.core.insert(db.DCellInstArray(cell.cell_index(), t))
+        pins = {}
+        for name, lst in block_pins(self.ly, cell).items():
+            pins[name] = [(ln, b.transformed(t)) for ln, b in lst]
+        box = bb.transformed(t)
+        dv = db.Vector(int(round(t.disp.x / self.ly.dbu)), int(round(t.disp.y / self.ly.dbu)))
+        metal5 = db.Region(cell.begin_shapes_rec(self.ly.layer(*L["M5"]))).transformed(db.Trans(dv))
+        return {"cell": cell_name, "box": box, "pins": pins, "m5": metal5.merged(), "trans": t}
+
+    def escapes(self, blk: dict, nets: dict, xr_end: float, power_cols: dict) -> dict:
+        """Metal5 escape strips from the Metal4 pin trunks on the block's east edge.
+        Signals run to the first grid column at or beyond xr_end (their terminal); supply pins
+        get a strip on every free row, ending on the power stripes (power_cols: net -> x_end)."""
+        box = blk["box"]
+        m5 = blk["m5"]
+        dbu = self.ly.dbu
+        used = set()
+        out = {}
+        iend = self.gi(xr_end)
+        if self.gx(iend) < xr_end:
+            iend += 1
+        # signals first, by the top of their trunk (interval greedy: each takes the lowest free row)
+        # then pins tied to a supply (one row each), then the supply trunks (>= 1 um wide: every free row)
+        order = sorted(blk["pins"].items(), key=lambda kv: (nets.get(kv[0]) in POWER, kv[1][0][1].width() >= 1.0,
+                                                            kv[1][0][1].top, kv[0]))
+        m5w = m5.dup()                 # the block's Metal5 plus the strips drawn here
+        njog = 0
+
+        def clear(b_, m=0.26):
+            return m5w.interacting(db.Region(dbox(b_.left, b_.bottom, b_.right, b_.top)
+                                             .enlarged(m, m).to_itype(dbu))).is_empty()
+
+        def add(b_, net):
+            self.shape("M5", b_, net)
+            m5w.insert(b_.to_itype(dbu))
+
+        for pin, lst in order:
+            net = nets.get(pin)
+            if net is None:
+                continue
+            layer, tb = lst[0]
+            if layer != "M4":
+                raise RuntimeError(f"{blk['cell']}.{pin}: pin on {layer}, expected Metal4")
+            xc = tb.center().x
+            power = net in POWER
+            lo, hi = tb.bottom + 0.35, tb.top - 0.35
+            if power:
+                x_end = power_cols[net]
+                rows = []
+                for j in range(self.gi(lo) - 1, self.gi(hi) + 2):
+                    y = self.gy0 + j * GRID
+                    if not (lo <= y <= hi) or j in used:
+                        continue
+                    st = dbox(xc - WW / 2, y - WW / 2, x_end, y + WW / 2)
+                    if not clear(st):
+                        continue
+                    rows.append(j)
+                    used.add(j)
+                    self.via4(xc, y)
+                    add(st, net)
+                    if tb.width() < 1.0:
+                        break
+                if not rows:
+                    raise RuntimeError(f"{blk['cell']}.{pin}: no free row for a Metal5 escape")
+                out[pin] = (net, rows)
+                continue
+            # signal: straight on a free grid row if possible, else at a free y with a Metal4 jog
+            x_t = self.gx(iend) + WW / 2
+            done = False
+            for j in range(self.gi(lo) - 1, self.gi(hi) + 2):
+                y = self.gy0 + j * GRID
+                if lo <= y <= hi and j not in used and clear(dbox(xc - WW / 2, y - WW / 2, x_t, y + WW / 2)):
+                    self.via4(xc, y)
+                    add(dbox(xc - WW / 2, y - WW / 2, x_t, y + WW / 2), net)
+                    used.add(j)
+                    done = True
+                    break
+            if not done:
+                xj = box.right + 1.0 + 0.8 * njog
+                for y in np.arange(lo, hi + 1e-9, 0.005):
+                    y = float(round(y, 3))
+                    w2 = 0.10               # a 0.2 um strip (Mn.a) between the block's own jumpers
+                    st = dbox(xc - w2, y - w2, xj + w2, y + w2)
+                    if not clear(st, 0.242):
+                        continue
+                    js = sorted((jj for jj in (self.gi(y) - 1, self.gi(y), self.gi(y) + 1) if jj not in used),
+                                key=lambda jj: abs(self.gy0 + jj * GRID - y))
+                    for j in js:
+                        yg = self.gy0 + j * GRID
+                        if abs(yg - y) < 0.8:
+                            continue
+                        row = dbox(xj - WW / 2, yg - WW / 2, x_t, yg + WW / 2)
+                        if not clear(row):
+                            continue
+                        self.via4(xc, y, pad=0.2)
+                        add(st, net)
+                        self.via4(xj, y, pad=0.2)
+                        self.box("M4", dbox(xj - WW / 2, min(y, yg) - WW / 2, xj + WW / 2, max(y, yg) + WW / 2))
+                        self.via4(xj, yg)
+                        add(row, net)
+                        used.add(j)
+                        njog += 1
+                        done = True
+                        break
+                    if done:
+                        break
+            if not done:
+                raise RuntimeError(f"{blk['cell']}.{pin}: no free row for a Metal5 escape")
+            out[pin] = (net, [j])
+            self.terms.setdefault(net, []).append([(1, iend, j)])
+        return out
+
+    def power_stripes(self, xr: float, rows: dict, y_top_min: float = 0.0):
+        """VSS TopMetal1 stripe [xr+4, xr+14] down into the TopMetal1 ring, VDD TopMetal2 stripe
+        [xr+18, xr+28] down onto the VDD bus; rows: net -> grid rows of the Metal5 strips."""
+        dy = [self.gy0 + j * GRID for j in rows.get("vss", [])]
+        vy = [self.gy0 + j * GRID for j in rows.get("vdd", [])]
+        if dy:
+            self.box("TM1", dbox(xr + 4, C0 - 6, xr + 14, max(dy) + 2))
+            for y in dy:
+                self.box("TV1", dbox(xr + 9 - 0.21, y - 0.21, xr + 9 + 0.21, y + 0.21))
+                self.box("M5", dbox(xr + 9 - 0.31, y - 0.31, xr + 9 + 0.31, y + 0.31))
+        if vy:
+            self.box("TM2", dbox(xr + 18, VDD_BUS[0], xr + 28, max(vy) + 2))
+            bar = dbox(xr + 19.5, min(vy) - 1.5, xr + 26.5, max(vy) + 1.5)
+            self.box("TM1", bar)
+            for y in vy:
+                self.box("TV1", dbox(xr + 23 - 0.21, y - 0.21, xr + 23 + 0.21, y + 0.21))
+                self.box("M5", dbox(xr + 23 - 0.31, y - 0.31, xr + 23 + 0.31, y + 0.31))
+            self.via_array("TV2", dbox(bar.left, bar.bottom, bar.right, bar.top), 0.9, 1.06, 0.55)
+
+
+VDD_BUS = (C0 + 16, C0 + 28)         # TopMetal2 VDD bus along the south side (y)
+RING = 6, 12                          # TopMetal1 VSS ring: from core edge - 6 to core edge + 12
+
+
+# ------------------------------------------------------------------ the build
+def pad_core_pin(p: dict) -> db.DBox:
+    """The IO cell's core-side pin (Metal3, cell y 179.71..180) in tile coordinates."""
+    x0, x1 = CORE_PIN[p["cell"]]
+    return dbox(x0, 179.71, x1, 180.0).transformed(p["trans"])
+
+
+def inward(side):
+    return {"south": (0, 1), "north": (0, -1), "west": (1, 0), "east": (-1, 0)}[side]
+
+
+def build(rebuild_blocks: bool = False) -> dict:
+    t0 = time.time()
+    gds = ensure_blocks(rebuild_blocks)
+    T = Tile()
+    ly, core = T.ly, T.core
+    width, widths = sr_width()
+    info = {"size_um": SIZE, "seal_um": SEAL, "core_box_um": [C0, C0, C1, C1], "sr_frame_bits": width}
+
+    # -- pad ring (kit cells by reference)
+    pads, refs = draw_ring(ly, T.top, SIZE, SEAL, PINOUT)
+    info["pads"] = [{"pin": p["pin"], "cell": p["cell"], "side": p["side"],
+                     "bondpad_centre_um": p["bondpad_centre_um"]} for p in pads]
+
+    # -- blocks
+    blk = {}
+    blk["trim_sr"] = T.place("trim_sr", gds["trim_sr"], XR - 100, C0 + 26)
+    blk["replica_loop"] = T.place("replica_loop", gds["replica_loop"], XR - 162, C0 + 190)
+    blk["mux"] = T.place("mux", gds["mux"], XR - 155, C0 + 410)
+    blk["opamp"] = T.place("opamp", gds["opamp"], XR - 96, C0 + 670)
+    blk["lna"] = T.place("lna", gds["lna"], 770, C0 + 105.77)   # its pin stubs on the 2 um rows
+    for name, b in blk.items():
+        T.block_area(b["box"], 1.0)
+    info["placement"] = {n: [round(v, 3) for v in (b["box"].left, b["box"].bottom, b["box"].right, b["box"].top)]
+                         for n, b in blk.items()}
+
+    # -- power: VSS ring (TopMetal1) overlapping the IO cells' inner rail; VDD bus (TopMetal2)
+    a, b_ = C0 - RING[0], C0 + RING[1]
+    c, d = C1 - RING[1], C1 + RING[0]
+    for bx in (dbox(C0, a, C1, b_), dbox(C0, c, C1, d), dbox(a, C0, b_, C1), dbox(c, C0, d, C1)):
+        T.box("TM1", bx)
+    T.box("TM2", dbox(C0 + 16, VDD_BUS[0], C1 - 16, VDD_BUS[1]))
+    for p in pads:
+        if p["cell"] == V and p["side"] == "south":  # strap onto the pad cell's own TopMetal2 (vdd)
+            s = dbox(7.5, 150.0, 72.5, 156.5).transformed(p["trans"])
+            T.box("TM2", dbox(s.left, s.bottom, s.right, VDD_BUS[1]))
+    T.text("TM1", "vss", C0 + 3, C0 + 3)
+    T.text("TM2", "vdd", C0 + 40, (VDD_BUS[0] + VDD_BUS[1]) / 2)
+
+    # -- escapes from the Magic blocks (pins on Metal4 trunks at the east edge)
+    rows_w = {"vdd": [], "vss": []}
+    west_end = XR + 32
+    for name in ("replica_loop", "mux", "opamp"):
+        esc = T.escapes(blk[name], NETS[name], west_end, {"vss": XR + 9.31, "vdd": XR + 23.31})
+        for pin, (net, rows) in esc.items():
+            if net in rows_w:
+                rows_w[net] += rows
+    lx = blk["lna"]["box"].right
+    esc_l = T.escapes(blk["lna"], {k: v for k, v in NETS["lna"].items() if v not in RF_NETS}, lx + 32,
+                      {"vss": lx + 9.31, "vdd": lx + 23.31})
+    rows_l = {"vdd": [], "vss": []}
+    for pin, (net, rows) in esc_l.items():
+        if net in rows_l:
+            rows_l[net] += rows
+
+    # -- trim_sr: pins on Metal3 at its east edge; supplies from its own TopMetal1/2 rings
+    sr = blk["trim_sr"]
+    sb = sr["box"]
+    iend = T.gi(XR + 32) + (1 if T.gx(T.gi(XR + 32)) < XR + 32 else 0)
+    taken = set()
+    for pin, lst in sorted(sr["pins"].items()):
+        net = NETS["trim_sr"].get(pin)
+        if net in POWER or net is None:
+            continue
+        layer, pb = lst[0]
+        yp = pb.center().y
+        j = T.gi(yp)
+        if j in taken:
+            raise RuntimeError(f"trim_sr pin {pin}: row {j} already taken (pins closer than 3 um?)")
+        taken.add(j)
+        yg = T.gy0 + j * GRID
+        xv = sb.right + 1.5
+        T.box("M3", dbox(pb.left, yp - 0.2, xv + 0.2, yp + 0.2))
+        T.box("V3", dbox(xv - 0.095, yp - 0.095, xv + 0.095, yp + 0.095))
+        T.shape("M4", dbox(xv - 0.2, min(yp, yg) - 0.2, xv + 0.2, max(yp, yg) + 0.2), net)
+        T.via4(xv, yg)
+        T.shape("M5", dbox(xv - 0.2, yg - 0.2, T.gx(iend) + 0.2, yg + 0.2), net)
+        T.terms.setdefault(net, []).append([(1, iend, j)])
+    # VDD: its outer TopMetal2 ring segment (bottom) onto the VDD bus
+    T.box("TM2", dbox(sb.left + 1.26, VDD_BUS[0], sb.left + 98.58, sb.bottom + 7.4))
+    # VSS: Metal5 from its inner TopMetal1 ring (west side, y + 85, clear of its Metal5 and TopVia1)
+    # west to a TopMetal1 stripe down into the VSS ring
+    yv = sb.bottom + 85.0
+    T.box("M5", dbox(sb.left - 12, yv - 1.0, sb.left + 12.26, yv + 1.0))
+    T.via_array("TV1", dbox(sb.left + 8.76, yv - 1.0, sb.left + 12.76, yv + 1.0), 0.42, 0.42, 0.1)
+    T.via_array("TV1", dbox(sb.left - 11.5, yv - 1.0, sb.left - 6.5, yv + 1.0), 0.42, 0.42, 0.1)
+    T.box("TM1", dbox(sb.left - 12, C0 - RING[0], sb.left - 6, yv + 1.5))
+
+    T.power_stripes(XR, rows_w)
+    T.power_stripes(lx, rows_l)
+
+    # -- RF: LNA in/out -> Metal5 escape -> TopMetal2 line -> stack down to Metal3 at the pad pin
+    rf = {}
+    for pin in ("in", "out"):
+        net = NETS["lna"][pin]
+        _, tb = blk["lna"]["pins"][pin][0]
+        xc = tb.center().x
+        y = None
+        for jj in range(T.gi(tb.bottom + 0.35) - 1, T.gi(tb.top - 0.35) + 2):
+            yy = T.gy0 + jj * GRID
+            if tb.bottom + 0.35 <= yy <= tb.top - 0.35:
+                probe = db.Region(dbox(xc - 0.2, yy - 0.2, lx + 50, yy + 0.2).enlarged(0.3, 0.3).to_itype(ly.dbu))
+                if blk["lna"]["m5"].interacting(probe).is_empty():
+                    y = yy
+                    break
+        if y is None:
+            raise RuntimeError(f"lna.{pin}: no free row for the RF escape")
+        T.via4(xc, y)
+        xs = lx + 44
+        T.shape("M5", dbox(xc - 0.2, y - 0.2, xs, y + 0.2), net)
+        T.stack(dbox(xs - 4, y - 4, xs + 4, y + 4), "M5", "TM2")
+        T.block_area(dbox(xs - 4, y - 4, xs + 4, y + 4), 1.0)
+        p = next(q for q in pads if PAD_NET.get(q["pin"]) == net)
+        pp = pad_core_pin(p)
+        yc = pp.center().y
+        xd = C1 - RING[1] - 12            # the down stack, inside the VSS ring
+        T.box("TM2", dbox(xs - 4, y - 5, xd + 5, y + 5))
+        T.box("TM2", dbox(xd - 5, min(y, yc) - 5, xd + 5, max(y, yc) + 5))
+        T.stack(dbox(xd - 5, yc - 5, xd + 5, yc + 5), "M3", "TM2")
+        T.block_area(dbox(xd - 5, yc - 5, xd + 5, yc + 5), 1.0)
+        T.box("M3", dbox(xd - 5, pp.bottom, pp.right, pp.top))
+        T.box("M4", dbox(xd - 5, yc - 5, C1 - 1.0, yc + 5))
+        T.via_array("V3", dbox(xd + 5, yc - 5, C1 - 1.0, yc + 5), 0.19, 0.22, 0.06)
+        T.text("M3", net, (xd + pp.left) / 2, yc)
+        rf[net] = {"escape_row_y": y, "pad": p["pin"]}
+    info["rf"] = rf
+
+    # -- IO signal pads: Metal3 stub from the core pin inward, Via3 onto a Metal4 terminal node
+    for p in pads:
+        net = PAD_NET.get(p["pin"])
+        if net is None or net in RF_NETS:
+            continue
+        pp = pad_core_pin(p)
+        dx, dy = inward(p["side"])
+        cx, cy = pp.center().x, pp.center().y
+        if dx:   # west/east: the node on the row nearest the pin, a column >= 3 um inside
+            j = T.gi(cy)
+            i = T.gi(C0 + 3) if dx > 0 else T.gi(C1 - 3)
+            i += 1 if dx > 0 else -1
+            while abs(T.gx(i) - (C0 if dx > 0 else C1)) < RING[1] + 4:
+                i += dx
+        else:
+            i = T.gi(cx)
+            j = T.gi(C0 + 3) if dy > 0 else T.gi(C1 - 3)
+            while abs(T.gy0 + j * GRID - (C0 if dy > 0 else C1)) < RING[1] + 4:
+                j += dy
+        xn, yn = T.gx(i), T.gy0 + j * GRID
+        # Metal3 L: from the pin inward to the node's line, then along to the node
+        if dx:
+            T.box("M3", dbox(pp.left if dx < 0 else pp.right, cy - 0.2, xn, cy + 0.2) if False else
+                  dbox(min(pp.left, pp.right, xn), cy - 0.2, max(pp.left, pp.right, xn), cy + 0.2))
+            T.box("M3", dbox(xn - 0.2, min(cy, yn) - 0.2, xn + 0.2, max(cy, yn) + 0.2))
+        else:
+            T.box("M3", dbox(cx - 0.2, min(pp.bottom, pp.top, yn), cx + 0.2, max(pp.bottom, pp.top, yn)))
+            T.box("M3", dbox(min(cx, xn) - 0.2, yn - 0.2, max(cx, xn) + 0.2, yn + 0.2))
+        T.box("V3", dbox(xn - 0.095, yn - 0.095, xn + 0.095, yn + 0.095))
+        T.shape("M4", dbox(xn - 0.2, yn - 0.2, xn + 0.2, yn + 0.2), net)
+        T.text("M3", net, cx, cy + (dy * 1.0) if dy else cy)
+        T.terms.setdefault(net, []).append([(0, i, j)])
+
+    # -- route every signal net (largest span first)
+    T.finalize()
+    routed, failed = [], {}
+    nets = sorted(T.terms, key=lambda n: -len(T.terms[n]))
+    for net in nets:
+        groups = T.terms[net]
+        if len(groups) < 2:
+            continue
+        try:
+            T.route(net, groups)
+            routed.append(net)
+        except RuntimeError as e:
+            failed[net] = str(e)
+    info["routed"] = routed
+    info["route_failed"] = failed
+    info["open_pins"] = sorted(n for n in T.terms if len(T.terms[n]) < 2)
+
+    # -- core pin labels (top-level pins of tile_core for LVS) on the Metal5 terminals
+    # (pad nets are labelled on their Metal3 stubs above; vdd/vss on the ring and bus)
+
+    # -- outline and write
+    T.top.shapes(ly.layer(189, 4)).insert(db.DBox(0, 0, SIZE, SIZE))
+    for cname in refs:
+        ly.cell(cname).ghost_cell = True
+    BUILD.mkdir(parents=True, exist_ok=True)
+    ref_gds = BUILD / "tile.gds"
+    ly.write(str(ref_gds))
+    m = merge_refs(ref_gds, TOP)
+    merged = BUILD / "tile_merged.gds"
+    m.write(str(merged))
+    # tile_core alone (for LVS)
+    c = db.Layout()
+    c.read(str(ref_gds))
+    tc = c.cell(CORE)
+    keep = {tc.cell_index(), *tc.called_cells()}
+    c.delete_cells([x.cell_index() for x in c.each_cell() if x.cell_index() not in keep])
+    c.write(str(BUILD / "tile_core.gds"))
+    info.update({"gds": str(ref_gds), "merged_gds": str(merged), "core_gds": str(BUILD / "tile_core.gds"),
+                 "build_seconds": round(time.time() - t0, 1)})
+    return info
+
+
+def main(argv=None) -> int:
+    ap = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
+    ap.add_argument("--steps", default="build")
+    ap.add_argument("--rebuild-blocks", action="store_true")
+    a = ap.parse_args(argv)
+    steps = a.steps.split(",")
+    info = {}
+    if "build" in steps:
+        info = build(a.rebuild_blocks)
+        print(json.dumps({k: info[k] for k in ("placement", "routed", "route_failed", "open_pins", "build_seconds")}, indent=1))
+        (BUILD / "tile.json").write_text(json.dumps(info, indent=2, default=str))
+    return 0
+
+
+if __name__ == "__main__":
+    raise SystemExit(main())
