@@ -46,9 +46,9 @@ tw::mos_row p vdd {
 }
 # the replica at the right end of its row, next to the trunks: short Metal3 from its source to
 # the vss trunk (the tail error counts every ohm there)
-tw::mos_row n vss {
-    {rep    {D MMREP D}}
-} [expr {$tw::xmax - 8.0}]
+# (all its fingers, as many as the schematic gives it, between two dummies)
+set nrep [expr {int([tw::dget MMREP ng] * [tw::dget MMREP m])}]
+tw::mos_row n vss [list [list rep [concat D [lrepeat $nrep MMREP] D]]] [expr {$tw::xmax - 8.0 - 2.0 * ($nrep - 1)}]
 tw::res_row {RRREF RRZ}
 # the vref divider (RRD1-3), where the schematic has it: with the loop wired to the LNA tail, vref
 # is an input (the real tail's drain level) and the cell has no divider
