@@ -257,3 +257,24 @@ def test_cli_has_every_command_the_readme_names():
     listed = set(re.search(r"\{([^}]*)\}", build_parser().format_usage()).group(1).split(","))
     assert {"layout", "pex", "trim"} <= listed
     assert named <= listed, f"README names commands the CLI lacks: {sorted(named - listed)}"
+
+
+def test_this_run_figures_only_from_the_same_run_and_form(tmp_path, monkeypatch):
+    """pytest inside `make test` reuses the bench stage's figures only when they carry this run's id and
+    the same form; anything else (another run, the full form, no run id, a broken file) is measured again."""
+    from twnotch import results
+    monkeypatch.setattr(results, "RESULTS", tmp_path)
+    rec = results.record("lna", "b", "schematic", "tt", True, {"gain_db": 19.8})
+    rec["run"] = "R1"
+    results.save(rec)
+    monkeypatch.delenv(results.RUN_ENV, raising=False)
+    assert results.this_run_figures("lna", "tt") is None
+    monkeypatch.setenv(results.RUN_ENV, "R1")
+    assert results.this_run_figures("lna", "tt") == {"gain_db": 19.8}
+    assert results.this_run_figures("lna", "tt", short=False) is None
+    assert results.this_run_figures("lna", "ss_85_lo") is None
+    monkeypatch.setenv(results.RUN_ENV, "R2")
+    assert results.this_run_figures("lna", "tt") is None
+    monkeypatch.setenv(results.RUN_ENV, "R1")
+    results.result_path("lna", "schematic", "tt", tmp_path).write_text("{half")
+    assert results.this_run_figures("lna", "tt") is None

@@ -3,7 +3,7 @@ import re
 
 import pytest
 
-from twnotch import corners, env, spec
+from twnotch import corners, env, results, spec
 from twnotch.benches import lna
 
 ROWS = {r.name: r for r in spec.load() if r.block == "lna"}
@@ -11,7 +11,8 @@ ROWS = {r.name: r for r in spec.load() if r.block == "lna"}
 
 @pytest.fixture(scope="module")
 def figs():
-    return lna.measure(corners.get("tt"), short=True)
+    # inside `make test` the bench stage has just measured tt (short form): check those figures
+    return results.this_run_figures("lna", "tt") or lna.measure(corners.get("tt"), short=True)
 
 
 @pytest.mark.parametrize("name", sorted(ROWS))

@@ -7,6 +7,7 @@ returning figures named exactly as the spec rows of that block."""
 from __future__ import annotations
 
 import importlib
+import os
 import time
 
 from . import corners as C
@@ -47,6 +48,8 @@ def run(block: str, corner: str, short: bool = True, view: str = "schematic", sa
     figs = mod.measure(c, short=short, view=view)
     rec = results.record(block, getattr(mod, "BENCH", block), view, corner, short, figs)
     rec["seconds"] = round(time.time() - t0, 2)
+    if os.environ.get(results.RUN_ENV):
+        rec["run"] = os.environ[results.RUN_ENV]
     if save:
         results.save(rec)
     return rec

@@ -134,6 +134,8 @@ def _times_path():
 def test(args) -> int:
     t_all = time.time()
     times = {}
+    # the bench stage's records carry this id; pytest (a child) reads them instead of re-running a bench
+    os.environ[results.RUN_ENV] = f"{time.strftime('%Y%m%d-%H%M%S')}-{os.getpid()}"
     found = env.preflight()
     print("kit and tools: " + ", ".join(f"{k}={v}" for k, v in found.items()), flush=True)
     rows = spec.load()

@@ -10,6 +10,9 @@ from pathlib import Path
 from . import env
 
 RESULTS = env.BUILD / "results"
+# `twnotch test` stamps the records its bench stage writes with this run's id, so that pytest (started by
+# the same invocation) can check the very figures the bench stage measured instead of simulating them again
+RUN_ENV = "TWNOTCH_RUN"
 
 
 class ResultError(ValueError):
@@ -70,3 +73,20 @@ def gather(root: Path | None = None) -> list[dict]:
         rec["_path"] = str(p)
         out.append(rec)
     return out
+
+
+def this_run_figures(block: str, corner: str, view: str = "schematic", short: bool = True) -> dict | None:
+    """The figures of block/view/corner measured by the current `twnotch test` invocation (same run id in
+    the environment, same form, no error), or None: outside such a run, or when that bench failed or has
+    not been written, the caller measures for itself."""
+    run = os.environ.get(RUN_ENV)
+    p = result_path(block, view, corner)
+    if not run or not p.is_file():
+        return None
+    try:
+        rec = json.loads(p.read_text())
+    except json.JSONDecodeError:
+        return None
+    if rec.get("run") != run or rec.get("short") != bool(short) or "figures" not in rec:
+        return None
+    return dict(rec["figures"])
