@@ -1,6 +1,7 @@
 # twnotch: two commands do everything on a machine with the kit.
 #   make test       short forms of every bench, layout checks, planted faults (what CI runs)
-#   make datasheet  full forms, all corners, Monte Carlo, layout sign-off, docs/datasheet.md
+#   make datasheet  full forms, all corners, Monte Carlo, layout sign-off, docs/datasheet.md,
+#                   then the tile: ring, wiring, fill, full-deck DRC, tile-core LVS (twnotch tile)
 PYTHON ?= python3
 VENV   := .venv
 PY     := $(VENV)/bin/python
@@ -26,6 +27,7 @@ test: preflight
 
 datasheet: preflight
 	$(VENV)/bin/twnotch datasheet
+	$(VENV)/bin/twnotch tile
 
 clean:
 	rm -rf build

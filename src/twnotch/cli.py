@@ -184,7 +184,7 @@ def build_parser() -> argparse.ArgumentParser:
     sp.add_argument("--blocks", default=None, help="comma-separated blocks to run now; the others' stored "
                     "full-form results are shown, dated")
 
-    for mod in ("twnotch.inductor", "twnotch.signoff", "twnotch.magic"):
+    for mod in ("twnotch.inductor", "twnotch.signoff", "twnotch.magic", "twnotch.tile_cli"):
         try:
             m = importlib.import_module(mod)
         except ModuleNotFoundError as e:

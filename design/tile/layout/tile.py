@@ -78,8 +78,8 @@ PINOUT = {
 CORE_PIN = {A: (26.105, 50.875), IN: (39.725, 40.225), OUT: (38.145, 41.855)}
 
 # ------------------------------------------------------------------ blocks
-SR_GDS = REPO / "build" / "rtl" / "impl" / "results" / "ihp-sg13g2" / "trim_sr" / "base" / "6_final.gds"
-SR_V = SR_GDS.with_name("6_final.v")
+SR_DIR = REPO / "build" / "tile" / "blocks" / "trim_sr"   # snapshot of the ORFS result used by the tile
+SR_V = SR_DIR / "6_final.v"
 MAGIC_BLOCKS = {"lna": "lna", "ota": "replica_loop", "opamp": "opamp", "mux": "mux"}
 XR = 600.0                            # west column: right edge of every block
 PLACE = {  # cell -> (x of the right edge or left edge, y of the bottom), set in place_blocks
@@ -116,29 +116,65 @@ def dbox(x0, y0, x1, y1) -> db.DBox:
 
 
 # ------------------------------------------------------------------ inputs
-def sr_width() -> int:
-    """Frame width from rtl/trim_sr.v (SCA_W + IDAC_W + MUX_W + 2), never hard-coded."""
-    t = (REPO / "rtl" / "trim_sr.v").read_text()
+def sr_width(rtl: Path | None = None):
+    """Frame width from the RTL the shift register was built from (SCA_W + IDAC_W + MUX_W + 2),
+    never hard-coded: build/tile/blocks/trim_sr/trim_sr.v once built, else rtl/trim_sr.v."""
+    rtl = rtl or (SR_DIR / "trim_sr.v" if (SR_DIR / "trim_sr.v").is_file() else REPO / "rtl" / "trim_sr.v")
+    t = Path(rtl).read_text()
     w = {k: int(re.search(rf"parameter\s+{k}\s*=\s*(\d+)", t).group(1)) for k in ("SCA_W", "IDAC_W", "MUX_W")}
     return w["SCA_W"] + w["IDAC_W"] + w["MUX_W"] + 2, w
 
 
-def ensure_blocks(rebuild: bool = False) -> dict:
-    """GDS per block: Magic blocks built into build/tile/blocks/<b>/ by twnotch.magic; the SR by ORFS."""
-    from twnotch import magic
+def source_root(mode: str = "tree") -> Path:
+    """Where the blocks' sources are read from.  tree: this working tree (a clean checkout);
+    head: a snapshot of the committed HEAD (git archive) in build/tile/head/, so that edits in
+    progress in a shared working tree do not leave the tile with half-changed blocks."""
+    if mode == "tree":
+        return REPO
+    if mode != "head":
+        raise ValueError(f"unknown block source {mode!r} (tree|head)")
+    head = subprocess.run(["git", "rev-parse", "HEAD"], cwd=REPO, capture_output=True, text=True, check=True).stdout.strip()
+    root = BUILD / "head"
+    stamp = root / ".commit"
+    if not (stamp.is_file() and stamp.read_text().strip() == head):
+        shutil.rmtree(root, ignore_errors=True)
+        root.mkdir(parents=True)
+        arch = subprocess.run(["git", "archive", head], cwd=REPO, capture_output=True, check=True).stdout
+        subprocess.run(["tar", "-x", "-C", str(root)], input=arch, check=True)
+        stamp.write_text(head + "\n")
+    return root
+
+
+def ensure_blocks(rebuild: bool = False, mode: str = "tree") -> dict:
+    """GDS per block, copied into build/tile/blocks/<b>/: the Magic blocks built by their own flow
+    (twnotch.magic.build of the source root), the shift register by its ORFS run (rtl/impl/run.py
+    of the source root).  Built when missing or on `rebuild`."""
+    root = source_root(mode)
     out = {}
     for b, cell in MAGIC_BLOCKS.items():
         od = BUILD / "blocks" / b
         gds = od / f"{cell}.gds"
         if rebuild or not gds.is_file():
-            magic.build(b, out=od)
+            code = ("import sys; sys.path.insert(0, sys.argv[1]); from pathlib import Path; "
+                    "from twnotch import magic; magic.build(sys.argv[2], out=Path(sys.argv[3]))")
+            p = subprocess.run([sys.executable, "-c", code, str(root / "src"), b, str(od)], cwd=root,
+                               env=env.child_env(), capture_output=True, text=True)
+            if p.returncode != 0 or not gds.is_file():
+                raise RuntimeError(f"layout of block {b} failed:\n{p.stdout[-1500:]}\n{p.stderr[-2500:]}")
         out[cell] = gds
-    if rebuild or not (SR_GDS.is_file() and SR_V.is_file()):
-        p = subprocess.run([sys.executable, str(REPO / "rtl" / "impl" / "run.py"), "--reuse", "--steps", "orfs"],
-                           env=env.child_env(), capture_output=True, text=True)
-        if p.returncode != 0 or not SR_GDS.is_file():
+    sr = BUILD / "blocks" / "trim_sr"
+    if rebuild or not (sr / "6_final.gds").is_file():
+        res = root / "build" / "rtl" / "impl" / "results" / "ihp-sg13g2" / "trim_sr" / "base"
+        p = subprocess.run([sys.executable, str(root / "rtl" / "impl" / "run.py"), "--reuse", "--steps", "orfs"],
+                           cwd=root, env=env.child_env(), capture_output=True, text=True)
+        if p.returncode != 0 or not (res / "6_final.gds").is_file():
             raise RuntimeError(f"ORFS run of trim_sr failed:\n{p.stdout[-1500:]}\n{p.stderr[-1500:]}")
-    out["trim_sr"] = SR_GDS
+        sr.mkdir(parents=True, exist_ok=True)
+        for f in ("6_final.gds", "6_final.v"):
+            shutil.copy2(res / f, sr / f)
+        shutil.copy2(root / "rtl" / "trim_sr.v", sr / "trim_sr.v")
+    out["trim_sr"] = sr / "6_final.gds"
+    (BUILD / "blocks" / "source.txt").write_text(f"{mode} {root}\n")
     return out
 
 
@@ -199,16 +235,20 @@ class Tile:
     def nid(self, net):
         return self.net_ids.setdefault(net, len(self.net_ids))
 
-    def box(self, layer, b: db.DBox, cell=None):
+    def box(self, layer, b: db.DBox, cell=None, net=None, mark=True):
+        """Draw a box; Metal4/Metal5 boxes are marked for the router (owned by `net`, else blocked)."""
         (cell or self.core).shapes(self.ly.layer(*L[layer])).insert(b)
+        if mark and layer in ("M4", "M5") and self.near is not None:
+            self.mark(0 if layer == "M4" else 1, b, self.nid(net) if net else -3)
 
     def text(self, layer, s, x, y, cell=None):
         (cell or self.core).shapes(self.ly.layer(*TXT[layer])).insert(db.DText(s, db.DTrans(x, y)))
 
-    def via4(self, x, y, cell=None, pad=WW):
+    def via4(self, x, y, cell=None, pad=WW, net=None, pad4=None, mark=True):
         self.box("V4", dbox(x - 0.095, y - 0.095, x + 0.095, y + 0.095), cell)
-        for m in ("M4", "M5"):
-            self.box(m, dbox(x - pad / 2, y - pad / 2, x + pad / 2, y + pad / 2), cell)
+        p4 = pad4 or pad
+        self.box("M4", dbox(x - p4 / 2, y - pad / 2, x + p4 / 2, y + pad / 2), cell, net, mark)
+        self.box("M5", dbox(x - pad / 2, y - pad / 2, x + pad / 2, y + pad / 2), cell, net, mark)
 
     def via_array(self, vl, b: db.DBox, size, space, encl):
         """Vias of layer vl filling box b (inset by encl)."""
@@ -225,7 +265,7 @@ class Tile:
     def stack(self, b: db.DBox, lo: str, hi: str):
         """Via stack over box b from metal lo up to metal hi, with every metal in between."""
         order = ["M3", "M4", "M5", "TM1", "TM2"]
-        vias = {"M3": ("V3", 0.19, 0.22, 0.06), "M4": ("V4", 0.19, 0.22, 0.06),
+        vias = {"M3": ("V3", 0.19, 0.29, 0.06), "M4": ("V4", 0.19, 0.29, 0.06),   # Vn.b1: 0.29 in arrays
                 "M5": ("TV1", 0.42, 0.42, 0.45), "TM1": ("TV2", 0.9, 1.06, 0.55)}
         a, z = order.index(lo), order.index(hi)
         for k in range(a, z + 1):
@@ -263,9 +303,7 @@ class Tile:
 
     def shape(self, layer, b: db.DBox, net=None, cell=None):
         """Draw a Metal box and mark it for the router (Metal4/Metal5 only)."""
-        self.box(layer, b, cell)
-        if layer in ("M4", "M5"):
-            self.mark(0 if layer == "M4" else 1, b, self.nid(net) if net else -3)
+        self.box(layer, b, cell, net)
 
     # ---------------------------------------------------------- maze router
     def route(self, net: str, groups: list) -> list:
@@ -329,7 +367,7 @@ class Tile:
             if a[0] != b[0]:                     # via
                 self._run(run)
                 x, y, _ = self.xy(a)
-                self.via4(x, y)
+                self.via4(x, y, mark=False)
                 run = [b]
             else:
                 run.append(b)
@@ -338,7 +376,7 @@ class Tile:
     def _run(self, run):
         h = WW / 2
         (x0, y0, m), (x1, y1, _) = self.xy(run[0]), self.xy(run[-1])
-        self.box(m, dbox(x0 - h, y0 - h, x1 + h, y1 + h))
+        self.box(m, dbox(x0 - h, y0 - h, x1 + h, y1 + h), mark=False)
 
     # ---------------------------------------------------------- blocks
     def place(self, cell_name: str, gds: Path, x: float, y: float) -> dict:
@@ -416,7 +454,7 @@ class Tile:
                         continue
                     rows.append(j)
                     used.add(j)
-                    self.via4(xc, y)
+                    self.via4(xc, y, net=net, pad4=min(WW, tb.width()))
                     add(st, net)
                     if tb.width() < 1.0:
                         break
@@ -430,17 +468,17 @@ class Tile:
             for j in range(self.gi(lo) - 1, self.gi(hi) + 2):
                 y = self.gy0 + j * GRID
                 if lo <= y <= hi and j not in used and clear(dbox(xc - WW / 2, y - WW / 2, x_t, y + WW / 2)):
-                    self.via4(xc, y)
+                    self.via4(xc, y, net=net, pad4=min(WW, tb.width()))
                     add(dbox(xc - WW / 2, y - WW / 2, x_t, y + WW / 2), net)
                     used.add(j)
                     done = True
                     break
             if not done:
-                xj = box.right + 1.0 + 0.8 * njog
+                xj = box.right + 1.0 + 1.0 * njog
                 for y in np.arange(lo, hi + 1e-9, 0.005):
                     y = float(round(y, 3))
                     w2 = 0.10               # a 0.2 um strip (Mn.a) between the block's own jumpers
-                    st = dbox(xc - w2, y - w2, xj + w2, y + w2)
+                    st = dbox(xc - 0.145, y - w2, xj + 0.145, y + w2)   # 0.05 endcaps (M5.c1)
                     if not clear(st, 0.242):
                         continue
                     js = sorted((jj for jj in (self.gi(y) - 1, self.gi(y), self.gi(y) + 1) if jj not in used),
@@ -452,11 +490,12 @@ class Tile:
                         row = dbox(xj - WW / 2, yg - WW / 2, x_t, yg + WW / 2)
                         if not clear(row):
                             continue
-                        self.via4(xc, y, pad=0.2)
+                        self.via4(xc, y, pad=0.2, net=net, pad4=min(0.2, tb.width()))
                         add(st, net)
-                        self.via4(xj, y, pad=0.2)
-                        self.box("M4", dbox(xj - WW / 2, min(y, yg) - WW / 2, xj + WW / 2, max(y, yg) + WW / 2))
-                        self.via4(xj, yg)
+                        self.via4(xj, y, pad=0.2, net=net)
+                        self.box("M4", dbox(xj - WW / 2, min(y, yg) - WW / 2, xj + WW / 2, max(y, yg) + WW / 2),
+                                 net=net)
+                        self.via4(xj, yg, net=net)
                         add(row, net)
                         used.add(j)
                         njog += 1
@@ -479,19 +518,20 @@ class Tile:
             self.box("TM1", dbox(xr + 4, C0 - 6, xr + 14, max(dy) + 2))
             for y in dy:
                 self.box("TV1", dbox(xr + 9 - 0.21, y - 0.21, xr + 9 + 0.21, y + 0.21))
-                self.box("M5", dbox(xr + 9 - 0.31, y - 0.31, xr + 9 + 0.31, y + 0.31))
+                self.box("M5", dbox(xr + 9 - 0.31, y - 0.31, xr + 9 + 0.31, y + 0.31), net="vss")
         if vy:
             self.box("TM2", dbox(xr + 18, VDD_BUS[0], xr + 28, max(vy) + 2))
             bar = dbox(xr + 19.5, min(vy) - 1.5, xr + 26.5, max(vy) + 1.5)
             self.box("TM1", bar)
             for y in vy:
                 self.box("TV1", dbox(xr + 23 - 0.21, y - 0.21, xr + 23 + 0.21, y + 0.21))
-                self.box("M5", dbox(xr + 23 - 0.31, y - 0.31, xr + 23 + 0.31, y + 0.31))
+                self.box("M5", dbox(xr + 23 - 0.31, y - 0.31, xr + 23 + 0.31, y + 0.31), net="vdd")
             self.via_array("TV2", dbox(bar.left, bar.bottom, bar.right, bar.top), 0.9, 1.06, 0.55)
 
 
 VDD_BUS = (C0 + 16, C0 + 28)         # TopMetal2 VDD bus along the south side (y)
-RING = 6, 12                          # TopMetal1 VSS ring: from core edge - 6 to core edge + 12
+RING = 6, 8                           # TopMetal1 VSS ring: from core edge - 6 to core edge + 8 (merged
+                                      # with the IO rail: 28 um < 30 um, no slits, Slt.c)
 
 
 # ------------------------------------------------------------------ the build
@@ -505,13 +545,15 @@ def inward(side):
     return {"south": (0, 1), "north": (0, -1), "west": (1, 0), "east": (-1, 0)}[side]
 
 
-def build(rebuild_blocks: bool = False) -> dict:
+def build(rebuild_blocks: bool = False, out: Path = BUILD, mode: str = "tree") -> dict:
+    """Build the tile; the GDS files go to `out` (default build/tile/; tests use their own)."""
     t0 = time.time()
-    gds = ensure_blocks(rebuild_blocks)
+    gds = ensure_blocks(rebuild_blocks, mode)
     T = Tile()
     ly, core = T.ly, T.core
     width, widths = sr_width()
-    info = {"size_um": SIZE, "seal_um": SEAL, "core_box_um": [C0, C0, C1, C1], "sr_frame_bits": width}
+    info = {"size_um": SIZE, "seal_um": SEAL, "core_box_um": [C0, C0, C1, C1], "sr_frame_bits": width,
+            "block_source": (BUILD / "blocks" / "source.txt").read_text().strip()}
 
     # -- pad ring (kit cells by reference)
     pads, refs = draw_ring(ly, T.top, SIZE, SEAL, PINOUT)
@@ -533,13 +575,19 @@ def build(rebuild_blocks: bool = False) -> dict:
     # -- power: VSS ring (TopMetal1) overlapping the IO cells' inner rail; VDD bus (TopMetal2)
     a, b_ = C0 - RING[0], C0 + RING[1]
     c, d = C1 - RING[1], C1 + RING[0]
-    for bx in (dbox(C0, a, C1, b_), dbox(C0, c, C1, d), dbox(a, C0, b_, C1), dbox(c, C0, d, C1)):
+    # inside the core a closed band; into the IO cells' rail only along the sides, 4 um short of the
+    # corner cells (their chamfered rail, TM1.b)
+    for bx in (dbox(C0, C0, C1, b_), dbox(C0, c, C1, C1), dbox(C0, C0, b_, C1), dbox(c, C0, C1, C1),
+               dbox(C0 + 4, a, C1 - 4, C0), dbox(C0 + 4, C1, C1 - 4, d), dbox(a, C0 + 4, C0, C1 - 4),
+               dbox(C1, C0 + 4, d, C1 - 4)):
         T.box("TM1", bx)
     T.box("TM2", dbox(C0 + 16, VDD_BUS[0], C1 - 16, VDD_BUS[1]))
     for p in pads:
         if p["cell"] == V and p["side"] == "south":  # strap onto the pad cell's own TopMetal2 (vdd)
-            s = dbox(7.5, 150.0, 72.5, 156.5).transformed(p["trans"])
-            T.box("TM2", dbox(s.left, s.bottom, s.right, VDD_BUS[1]))
+            # three 20 um fingers (a wider TopMetal2 plate would need slits, Slt.c)
+            for f0 in (7.5, 30.0, 52.5):
+                s = dbox(f0, 150.0, f0 + 20.0, 156.5).transformed(p["trans"])
+                T.box("TM2", dbox(s.left, s.bottom, s.right, VDD_BUS[1]))
     T.text("TM1", "vss", C0 + 3, C0 + 3)
     T.text("TM2", "vdd", C0 + 40, (VDD_BUS[0] + VDD_BUS[1]) / 2)
 
@@ -576,10 +624,10 @@ def build(rebuild_blocks: bool = False) -> dict:
         taken.add(j)
         yg = T.gy0 + j * GRID
         xv = sb.right + 1.5
-        T.box("M3", dbox(pb.left, yp - 0.2, xv + 0.2, yp + 0.2))
+        T.box("M3", dbox(pb.right - 0.3, pb.bottom, xv + 0.2, pb.top))   # the pin's own height
         T.box("V3", dbox(xv - 0.095, yp - 0.095, xv + 0.095, yp + 0.095))
         T.shape("M4", dbox(xv - 0.2, min(yp, yg) - 0.2, xv + 0.2, max(yp, yg) + 0.2), net)
-        T.via4(xv, yg)
+        T.via4(xv, yg, net=net)
         T.shape("M5", dbox(xv - 0.2, yg - 0.2, T.gx(iend) + 0.2, yg + 0.2), net)
         T.terms.setdefault(net, []).append([(1, iend, j)])
     # VDD: its outer TopMetal2 ring segment (bottom) onto the VDD bus
@@ -611,7 +659,7 @@ def build(rebuild_blocks: bool = False) -> dict:
                     break
         if y is None:
             raise RuntimeError(f"lna.{pin}: no free row for the RF escape")
-        T.via4(xc, y)
+        T.via4(xc, y, net=net)
         xs = lx + 44
         T.shape("M5", dbox(xc - 0.2, y - 0.2, xs, y + 0.2), net)
         T.stack(dbox(xs - 4, y - 4, xs + 4, y + 4), "M5", "TM2")
@@ -626,7 +674,7 @@ def build(rebuild_blocks: bool = False) -> dict:
         T.block_area(dbox(xd - 5, yc - 5, xd + 5, yc + 5), 1.0)
         T.box("M3", dbox(xd - 5, pp.bottom, pp.right, pp.top))
         T.box("M4", dbox(xd - 5, yc - 5, C1 - 1.0, yc + 5))
-        T.via_array("V3", dbox(xd + 5, yc - 5, C1 - 1.0, yc + 5), 0.19, 0.22, 0.06)
+        T.via_array("V3", dbox(xd + 5, yc - 5, C1 - 1.0, yc + 5), 0.19, 0.29, 0.06)
         T.text("M3", net, (xd + pp.left) / 2, yc)
         rf[net] = {"escape_row_y": y, "pad": p["pin"]}
     info["rf"] = rf
@@ -688,11 +736,12 @@ def build(rebuild_blocks: bool = False) -> dict:
     T.top.shapes(ly.layer(189, 4)).insert(db.DBox(0, 0, SIZE, SIZE))
     for cname in refs:
         ly.cell(cname).ghost_cell = True
-    BUILD.mkdir(parents=True, exist_ok=True)
-    ref_gds = BUILD / "tile.gds"
+    out = Path(out)
+    out.mkdir(parents=True, exist_ok=True)
+    ref_gds = out / "tile.gds"
     ly.write(str(ref_gds))
     m = merge_refs(ref_gds, TOP)
-    merged = BUILD / "tile_merged.gds"
+    merged = out / "tile_merged.gds"
     m.write(str(merged))
     # tile_core alone (for LVS)
     c = db.Layout()
@@ -700,24 +749,255 @@ def build(rebuild_blocks: bool = False) -> dict:
     tc = c.cell(CORE)
     keep = {tc.cell_index(), *tc.called_cells()}
     c.delete_cells([x.cell_index() for x in c.each_cell() if x.cell_index() not in keep])
-    c.write(str(BUILD / "tile_core.gds"))
-    info.update({"gds": str(ref_gds), "merged_gds": str(merged), "core_gds": str(BUILD / "tile_core.gds"),
+    c.write(str(out / "tile_core.gds"))
+    info.update({"gds": str(ref_gds), "merged_gds": str(merged), "core_gds": str(out / "tile_core.gds"),
                  "build_seconds": round(time.time() - t0, 1)})
     return info
 
 
+# ------------------------------------------------------------------ read-back checks (tests)
+DOC = REPO / "docs" / "measurement-plan.md"
+
+
+def pads_in_gds(gds: Path) -> list:
+    """(pin, x, y) of every TopMetal2 text (134/25) in the top cell, i.e. the bond-pad labels."""
+    ly = db.Layout()
+    ly.read(str(gds))
+    top = ly.cell(TOP)
+    if top is None:
+        raise RuntimeError(f"{gds}: no cell {TOP}")
+    li = ly.find_layer(*TXT["TM2"])
+    out = []
+    for s_ in top.shapes(li).each(db.Shapes.STexts) if li is not None else []:
+        d = s_.text.trans.disp
+        out.append((s_.text_string, round(d.x * ly.dbu, 3), round(d.y * ly.dbu, 3)))
+    return sorted(out)
+
+
+def pads_in_doc(md: Path = DOC) -> list:
+    """(pin, x, y) from the pin-out table of docs/measurement-plan.md section 1."""
+    rows = re.findall(r"^\| (\w+) \| (south|east|north|west) \| (sg13g2_\w+) \| \(([\d.]+), ([\d.]+)\) \|",
+                      Path(md).read_text(), re.M)
+    return sorted((p, float(x), float(y)) for p, _, _, x, y in rows)
+
+
+def compare_pads(gds_pads: list, doc_pads: list, tol: float = 0.5) -> list:
+    """Problems (strings) between the GDS pads and the documented pin-out; empty when they agree."""
+    probs = []
+    g, d = list(gds_pads), list(doc_pads)
+    for p in d:
+        m = [q for q in g if q[0] == p[0] and abs(q[1] - p[1]) <= tol and abs(q[2] - p[2]) <= tol]
+        if m:
+            g.remove(m[0])
+        else:
+            probs.append(f"documented pad {p[0]} at ({p[1]:g}, {p[2]:g}) is not in the GDS")
+    probs += [f"GDS pad {q[0]} at ({q[1]:g}, {q[2]:g}) is not documented" for q in g]
+    return probs
+
+
+def pad_links(gds: Path) -> dict:
+    """For every IO cell with a core-side signal pin (CORE_PIN) placed in the top cell: does the
+    Metal3 of cell tile_core overlap the pin (the only connection from the core to the pad)?
+    Returns {"<cell>@x,y": overlap area in um^2}."""
+    ly = db.Layout()
+    ly.read(str(gds))
+    top, core = ly.cell(TOP), ly.cell(CORE)
+    m3 = db.Region(core.begin_shapes_rec(ly.layer(*L["M3"])))
+    for inst in top.each_inst():
+        if inst.cell.name == CORE:
+            m3.transform(inst.trans)
+    out = {}
+    for inst in top.each_inst():
+        name = inst.cell.name
+        if name not in CORE_PIN:
+            continue
+        x0, x1 = CORE_PIN[name]
+        pin = db.DBox(x0, 179.71, x1, 180.0).transformed(inst.dcplx_trans)
+        ov = m3 & db.Region(pin.to_itype(ly.dbu))
+        c = inst.dcplx_trans.disp
+        out[f"{name}@{c.x:g},{c.y:g}"] = round(ov.area() * ly.dbu ** 2, 4)
+    return out
+
+
+# ------------------------------------------------------------------ seal ring, fill, DRC
+def _kit_klayout(script: str, args: list, log: Path) -> None:
+    """Run one of the kit's KLayout scripts (libs.tech/klayout/tech/scripts) in batch mode with the
+    kit's technology (sg13g2) and PCell library."""
+    kl = io_survey.KIT / "libs.tech" / "klayout"
+    e = env.child_env()
+    e["KLAYOUT_PATH"] = f"{kl}:{kl / 'tech'}"
+    cmd = ["klayout", "-n", "sg13g2", "-zz", "-r", str(kl / "tech" / "scripts" / script), *args]
+    p = subprocess.run(cmd, env=e, capture_output=True, text=True)
+    log.write_text(" ".join(cmd) + "\n" + p.stdout + p.stderr)
+    if p.returncode != 0:
+        raise RuntimeError(f"kit script {script} failed (rc {p.returncode}); see {log}")
+
+
+def fill() -> dict:
+    """Seal ring (kit PCell sealring via scripts/sealring.py, full tile size) and the kit's filler
+    (scripts/filler.py: Activ/GatPoly, Metal1-5, TopMetal1-2 fill inside the seal ring, kept off
+    every nofill/TRANS/NoMetFiller area, e.g. the LNA's spirals)."""
+    t0 = time.time()
+    merged = BUILD / "tile_merged.gds"
+    if not merged.is_file():
+        raise FileNotFoundError(f"{merged} missing: run --steps build first")
+    sealed, filled = BUILD / "tile_sealed.gds", BUILD / "tile_filled.gds"
+    for f in (sealed, filled):
+        f.unlink(missing_ok=True)
+    _kit_klayout("sealring.py", ["-rd", f"width={SIZE:g}", "-rd", f"height={SIZE:g}",
+                                 "-rd", f"input={merged}", "-rd", f"output={sealed}"], BUILD / "sealring.log")
+    if not sealed.is_file():
+        raise RuntimeError(f"seal ring not written: {sealed}")
+    _kit_klayout("filler.py", ["-rd", f"output_file={filled}", str(sealed)], BUILD / "filler.log")
+    if not filled.is_file():
+        raise RuntimeError(f"filled tile not written: {filled}")
+    ly = db.Layout()
+    ly.read(str(filled))
+    tops = [c.name for c in ly.top_cells()]
+    if tops != [TOP]:
+        raise RuntimeError(f"filled tile has top cells {tops}, expected [{TOP}]")
+    return {"filled_gds": str(filled), "seconds": round(time.time() - t0, 1)}
+
+
+def run_drc(gds: Path, tag: str, density: bool) -> dict:
+    t0 = time.time()
+    r = signoff.drc(gds, TOP, run_dir=BUILD / tag, density=density)
+    return {"clean": r["clean"], "violations": r["violations"], "non_density": r["non_density"],
+            "density": r["density"], "report": r["report"], "seconds": round(time.time() - t0, 1)}
+
+
+# ------------------------------------------------------------------ LVS of tile_core
+SR_SYM = REPO / "design" / "tile" / "trim_sr.sym"
+CORE_SCH = REPO / "design" / "tile" / "tile_core.sch"
+BLOCK_SCH = {"replica_loop": "design/ota/replica_loop.sch", "opamp": "design/opamp/opamp.sch",
+             "mux": "design/mux/mux.sch"}
+
+
+def _sym_pins(sym: Path) -> list:
+    return re.findall(r"^B 5 \S+ \S+ \S+ \S+ \{name=(\S+)", sym.read_text(), re.M)
+
+
+def lvs_netlist(mode: str | None = None) -> Path:
+    """tile_core.sch (xschem, LVS form) + the blocks' own LVS netlists + trim_sr's CDL from the
+    routed netlist.  The trim_sr instance is re-ordered by pin name onto the CDL's port order; a
+    frame that no longer matches the symbol's pins is an error (design/tile/trim_sr.sym)."""
+    from twnotch import magic, netlist
+    sys.path.insert(0, str(REPO / "rtl" / "impl"))
+    import v2spice
+    out = BUILD / "lvs"
+    out.mkdir(parents=True, exist_ok=True)
+    src = netlist.xschem_netlist(CORE_SCH, lvs=True, out_dir=out)
+    lines = magic._join_continuations(src.read_text())
+    top, inside = [], False
+    for ln in lines:
+        t = ln.split()
+        if t and t[0].lower() == ".subckt" and t[1] == CORE:
+            inside = True
+        if inside and t and not ln.startswith("*"):
+            top.append(ln)
+        if inside and t and t[0].lower() == ".ends":
+            break
+    if not top:
+        raise RuntimeError(f"{src}: no .subckt {CORE}")
+    cdl = v2spice.convert(SR_V, out / "trim_sr.cdl") and (out / "trim_sr.cdl")
+    cdl_text = cdl.read_text()
+    ports = re.search(r"^\.SUBCKT\s+trim_sr\s+(.*)$", cdl_text, re.M | re.I).group(1).split()
+    sym = _sym_pins(SR_SYM)
+    symname = {p: re.sub(r"^(sca|idac|mux_sel)(\d+)$", r"\1[\2]", p) for p in sym}
+    if sorted(symname.values()) != sorted(ports):
+        raise RuntimeError(f"trim_sr ports {ports} differ from the symbol's pins {sym} "
+                           f"(frame width {sr_width()[0]}): update design/tile/trim_sr.sym and tile_core.sch")
+    fixed = []
+    for ln in top:
+        t = ln.split()
+        if t[0][0].lower() == "x" and t[-1] == "trim_sr":
+            bypin = {symname[p]: n for p, n in zip(sym, t[1:-1])}
+            ln = " ".join([t[0]] + [bypin[p] for p in ports] + ["trim_sr"])
+        fixed.append(ln)
+    parts = ["\n".join(fixed)]
+    lna = BUILD / "blocks" / "lna" / "lvs" / "lna.spice"
+    if not lna.is_file():
+        raise FileNotFoundError(f"{lna} missing: build the tile first")
+    parts.append(lna.read_text())
+    for cell, sch in BLOCK_SCH.items():
+        root = Path((BUILD / "blocks" / "source.txt").read_text().split()[1]) if mode is None else source_root(mode)
+        raw = netlist.xschem_netlist(root / sch, lvs=True, out_dir=out / "blocks")
+        parts.append(magic.klayout_lvs_netlist(raw, out / f"{cell}.spice").read_text())
+    parts.append(cdl_text)
+    dest = out / "tile_core.spice"
+    tmp = dest.with_suffix(".tmp")
+    tmp.write_text("\n".join(parts) + "\n")
+    os.replace(tmp, dest)
+    return dest
+
+
+def run_lvs() -> dict:
+    t0 = time.time()
+    net = lvs_netlist()
+    r = signoff.lvs(BUILD / "tile_core.gds", CORE, net, run_dir=BUILD / "lvs_run", run_mode="deep")
+    return {"outcome": r["outcome"], "match": r["match"], "report": r["report"], "netlist": str(net),
+            "seconds": round(time.time() - t0, 1)}
+
+
+def signoff(steps, rebuild_blocks: bool = False, as_json: bool = False, mode: str = "tree") -> int:
+    """Run the steps; write build/tile/signoff.json atomically (a failed step records its error and
+    never leaves an earlier good result standing); return 0 only if every step run passed."""
+    from twnotch.results import write_atomic
+    res, ok = {"steps": list(steps)}, True
+    try:
+        if "build" in steps:
+            info = build(rebuild_blocks, mode=mode)
+            write_atomic(BUILD / "tile.json", json.dumps(info, indent=2, default=str))
+            links = pad_links(BUILD / "tile.gds")
+            pads = compare_pads(pads_in_gds(BUILD / "tile.gds"), pads_in_doc())
+            res["build"] = {k: info[k] for k in ("placement", "route_failed", "open_pins", "build_seconds")}
+            res["build"].update({"pads": len(info["pads"]), "pad_links": links, "pinout_vs_doc": pads})
+            ok &= not info["route_failed"] and all(v > 0 for v in links.values()) and not pads
+        if "drc" in steps:
+            r = res["drc"] = run_drc(BUILD / "tile_merged.gds", "drc_run", False)
+            ok &= r["clean"]
+        if "fill" in steps:
+            res["fill"] = fill()
+        if "drcd" in steps:
+            r = res["drcd"] = run_drc(BUILD / "tile_filled.gds", "drcd_run", True)
+            ok &= r["clean"] and not r["density"]
+        if "lvs" in steps:
+            r = res["lvs"] = run_lvs()
+            ok &= r["match"]
+    except Exception as e:  # the record says what failed; the exit status fails
+        res["error"] = f"{type(e).__name__}: {e}"
+        ok = False
+    res["pass"] = bool(ok)
+    write_atomic(BUILD / "signoff.json", json.dumps(res, indent=2, default=str))
+    if as_json:
+        print(json.dumps(res, indent=2, default=str))
+    else:
+        b = res.get("build", {})
+        if b:
+            print(f"tile: {b['pads']} pads, placement {b['placement']}, unrouted {b['route_failed'] or 'none'}, "
+                  f"open pins {b['open_pins']}, pads not reached {[k for k, v in b['pad_links'].items() if v <= 0]}, "
+                  f"pin-out vs docs/measurement-plan.md: {b['pinout_vs_doc'] or 'agrees'}")
+        for st in ("drc", "drcd"):
+            if st in res:
+                r = res[st]
+                print(f"DRC ({'with' if st == 'drcd' else 'without'} density): {r['violations']} violations "
+                      f"{r['non_density']}; density rules hit: {r['density'] or 'none'} ({r['seconds']} s)")
+        if "lvs" in res:
+            print(f"LVS tile_core: {res['lvs']['outcome']} ({res['lvs']['seconds']} s)")
+        if "error" in res:
+            print("tile: FAILED:", res["error"])
+        print("tile sign-off:", "PASS" if ok else "FAIL")
+    return 0 if ok else 1
+
+
 def main(argv=None) -> int:
     ap = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
-    ap.add_argument("--steps", default="build")
+    ap.add_argument("--steps", default="build,drc,fill,drcd,lvs")
     ap.add_argument("--rebuild-blocks", action="store_true")
+    ap.add_argument("--json", action="store_true")
+    ap.add_argument("--blocks-from", default="tree", choices=("tree", "head"))
     a = ap.parse_args(argv)
-    steps = a.steps.split(",")
-    info = {}
-    if "build" in steps:
-        info = build(a.rebuild_blocks)
-        print(json.dumps({k: info[k] for k in ("placement", "routed", "route_failed", "open_pins", "build_seconds")}, indent=1))
-        (BUILD / "tile.json").write_text(json.dumps(info, indent=2, default=str))
-    return 0
+    return signoff(a.steps.split(","), a.rebuild_blocks, a.json, a.blocks_from)
 
 
 if __name__ == "__main__":

@@ -1,0 +1,41 @@
+"""`twnotch tile`: build and sign off the tile (issue 10) with design/tile/layout/tile.py.
+
+Steps (comma list, default all): build (ring, blocks, wiring -> build/tile/tile.gds), drc (kit
+deck, no density, on the unfilled tile), fill (kit seal ring + filler), drcd (kit deck with the
+density rules on the filled tile), lvs (cell tile_core against design/tile/tile_core.sch).
+Results: build/tile/signoff.json (written atomically); exit 1 on any violation, mismatch,
+unrouted net or pad not reached.
+"""
+from __future__ import annotations
+
+import importlib.util
+import sys
+
+from . import env
+
+STEPS = "build,drc,fill,drcd,lvs"
+
+
+def load():
+    path = env.REPO / "design" / "tile" / "layout" / "tile.py"
+    sys.path.insert(0, str(path.parent))
+    spec = importlib.util.spec_from_file_location("twnotch_tile_layout", path)
+    mod = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(mod)
+    return mod
+
+
+def _cmd_tile(args) -> int:
+    return load().signoff(args.steps.split(","), rebuild_blocks=args.rebuild_blocks, as_json=args.json,
+                          mode=args.blocks_from)
+
+
+def register_cli(subparsers) -> None:
+    p = subparsers.add_parser("tile", help="build the tile (pad ring, blocks, wiring), fill, full-deck DRC, "
+                              "tile-core LVS -> build/tile/")
+    p.add_argument("--steps", default=STEPS)
+    p.add_argument("--rebuild-blocks", action="store_true", help="rebuild the block layouts and the ORFS run")
+    p.add_argument("--blocks-from", default="tree", choices=("tree", "head"),
+                   help="build the blocks from this working tree or from a snapshot of the committed HEAD")
+    p.add_argument("--json", action="store_true")
+    p.set_defaults(func=_cmd_tile)
