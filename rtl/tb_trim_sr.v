@@ -14,9 +14,9 @@
 // (the first 20 are always printed).
 `timescale 1ns/10ps
 module tb_trim_sr;
-    localparam SCA_W = 8, IDAC_W = 6, MUX_W = 3;
+    localparam SCA_W = 9, IDAC_W = 6, MUX_W = 3;
     localparam N = SCA_W + IDAC_W + MUX_W + 2;
-    localparam [SCA_W-1:0] SCA_RST = 8'b1000_1000;
+    localparam [SCA_W-1:0] SCA_RST = 9'b1000_10000;
     localparam LNA_EN_RST = 1'b1;
     localparam [N-1:0] WORD_RST = {LNA_EN_RST, 1'b0, {MUX_W{1'b0}},
                                    {IDAC_W{1'b0}}, SCA_RST};

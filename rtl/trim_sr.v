@@ -4,7 +4,7 @@
 // asynchronous active-low reset (rst_n) that clears the shift chain AND the
 // output latches to the safe state.
 //
-// Frame (N = SCA_W + IDAC_W + MUX_W + 2 bits, default 19), word bit order:
+// Frame (N = SCA_W + IDAC_W + MUX_W + 2 bits, default 20), word bit order:
 //
 //   word[N-1]                          lna_en   (spare / LNA enable)
 //   word[N-2]                          mux_en
@@ -12,8 +12,9 @@
 //   word[SCA_W+IDAC_W-1 -: IDAC_W]     idac
 //   word[SCA_W-1:0]                    sca
 //
-//   i.e. word = {lna_en, mux_en, mux_sel, idac, sca}  (default 1+1+3+6+8 = 19)
-//   sca[3:0] = fine segment (notch-tank array), sca[7:4] = coarse segment (dummy-tank array),
+//   i.e. word = {lna_en, mux_en, mux_sel, idac, sca}  (default 1+1+3+6+9 = 20)
+//   sca[4:0] = fine segment (5-bit array sca_fine), sca[8:5] = coarse segment (4-bit array sca), both on
+//   the dummy tank (docs/sca.md: segmented 9-bit array, fine range ~1.2 coarse steps),
 //   idac = 6-bit negative-Gm tail code (docs/sca.md, docs/idac.md: segmented trim, 0.25 uA tail step)
 //
 // Serial protocol (all on the rising edge of clk; drive sdi/ld/rb on the
@@ -38,7 +39,7 @@
 //
 // Reset state (rst_n=0, asynchronous):
 //   chain   = 0
-//   sca     = SCA_RST  (default 8'b1000_1000: mid code of both segments,
+//   sca     = SCA_RST  (default 9'b1000_10000: mid code of both segments,
 //                       centre of the notch tuning range, so an untrimmed part sits mid-range)
 //   idac    = 0        (negative-Gm tail current at minimum: notch Q low,
 //                       cannot oscillate)
@@ -48,10 +49,10 @@
 //                       for a fully-off reset)
 `timescale 1ns/10ps
 module trim_sr #(
-    parameter SCA_W      = 8,
+    parameter SCA_W      = 9,
     parameter IDAC_W     = 6,
     parameter MUX_W      = 3,
-    parameter [SCA_W-1:0] SCA_RST = 8'b1000_1000,
+    parameter [SCA_W-1:0] SCA_RST = 9'b1000_10000,
     parameter LNA_EN_RST = 1'b1
 ) (
     input  wire              clk,

@@ -227,9 +227,12 @@ def test_known_open_rows_name_real_spec_rows():
         assert corner in CORNERS and view in ("schematic", "layout") and o["issue"] > 0 and len(o["why"]) > 20
 
 
-def test_gate_fails_on_an_unlisted_failure(capsys):
+def test_gate_fails_on_an_unlisted_failure(capsys, monkeypatch):
     from twnotch import flow
-    ko = next(iter(flow.known_open()))
+    # a listed row of its own: the real list may be empty (every known-open row closed)
+    ko = ("sca", "notch_step_mhz", "tt", "schematic")
+    monkeypatch.setattr(flow, "known_open", lambda: {ko: {"block": ko[0], "figure": ko[1], "corner": ko[2],
+                                                          "view": ko[3], "issue": 5, "why": "test entry of the gate"}})
     row = lambda key, ok: {"block": key[0], "figure": key[1], "corner": key[2], "view": key[3], "passed": ok}
     assert flow.gate([row(ko, False)]) == 0
     assert "KNOWN OPEN" in capsys.readouterr().out

@@ -29,7 +29,7 @@ def test_trim_codes_reported_and_in_range(figs):
     irs = []
     for fc in ("2400.0", "2441.8", "2483.5"):
         k, kd, t = figs[f"trim_sca_{fc}MHz"], figs[f"trim_scad_{fc}MHz"], figs[f"trim_tail_{fc}MHz"]
-        assert 0 <= k < lna.SCA_CODES and k == int(k)
+        assert 0 <= k < lna.SCA_FINE_CODES and k == int(k)
         assert 0 <= kd < lna.SCA_CODES and kd == int(kd)
         assert 0 <= t < lna.TAIL_CODES and t == int(t)
         irs.append(figs[f"ir_db_{fc}MHz"])

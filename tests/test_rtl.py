@@ -155,9 +155,9 @@ def test_netlist_uses_only_sg13g2_cells(netlist):
     assert cells, "empty netlist"
     bad = sorted({c for c in cells if not c.startswith("sg13g2_")})
     assert not bad, f"non-kit cells in netlist: {bad}"
-    # 19 chain + 19 latch flip-flops (8 SCA + 6 DAC + 3 mux select + mux_en + lna_en), asynchronous reset
+    # 20 chain + 20 latch flip-flops (9 SCA + 6 DAC + 3 mux select + mux_en + lna_en), asynchronous reset
     flops = [c for c in cells if c.startswith("sg13g2_df")]
-    assert len(flops) == 38, f"expected 38 flip-flops, got {len(flops)}"
+    assert len(flops) == 40, f"expected 40 flip-flops, got {len(flops)}"
     assert all(c.startswith("sg13g2_dfrb") for c in flops), flops
 
 

@@ -46,6 +46,24 @@ def test_array_is_binary_and_capacitive(tt_figs):
     assert q[0] > 200 and q[15] < q[1]
 
 
+def test_fine_array_is_binary_and_capacitive():
+    """The fine segment (design/sca/sca_fine.sch, 5 bits, the LNA's instance size): monotonic, binary weights,
+    its range ~1.2 coarse steps (segment redundancy, docs/sca.md), Q row passes."""
+    from twnotch.benches import lna
+    s = sca.sweep(C.get("tt"), short=True, wc=f"{lna.SCA_FINE['wc'] * 1e6:g}u", wsw=f"{lna.SCA_FINE['wsw'] * 1e6:g}u",
+                  cell="sca_fine")
+    c, q = s["c_pf"], s["q"]
+    assert len(c) == 32 and np.all(np.diff(c) > 0), f"fine C not monotonic in code: {c}"
+    lsb = (c[-1] - c[0]) / 31
+    for k in range(5):
+        w = (c[2 ** k] - c[0]) / lsb
+        assert abs(w - 2 ** k) < 0.1 * 2 ** k + 0.15, f"fine bit {k} weighs {w:.2f} LSB"
+    coarse = sca.sweep(C.get("tt"), short=True)["c_pf"]
+    ratio = (c[-1] - c[0]) / np.diff(coarse).max()
+    assert 1.05 < ratio < 1.6, f"fine range / largest coarse step = {ratio:.2f}"
+    assert ROWS["sca_fine_q_min"].passes(q.min()), q.min()
+
+
 def test_unit_cap_is_a_parameter():
     # a bigger unit cap (wc) scales the array: the parameter reaches every branch
     d = sca.defaults()
@@ -77,16 +95,17 @@ def test_notch_tuning_range_at_tt(tt_tuning):
     assert tt_tuning["notch_f_lo_mhz"] < 2180 < 2263.5 < tt_tuning["notch_f_hi_mhz"]
     assert tt_tuning["notch_span_mhz"] > 250
     st = tt_tuning["notch_step_mhz"]
-    assert math.isfinite(st) and 0 < st < 20
+    assert math.isfinite(st) and 0 < st and ROWS["notch_step_mhz"].passes(st), f"largest gap {st:.2f} MHz"
+    assert tt_tuning["notch_zeros_in_band"] > 100
 
 
 def test_planted_fault_narrowed_switch_loses_tuning_range():
-    """Issue 5 fault: both arrays' MSB switch drawn 4x narrower (sca.netlists('narrow')) in the LNA's zero
-    map: the coarse array's MSB branch no longer switches its capacitance in (Ron x C too large), the low end
-    of the reachable notch range is lost and notch_tuning_range_mhz fails."""
+    """Issue 5 fault: both segments' MSB switch drawn 4x narrower (sca.netlists('narrow')) in the LNA's
+    tuning measurement: the coarse array's MSB branch no longer switches its capacitance in (Ron x C too
+    large), the low end of the reachable notch range is lost and notch_tuning_range_mhz fails."""
     from twnotch import trim
     from twnotch.benches import lna
     incs = [lna.spiral_lib(), sca.netlists("narrow"), lna.core_netlist()]
-    f = trim.tuning_figures(trim.zero_map(C.get("tt"), incs, True, tag="_fault"))
+    f = trim.tuning(C.get("tt"), True, incs=incs, tag="_fault")[0]
     assert not ROWS["notch_tuning_range_mhz"].passes(f["notch_tuning_range_mhz"]), \
         f"narrowed switch kept the tuning range: {f}"

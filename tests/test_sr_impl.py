@@ -1,6 +1,6 @@
 """trim_sr placed and routed with OpenROAD-flow-scripts (rtl/impl/), then signed off.
 
-* ORFS completes, 38 asynchronous-reset flip-flops (19-bit frame: chain + latch), setup and hold slack >= 0;
+* ORFS completes, 40 asynchronous-reset flip-flops (20-bit frame: chain + latch), setup and hold slack >= 0;
 * the kit's KLayout DRC (full deck) has no non-density violation on 6_final.gds;
 * the kit's KLayout LVS (deep mode) matches the layout against 6_final.v
   converted to CDL with the kit's cell subcircuits;
@@ -53,7 +53,7 @@ def test_orfs_result(flow):
     cells = flow["cells_in_final_v"]
     assert all(c.startswith("sg13g2_") for c in cells)
     flops = {c: n for c, n in cells.items() if c.startswith("sg13g2_df")}
-    assert sum(flops.values()) == 38 and all(c.startswith("sg13g2_dfrb") for c in flops), flops
+    assert sum(flops.values()) == 40 and all(c.startswith("sg13g2_dfrb") for c in flops), flops
     assert flow["setup_ws_ns"] >= 0 and flow["setup_tns_ns"] == 0
     assert flow["hold_ws_ns"] >= 0 and flow["hold_tns_ns"] == 0
 

@@ -15,16 +15,45 @@ def test_trim_cli_tt(capsys):
     rc = cli.main(["trim", "--corner", "tt", "--json"])
     rec = json.loads(capsys.readouterr().out)
     assert rc == 0, rec
-    assert 0 <= rec["sca_notch"] < lna.SCA_CODES and 0 <= rec["sca_dummy"] < lna.SCA_CODES
+    assert 0 <= rec["sca_fine"] < lna.SCA_FINE_CODES and 0 <= rec["sca_coarse"] < lna.SCA_CODES
     assert 0 <= rec["tail_code"] < lna.TAIL_CODES
     # the band centre's image is trimmed to the milestone-1 rejection
     assert IR.passes(rec["image_rejection_db"]), rec
-    # the zero the search aimed at is within a few MHz of the image
-    assert abs(rec["zero_mhz"] - rec["f_image_mhz"]) < 3
+    # the chosen pair's measured zero lies within the 0.7 MHz capture width of the image (docs/sca.md)
+    assert abs(rec["zero_mhz"] - rec["f_image_mhz"]) < 0.7, rec
+    # the search simulated the candidates' tail codes only, not the 512 x 64 product
+    assert rec["trim_points_simulated"] <= trim.NCAND * (2 * trim.DT + 1)
     # start-up checked at the chosen codes and every neighbour (3 x 3 x 3 unless at a code edge)
     assert rec["osc_states"] >= 8
     assert math.isfinite(rec["osc_decay_ratio_max"]) and rec["osc_decay_ratio_max"] < 1
     assert rec["osc_margin_db"] > 0 and rec["oscillates"] is False
+
+
+def test_predict_interpolates_fine_ramp():
+    """predict(): every fine code of a coarse code lies on the line between the ramp's measured ends, placed
+    by the fine array's capacitance weights; a coarse code with one end missing is left out."""
+    import numpy as np
+    w = np.linspace(0, 1, lna.SCA_FINE_CODES) ** 1.1
+    fr = {(0, 3): (2300e6, 10.0), (lna.SCA_FINE_CODES - 1, 3): (2270e6, 14.0), (0, 4): (2275e6, 13.0)}
+    p = trim.predict(fr, w)
+    assert set(kd for _, kd in p) == {3}
+    assert p[(0, 3)] == (2300e6, 10.0) and p[(lna.SCA_FINE_CODES - 1, 3)] == (2270e6, 14.0)
+    k = 10
+    assert p[(k, 3)][0] == pytest.approx(2300e6 - 30e6 * w[k]) and p[(k, 3)][1] == pytest.approx(10 + 4 * w[k])
+    with pytest.raises(Exception):
+        trim.predict({(0, 4): (2275e6, 13.0)}, w)
+
+
+def test_tuning_figures_step_and_margin():
+    """The step figure is the largest gap between reachable zeros in the image band +/- 10 MHz; a zero whose
+    tail code lies outside the DAC does not count; a range that misses the band fails the margin."""
+    zs = {(i, 0): (2150e6 + 1e6 * i, 20.0) for i in range(150)}          # 2150..2299 MHz, 1 MHz apart
+    zs[(60, 0)] = (zs[(60, 0)][0], 70.0)                                 # 2210 MHz: tail beyond the DAC
+    f = trim.tuning_figures(zs)
+    assert f["notch_step_mhz"] == pytest.approx(2.0)
+    assert f["notch_tuning_range_mhz"] == pytest.approx(min(2299 - 2263.5, 2180 - 2150))
+    f2 = trim.tuning_figures({k: v for k, v in zs.items() if v[0] > 2200e6})
+    assert f2["notch_tuning_range_mhz"] < 0 and f2["notch_step_mhz"] == float("inf")
 
 
 def test_zero_fit_rejects_flat_input():
@@ -34,8 +63,6 @@ def test_zero_fit_rejects_flat_input():
     assert trim.zero_fit(f, h, h) is None          # no minimum inside the sweep / no tail dependence
 
 
-@pytest.mark.xfail(strict=True, reason="KNOWN OPEN (issue 5): seed 5007 trims to 32.6 dB at 2483.5 MHz - mismatch moves "
-                   "that image into a 2-3 MHz gap of the zero lattice (notch_step_mhz); strict: a pass is reported")
 def test_trim_monte_carlo_short():
     """CI's short fixed-seed Monte Carlo (kit mismatch sections, seed trim.MC_SEED, 4 runs): every run is
     re-trimmed by the search and must meet the image-rejection limit on all three band channels."""

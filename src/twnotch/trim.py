@@ -1,22 +1,29 @@
-"""Trim search for the LNA's image-reject notch (issue 5): SCA codes (notch array, dummy array) and tail DAC code.
+"""Trim search for the LNA's image-reject notch (issue 5): fine and coarse SCA codes and tail DAC code.
 
-The notch is a transmission zero: the gain vanishes where the notch tank's net admittance is zero, i.e.
-at one frequency f0 (set by the two arrays' capacitance) and one tail current t0 (the negative-Gm that
-cancels the tank loss).  The rejection is >= 35 dB only within ~1 MHz / ~0.8 tail LSB of that point
-(docs/sca.md), so the search locates the zero of every code pair instead of scanning the product:
+The notch is a transmission zero: the gain vanishes where the notch network's net admittance is zero, i.e.
+at one frequency f0 (set by the capacitance on the dummy tank: coarse segment code kd 0..15, fine segment
+code k 0..31, both on ntankd, docs/sca.md) and one tail current t0 (the negative-Gm that cancels the tank
+loss).  The rejection is >= 35 dB only within ~0.7 MHz / ~1 tail LSB of that point, so the search locates
+zeros instead of scanning the 512 x 64 product, and it measures only what it needs:
 
-1. zero map: for every pair (k, kd) with |k - kd| <= PAIR_SPAN, one .ac sweep of the complex gain at two
-   tail codes TA, TB (design/sca/tb/notch_tuning.spice).  Near the zero H ~ a (G(t) + j B(f)); the |H|
-   minimum over f gives the zero frequency at each tail, and the real ratio H_A/H_B at that frequency
-   gives the tail of the zero, t0 = (TA - r TB)/(1 - r) (G linear in the tail code over the span).
-2. per channel: the 2 NCAND pairs whose f0 is closest to the image f_RF - 2 IF are located again from sweeps
-   at round(t0) -/+ REFINE (refine(): the G(t) line bends at the slow corner); then the NCAND closest,
-   each at the tail codes
-   round(t0) - DT .. round(t0) + DT, simulated at the channel's RF and image (design/lna/tb/lna_trim.spice);
-   the choice is the maximum rejection.
-Every point is simulated once; ~150 sweeps + ~15 points per channel."""
+1. frame: the zeros of the two ends of every coarse code's fine ramp, (0, kd) and (31, kd), from one wide
+   .ac sweep of the complex gain at each of two tail codes TA, TB (design/sca/tb/notch_tuning.spice).
+   Near the zero H ~ a (G(t) + j B(f)); the |H| minimum over f gives the zero frequency at each tail, and
+   the real ratio H_A/H_B there gives the tail of the zero, t0 = (TA - r TB)/(1 - r).  32 pairs, cached
+   per corner and netlist (the sca and lna benches share it).
+2. prediction: both segments load the same node, so along a fine ramp the zero moves with the fine array's
+   capacitance: f0(k, kd) = f0(0, kd) + w(k) (f0(31, kd) - f0(0, kd)), w(k) = (C(k) - C(0))/(C(31) - C(0))
+   the fine array's own C(code) at the corner (design/sca/tb/sca_fine_ac.spice, one AC point); t0 likewise.
+3. measurement: a pair whose predicted zero matters (near an image for a trim, inside the image band for
+   the tuning figures) is located again from two narrow sweeps (+/- NARROW[0] around the predicted f0,
+   NARROW[1] points) at tail codes round(t0) -/+ REFINE; a pair whose zero is not inside the window gets
+   the wide sweep.  Only measured zeros are ever used for a trim or a spec figure.
+4. per channel: the NCAND measured pairs closest to the image, each at the tail codes round(t0) - DT ..
+   round(t0) + DT, simulated at the channel's RF and image (design/lna/tb/lna_trim.spice); the choice is
+   the maximum rejection."""
 from __future__ import annotations
 
+import hashlib
 import json
 import math
 from pathlib import Path
@@ -26,29 +33,43 @@ import numpy as np
 from . import env, results
 from .runner import SimulationError, parallel
 
-PAIR_SPAN = 15              # |notch code - dummy code| explored (the zero moves ~12 MHz per code of either array)
-TA, TB = 12, 28             # tail codes of the two map sweeps (11 and 15 uA with the 8 uA + 0.25 uA/code DAC)
-FSWEEP = (2.00e9, 2.50e9, 251)   # map sweep: 2 MHz steps, the minimum refined by a parabola
+TA, TB = 12, 28             # tail codes of the frame sweeps
+WIDE = (2.00e9, 2.50e9, 251)     # frame sweep: 2 MHz steps, the minimum refined by a parabola
+FSWEEP = WIDE
+NARROW = (6e6, 25)          # measurement sweep: predicted f0 +/- 6 MHz, 25 points (0.5 MHz)
+REFINE = 4                  # measurement sweeps at tail codes round(t0) -/+ REFINE
+FREQ_ONLY_T = 6             # tuning figures: one sweep per pair when its predicted t0 is this far inside the DAC
 NCAND, DT = 6, 2
+BAND_MARGIN = 10e6          # the step figure covers the image band +/- this
+SELECT_MARGIN = 3e6         # pairs predicted this far outside the step window are measured too
 NOTCH_BENCH = env.REPO / "design" / "sca" / "tb" / "notch_tuning.spice"
+IMAGE_BAND = (2180e6, 2263.5e6)     # images of the 2400-2483.5 MHz band (f_RF - 220 MHz)
 
 
-def pairs(span: int = PAIR_SPAN) -> list[tuple[int, int]]:
-    from .benches.lna import SCA_CODES
-    return [(k, kd) for k in range(SCA_CODES) for kd in range(SCA_CODES) if abs(k - kd) <= span]
+def pairs() -> list[tuple[int, int]]:
+    """Every (fine code, coarse code) pair."""
+    from .benches.lna import SCA_CODES, SCA_FINE_CODES
+    return [(k, kd) for kd in range(SCA_CODES) for k in range(SCA_FINE_CODES)]
 
 
-def job_notch(c, incs, short, states, tag, sweep=FSWEEP, seed=None):
-    """One ngspice run of notch_tuning.spice: complex gain over the sweep for each (k, kd, t) state."""
+def frame_pairs() -> list[tuple[int, int]]:
+    from .benches.lna import SCA_CODES, SCA_FINE_CODES
+    return [(k, kd) for kd in range(SCA_CODES) for k in (0, SCA_FINE_CODES - 1)]
+
+
+def job_notch(c, incs, short, states, tag, nf, seed=None):
+    """One ngspice run of notch_tuning.spice: complex gain over each state's sweep, states (k, kd, t, fa, fb)
+    (fa, fb in Hz, nf points each).  Returns {(k, kd, t, fa, fb): (f, H)}."""
     from .benches import lna
+    from .runner import run_deck
     p = dict(lna.BOARD)
     p.update(lna.trim_params(0, 0, 0))
-    p.update(itoff=lna.TAIL_I0, itlsb=lna.TAIL_LSB, fa=sweep[0], fb=sweep[1], nf=sweep[2])
-    from .runner import run_deck
+    p.update(itoff=lna.TAIL_I0, itlsb=lna.TAIL_LSB, nf=nf)
     r = run_deck(NOTCH_BENCH, c, name=f"sca/notch_tuning{tag}/{c.name}", includes=incs, params=p, short=short,
                  pads=True, timeout=900,
                  extra_text=lna.seed_text(seed) + lna._compose(tl=[s[2] for s in states], kl=[s[0] for s in states],
-                                         kdl=[s[1] for s in states]))
+                                                               kdl=[s[1] for s in states], fal=[s[3] for s in states],
+                                                               fbl=[s[4] for s in states]))
     out = {}
     for i, s in enumerate(states):
         fn = r.run_dir / f"nt_{i}"
@@ -57,9 +78,9 @@ def job_notch(c, incs, short, states, tag, sweep=FSWEEP, seed=None):
         if not fn.is_file():
             raise SimulationError(f"notch_tuning: state {s} wrote no data in {r.run_dir}")
         d = np.loadtxt(fn)
-        if d.ndim != 2 or d.shape[0] != sweep[2] or not np.all(np.isfinite(d)):
+        if d.ndim != 2 or d.shape[0] != nf or not np.all(np.isfinite(d)):
             raise SimulationError(f"notch_tuning: state {s}: bad data in {fn}")
-        out[tuple(s)] = d[:, 1] + 1j * d[:, 2]
+        out[tuple(s)] = (d[:, 0], d[:, 1] + 1j * d[:, 2])
     return out
 
 
@@ -90,63 +111,121 @@ def zero_fit(f, ha, hb, ta=TA, tb=TB):
     return float(f0), float(t0)
 
 
-def zero_map(c, incs, short, prs=None, procs=3, tag="", tails=None, seed=None) -> dict:
-    """{(k, kd): (f0, t0)} for every pair whose zero lies inside the sweep (t0 may be outside the DAC).
-    tails: {(k, kd): (ta, tb)} for a refinement around a first estimate (default TA, TB for all)."""
-    cache = None
-    if prs is None and tails is None and seed is None:
-        cache = _cache_path(c, incs, short)
-        if cache.is_file():
-            try:
-                return {tuple(map(int, k.split(","))): tuple(v) for k, v in json.loads(cache.read_text()).items()}
-            except (ValueError, OSError):
-                pass
-    prs = prs or pairs()
-    tails = tails or {p: (TA, TB) for p in prs}
-    states = sorted({(k, kd, t) for k, kd in prs for t in tails[(k, kd)]})
+def locate(c, incs, short, req: dict, nf: int, procs=3, tag="", seed=None) -> dict:
+    """req {(k, kd): (ta, tb, fa, fb)} -> {(k, kd): (f0, t0)} for the pairs whose zero lies inside their
+    sweep (the others are left out).  ta == tb: one sweep at that tail, f0 = its |H| minimum, t0 = NaN (the
+    caller keeps its prediction)."""
+    states = sorted({(k, kd, t, int(round(fa)), int(round(fb))) for (k, kd), (ta, tb, fa, fb) in req.items()
+                     for t in {ta, tb}})
+    if not states:
+        return {}
     groups = [states[i::procs] for i in range(procs)]
     got = {}
-    for g in parallel([(job_notch, (c, incs, short, g, f"{tag}_{i}"), {"seed": seed}) for i, g in enumerate(groups) if g],
+    for g in parallel([(job_notch, (c, incs, short, g, f"{tag}_{i}", nf), {"seed": seed}) for i, g in enumerate(groups) if g],
                       max_workers=procs):
         got.update(g)
-    f = np.linspace(*FSWEEP)
     out = {}
-    for k, kd in prs:
-        ta, tb = tails[(k, kd)]
-        z = zero_fit(f, got[(k, kd, ta)], got[(k, kd, tb)], ta, tb)
+    for (k, kd), (ta, tb, fa, fb) in req.items():
+        fa, fb = int(round(fa)), int(round(fb))
+        f, ha = got[(k, kd, ta, fa, fb)]
+        if ta == tb:
+            f0, _ = _fmin(f, ha)
+            z = None if f0 is None else (f0, float("nan"))
+        else:
+            z = zero_fit(f, ha, got[(k, kd, tb, fa, fb)][1], ta, tb)
         if z is not None:
             out[(k, kd)] = z
-    if not out:
-        raise SimulationError(f"trim at {c.name}: no notch zero found for any SCA code pair")
-    if cache is not None:
-        results.write_atomic(cache, json.dumps({f"{k},{kd}": v for (k, kd), v in out.items()}))
     return out
 
 
-def _cache_path(c, incs, short) -> Path:
-    """A full zero map depends only on the netlists, the board, the corner and the sweep: the lna and sca
-    benches of one corner share it (build/trim/, keyed by a hash of all of these)."""
-    import hashlib
+def _hash(c, incs, short, *extra) -> str:
     from .benches import lna
     h = hashlib.sha1()
     for f in list(incs) + [NOTCH_BENCH, env.REPO / "design" / "lna" / "tb" / "lna_board.spice"]:
         h.update(Path(f).read_bytes())
-    h.update(repr((c, short, FSWEEP, TA, TB, PAIR_SPAN, lna.BOARD, lna.TAIL_I0, lna.TAIL_LSB)).encode())
-    return env.BUILD / "trim" / f"zmap_{c.name}_{h.hexdigest()[:16]}.json"
+    h.update(repr((c, short, WIDE, TA, TB, lna.BOARD, lna.TAIL_I0, lna.TAIL_LSB) + extra).encode())
+    return h.hexdigest()[:16]
 
 
-REFINE = 4                  # refinement sweeps at round(t0) -/+ REFINE
+def _cached(path: Path, make):
+    """A JSON record {"k,kd": [f0, t0]} shared by concurrent benches: read it if present, else make and
+    write it atomically."""
+    if path.is_file():
+        try:
+            return {tuple(map(int, k.split(","))): tuple(v) for k, v in json.loads(path.read_text()).items()}
+        except (ValueError, OSError):
+            pass
+    out = make()
+    results.write_atomic(path, json.dumps({f"{k},{kd}": v for (k, kd), v in out.items()}))
+    return out
 
 
-def refine(c, incs, short, zmap, keys, procs=3, tag="", seed=None) -> dict:
-    """The zeros of the pairs `keys` again, from sweeps at tails round(t0) -/+ REFINE (the G(t) line is
-    not straight over TA..TB at every corner)."""
+def frame(c, incs, short, procs=3, tag="", seed=None) -> dict:
+    """{(k, kd): (f0, t0)} of both ends of every fine ramp (wide sweeps at TA, TB); cached for a nominal run."""
+    def make():
+        req = {p: (TA, TB, WIDE[0], WIDE[1]) for p in frame_pairs()}
+        out = locate(c, incs, short, req, WIDE[2], procs, tag + "_f", seed)
+        if not out:
+            raise SimulationError(f"trim at {c.name}: no notch zero found at either end of any fine ramp")
+        return out
+    if seed is not None:
+        return make()
+    return _cached(env.BUILD / "trim" / f"frame_{c.name}_{_hash(c, incs, short)}.json", make)
+
+
+def fine_weights(c, short=True, incs=None) -> np.ndarray:
+    """w(k) = (C(k) - C(0)) / (C(31) - C(0)) of the fine segment at the corner (sca_fine_ac bench, without
+    mismatch), from the SCA netlist among `incs` (a faulted copy stays faulted)."""
+    from . import corners as C
+    from .benches import lna, sca
+    net = next((Path(i) for i in (incs or []) if ".subckt sca_fine " in Path(i).read_text()), None)
+    nominal = C.Corner(c.name.removesuffix("_mc"), c.mos, c.res, c.cap, c.temp, c.vdd) if c.name.endswith("_mc") else c
+    s = sca.sweep(nominal, short, net=net, wc=f"{lna.SCA_FINE['wc'] * 1e6:g}u",
+                  wsw=f"{lna.SCA_FINE['wsw'] * 1e6:g}u", cell="sca_fine")
+    cp = np.asarray(s["c_pf"])
+    if not np.all(np.isfinite(cp)) or cp[-1] <= cp[0]:
+        raise SimulationError(f"fine SCA at {c.name}: C(code) not increasing ({cp[0]:.4g} .. {cp[-1]:.4g} pF)")
+    return (cp - cp[0]) / (cp[-1] - cp[0])
+
+
+def predict(fr: dict, w) -> dict:
+    """{(k, kd): (f0, t0)} of every pair on a coarse code whose two ramp ends are in the frame."""
+    n = len(w)
+    out = {}
+    for kd in sorted({kd for _, kd in fr}):
+        if (0, kd) in fr and (n - 1, kd) in fr:
+            (fa, ta), (fb, tb) = fr[(0, kd)], fr[(n - 1, kd)]
+            for k in range(n):
+                out[(k, kd)] = (fa + w[k] * (fb - fa), ta + w[k] * (tb - ta))
+    if not out:
+        raise SimulationError("trim: no coarse code with a notch zero at both ends of its fine ramp")
+    return out
+
+
+def prediction(c, incs, short, procs=3, tag="", seed=None) -> dict:
+    """Predicted zeros of every pair from the frame of the corner (seed: the frame under that mismatch draw)."""
+    return predict(frame(c, incs, short, procs, tag, seed), fine_weights(c, short, incs))
+
+
+def measure(c, incs, short, keys, pred: dict, procs=3, tag="", seed=None, freq_only=False) -> dict:
+    """Measured zeros {(k, kd): (f0, t0)} of the pairs `keys`: narrow sweeps around the predicted zero at tail
+    codes round(t0) -/+ REFINE; the pairs whose zero fell outside the window again with the wide sweep.
+    freq_only: a pair whose predicted t0 lies >= FREQ_ONLY_T codes inside the DAC range gets one sweep at
+    round(t0) (the zero's frequency does not depend on the tail, docs/sca.md) and keeps its predicted t0."""
     from .benches.lna import TAIL_CODES
     tails = {}
     for p in keys:
-        tc = min(max(int(round(zmap[p][1])), REFINE), TAIL_CODES - 1 - REFINE)
+        tc = min(max(int(round(pred[p][1])), REFINE), TAIL_CODES - 1 - REFINE)
         tails[p] = (tc - REFINE, tc + REFINE)
-    return zero_map(c, incs, short, list(keys), procs, tag, tails, seed) if keys else {}
+        if freq_only and FREQ_ONLY_T <= pred[p][1] <= TAIL_CODES - 1 - FREQ_ONLY_T:
+            tails[p] = (int(round(pred[p][1])),) * 2
+    req = {p: (*tails[p], pred[p][0] - NARROW[0], pred[p][0] + NARROW[0]) for p in keys}
+    out = locate(c, incs, short, req, NARROW[1], procs, tag + "_n", seed)
+    lost = [p for p in keys if p not in out]
+    if lost:
+        out.update(locate(c, incs, short, {p: (*tails[p], WIDE[0], WIDE[1]) for p in lost}, WIDE[2], procs,
+                          tag + "_w", seed))
+    return {p: (f0, pred[p][1] if math.isnan(t0) else t0) for p, (f0, t0) in out.items()}
 
 
 def candidates(zmap: dict, f_image: float, n: int = NCAND) -> list[tuple[int, int, float, float]]:
@@ -156,11 +235,17 @@ def candidates(zmap: dict, f_image: float, n: int = NCAND) -> list[tuple[int, in
     return sorted(ok, key=lambda q: abs(q[2] - f_image))[:n]
 
 
-def search(c, incs, short, fcs, zmap, procs=3, tag="", ncand=NCAND, dt=DT, seed=None):
-    """Per channel (RF frequencies fcs): ({i: (k, kd, t)}, {(t, k, kd, i): (gRF dB, gIM dB)})."""
+def search(c, incs, short, fcs, pred, procs=3, tag="", ncand=NCAND, dt=DT, seed=None, measured=False):
+    """Per channel (RF frequencies fcs): ({i: (k, kd, t)}, {(t, k, kd, i): (gRF dB, gIM dB)}).
+    pred: predicted zeros; the 2 ncand pairs nearest each image are measured (measure()), the ncand nearest
+    of those are simulated at their tail codes round(t0) - dt .. + dt.  measured=True: pred holds zeros
+    already measured in this corner/draw (tuning()), used as they are."""
     from .benches import lna
-    near = {(k, kd) for fc in fcs for k, kd, _, _ in candidates(zmap, fc - 2 * lna.IF, 2 * ncand)}
-    zref = refine(c, incs, short, zmap, sorted(near), procs, tag + "_r", seed)
+    if measured:
+        zref = pred
+    else:
+        near = {(k, kd) for fc in fcs for k, kd, _, _ in candidates(pred, fc - 2 * lna.IF, 2 * ncand)}
+        zref = measure(c, incs, short, sorted(near), pred, procs, tag + "_r", seed)
     pts = []
     for i, fc in enumerate(fcs):
         for k, kd, f0, t0 in candidates(zref, fc - 2 * lna.IF, ncand):
@@ -188,14 +273,14 @@ def rejection(table, trims) -> dict:
     return {i: table[(t, k, kd, i)][0] - table[(t, k, kd, i)][1] for i, (k, kd, t) in trims.items()}
 
 
-def neighbours(state, sca_codes=16, tail_codes=64):
+def neighbours(state, fine_codes=32, coarse_codes=16, tail_codes=64):
     """The chosen (k, kd, t) and its neighbouring codes: k +/- 1, kd +/- 1, t +/- 1 (all combinations)."""
     k, kd, t = state
     out = []
     for a in (k - 1, k, k + 1):
         for b in (kd - 1, kd, kd + 1):
             for u in (t - 1, t, t + 1):
-                if 0 <= a < sca_codes and 0 <= b < sca_codes and 0 <= u < tail_codes:
+                if 0 <= a < fine_codes and 0 <= b < coarse_codes and 0 <= u < tail_codes:
                     out.append((a, b, u))
     return out
 
@@ -205,18 +290,20 @@ def trim_corner(corner, short=True, view="schematic", osc=True) -> dict:
     start-up check (lna_osc kick) at the chosen codes and every neighbouring code."""
     from .benches import lna
     incs = lna.includes(view)
-    zmap = zero_map(corner, incs, short, tag="_trim")
+    pred = prediction(corner, incs, short, tag="_trim")
     fcs = [lna.BAND[1]]
-    trims, table = search(corner, incs, short, fcs, zmap, tag="_trimc")
+    trims, table = search(corner, incs, short, fcs, pred, tag="_trimc")
     k, kd, t = trims[0]
     g = table[(t, k, kd, 0)]
+    zm = measure(corner, incs, short, [(k, kd)], pred, tag="_trimz")
     out = {"corner": corner.name, "f_rf_mhz": fcs[0] / 1e6, "f_image_mhz": (fcs[0] - 2 * lna.IF) / 1e6,
-           "sca_notch": k, "sca_dummy": kd, "tail_code": t, "itail_ua": lna.tail_current(t) * 1e6,
+           "sca_fine": k, "sca_coarse": kd, "tail_code": t, "itail_ua": lna.tail_current(t) * 1e6,
            "image_rejection_db": g[0] - g[1], "gain_db": g[0],
-           "zero_mhz": zmap[(k, kd)][0] / 1e6, "zero_tail_code": zmap[(k, kd)][1],
-           "points_simulated": 2 * len(pairs()) + len(table)}
+           "zero_mhz": zm[(k, kd)][0] / 1e6 if (k, kd) in zm else float("nan"),
+           "zero_tail_code": zm[(k, kd)][1] if (k, kd) in zm else float("nan"),
+           "trim_points_simulated": len(table)}
     if osc:
-        st = neighbours(trims[0], lna.SCA_CODES, lna.TAIL_CODES)
+        st = neighbours(trims[0], lna.SCA_FINE_CODES, lna.SCA_CODES, lna.TAIL_CODES)
         half = (len(st) + 1) // 2
         res = parallel([(lna.job_osc, (corner, incs, short, st[:half], "_trim_a"), {}),
                         (lna.job_osc, (corner, incs, short, st[half:], "_trim_b"), {})], max_workers=2)
@@ -230,61 +317,73 @@ def trim_corner(corner, short=True, view="schematic", osc=True) -> dict:
 
 
 # ---- notch tuning figures (spec/sca.toml notch_tuning_range_mhz, notch_step_mhz) ----
-IMAGE_BAND = (2180e6, 2263.5e6)     # images of the 2400-2483.5 MHz band (f_RF - 220 MHz)
-
-
 def tuning_figures(zmap: dict) -> dict:
-    """From a zero map: the zeros reachable with a DAC code (t0 within the DAC), their span, the tuning
-    margin beyond the image band on the tighter side (notch_tuning_range_mhz) and the largest gap between
-    adjacent reachable zeros inside the image band +/- 10 MHz (notch_step_mhz)."""
+    """From measured zeros (the frame and every pair predicted inside the image band +/- BAND_MARGIN): the
+    zeros reachable with a DAC code (t0 within the DAC), their span, the tuning margin beyond the image band
+    on the tighter side (notch_tuning_range_mhz) and the largest gap between adjacent reachable zeros inside
+    the image band +/- 10 MHz (notch_step_mhz)."""
     from .benches.lna import TAIL_CODES
     f = np.array(sorted(f0 for f0, t0 in zmap.values() if -0.5 <= t0 <= TAIL_CODES - 0.5)) / 1e6
     if len(f) < 2:
         raise SimulationError("notch tuning: fewer than two reachable notch zeros")
     lo, hi = IMAGE_BAND[0] / 1e6, IMAGE_BAND[1] / 1e6
     margin = min(f.max() - hi, lo - f.min())
-    inb = f[(f >= lo - 10) & (f <= hi + 10)]
+    inb = f[(f >= lo - BAND_MARGIN / 1e6) & (f <= hi + BAND_MARGIN / 1e6)]
     step = float(np.diff(inb).max()) if margin >= 0 and len(inb) >= 2 else float("inf")
     return {"notch_tuning_range_mhz": float(margin), "notch_step_mhz": step,
             "notch_span_mhz": float(f.max() - f.min()), "notch_f_lo_mhz": float(f.min()),
-            "notch_f_hi_mhz": float(f.max()), "notch_zeros_reachable": int(len(f))}
+            "notch_f_hi_mhz": float(f.max()), "notch_zeros_in_band": int(len(inb))}
+
+
+def band_pairs(pred: dict) -> list[tuple[int, int]]:
+    """The pairs whose predicted zero lies in the image band +/- (BAND_MARGIN + SELECT_MARGIN) with a tail
+    code the DAC reaches (+/- 3 codes of prediction error)."""
+    from .benches.lna import TAIL_CODES
+    a, b = IMAGE_BAND[0] - BAND_MARGIN - SELECT_MARGIN, IMAGE_BAND[1] + BAND_MARGIN + SELECT_MARGIN
+    return sorted(p for p, (f0, t0) in pred.items() if a <= f0 <= b and -3 <= t0 <= TAIL_CODES + 2)
 
 
 def tuning(corner, short=True, incs=None, tag="_tune") -> tuple[dict, dict]:
+    """Tuning figures of one corner: the frame, then every pair predicted in the band measured (one sweep at
+    its predicted tail code where that lies well inside the DAC: single- and two-tail f0 agree within
+    0.13 +/- 0.06 MHz at tt, 30 pairs)."""
     from .benches import lna
     incs = incs or lna.includes()
-    zmap = zero_map(corner, incs, short, tag=tag)
-    return tuning_figures(zmap), zmap
+    fr = frame(corner, incs, short, tag=tag)
+    pred = predict(fr, fine_weights(corner, short, incs))
+    zm = dict(fr)
+    zm.update(measure(corner, incs, short, band_pairs(pred), pred, tag=tag, freq_only=True))
+    return tuning_figures(zm), zm
 
 
 # ---- trim table: every 1 MHz channel at one corner (docs/trim-table.md) ----
 def trim_table(corner, short=True, out=None, limit=35.0) -> dict:
     from .benches import lna
     incs = lna.includes()
-    zmap = zero_map(corner, incs, short, tag="_tab")
+    tf, _ = tuning(corner, short, incs, tag="_tab")
+    pred = prediction(corner, incs, short, tag="_tab")
     fcs = [2400e6 + 1e6 * i for i in range(84)]                   # 2400..2483 MHz
-    trims, table = search(corner, incs, short, fcs, zmap, tag="_tab", ncand=2, dt=1)
+    trims, table = search(corner, incs, short, fcs, pred, tag="_tab", ncand=3, dt=1)
     ir = rejection(table, trims)
     rows = [(fcs[i], trims[i], ir[i], table[(trims[i][2], trims[i][0], trims[i][1], i)][0]) for i in range(len(fcs))]
-    tf = tuning_figures(zmap)
     covered = sum(1 for r in rows if r[2] >= limit)
     rec = {"corner": corner.name, "channels": len(rows), "covered": covered, "limit_db": limit,
            "min_db": float(min(r[2] for r in rows)), "median_db": float(np.median([r[2] for r in rows])),
-           "rows": [{"f_rf_mhz": r[0] / 1e6, "sca_notch": r[1][0], "sca_dummy": r[1][1], "tail_code": r[1][2],
+           "rows": [{"f_rf_mhz": r[0] / 1e6, "sca_fine": r[1][0], "sca_coarse": r[1][1], "tail_code": r[1][2],
                      "image_rejection_db": r[2], "gain_db": r[3]} for r in rows], **tf}
     if out:
         lines = [f"# Trim table ({corner.name}, {'short' if short else 'full'} form)", "",
                  "Written by `twnotch trim-table --corner " + corner.name + "` (src/twnotch/trim.py). Every 1 MHz "
-                 "channel 2400-2483 MHz: the notch-array code (fine segment), dummy-array code (coarse segment) and "
-                 "tail DAC code chosen by the trim search for that channel, the rejection at its image "
-                 "(f_RF - 220 MHz) and the voltage gain.", "",
+                 "channel 2400-2483 MHz: the fine-segment code (5 bits), coarse-segment code (4 bits; both arrays on "
+                 "the dummy tank, docs/sca.md) and tail DAC code chosen by the trim search for that channel, the "
+                 "rejection at its image (f_RF - 220 MHz) and the voltage gain.", "",
                  f"**{covered} of {len(rows)} channels reach {limit:g} dB** (min {rec['min_db']:.1f} dB, median "
-                 f"{rec['median_db']:.1f} dB). The arrays reach every image (reachable notch zeros "
-                 f"{tf['notch_f_lo_mhz']:.0f}-{tf['notch_f_hi_mhz']:.0f} MHz, margin beyond the image band "
-                 f"{tf['notch_tuning_range_mhz']:.0f} MHz), but the 4+4-bit lattice of zeros has gaps up to "
-                 f"{tf['notch_step_mhz']:.1f} MHz in the band while >= 35 dB needs the image within ~0.7 MHz of a zero "
-                 "(docs/sca.md): the 4 bits cover the band's range, not every channel's depth.", "",
-                 "| f_RF MHz | notch code | dummy code | tail code | rejection dB | gain dB |",
+                 f"{rec['median_db']:.1f} dB). Reachable notch zeros {tf['notch_f_lo_mhz']:.0f}-"
+                 f"{tf['notch_f_hi_mhz']:.0f} MHz (margin beyond the image band {tf['notch_tuning_range_mhz']:.0f} MHz); "
+                 f"largest gap between measured zeros in the image band +/- 10 MHz {tf['notch_step_mhz']:.2f} MHz "
+                 f"({tf['notch_zeros_in_band']} zeros), against the 1.4 MHz that >= 35 dB needs (a zero within "
+                 "~0.7 MHz of every image, docs/sca.md).", "",
+                 "| f_RF MHz | fine code | coarse code | tail code | rejection dB | gain dB |",
                  "|---|---|---|---|---|---|"]
         lines += [f"| {r[0] / 1e6:.0f} | {r[1][0]} | {r[1][1]} | {r[1][2]} | {r[2]:.1f}{'' if r[2] >= limit else ' *'} | {r[3]:.1f} |"
                   for r in rows]
@@ -300,16 +399,17 @@ MC_RUNS = {True: 4, False: 40}
 
 def monte_carlo(corner_name="tt", short=True, runs=None, seed=MC_SEED, png=None) -> dict:
     """Each run: the corner with the kit's *_mismatch sections, mismatch drawn from seed + i in every deck
-    (setseed + reset before the first analysis), re-trimmed at the three band channels: the nominal zero map
-    of the corner (cached, shared with the benches) names the 12 pairs nearest each image, search() locates
-    their zeros again under the run's mismatch (refine) and picks codes from the run's own simulations.
+    (setseed + reset before the first analysis), re-trimmed at the three band channels: the nominal
+    prediction of the corner (frame cached, shared with the benches) names the 12 pairs nearest each image,
+    search() locates their zeros under the run's mismatch (measure) and picks codes from the run's own
+    simulations.
     Returns the per-run minimum rejection over the three channels and the trims."""
     from . import corners as C
     from .benches import lna
     runs = runs or MC_RUNS[short]
     c = C.mismatch(C.get(corner_name))
     incs = lna.includes()
-    zmap0 = zero_map(C.get(corner_name), incs, short, tag="_mcnom")
+    zmap0 = prediction(C.get(corner_name), incs, short, tag="_mcnom")
     out = []
     for i in range(runs):
         sd = seed + i

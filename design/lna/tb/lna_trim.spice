@@ -3,7 +3,7 @@
 * Same source, board and probe load as lna_ac.spice (gain = v(padout) per volt of available voltage).
 * The caller sets: itoff, itlsb (tail DAC current = itoff + code x itlsb into itail) and fif, and (in its
 * own .control text, run before this one) the channel RF frequencies as vector fcl (Hz) and the point list
-* as vectors tl (tail codes), kl (notch SCA codes), kdl (dummy SCA codes), cl (channel index into fcl), all
+* as vectors tl (tail codes), kl (fine SCA codes 0..31), kdl (coarse SCA codes 0..15), cl (channel index into fcl), all
 * in the const plot.
 * Output trim.txt, one line per point: TRIM tail sca scad channel gRF gIM (dB).
 * (ac lin 3 from the image to the RF frequency: points 0 and 2 are used.)
@@ -29,15 +29,18 @@ while i < np
   let b0 = k - 2*floor(k/2)
   let b1 = floor(k/2) - 2*floor(k/4)
   let b2 = floor(k/4) - 2*floor(k/8)
-  let b3 = floor(k/8)
+  let b3 = floor(k/8) - 2*floor(k/16)
+  let b4 = floor(k/16)
   let v0 = b0*$vdd
   let v1 = b1*$vdd
   let v2 = b2*$vdd
   let v3 = b3*$vdd
+  let v4 = b4*$vdd
   alter vb0 dc = $&v0
   alter vb1 dc = $&v1
   alter vb2 dc = $&v2
   alter vb3 dc = $&v3
+  alter vb4 dc = $&v4
   let b0 = kd - 2*floor(kd/2)
   let b1 = floor(kd/2) - 2*floor(kd/4)
   let b2 = floor(kd/4) - 2*floor(kd/8)

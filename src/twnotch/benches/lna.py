@@ -28,9 +28,10 @@ IF = 110e6
 # inductor.md: Q is an upper estimate), so every spiral gets an extra series R = QEXTRA x its model Rs,
 # i.e. Q x 1/(1 + QEXTRA) = 0.8 x model Q at 2.4 GHz.
 QEXTRA = 0.25
-# SCA: the real design/sca/sca.sch (4-bit binary, its own wc/wsw defaults), one array on ntank and one on
-# ntankd (design/lna/tb/lna_board.spice), coded independently (docs/sca.md: why the trim uses both codes).
-SCA_CODES = 16
+# SCA: a segmented array on ntankd (design/lna/tb/lna_board.spice, docs/sca.md): fine segment
+# design/sca/sca_fine.sch (5 bits, code k) and coarse segment design/sca/sca.sch (4 bits, code kd).
+SCA_CODES = 16             # coarse segment codes
+SCA_FINE_CODES = 32        # fine segment codes
 # Tail DAC (port itail, current into the Mtd diode; tail = 20 x itail): code t -> TAIL_I0 + t x TAIL_LSB
 TAIL_I0, TAIL_LSB, TAIL_CODES = 8e-6, 0.25e-6, 64     # 6-bit DAC, 8.00-23.75 uA
 TMAX_DIV = 1               # two-tone: simulator max step = record step / TMAX_DIV
@@ -39,23 +40,24 @@ SETTLE_FULL = 100e-9       # two-tone settling before the record, full form
 SETTLE_SHORT = 20e-9       # two-tone settling before the record, short form (40 and 150 ns gave the same IM3)
 MAX_PROCS = 3              # at most three ngspice processes at once (shared machine)
 BOARD = dict(lg=6e-9, qg=40, cpad=31e-15, lbw=1e-9, rbw=0.2)
-# The two arrays' instance parameters (design/sca/sca.sch: unit-cap side wc, switch width per unit wsw), as
-# drawn in lna_core's parent: notch tank = fine segment, dummy tank = coarse segment (docs/sca.md).
-SCA_NOTCH = dict(wc=2.9e-6, wsw=3.0e-6)
-SCA_DUMMY = dict(wc=7.5e-6, wsw=20e-6)       # = the symbol's defaults (design/sca/sca.sym)
-BOARD.update(scan_wc=SCA_NOTCH["wc"], scan_wsw=SCA_NOTCH["wsw"], scad_wc=SCA_DUMMY["wc"], scad_wsw=SCA_DUMMY["wsw"])
+# The two segments' instance parameters (unit-cap side wc, switch width per unit wsw), both on the dummy
+# tank ntankd (docs/sca.md); each equals its symbol's defaults (design/sca/sca_fine.sym, sca.sym).
+SCA_FINE = dict(wc=1.45e-6, wsw=0.9e-6)
+SCA_COARSE = dict(wc=7.5e-6, wsw=20e-6)
+BOARD.update(scaf_wc=SCA_FINE["wc"], scaf_wsw=SCA_FINE["wsw"], scad_wc=SCA_COARSE["wc"], scad_wsw=SCA_COARSE["wsw"])
 # cpad: 80x80 um bond pad (kit sg13g2_bondpad.lib default size=80u) in TopMetal2 over substrate,
 # area 3.233 aF/um^2 and fringe 31.175 aF/um (kit magic ihp-sg13g2-extract.tech, "topmetal2->subs"):
 # 6400*3.233 + 320*31.175 aF = 30.7 fF.
 
 
 def sca_params(code: int, coded: int | None = None) -> dict:
-    """Bench parameters of the two SCAs (code bits): notch-tank code `code`, dummy-tank code `coded`."""
-    coded = code if coded is None else coded
-    for c in (code, coded):
-        if not 0 <= c < SCA_CODES:
-            raise ValueError(f"SCA code {c} outside 0..{SCA_CODES - 1}")
-    p = {f"sb{k}": (code >> k) & 1 for k in range(4)}
+    """Bench parameters of the two SCA segments (code bits): fine code `code` (0..31), coarse code `coded` (0..15)."""
+    coded = code // 2 if coded is None else coded
+    if not 0 <= code < SCA_FINE_CODES:
+        raise ValueError(f"fine SCA code {code} outside 0..{SCA_FINE_CODES - 1}")
+    if not 0 <= coded < SCA_CODES:
+        raise ValueError(f"coarse SCA code {coded} outside 0..{SCA_CODES - 1}")
+    p = {f"sb{k}": (code >> k) & 1 for k in range(5)}
     p.update({f"sd{k}": (coded >> k) & 1 for k in range(4)})
     return p
 
@@ -65,7 +67,7 @@ def tail_current(tcode: int) -> float:
 
 
 def trim_params(sca: int, scad: int, tcode: int) -> dict:
-    """A trim state (notch SCA code, dummy SCA code, tail DAC code) as bench parameters."""
+    """A trim state (fine SCA code, coarse SCA code, tail DAC code) as bench parameters."""
     p = sca_params(sca, scad)
     p["itail"] = tail_current(tcode)
     return p
@@ -176,7 +178,7 @@ def choose_trim(c, incs, short, fcs=BAND, zmap=None, tag="") -> tuple[dict, dict
     simulated at the channel's RF and image; the choice is the maximum rejection.
     Returns ({channel: (sca, scad, tail)}, {(tail, sca, scad, ch): (gRF dB, gIM dB)})."""
     from .. import trim
-    zmap = zmap if zmap is not None else trim.zero_map(c, incs, short, tag=tag)
+    zmap = zmap if zmap is not None else trim.prediction(c, incs, short, tag=tag)
     return trim.search(c, incs, short, fcs, zmap, tag=tag)
 
 
@@ -309,7 +311,7 @@ def measure(corner: Corner, short: bool = True, view: str = "schematic", sch=Non
         "osc_decay_ratio": max(o["ratio"] for o in osc),
         # information (no spec row)
         "s21_db_centre": sp["s21_db_centre"], "s22_db": sp["s22_db"], "k_min": sp["k_min"],
-        "im3_slope": slope, "iip3_dbm_unchecked": iip3_raw, "trim_points_simulated": len(table) + 2 * len(_trim_pairs()),
+        "im3_slope": slope, "iip3_dbm_unchecked": iip3_raw, "trim_points_simulated": len(table),
     }
     for i, fc in enumerate(BAND):
         m = f"{fc / 1e6:.1f}MHz"
@@ -335,20 +337,15 @@ def measure(corner: Corner, short: bool = True, view: str = "schematic", sch=Non
     return out
 
 
-def _trim_pairs():
-    from .. import trim
-    return trim.pairs()
-
-
 def osc_states(trims: dict) -> list[tuple[int, int, int]]:
-    """Start-up states: every notch code with the dummy on the same code at the highest chosen tail code
-    plus one, and each channel's trim with the tail one code up and either array one code off."""
+    """Start-up states: every coarse code (fine code mid-range) at the highest chosen tail code plus one, and
+    each channel's trim with the tail one code up and either segment one code off."""
     tmax = min(max(t for _, _, t in trims.values()) + 1, TAIL_CODES - 1)
-    st = [(k, k, tmax) for k in range(SCA_CODES)]
+    st = [(SCA_FINE_CODES // 2, kd, tmax) for kd in range(SCA_CODES)]
     for k, kd, t in trims.values():
         t1 = min(t + 1, TAIL_CODES - 1)
         for a, b in ((k, kd), (k - 1, kd), (k + 1, kd), (k, kd - 1), (k, kd + 1)):
-            if 0 <= a < SCA_CODES and 0 <= b < SCA_CODES and (a, b, t1) not in st:
+            if 0 <= a < SCA_FINE_CODES and 0 <= b < SCA_CODES and (a, b, t1) not in st:
                 st.append((a, b, t1))
     return st
 
