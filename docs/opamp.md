@@ -168,8 +168,10 @@ Layout view (extracted Magic layout, `--view layout`, full forms; DRC 0 on the f
 Before this change (issue 7 follow-up): dc_gain_db 51.6 dB at ff_85_hi (6 hot corners below 60 dB),
 settling 1858 ns at ss_m40_lo, mux_ron_ohm 7.3 kohm at ss_m40_lo, mux_leakage_na up to 21 nA against 1 nA.
 
-Crosstalk and off isolation are schematic figures (device capacitances only); the layout view
-adds wiring coupling and is what those rows are really for.
+Crosstalk and off isolation are device-capacitance figures in both views: the layout view adds the
+wiring's resistance and its capacitance to substrate, but no net-to-net coupling capacitance (Magic's
+coupling extraction gave implausible values and is off, src/twnotch/magic.py), so the coupling these
+rows are really about is still unmodelled (open).
 
 Planted fault: `tests/test_opamp.py` copies the netlist to `build/faults/opamp_cc_shorted.spice`
 with Cc's terminals shorted; the loop gain collapses (-15 dB at DC, no unity crossing), the phase
