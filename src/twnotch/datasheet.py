@@ -48,13 +48,15 @@ def _cols(cells):
     return lo, hi, worst, res
 
 
-def render(rows, chk, seconds, recs=(), blocks_run=None) -> str:
+def render(rows, chk, seconds, recs=(), blocks_run=None, source=None) -> str:
+    """source: how the results were produced, when not by one `make datasheet` run (e.g. benches run
+    in several invocations and rendered from the stored results and their failures)."""
     byrow = defaultdict(list)
     for c in chk:
         byrow[(c["block"], c["figure"], c["view"])].append(c)
     lines = ["# twnotch datasheet", "",
-             f"Written {time.strftime('%Y-%m-%d %H:%M UTC', time.gmtime())} by `make datasheet` "
-             f"({seconds / 60:.1f} min). Every figure is a simulation at the named corners, full forms only "
+             f"Written {time.strftime('%Y-%m-%d %H:%M UTC', time.gmtime())} "
+             + (source or f"by `make datasheet` ({seconds / 60:.1f} min)") + ". Every figure is a simulation at the named corners, full forms only "
              "(a short-form result, a failed or a missing bench is a FAIL row). Columns: min/max over the "
              "corners of the spec, the corner with the least margin, and how many corners pass; "
              "schematic = pre-layout netlist, layout = extracted (RC) netlist.", ""]
@@ -120,9 +122,9 @@ def _stamp(block: str) -> str:
     return f(ts[0]) if f(ts[0]) == f(ts[-1]) else f"{f(ts[0])} to {f(ts[-1])}"
 
 
-def write(rows, chk, recs, seconds, blocks_run=None):
+def write(rows, chk, recs, seconds, blocks_run=None, source=None):
     path = env.REPO / "docs" / "datasheet.md"
-    results.write_atomic(path, render(rows, chk, seconds, recs, blocks_run))
+    results.write_atomic(path, render(rows, chk, seconds, recs, blocks_run, source))
     return path
 
 
