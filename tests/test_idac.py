@@ -1,13 +1,15 @@
-"""Issue 5: negative-Gm tail current DAC, short form at tt (real ngspice runs: the DAC on the OTA
-replica loop's iref pin, mismatch draws, held-output supply and compliance), checked against
-spec/idac.toml."""
+"""Issues 5/6: the 6-bit negative-Gm tail current DAC, short form at tt (real ngspice runs: the DAC on the
+OTA replica loop's iref pin, mismatch draws, held-output supply and compliance), checked against
+spec/idac.toml; a planted fault (halved MSB branch) must fail the DNL row."""
 import math
+import re
 
 import numpy as np
 import pytest
 
 from twnotch import corners as C
 from twnotch import spec
+from twnotch import env, netlist
 from twnotch.benches import idac
 
 ROWS = {r.name: r for r in spec.load() if r.block == "idac"}
@@ -31,15 +33,34 @@ def test_tt_meets_spec(tt_figs, name):
     assert ROWS[name].passes(v), f"{name} = {v:.4g} {ROWS[name].unit} fails {ROWS[name].relation} {ROWS[name].m1_limit:g}"
 
 
-def test_tail_follows_dac_one_to_eight(tt_figs):
+def test_tail_follows_dac_one_to_five(tt_figs):
     i, it = tt_figs["_i_ua"], tt_figs["_itail_ma"] * 1e3
+    assert len(i) == 64
     assert np.all(np.diff(i) > 0) and np.all(np.diff(it) > 0)
-    # the replica loop copies the DAC current 1:8 into the tail (within the loop's tail error)
-    assert np.allclose(it / i, 8, rtol=0.03), f"tail/iref = {it / i}"
-    assert 0.15 < it[0] / 1e3 < 0.35 and 1.0 < it[-1] / 1e3 < 1.4   # ~0.2 .. 1.2 mA tail
+    # the replica loop holds the tail (lna_core's Mt, 10 fingers) at 5x the DAC current (replica: 2 fingers)
+    assert np.allclose(it / i, 5, rtol=0.01), f"tail/iref = {it / i}"
+    # the notch zeros of the trims need 385-470 uA of tail; tt covers them with codes to spare either side
+    assert 230 < it[0] < 330 and 560 < it[-1] < 700, (it[0], it[-1])
 
 
 def test_mismatch_is_active(tt_figs):
     imc = tt_figs["_imc_ua"]
-    assert imc.shape == (10, 32)
-    assert np.std(imc[:, -1]) > 0.05, "mismatch sections not active: full scale does not spread"
+    assert imc.shape == (10, 64)
+    assert np.std(imc[:, -1]) > 0.1, "mismatch sections not active: full scale does not spread"
+    assert np.all(np.diff(imc, axis=1) > 0), "a mismatch draw is not monotonic"
+
+
+def test_planted_fault_halved_msb_fails_dnl():
+    """The MSB branch drawn with 16 units instead of 32 (a wrong multiplier in the schematic): the code
+    63 -> 32 transition steps back, which the DNL row must catch."""
+    src = (idac.DESIGN / "idac.sch").read_text()
+    bad, n = re.subn(r"(\{name=MB5 w=\S+ l=\S+ ng=1 )m=32 ", r"\1m=16 ", src)
+    assert n == 1, "MB5 (32 units) not found in idac.sch"
+    d = env.BUILD / "faults" / "idac"
+    d.mkdir(parents=True, exist_ok=True)
+    (d / "idac.sch").write_text(bad)
+    (d / "idac.sym").write_text((idac.DESIGN / "idac.sym").read_text())
+    nets = [netlist.xschem_netlist(d / "idac.sch", out_dir=d / "net"), idac.netlists()[1]]
+    lp = idac.in_loop(C.get("tt"), True, nets, check=False)
+    dnl, _, _, _ = idac.endpoint_dnl_inl(lp["i_ua"])
+    assert not ROWS["idac_dnl_lsb"].passes(dnl), f"halved MSB went unnoticed: DNL {dnl:.2f} LSB"

@@ -32,9 +32,9 @@ def test_tt_meets_spec(tt_figs, name):
 
 
 def test_loop_really_regulates(tt_figs):
-    # the tail copy carries 8 x 100 uA, and 8 x 75 uA after the DAC step
-    assert abs(tt_figs["_itail_ua"] - 800) < 16
-    assert abs(tt_figs["_itail_step_ua"] - 600) < 12
+    # the tail copy (lna_core's Mt) carries 5 x 90 uA, and 5 x 67.5 uA after the DAC step
+    assert abs(tt_figs["_itail_ua"] - 450) < 9
+    assert abs(tt_figs["_itail_step_ua"] - 337.5) < 6.75
     # the OTA is non-inverting from inp (replica drain) to out: negative feedback around the replica
     assert tt_figs["_gain_sign"] > 0
     # the Tian loop gain is high at low frequency and falls through 0 dB once
@@ -54,3 +54,16 @@ def test_planted_fault_swapped_inputs_fails():
     f = ota.replica_loop(C.get("tt"), short=True, nets=nets)
     fails = [n for n in ("phase_margin_deg", "tail_error_pct") if not ROWS[n].passes(f[n])]
     assert fails == ["phase_margin_deg", "tail_error_pct"], f"swapped OTA inputs went unnoticed: {f}"
+
+
+def test_loop_in_the_lna_holds_the_real_tail(tt_figs):
+    # lna_loop.spice: the real DAC on the loop, the loop driving lna_core's tail, vref = the tail node
+    it, idac = tt_figs["_lna_itail_ua"], tt_figs["_lna_idac_ua"]
+    assert len(it) == 64 and np.all(np.diff(it) > 0) and np.all(np.diff(idac) > 0)
+    assert np.allclose(it, ota.RATIO * idac, rtol=0.02)
+    assert len(tt_figs["_lna_pm"]) == len(ota.LNA_CODES) and min(tt_figs["_lna_t0_db"]) > 70
+
+
+def test_planted_fault_swapped_inputs_fails_in_the_lna():
+    f = ota.lna_loop(C.get("tt"), short=True, nets=ota.netlists("swap"))
+    assert not ROWS["lna_loop_pm_deg"].passes(f["lna_loop_pm_deg"]), f"swapped OTA inputs went unnoticed in the LNA: {f}"

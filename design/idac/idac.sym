@@ -8,9 +8,9 @@ V {}
 S {}
 E {}
 L 4 -60 -20 60 -20 {}
-L 4 60 -20 60 100 {}
-L 4 60 100 -60 100 {}
-L 4 -60 100 -60 -20 {}
+L 4 60 -20 60 120 {}
+L 4 60 120 -60 120 {}
+L 4 -60 120 -60 -20 {}
 T {idac} -40 -40 0 0 0.3 0.3 {}
 T {@name} -40 -60 0 0 0.25 0.25 {}
 B 5 -82.5 -2.5 -77.5 2.5 {name=d0 dir=in}
@@ -28,6 +28,9 @@ T {d3} -55 54 0 0 0.2 0.2 {}
 B 5 -82.5 77.5 -77.5 82.5 {name=d4 dir=in}
 L 4 -80 80 -60 80 {}
 T {d4} -55 74 0 0 0.2 0.2 {}
+B 5 -82.5 97.5 -77.5 102.5 {name=d5 dir=in}
+L 4 -80 100 -60 100 {}
+T {d5} -55 94 0 0 0.2 0.2 {}
 B 5 77.5 -2.5 82.5 2.5 {name=iout dir=inout}
 L 4 60 0 80 0 {}
 T {iout} 55 -6 0 1 0.2 0.2 {}

@@ -6,14 +6,16 @@ S {}
 E {}
 T {lna_core: inductively degenerated CS LNA (M1, Ls, Ld; off-chip Lg in bench) -> PMOS notch stage M2 whose source
 tank Ln||Cn (+SCA at port ntank) resonates at the image; NMOS cross-coupled negative-Gm pair M3/M4 with dummy tank
-Lnd||Cnd (+SCA at ntankd), tail Mt mirrored from the DAC port itail. Bias: Rref/Mb1 mirror, Mbn/Mbp for M2.} -600 -300 0 0 0.3 0.3 {}
+Lnd||Cnd (+SCA at ntankd), tail Mt (10 fingers of 4 um = 5x the replica MREP, 2 such fingers, of design/ota/replica_loop.sch) driven at its gate
+vtail by the replica loop; the loop holds its replica's drain at vtn = the tail node nt through Rtf/Ctf (RF filter). Bias: Rref/Mb1 mirror, Mbn/Mbp for M2.} -600 -300 0 0 0.3 0.3 {}
 C {iopin.sym} -500 0 0 0 {name=p1 lab=vdd}
 C {iopin.sym} -500 40 0 0 {name=p2 lab=gnd}
 C {ipin.sym} -500 80 0 0 {name=p3 lab=in}
 C {opin.sym} -500 120 0 0 {name=p4 lab=out}
 C {iopin.sym} -500 160 0 0 {name=p5 lab=ntank}
 C {iopin.sym} -500 200 0 0 {name=p6 lab=ntankd}
-C {ipin.sym} -500 240 0 0 {name=p7 lab=itail}
+C {ipin.sym} -500 240 0 0 {name=p7 lab=vtail}
+C {opin.sym} -500 280 0 0 {name=p8 lab=vtn}
 C {sg13g2_pr/cap_cmim.sym} 0 0 0 0 {name=Cin w=40e-6 l=40e-6 m=2 model=cap_cmim spiceprefix=X}
 C {lab_pin.sym} 0 -30 0 0 {name=l_Cin_c0 sig_type=std_logic lab=in}
 C {lab_pin.sym} 0 30 0 0 {name=l_Cin_c1 sig_type=std_logic lab=g1}
@@ -92,16 +94,17 @@ C {lab_pin.sym} 270 720 0 0 {name=l_M4_D sig_type=std_logic lab=ntankd}
 C {lab_pin.sym} 230 750 0 1 {name=l_M4_G sig_type=std_logic lab=ntank}
 C {lab_pin.sym} 270 780 0 0 {name=l_M4_S sig_type=std_logic lab=nt}
 C {lab_pin.sym} 270 750 0 0 {name=l_M4_B sig_type=std_logic lab=gnd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 500 750 0 0 {name=Mt w=40u l=0.5u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 500 750 0 0 {name=Mt w=40u l=0.5u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 520 720 0 0 {name=l_Mt_D sig_type=std_logic lab=nt}
-C {lab_pin.sym} 480 750 0 1 {name=l_Mt_G sig_type=std_logic lab=itail}
+C {lab_pin.sym} 480 750 0 1 {name=l_Mt_G sig_type=std_logic lab=vtail}
 C {lab_pin.sym} 520 780 0 0 {name=l_Mt_S sig_type=std_logic lab=gnd}
 C {lab_pin.sym} 520 750 0 0 {name=l_Mt_B sig_type=std_logic lab=gnd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 750 750 0 0 {name=Mtd w=2u l=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 770 720 0 0 {name=l_Mtd_D sig_type=std_logic lab=itail}
-C {lab_pin.sym} 730 750 0 1 {name=l_Mtd_G sig_type=std_logic lab=itail}
-C {lab_pin.sym} 770 780 0 0 {name=l_Mtd_S sig_type=std_logic lab=gnd}
-C {lab_pin.sym} 770 750 0 0 {name=l_Mtd_B sig_type=std_logic lab=gnd}
+C {sg13g2_pr/rppd.sym} 750 750 0 0 {name=Rtf w=0.5e-6 l=300e-6 m=1 b=0 body=gnd model=rppd spiceprefix=X}
+C {lab_pin.sym} 750 720 0 0 {name=l_Rtf_P sig_type=std_logic lab=nt}
+C {lab_pin.sym} 750 780 0 0 {name=l_Rtf_M sig_type=std_logic lab=vtn}
+C {sg13g2_pr/cap_cmim.sym} 1250 750 0 0 {name=Ctf w=36e-6 l=36e-6 m=1 model=cap_cmim spiceprefix=X}
+C {lab_pin.sym} 1250 720 0 0 {name=l_Ctf_c0 sig_type=std_logic lab=vtn}
+C {lab_pin.sym} 1250 780 0 0 {name=l_Ctf_c1 sig_type=std_logic lab=gnd}
 C {sg13g2_pr/cap_cmim.sym} 1000 750 0 0 {name=Cdec w=60e-6 l=60e-6 m=4 model=cap_cmim spiceprefix=X}
 C {lab_pin.sym} 1000 720 0 0 {name=l_Cdec_c0 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1000 780 0 0 {name=l_Cdec_c1 sig_type=std_logic lab=gnd}

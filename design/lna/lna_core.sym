@@ -13,8 +13,8 @@ T {@name} 60 95 0 0 0.2 0.2 {}
 B 5 -122.5 -42.5 -117.5 -37.5 {name=in dir=in}
 T {in} -82.0 -24.0 0 0 0.2 0.2 {}
 L 4 -120 -40 -100 -40 {}
-B 5 -122.5 37.5 -117.5 42.5 {name=itail dir=in}
-T {itail} -82.0 24.0 0 0 0.2 0.2 {}
+B 5 -122.5 37.5 -117.5 42.5 {name=vtail dir=in}
+T {vtail} -82.0 24.0 0 0 0.2 0.2 {}
 L 4 -120 40 -100 40 {}
 B 5 -2.5 -112.5 2.5 -107.5 {name=vdd dir=inout}
 T {vdd} -10.0 -66.0 0 0 0.2 0.2 {}
@@ -31,3 +31,6 @@ L 4 120 -60 100 -60 {}
 B 5 117.5 57.5 122.5 62.5 {name=ntankd dir=inout}
 T {ntankd} 62.0 36.0 0 0 0.2 0.2 {}
 L 4 120 60 100 60 {}
+B 5 -122.5 77.5 -117.5 82.5 {name=vtn dir=out}
+T {vtn} -82.0 64.0 0 0 0.2 0.2 {}
+L 4 -120 80 -100 80 {}

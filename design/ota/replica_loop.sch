@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {Replica loop: OTA holds replica drain at vref so the replica carries iref; vtail drives the negative-Gm tail} -200 -260 0 0 0.4 0.4 {}
+T {Replica loop: OTA holds replica drain a at vref (input: the real tail's drain level, filtered, from lna_core vtn) so the replica carries iref; vtail drives the negative-Gm tail} -200 -260 0 0 0.4 0.4 {}
 C {ota.sym} 0 0 0 0 {name=XOTA}
 N -80 0 -100 0 {lab=vdd}
 C {lab_pin.sym} -100 0 0 0 {name=l_XOTA_vdd lab=vdd}
@@ -57,7 +57,7 @@ N 1320 30 1320 50 {lab=a}
 C {lab_pin.sym} 1320 50 0 1 {name=l_MR2C_D lab=a}
 N 1320 0 1340 0 {lab=vdd}
 C {lab_pin.sym} 1340 0 0 1 {name=l_MR2C_B lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 220 0 0 {name=MREP w=4u l=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 220 0 0 {name=MREP w=8u l=0.5u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 20 190 20 170 {lab=a}
 C {lab_pin.sym} 20 170 0 1 {name=l_MREP_D lab=a}
 N -20 220 -40 220 {lab=vtail}
@@ -76,23 +76,8 @@ N 520 190 520 170 {lab=cz}
 C {lab_pin.sym} 520 170 0 0 {name=l_RZ_P lab=cz}
 N 520 250 520 270 {lab=a}
 C {lab_pin.sym} 520 270 0 0 {name=l_RZ_M lab=a}
-C {sg13g2_pr/rppd.sym} 780 220 0 0 {name=RD1 w=0.5e-6 l=39e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-N 780 190 780 170 {lab=vdd}
-C {lab_pin.sym} 780 170 0 0 {name=l_RD1_P lab=vdd}
-N 780 250 780 270 {lab=vref}
-C {lab_pin.sym} 780 270 0 0 {name=l_RD1_M lab=vref}
-C {sg13g2_pr/rppd.sym} 1040 220 0 0 {name=RD2 w=0.5e-6 l=39e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-N 1040 190 1040 170 {lab=vref}
-C {lab_pin.sym} 1040 170 0 0 {name=l_RD2_P lab=vref}
-N 1040 250 1040 270 {lab=d1}
-C {lab_pin.sym} 1040 270 0 0 {name=l_RD2_M lab=d1}
-C {sg13g2_pr/rppd.sym} 1300 220 0 0 {name=RD3 w=0.5e-6 l=39e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-N 1300 190 1300 170 {lab=d1}
-C {lab_pin.sym} 1300 170 0 0 {name=l_RD3_P lab=d1}
-N 1300 250 1300 270 {lab=vss}
-C {lab_pin.sym} 1300 270 0 0 {name=l_RD3_M lab=vss}
 C {iopin.sym} -200 0 0 0 {name=p0 lab=vdd}
 C {iopin.sym} -200 40 0 0 {name=p1 lab=vss}
 C {iopin.sym} -200 80 0 0 {name=p2 lab=iref}
 C {opin.sym} -200 120 0 0 {name=p3 lab=vtail}
-C {opin.sym} -200 160 0 0 {name=p4 lab=vref}
+C {ipin.sym} -200 160 0 0 {name=p4 lab=vref}

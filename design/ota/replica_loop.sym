@@ -25,6 +25,6 @@ T {iref} -55 34 0 0 0.2 0.2 {}
 B 5 77.5 -2.5 82.5 2.5 {name=vtail dir=out}
 L 4 60 0 80 0 {}
 T {vtail} 55 -6 0 1 0.2 0.2 {}
-B 5 77.5 17.5 82.5 22.5 {name=vref dir=out}
+B 5 77.5 17.5 82.5 22.5 {name=vref dir=in}
 L 4 60 20 80 20 {}
 T {vref} 55 14 0 1 0.2 0.2 {}

@@ -1,6 +1,6 @@
 * lna_board.spice -- everything outside lna_core that every LNA bench shares (included by each bench).
 * Parameters come from corner.spice (written by twnotch.benches.lna): lg qg cpad lbw rbw, SCA bits sb0..sb4 (fine)
-* and sd0..sd3 (coarse), tail DAC current itail.
+* and sd0..sd3 (coarse), tail DAC code tcode (0..63).
 * Off-chip: gate inductor Lg (0402 wire-wound class, Q=qg at 2.44 GHz, 0.1 pF self-capacitance),
 * bond wires 1 nH/mm with 0.2 ohm/mm (25 um gold, skin effect at 2.4 GHz), supply/ground wires in parallel,
 * input/output pads = kit sg13g2_IOPadAnalog (ESD clamps, diodes) + bond-pad metal capacitance cpad.
@@ -24,11 +24,19 @@ Lbwi pcbin bwi {lbw}
 Rbwi bwi padin {rbw}
 Cpadi padin gndc {cpad}
 Xpi gndc vddc gndc viod padin padres_i sg13g2_IOPadAnalog
-* the block
-Xdut padin itail vddi gndc padout ntank ntankd lna_core
-* 0 V ammeters: the block's supply pin and the tail reference current into itail
+* the block: lna_core, its tail held by the OTA replica loop (design/ota/replica_loop.sch: the loop drives
+* the tail gate vtail and holds its 1:5 replica's drain at vtn, the tail node nt filtered in lna_core), the
+* loop's reference current sunk by the 6-bit tail DAC (design/idac/idac.sch, own reference); all drawn
+* devices, supplied from the block's vdd pin
+Xdut padin vtail vddi gndc padout ntank ntankd vtn lna_core
+XLOOP vddi gndc iref vtail vtn replica_loop
+XDAC t0 t1 t2 t3 t4 t5 itb vddi gndc idac
+* initial guesses of the loop's nodes (tt operating point; the solution does not depend on them): without them
+* every operating point of the high-gain loop fails plain Newton and falls back to gmin stepping (4-5x slower)
+.nodeset v(vtail)=0.45 v(xloop.a)=0.70 v(xloop.g)=0.68 v(iref)=0.51 v(xloop.n1)=1.03 v(xloop.n2)=1.03 v(xloop.xota.f1)=0.97 v(xloop.xota.f2)=0.97 v(xloop.xota.o1)=0.28 v(xloop.xota.tail)=0.42 v(xloop.xota.nb)=0.43 v(xloop.xota.nc)=0.54 v(xloop.xota.pb)=0.71 v(xloop.xota.pc)=0.48 v(xloop.xota.s1)=0.23 v(xloop.xota.s2)=0.25
+* 0 V ammeters: the block's supply pin (lna_core + loop + DAC) and the DAC current from the loop's iref pin
 Vdut vddc vddi 0
-Vtail itb itail 0
+Vtail iref itb 0
 * Switchable capacitor arrays (docs/sca.md): a segmented 9-bit array, both segments on the dummy tank port
 * ntankd, where the notch zero moves ~0.25-0.31 MHz/fF over the whole range (on the notch tank its
 * sensitivity halves from the top to the bottom of the range, which left gaps in the lattice of zeros).
@@ -46,8 +54,15 @@ Vd0 d0 gndc {sd0*vdd}
 Vd1 d1 gndc {sd1*vdd}
 Vd2 d2 gndc {sd2*vdd}
 Vd3 d3 gndc {sd3*vdd}
-* DAC stand-in: ideal current source (the tail DAC's output, outside the block) into itail
-Itl vddc itb dc {itail}
+* tail DAC code bits t0..t5 (the shift register's outputs: bench logic outside the block, decoding the code
+* voltage of Vtc = tcode + 0.5; the decks' .control loops alter vtc)
+Vtc tcv gndc dc {tcode+0.5}
+Bt0 t0 gndc V = {vdd}*(floor(v(tcv)/1)  - 2*floor(v(tcv)/2))
+Bt1 t1 gndc V = {vdd}*(floor(v(tcv)/2)  - 2*floor(v(tcv)/4))
+Bt2 t2 gndc V = {vdd}*(floor(v(tcv)/4)  - 2*floor(v(tcv)/8))
+Bt3 t3 gndc V = {vdd}*(floor(v(tcv)/8)  - 2*floor(v(tcv)/16))
+Bt4 t4 gndc V = {vdd}*(floor(v(tcv)/16) - 2*floor(v(tcv)/32))
+Bt5 t5 gndc V = {vdd}*(floor(v(tcv)/32) - 2*floor(v(tcv)/64))
 * output pad
 Cpado padout gndc {cpad}
 Xpo gndc vddc gndc viod padout padres_o sg13g2_IOPadAnalog

@@ -19,8 +19,8 @@ while i < np
   let t = tl[i]
   let k = kl[i]
   let kd = kdl[i]
-  let itv = $itoff + t*$itlsb
-  alter itl dc = $&itv
+  let tcv = t + 0.5
+  alter vtc dc = $&tcv
   let b0 = k - 2*floor(k/2)
   let b1 = floor(k/2) - 2*floor(k/4)
   let b2 = floor(k/4) - 2*floor(k/8)

@@ -2,7 +2,7 @@
 
 measure() runs, at one corner:
   tb/dac_loop.spice  the DAC on the real OTA replica loop's iref pin (design/ota/replica_loop.sch),
-                     codes 0..31: DAC current at the pin's own voltage, negative-Gm tail current
+                     codes 0..63: DAC current at the pin's own voltage, negative-Gm tail current
   tb/dac_mc.spice    the same with the kit's mismatch sections, fixed seed: DNL / INL
   tb/dac.spice       output held at a fixed pin voltage: the DAC's own supply current, and the
                      full-code output swept in voltage (compliance)
@@ -18,9 +18,9 @@ BENCH = "idac: I(code) on the replica loop's iref pin, tail current, DNL/INL (MC
 DESIGN = env.REPO / "design" / "idac"
 TB = DESIGN / "tb"
 OTA = env.REPO / "design" / "ota"
-NCODE = 32
+NCODE = 64
 SEED = 20240605
-VHOLD = 0.48     # iref pin of the replica loop at 100 uA, tt (design/ota/replica_loop.sch op)
+VHOLD = 0.41     # iref pin of the replica loop at full code, tt (dac_loop.spice)
 KNEE = 0.95      # compliance: lowest output voltage with iout >= 95 % of its saturated line
 
 
@@ -36,13 +36,14 @@ def endpoint_dnl_inl(i: np.ndarray) -> tuple[float, float, np.ndarray, np.ndarra
     return float(np.abs(dnl).max()), float(np.abs(inl).max()), dnl, inl
 
 
-def in_loop(corner, short=True, nets=None):
+def in_loop(corner, short=True, nets=None, check=True):
+    """check=False: return a non-monotonic sweep instead of raising (planted-fault tests judge it)."""
     nets = nets or netlists()
     r = runner.run_deck(TB / "dac_loop.spice", corner, includes=nets, short=short)
     d = r.raw("loop.raw")
     i = np.abs(d["i(idac)"])
-    if len(i) != NCODE or not np.all(np.diff(i) > 0):
-        raise runner.SimulationError(f"{r.name}: DAC current not rising over the 32 codes: {i}")
+    if len(i) != NCODE or (check and not np.all(np.diff(i) > 0)):
+        raise runner.SimulationError(f"{r.name}: DAC current not rising over the 64 codes: {i}")
     return {"i_ua": i * 1e6, "itail_ma": np.abs(d["i(itail)"]) * 1e3, "vpin": d["v(vpin)"]}
 
 
@@ -93,3 +94,41 @@ def measure(corner, short: bool = True, view: str = "schematic", detail: bool = 
                      "_inl_nom": inl, "_imc_ua": mc["imc_ua"], "_dnl_mc": mc["dnl"], "_inl_mc": mc["inl"],
                      "_vo": h["vo"], "_io_ua": h["io_ua"], "_iheld_ua": h["iheld_ua"]})
     return figs
+
+
+def doc(corners=("tt", "ss_85_lo", "ff_m40_hi"), short=True) -> str:
+    """docs/idac.md material: runs measure() at the corners, writes docs/img/idac_code.png, returns the
+    markdown tables (figures per corner; I(code), tail and iref pin every 8 codes). `python -m
+    twnotch.benches.idac [--full]`."""
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+    D = {c: measure(C.get(c), short=short, detail=True) for c in corners}
+    names = [k for k in D[corners[0]] if not k.startswith("_")]
+    out = ["| figure | " + " | ".join(corners) + " |", "|---" * (1 + len(corners)) + "|"]
+    out += [f"| {k} | " + " | ".join(f"{D[c][k]:.4g}" for c in corners) + " |" for k in names]
+    out += ["", "| code | " + " | ".join(f"I {c} (uA) | tail {c} (mA) | pin {c} (V)" for c in corners) + " |",
+            "|---" * (1 + 3 * len(corners)) + "|"]
+    for n in list(range(0, NCODE, 8)) + [NCODE - 1]:
+        out.append(f"| {n} | " + " | ".join(f"{D[c]['_i_ua'][n]:.1f} | {D[c]['_itail_ma'][n]:.3f} | "
+                                            f"{D[c]['_vpin'][n]:.3f}" for c in corners) + " |")
+    fig, (a, b) = plt.subplots(1, 2, figsize=(7, 2.8), dpi=90)
+    for c in corners:
+        a.plot(np.arange(NCODE), D[c]["_itail_ma"] * 1e3, label=c)
+        imc = D[c]["_imc_ua"]
+        lsb = (imc[:, -1:] - imc[:, :1]) / (NCODE - 1)           # endpoint LSB of each draw
+        b.plot(np.arange(1, NCODE), np.abs(np.diff(imc, axis=1) / lsb - 1).max(axis=0), label=c)
+    a.set_xlabel("tail DAC code")
+    a.set_ylabel("LNA tail (uA) = 5 x DAC")
+    a.legend(fontsize=7)
+    b.set_xlabel("code")
+    b.set_ylabel("worst |DNL| over MC draws (LSB)")
+    fig.tight_layout()
+    (env.REPO / "docs" / "img").mkdir(exist_ok=True)
+    fig.savefig(env.REPO / "docs" / "img" / "idac_code.png")
+    return "\n".join(out)
+
+
+if __name__ == "__main__":
+    import sys
+    print(doc(short="--full" not in sys.argv))

@@ -19,7 +19,7 @@ from ..runner import parallel, run_deck, SimulationError
 BENCH = "design/lna/tb: lna_sp (S, mu), lna_ac (gain, image rejection, NF), lna_iip3 (two-tone), lna_osc (start-up)"
 DESIGN = env.REPO / "design" / "lna"
 TB = DESIGN / "tb"
-PORTS = ["in", "itail", "vdd", "gnd", "out", "ntank", "ntankd"]   # order lna_board.spice instantiates
+PORTS = ["in", "vtail", "vdd", "gnd", "out", "ntank", "ntankd", "vtn"]   # order lna_board.spice instantiates
 
 BAND = (2400e6, 2441.75e6, 2483.5e6)          # low edge, centre, high edge
 IF = 110e6
@@ -32,8 +32,11 @@ QEXTRA = 0.25
 # design/sca/sca_fine.sch (5 bits, code k) and coarse segment design/sca/sca.sch (4 bits, code kd).
 SCA_CODES = 16             # coarse segment codes
 SCA_FINE_CODES = 32        # fine segment codes
-# Tail DAC (port itail, current into the Mtd diode; tail = 20 x itail): code t -> TAIL_I0 + t x TAIL_LSB
-TAIL_I0, TAIL_LSB, TAIL_CODES = 8e-6, 0.25e-6, 64     # 6-bit DAC, 8.00-23.75 uA
+# Tail DAC: the real design/idac (6-bit code t, bits t0..t5 in lna_board.spice) sinking the OTA replica
+# loop's reference (design/ota/replica_loop.sch), which holds the tail at 5 x the DAC current.
+# tail_current(t) = TAIL_I0 + t x TAIL_LSB is the DAC's nominal (tt) current, for reports only: the benches
+# simulate the drawn DAC at each corner (docs/idac.md).
+TAIL_I0, TAIL_LSB, TAIL_CODES = 53e-6, 1.15e-6, 64     # 6-bit DAC, ~53-125 uA at tt (tail 0.27-0.62 mA)
 TMAX_DIV = 1               # two-tone: simulator max step = record step / TMAX_DIV
 NPTS_FULL = 16384          # two-tone record points, full form (3 MHz spacing: 20.3 ps grid, 20 per RF cycle)
 SETTLE_FULL = 100e-9       # two-tone settling before the record, full form
@@ -69,7 +72,9 @@ def tail_current(tcode: int) -> float:
 def trim_params(sca: int, scad: int, tcode: int) -> dict:
     """A trim state (fine SCA code, coarse SCA code, tail DAC code) as bench parameters."""
     p = sca_params(sca, scad)
-    p["itail"] = tail_current(tcode)
+    if not 0 <= tcode < TAIL_CODES:
+        raise ValueError(f"tail code {tcode} outside 0..{TAIL_CODES - 1}")
+    p["tcode"] = int(tcode)
     return p
 
 
@@ -121,9 +126,12 @@ def core_netlist(view: str = "schematic", sch: Path | None = None) -> Path:
 
 
 def includes(view: str = "schematic", sch: Path | None = None) -> list[Path]:
-    """The netlists every LNA bench includes: spiral models, the SCA (design/sca/sca.sch) and lna_core."""
+    """The netlists every LNA bench includes: spiral models, the SCA (design/sca/sca.sch), the tail DAC
+    (design/idac/idac.sch), the OTA replica loop (design/ota/replica_loop.sch) and lna_core."""
     from . import sca
-    return [spiral_lib(), sca.netlists(), core_netlist(view, sch)]
+    from ..netlist import xschem_netlist
+    return [spiral_lib(), sca.netlists(), xschem_netlist(env.REPO / "design" / "idac" / "idac.sch"),
+            xschem_netlist(env.REPO / "design" / "ota" / "replica_loop.sch"), core_netlist(view, sch)]
 
 
 def _run(bench, c, incs, params, short, tag, extra=""):
@@ -351,11 +359,10 @@ def osc_states(trims: dict) -> list[tuple[int, int, int]]:
 
 
 def _current(c, incs, short, trim) -> float:
-    """lna_core supply current: the vdd pin of the block plus the tail reference delivered into itail (mA)."""
+    """Supply current of the block (mA): lna_core, the tail DAC and the replica loop all draw from the vdd pin
+    (ammeter Vdut); the DAC current (i(vtail)) flows from that pin through the loop's mirror, so it is in it."""
     r = _run("lna_op.spice", c, incs, trim_params(*trim), short, "")
-    i_vdd = float(np.abs(r.vec("lna_op.raw", "i(vdut)"))[0])
-    i_tail = float(np.abs(r.vec("lna_op.raw", "i(vtail)"))[0])
-    return (i_vdd + i_tail) * 1e3
+    return float(np.abs(r.vec("lna_op.raw", "i(vdut)"))[0]) * 1e3
 
 
 def plots(detail_json: Path, out_dir: Path) -> list[Path]:

@@ -5,6 +5,9 @@ measure() runs, at one corner:
   tb/replica_loop.spice   loop gain T by a Tian/Middlebrook double-injection probe in the real
                           (closed) loop, PSRR of the tail current, tail error, DAC-step settling
   tb/ota_offset_mc.spice  fixed-seed mismatch Monte Carlo of the OTA's input offset in the loop
+  tb/lna_loop.spice       the loop in its real place, the LNA board with the real tail DAC: the LNA tail's
+                          current against 5 x the DAC current over the 64 codes, and the Tian loop gain
+                          at codes LNA_CODES
 and returns figures named as the rows of spec/ota.toml."""
 from __future__ import annotations
 
@@ -20,11 +23,13 @@ LAYOUT_VIEW = True  # post-layout re-simulation is signed off (issue 9)
 BENCH = "ota: open-loop gain, Tian loop gain, PSRR, tail error, DAC step, offset MC"
 DESIGN = env.REPO / "design" / "ota"
 TB = DESIGN / "tb"
-ISET = 100e-6          # DAC reference current into pin iref (bench source)
-RATIO = 8              # tail / replica
+ISET = 90e-6           # DAC reference current into pin iref (bench source): mid code of design/idac
+RATIO = 5              # tail (lna_core Mt, 10 fingers of 4 um) / replica (MREP, 2 fingers of 4 um)
 STEP = 0.75            # DAC code step: iset -> 0.75 iset
 TSTEP = 2e-6
 SEED = 20240611
+LNA_CODES = (0, 32, 63)     # tail DAC codes at which the loop gain is measured in the LNA
+LNA_SCA = (7, 7)            # notch / dummy SCA codes in lna_loop.spice (the tt trim; the loop does not see them)
 OTA_LINE = re.compile(r"^(XOTA\s+\S+\s+\S+\s+)(\S+)(\s+)(\S+)(\s+)(\S+)(\s+ota\s*)$", re.I | re.M)
 
 
@@ -57,11 +62,18 @@ def netlists(fault: str = "", view: str = "schematic") -> dict[str, Path]:
                        ".subckt replica_loop_probe vdd vss iref vtail vref vtail_ota", probe, flags=re.M)
     if n != 1:
         raise RuntimeError("replica_loop netlist: unexpected .subckt line (port order changed?)")
+    # the same loop, same subckt name and ports, with the probe inside (for the LNA board, lna_loop.spice)
+    inline = OTA_LINE.sub(lambda m: m.group(0).rstrip() + "\nVprobe vtail vtail_ota dc 0 ac 0\n"
+                          "Iprobe 0 vtail_ota dc 0 ac 0", probe.replace(
+                              ".subckt replica_loop_probe vdd vss iref vtail vref vtail_ota",
+                              ".subckt replica_loop vdd vss iref vtail vref"))
     sfx = (f"_{fault}" if fault else "") + ("_layout" if view == "layout" else "")
     lib, prb = out / f"replica_loop_lib{sfx}.spice", out / f"replica_loop_probe{sfx}.spice"
+    inl = out / f"replica_loop_inline{sfx}.spice"
     lib.write_text(src)
     prb.write_text(probe)
-    return {"lib": lib, "probe": prb}
+    inl.write_text(inline)
+    return {"lib": lib, "probe": prb, "inline": inl}
 
 
 def open_loop(corner, short=True, nets=None):
@@ -145,6 +157,39 @@ def offset_mc(corner, short=True, nets=None):
             "_vos_mv": vos, "_tail_err_mc_pct": 100 * (it / (RATIO * ISET) - 1)}
 
 
+def lna_loop(corner, short=True, nets=None):
+    """The loop in the LNA (tb/lna_loop.spice): tail error against 5 x the DAC current over every code, loop
+    gain and phase margin at LNA_CODES (worst reported)."""
+    from . import lna
+    nets = nets or netlists()
+    # the LNA bench's own netlists, the loop's replaced by the same loop with the probe inside
+    incs = [nets["inline"] if Path(f).name == "replica_loop.spice" else f for f in lna.includes()]
+    if nets["inline"] not in incs:
+        raise RuntimeError("lna.includes() has no replica_loop.spice to replace")
+    p = dict(lna.BOARD)
+    p.update(lna.trim_params(LNA_SCA[0], LNA_SCA[1], LNA_CODES[1]))
+    r = runner.run_deck(TB / "lna_loop.spice", corner, includes=incs, short=short, params=p, pads=True,
+                        timeout=900, extra_text=lna._compose(tl=LNA_CODES))
+    d = r.raw("tail.raw")
+    it, idac = np.abs(np.real(d["i(itail)"])), np.abs(np.real(d["i(idac)"]))
+    if len(it) != lna.TAIL_CODES or not np.all(np.isfinite(it)):
+        raise runner.SimulationError(f"{r.name}: the code sweep gave {len(it)} tail currents, not {lna.TAIL_CODES}")
+    err = it / (RATIO * idac) - 1
+    figs, curves = [], []
+    for i, _ in enumerate(LNA_CODES):
+        s = r.raw(f"stb_{i}")
+        f, T = np.real(s["frequency"]), s["t"]
+        figs.append(loop_gain_figs(f, T))
+        curves.append((f, T))
+    k = int(np.argmin([g["phase_margin_deg"] for g in figs]))
+    return {"lna_loop_pm_deg": figs[k]["phase_margin_deg"],
+            "lna_loop_ugf_mhz": min(g["ugf_mhz"] for g in figs),
+            "lna_tail_error_pct": float(100 * np.abs(err).max()),
+            "_lna_pm": [g["phase_margin_deg"] for g in figs], "_lna_ugf": [g["ugf_mhz"] for g in figs],
+            "_lna_t0_db": [g["loop_gain_db"] for g in figs], "_lna_curves": curves,
+            "_lna_itail_ua": it * 1e6, "_lna_idac_ua": idac * 1e6, "_lna_err_pct": 100 * err}
+
+
 def measure(corner, short: bool = True, view: str = "schematic", detail: bool = False) -> dict:
     if isinstance(corner, str):
         corner = C.get(corner)
@@ -153,6 +198,7 @@ def measure(corner, short: bool = True, view: str = "schematic", detail: bool = 
     figs.update(open_loop(corner, short, nets))
     figs.update(replica_loop(corner, short, nets))
     figs.update(offset_mc(corner, short, nets))
+    figs.update(lna_loop(corner, short, nets))
     if detail:
         return figs
     return {k: v for k, v in figs.items() if not k.startswith("_") and k != "loop_gain_db"}
