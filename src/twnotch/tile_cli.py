@@ -26,8 +26,9 @@ def load():
 
 
 def _cmd_tile(args) -> int:
-    return load().signoff(args.steps.split(","), rebuild_blocks=args.rebuild_blocks, as_json=args.json,
-                          mode=args.blocks_from)
+    t = load()
+    return t.signoff(args.steps.split(","), rebuild_blocks=args.rebuild_blocks, as_json=args.json,
+                     mode=args.blocks_from or t.BLOCKS_REF)
 
 
 def register_cli(subparsers) -> None:
@@ -35,7 +36,8 @@ def register_cli(subparsers) -> None:
                               "tile-core LVS -> build/tile/")
     p.add_argument("--steps", default=STEPS)
     p.add_argument("--rebuild-blocks", action="store_true", help="rebuild the block layouts and the ORFS run")
-    p.add_argument("--blocks-from", default="tree", choices=("tree", "head"),
-                   help="build the blocks from this working tree or from a snapshot of the committed HEAD")
+    p.add_argument("--blocks-from", default=None,
+                   help="tree (this working tree) or a git revision; default: the revision the tile is wired "
+                        "for (BLOCKS_REF in design/tile/layout/tile.py)")
     p.add_argument("--json", action="store_true")
     p.set_defaults(func=_cmd_tile)

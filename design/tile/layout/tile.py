@@ -47,7 +47,8 @@ import padring  # noqa: E402
 from padring import (A, V, G, IV, IG, IN, OUT, BOND, BOND_GAP, CORNER, PAD_H, PAD_W,  # noqa: E402
                      draw_ring, merge_refs)
 import io_survey  # noqa: E402
-from twnotch import env, signoff  # noqa: E402
+from twnotch import env  # noqa: E402
+from twnotch import signoff as kit_signoff  # noqa: E402
 
 import klayout.db as db  # noqa: E402
 
@@ -125,56 +126,77 @@ def sr_width(rtl: Path | None = None):
     return w["SCA_W"] + w["IDAC_W"] + w["MUX_W"] + 2, w
 
 
-def source_root(mode: str = "tree") -> Path:
-    """Where the blocks' sources are read from.  tree: this working tree (a clean checkout);
-    head: a snapshot of the committed HEAD (git archive) in build/tile/head/, so that edits in
-    progress in a shared working tree do not leave the tile with half-changed blocks."""
+# The block revision this tile (tile_core.sch, NETS, the symbols in design/tile/) is wired for:
+# the blocks' layouts and pins as committed there (all four Magic blocks LVS-clean at that
+# revision).  Move it, with tile_core.sch, when the blocks' pins change.
+BLOCKS_REF = "b83d312000179bbb61206989791455865c073dcf"
+
+
+def resolve(mode: str) -> str:
+    """'tree' or the full hash of a git revision."""
     if mode == "tree":
+        return "tree"
+    p = subprocess.run(["git", "rev-parse", "--verify", f"{mode}^{{commit}}"], cwd=REPO, capture_output=True, text=True)
+    if p.returncode != 0:
+        raise RuntimeError(f"block revision {mode!r} is not in this clone ({p.stderr.strip()}); "
+                           f"fetch the history or build with --blocks-from tree")
+    return p.stdout.strip()
+
+
+def source_root(mode: str = "tree") -> Path:
+    """Where the blocks' sources are read from: this working tree, or a snapshot of a committed
+    revision (git archive) in build/tile/src/<rev>/, so that a shared working tree's edits in
+    progress never leave the tile with half-changed blocks."""
+    rev = resolve(mode)
+    if rev == "tree":
         return REPO
-    if mode != "head":
-        raise ValueError(f"unknown block source {mode!r} (tree|head)")
-    head = subprocess.run(["git", "rev-parse", "HEAD"], cwd=REPO, capture_output=True, text=True, check=True).stdout.strip()
-    root = BUILD / "head"
+    root = BUILD / "src" / rev[:12]
     stamp = root / ".commit"
-    if not (stamp.is_file() and stamp.read_text().strip() == head):
+    if not (stamp.is_file() and stamp.read_text().strip() == rev):
         shutil.rmtree(root, ignore_errors=True)
         root.mkdir(parents=True)
-        arch = subprocess.run(["git", "archive", head], cwd=REPO, capture_output=True, check=True).stdout
+        arch = subprocess.run(["git", "archive", rev], cwd=REPO, capture_output=True, check=True).stdout
         subprocess.run(["tar", "-x", "-C", str(root)], input=arch, check=True)
-        stamp.write_text(head + "\n")
+        stamp.write_text(rev + "\n")
     return root
 
 
 def ensure_blocks(rebuild: bool = False, mode: str = "tree") -> dict:
-    """GDS per block, copied into build/tile/blocks/<b>/: the Magic blocks built by their own flow
+    """GDS per block in build/tile/blocks/<b>/: the Magic blocks built by their own flow
     (twnotch.magic.build of the source root), the shift register by its ORFS run (rtl/impl/run.py
-    of the source root).  Built when missing or on `rebuild`."""
+    of the source root, result copied).  Rebuilt on `rebuild` or when built from another source."""
+    rev = resolve(mode)
     root = source_root(mode)
     out = {}
     for b, cell in MAGIC_BLOCKS.items():
         od = BUILD / "blocks" / b
-        gds = od / f"{cell}.gds"
-        if rebuild or not gds.is_file():
-            code = ("import sys; sys.path.insert(0, sys.argv[1]); from pathlib import Path; "
-                    "from twnotch import magic; magic.build(sys.argv[2], out=Path(sys.argv[3]))")
-            p = subprocess.run([sys.executable, "-c", code, str(root / "src"), b, str(od)], cwd=root,
-                               env=env.child_env(), capture_output=True, text=True)
-            if p.returncode != 0 or not gds.is_file():
-                raise RuntimeError(f"layout of block {b} failed:\n{p.stdout[-1500:]}\n{p.stderr[-2500:]}")
+        gds, stamp = od / f"{cell}.gds", od / "source.txt"
+        if rebuild or not gds.is_file() or not stamp.is_file() or stamp.read_text().strip() != rev or rev == "tree":
+            if od.exists() and (rebuild or rev != "tree" or not gds.is_file()):
+                shutil.rmtree(od)
+            if not gds.is_file():
+                code = ("import sys; sys.path.insert(0, sys.argv[1]); from pathlib import Path; "
+                        "from twnotch import magic; magic.build(sys.argv[2], out=Path(sys.argv[3]))")
+                p = subprocess.run([sys.executable, "-c", code, str(root / "src"), b, str(od)], cwd=root,
+                                   env=env.child_env(), capture_output=True, text=True)
+                if p.returncode != 0 or not gds.is_file():
+                    raise RuntimeError(f"layout of block {b} ({rev}) failed:\n{p.stdout[-1500:]}\n{p.stderr[-2500:]}")
+                stamp.write_text(rev + "\n")
         out[cell] = gds
-    sr = BUILD / "blocks" / "trim_sr"
-    if rebuild or not (sr / "6_final.gds").is_file():
+    sr, stamp = SR_DIR, SR_DIR / "source.txt"
+    if rebuild or not (sr / "6_final.gds").is_file() or not stamp.is_file() or stamp.read_text().strip() != rev:
         res = root / "build" / "rtl" / "impl" / "results" / "ihp-sg13g2" / "trim_sr" / "base"
-        p = subprocess.run([sys.executable, str(root / "rtl" / "impl" / "run.py"), "--reuse", "--steps", "orfs"],
-                           cwd=root, env=env.child_env(), capture_output=True, text=True)
+        args = [sys.executable, str(root / "rtl" / "impl" / "run.py"), "--steps", "orfs"] + ([] if rebuild else ["--reuse"])
+        p = subprocess.run(args, cwd=root, env=env.child_env(), capture_output=True, text=True)
         if p.returncode != 0 or not (res / "6_final.gds").is_file():
-            raise RuntimeError(f"ORFS run of trim_sr failed:\n{p.stdout[-1500:]}\n{p.stderr[-1500:]}")
+            raise RuntimeError(f"ORFS run of trim_sr ({rev}) failed:\n{p.stdout[-1500:]}\n{p.stderr[-1500:]}")
         sr.mkdir(parents=True, exist_ok=True)
         for f in ("6_final.gds", "6_final.v"):
             shutil.copy2(res / f, sr / f)
         shutil.copy2(root / "rtl" / "trim_sr.v", sr / "trim_sr.v")
+        stamp.write_text(rev + "\n")
     out["trim_sr"] = sr / "6_final.gds"
-    (BUILD / "blocks" / "source.txt").write_text(f"{mode} {root}\n")
+    (BUILD / "blocks" / "source.txt").write_text(f"{rev} {root}\n")
     return out
 
 
@@ -246,8 +268,9 @@ class Tile:
 
     def via4(self, x, y, cell=None, pad=WW, net=None, pad4=None, mark=True):
         self.box("V4", dbox(x - 0.095, y - 0.095, x + 0.095, y + 0.095), cell)
-        p4 = pad4 or pad
-        self.box("M4", dbox(x - p4 / 2, y - pad / 2, x + p4 / 2, y + pad / 2), cell, net, mark)
+        p4 = pad if pad4 is None else pad4   # 0: no Metal4 pad (the via sits on a pin trunk that encloses it)
+        if p4:
+            self.box("M4", dbox(x - p4 / 2, y - pad / 2, x + p4 / 2, y + pad / 2), cell, net, mark)
         self.box("M5", dbox(x - pad / 2, y - pad / 2, x + pad / 2, y + pad / 2), cell, net, mark)
 
     def via_array(self, vl, b: db.DBox, size, space, encl):
@@ -379,9 +402,9 @@ class Tile:
         self.box(m, dbox(x0 - h, y0 - h, x1 + h, y1 + h), mark=False)
 
     # ---------------------------------------------------------- blocks
-    def place(self, cell_name: str, gds: Path, x: float, y: float) -> dict:
+    def place(self, cell_name: str, gds: Path, x: float, y: float, right: bool = False) -> dict:
         """Read a block's GDS into the tile layout and place its top cell with its bbox's lower
-        left corner at (x, y) on whole microns."""
+        left corner at (x, y), or with its lower right corner there if `right`."""
         src = db.Layout()
         src.read(str(gds))
         scell = src.cell(cell_name)
@@ -395,7 +418,7 @@ class Tile:
         self.ly.read(str(gds))
         cell = self.ly.cell(cell_name)
         bb = cell.dbbox()
-        t = db.DTrans(x - bb.left, y - bb.bottom)
+        t = db.DTrans((x - bb.right) if right else (x - bb.left), y - bb.bottom)
         self.core.insert(db.DCellInstArray(cell.cell_index(), t))
         pins = {}
         for name, lst in block_pins(self.ly, cell).items():
@@ -405,10 +428,12 @@ class Tile:
         metal5 = db.Region(cell.begin_shapes_rec(self.ly.layer(*L["M5"]))).transformed(db.Trans(dv))
         return {"cell": cell_name, "box": box, "pins": pins, "m5": metal5.merged(), "trans": t}
 
-    def escapes(self, blk: dict, nets: dict, xr_end: float, power_cols: dict) -> dict:
+    def escapes(self, blk: dict, nets: dict, xr_end: float, power_cols: dict, special=None) -> dict:
         """Metal5 escape strips from the Metal4 pin trunks on the block's east edge.
         Signals run to the first grid column at or beyond xr_end (their terminal); supply pins
-        get a strip on every free row, ending on the power stripes (power_cols: net -> x_end)."""
+        get a strip on every free row, ending on the power stripes (power_cols: net -> x_end);
+        `special` nets (net -> x_end) get a straight strip to x_end and no router terminal."""
+        special = special or {}
         box = blk["box"]
         m5 = blk["m5"]
         dbu = self.ly.dbu
@@ -454,7 +479,7 @@ class Tile:
                         continue
                     rows.append(j)
                     used.add(j)
-                    self.via4(xc, y, net=net, pad4=min(WW, tb.width()))
+                    self.via4(xc, y, net=net, pad4=0)
                     add(st, net)
                     if tb.width() < 1.0:
                         break
@@ -463,16 +488,18 @@ class Tile:
                 out[pin] = (net, rows)
                 continue
             # signal: straight on a free grid row if possible, else at a free y with a Metal4 jog
-            x_t = self.gx(iend) + WW / 2
+            x_t = special.get(net, self.gx(iend) + WW / 2)
             done = False
             for j in range(self.gi(lo) - 1, self.gi(hi) + 2):
                 y = self.gy0 + j * GRID
                 if lo <= y <= hi and j not in used and clear(dbox(xc - WW / 2, y - WW / 2, x_t, y + WW / 2)):
-                    self.via4(xc, y, net=net, pad4=min(WW, tb.width()))
+                    self.via4(xc, y, net=net, pad4=0)
                     add(dbox(xc - WW / 2, y - WW / 2, x_t, y + WW / 2), net)
                     used.add(j)
                     done = True
                     break
+            if not done and net in special:
+                raise RuntimeError(f"{blk['cell']}.{pin}: no free grid row for the straight escape of {net}")
             if not done:
                 xj = box.right + 1.0 + 1.0 * njog
                 for y in np.arange(lo, hi + 1e-9, 0.005):
@@ -490,7 +517,7 @@ class Tile:
                         row = dbox(xj - WW / 2, yg - WW / 2, x_t, yg + WW / 2)
                         if not clear(row):
                             continue
-                        self.via4(xc, y, pad=0.2, net=net, pad4=min(0.2, tb.width()))
+                        self.via4(xc, y, pad=0.2, net=net, pad4=0)
                         add(st, net)
                         self.via4(xj, y, pad=0.2, net=net)
                         self.box("M4", dbox(xj - WW / 2, min(y, yg) - WW / 2, xj + WW / 2, max(y, yg) + WW / 2),
@@ -506,7 +533,8 @@ class Tile:
             if not done:
                 raise RuntimeError(f"{blk['cell']}.{pin}: no free row for a Metal5 escape")
             out[pin] = (net, [j])
-            self.terms.setdefault(net, []).append([(1, iend, j)])
+            if net not in special:
+                self.terms.setdefault(net, []).append([(1, iend, j)])
         return out
 
     def power_stripes(self, xr: float, rows: dict, y_top_min: float = 0.0):
@@ -545,7 +573,7 @@ def inward(side):
     return {"south": (0, 1), "north": (0, -1), "west": (1, 0), "east": (-1, 0)}[side]
 
 
-def build(rebuild_blocks: bool = False, out: Path = BUILD, mode: str = "tree") -> dict:
+def build(rebuild_blocks: bool = False, out: Path = BUILD, mode: str = BLOCKS_REF) -> dict:
     """Build the tile; the GDS files go to `out` (default build/tile/; tests use their own)."""
     t0 = time.time()
     gds = ensure_blocks(rebuild_blocks, mode)
@@ -562,10 +590,11 @@ def build(rebuild_blocks: bool = False, out: Path = BUILD, mode: str = "tree") -
 
     # -- blocks
     blk = {}
-    blk["trim_sr"] = T.place("trim_sr", gds["trim_sr"], XR - 100, C0 + 26)
-    blk["replica_loop"] = T.place("replica_loop", gds["replica_loop"], XR - 162, C0 + 190)
-    blk["mux"] = T.place("mux", gds["mux"], XR - 155, C0 + 410)
-    blk["opamp"] = T.place("opamp", gds["opamp"], XR - 96, C0 + 670)
+    # west column, right-aligned at XR (pins east), bottom to top
+    blk["trim_sr"] = T.place("trim_sr", gds["trim_sr"], XR, C0 + 26, right=True)
+    blk["replica_loop"] = T.place("replica_loop", gds["replica_loop"], XR, C0 + 190, right=True)
+    blk["mux"] = T.place("mux", gds["mux"], XR, C0 + 410, right=True)
+    blk["opamp"] = T.place("opamp", gds["opamp"], XR, C0 + 670, right=True)
     blk["lna"] = T.place("lna", gds["lna"], 770, C0 + 105.77)   # its pin stubs on the 2 um rows
     for name, b in blk.items():
         T.block_area(b["box"], 1.0)
@@ -600,8 +629,8 @@ def build(rebuild_blocks: bool = False, out: Path = BUILD, mode: str = "tree") -
             if net in rows_w:
                 rows_w[net] += rows
     lx = blk["lna"]["box"].right
-    esc_l = T.escapes(blk["lna"], {k: v for k, v in NETS["lna"].items() if v not in RF_NETS}, lx + 32,
-                      {"vss": lx + 9.31, "vdd": lx + 23.31})
+    esc_l = T.escapes(blk["lna"], NETS["lna"], lx + 32, {"vss": lx + 9.31, "vdd": lx + 23.31},
+                      special={n: lx + 44 for n in RF_NETS})
     rows_l = {"vdd": [], "vss": []}
     for pin, (net, rows) in esc_l.items():
         if net in rows_l:
@@ -630,13 +659,23 @@ def build(rebuild_blocks: bool = False, out: Path = BUILD, mode: str = "tree") -
         T.via4(xv, yg, net=net)
         T.shape("M5", dbox(xv - 0.2, yg - 0.2, T.gx(iend) + 0.2, yg + 0.2), net)
         T.terms.setdefault(net, []).append([(1, iend, j)])
-    # VDD: its outer TopMetal2 ring segment (bottom) onto the VDD bus
-    T.box("TM2", dbox(sb.left + 1.26, VDD_BUS[0], sb.left + 98.58, sb.bottom + 7.4))
-    # VSS: Metal5 from its inner TopMetal1 ring (west side, y + 85, clear of its Metal5 and TopVia1)
-    # west to a TopMetal1 stripe down into the VSS ring
-    yv = sb.bottom + 85.0
-    T.box("M5", dbox(sb.left - 12, yv - 1.0, sb.left + 12.26, yv + 1.0))
-    T.via_array("TV1", dbox(sb.left + 8.76, yv - 1.0, sb.left + 12.76, yv + 1.0), 0.42, 0.42, 0.1)
+    # supplies: the ORFS power ring, found from its VDD/VSS texts.  VDD: the TopMetal2 ring
+    # segment under the VDD text (the outer ring, at the bottom) joined to the VDD bus below it.
+    vdd2 = next((b for ln, b in sr["pins"].get("VDD", []) if ln == "TM2"), None)
+    vss1 = next((b for ln, b in sr["pins"].get("VSS", []) if ln == "TM1"), None)
+    if vdd2 is None or vss1 is None or vdd2.center().y > sb.center().y or vss1.center().x > sb.center().x:
+        raise RuntimeError(f"trim_sr: expected its VDD ring on TopMetal2 at the bottom and VSS on TopMetal1 at "
+                           f"the west side, found {sr['pins'].get('VDD')} / {sr['pins'].get('VSS')}")
+    # two 10 um fingers from the bus up into the segment's lower half (a full-width overlap widens the
+    # segment that faces the inner VSS ring at 2 um: TM2.bR)
+    for fx in (vdd2.left + 10, vdd2.right - 20):
+        T.box("TM2", dbox(fx, VDD_BUS[0], fx + 10, vdd2.bottom + 1.5))
+    # VSS: the inner TopMetal1 ring (west side) can only be reached under the outer one: Metal5 from
+    # near its top end (above the block's own Metal5 and TopVia1) west to a TopMetal1 stripe that
+    # goes down into the VSS ring
+    yv = vss1.top - 4.0
+    T.box("M5", dbox(sb.left - 12, yv - 1.0, vss1.right - 0.5, yv + 1.0))
+    T.via_array("TV1", dbox(vss1.left + 0.5, yv - 1.0, vss1.right - 0.5, yv + 1.0), 0.42, 0.42, 0.1)
     T.via_array("TV1", dbox(sb.left - 11.5, yv - 1.0, sb.left - 6.5, yv + 1.0), 0.42, 0.42, 0.1)
     T.box("TM1", dbox(sb.left - 12, C0 - RING[0], sb.left - 6, yv + 1.5))
 
@@ -647,21 +686,8 @@ def build(rebuild_blocks: bool = False, out: Path = BUILD, mode: str = "tree") -
     rf = {}
     for pin in ("in", "out"):
         net = NETS["lna"][pin]
-        _, tb = blk["lna"]["pins"][pin][0]
-        xc = tb.center().x
-        y = None
-        for jj in range(T.gi(tb.bottom + 0.35) - 1, T.gi(tb.top - 0.35) + 2):
-            yy = T.gy0 + jj * GRID
-            if tb.bottom + 0.35 <= yy <= tb.top - 0.35:
-                probe = db.Region(dbox(xc - 0.2, yy - 0.2, lx + 50, yy + 0.2).enlarged(0.3, 0.3).to_itype(ly.dbu))
-                if blk["lna"]["m5"].interacting(probe).is_empty():
-                    y = yy
-                    break
-        if y is None:
-            raise RuntimeError(f"lna.{pin}: no free row for the RF escape")
-        T.via4(xc, y, net=net)
+        y = T.gy0 + esc_l[pin][1][0] * GRID   # its straight Metal5 escape (escapes(), special)
         xs = lx + 44
-        T.shape("M5", dbox(xc - 0.2, y - 0.2, xs, y + 0.2), net)
         T.stack(dbox(xs - 4, y - 4, xs + 4, y + 4), "M5", "TM2")
         T.block_area(dbox(xs - 4, y - 4, xs + 4, y + 4), 1.0)
         p = next(q for q in pads if PAD_NET.get(q["pin"]) == net)
@@ -861,7 +887,7 @@ def fill() -> dict:
 
 def run_drc(gds: Path, tag: str, density: bool) -> dict:
     t0 = time.time()
-    r = signoff.drc(gds, TOP, run_dir=BUILD / tag, density=density)
+    r = kit_signoff.drc(gds, TOP, run_dir=BUILD / tag, density=density)
     return {"clean": r["clean"], "violations": r["violations"], "non_density": r["non_density"],
             "density": r["density"], "report": r["report"], "seconds": round(time.time() - t0, 1)}
 
@@ -877,6 +903,31 @@ def _sym_pins(sym: Path) -> list:
     return re.findall(r"^B 5 \S+ \S+ \S+ \S+ \{name=(\S+)", sym.read_text(), re.M)
 
 
+def _inline(top: list, sub_text: str, subname: str, sym_pins: list) -> list:
+    """Replace each X line of `top` that calls `subname` with the body of that (flat) subcircuit,
+    its ports mapped by name onto the caller's nets (the X line lists them in the order of the
+    symbol's pins, sym_pins) and its own nets and devices prefixed by the instance."""
+    lines = [l.split() for l in sub_text.splitlines() if l.strip() and not l.startswith("*")]
+    head = next(t for t in lines if t[0].lower() == ".subckt" and t[1] == subname)
+    body = [t for t in lines if t[0][0].upper() in "MRCLD"]
+    ports = head[2:]
+    out = []
+    for ln in top:
+        t = ln.split()
+        if not (t and t[0][0].lower() == "x" and t[-1] == subname):
+            out.append(ln)
+            continue
+        inst = t[0][1:]
+        if sorted(sym_pins) != sorted(ports):
+            raise RuntimeError(f"{subname}: symbol pins {sym_pins} differ from the subcircuit's ports {ports}")
+        m = dict(zip(sym_pins, t[1:-1]))
+        for d in body:
+            n = {"M": 4, "R": 3, "C": 2, "L": 3, "D": 2}[d[0][0].upper()]
+            nets = [m.get(x, f"{inst}/{x}") for x in d[1:1 + n]]
+            out.append(" ".join([d[0][0] + inst + "_" + d[0][1:]] + nets + d[1 + n:]))
+    return out
+
+
 def lvs_netlist(mode: str | None = None) -> Path:
     """tile_core.sch (xschem, LVS form) + the blocks' own LVS netlists + trim_sr's CDL from the
     routed netlist.  The trim_sr instance is re-ordered by pin name onto the CDL's port order; a
@@ -886,7 +937,13 @@ def lvs_netlist(mode: str | None = None) -> Path:
     import v2spice
     out = BUILD / "lvs"
     out.mkdir(parents=True, exist_ok=True)
-    src = netlist.xschem_netlist(CORE_SCH, lvs=True, out_dir=out)
+    root = Path((BUILD / "blocks" / "source.txt").read_text().split()[1])
+    sch = CORE_SCH
+    if root != REPO:   # this tile's schematic and symbols beside the snapshot's blocks
+        shutil.copytree(REPO / "design" / "tile", root / "design" / "tile", dirs_exist_ok=True,
+                        ignore=shutil.ignore_patterns("layout"))
+        sch = root / "design" / "tile" / "tile_core.sch"
+    src = netlist.xschem_netlist(sch, lvs=True, out_dir=out)
     lines = magic._join_continuations(src.read_text())
     top, inside = [], False
     for ln in lines:
@@ -914,14 +971,16 @@ def lvs_netlist(mode: str | None = None) -> Path:
             bypin = {symname[p]: n for p, n in zip(sym, t[1:-1])}
             ln = " ".join([t[0]] + [bypin[p] for p in ports] + ["trim_sr"])
         fixed.append(ln)
-    parts = ["\n".join(fixed)]
     lna = BUILD / "blocks" / "lna" / "lvs" / "lna.spice"
     if not lna.is_file():
         raise FileNotFoundError(f"{lna} missing: build the tile first")
-    parts.append(lna.read_text())
-    for cell, sch in BLOCK_SCH.items():
-        root = Path((BUILD / "blocks" / "source.txt").read_text().split()[1]) if mode is None else source_root(mode)
-        raw = netlist.xschem_netlist(root / sch, lvs=True, out_dir=out / "blocks")
+    # the LNA inlined: the kit deck extracts the spiral inductors in the top circuit of the run, so
+    # the comparison takes the LNA's contents at tile_core level (its layout cell, with no schematic
+    # counterpart then, is flattened into tile_core by the deep-mode compare)
+    fixed = _inline(fixed, lna.read_text(), "lna", _sym_pins(REPO / "design" / "tile" / "lna.sym"))
+    parts = ["\n".join(fixed)]
+    for cell, bsch in BLOCK_SCH.items():
+        raw = netlist.xschem_netlist(root / bsch, lvs=True, out_dir=out / "blocks")
         parts.append(magic.klayout_lvs_netlist(raw, out / f"{cell}.spice").read_text())
     parts.append(cdl_text)
     dest = out / "tile_core.spice"
@@ -934,58 +993,120 @@ def lvs_netlist(mode: str | None = None) -> Path:
 def run_lvs() -> dict:
     t0 = time.time()
     net = lvs_netlist()
-    r = signoff.lvs(BUILD / "tile_core.gds", CORE, net, run_dir=BUILD / "lvs_run", run_mode="deep")
+    r = kit_signoff.lvs(BUILD / "tile_core.gds", CORE, net, run_dir=BUILD / "lvs_run", run_mode="deep")
     return {"outcome": r["outcome"], "match": r["match"], "report": r["report"], "netlist": str(net),
             "seconds": round(time.time() - t0, 1)}
 
 
-def signoff(steps, rebuild_blocks: bool = False, as_json: bool = False, mode: str = "tree") -> int:
-    """Run the steps; write build/tile/signoff.json atomically (a failed step records its error and
-    never leaves an earlier good result standing); return 0 only if every step run passed."""
+STEP_INPUT = {"drc": "tile_merged.gds", "fill": "tile_merged.gds", "drcd": "tile_filled.gds", "lvs": "tile_core.gds"}
+ALL_STEPS = ("build", "drc", "fill", "drcd", "lvs")
+
+
+def _sha1(path: Path) -> str:
+    import hashlib
+    h = hashlib.sha1()
+    with open(path, "rb") as f:
+        for chunk in iter(lambda: f.read(1 << 20), b""):
+            h.update(chunk)
+    return h.hexdigest()
+
+
+def _step_ok(step: str, r: dict) -> bool:
+    if "error" in r:
+        return False
+    if step == "build":
+        return not r["route_failed"] and all(v > 0 for v in r["pad_links"].values()) and not r["pinout_vs_doc"]
+    if step == "drc":
+        return r["clean"]
+    if step == "drcd":
+        return r["clean"] and not r["density"]
+    if step == "lvs":
+        return r["match"]
+    return "filled_gds" in r
+
+
+def signoff(steps, rebuild_blocks: bool = False, as_json: bool = False, mode: str = BLOCKS_REF) -> int:
+    """Run the steps, each writing build/tile/signoff_<step>.json (atomically) with the SHA-1 of the
+    GDS it ran on; then build/tile/signoff.json from the records that belong to the current build
+    (a step run on an older GDS counts as not run).  0 only if every step has passed on this build."""
     from twnotch.results import write_atomic
-    res, ok = {"steps": list(steps)}, True
-    try:
-        if "build" in steps:
-            info = build(rebuild_blocks, mode=mode)
-            write_atomic(BUILD / "tile.json", json.dumps(info, indent=2, default=str))
-            links = pad_links(BUILD / "tile.gds")
-            pads = compare_pads(pads_in_gds(BUILD / "tile.gds"), pads_in_doc())
-            res["build"] = {k: info[k] for k in ("placement", "route_failed", "open_pins", "build_seconds")}
-            res["build"].update({"pads": len(info["pads"]), "pad_links": links, "pinout_vs_doc": pads})
-            ok &= not info["route_failed"] and all(v > 0 for v in links.values()) and not pads
-        if "drc" in steps:
-            r = res["drc"] = run_drc(BUILD / "tile_merged.gds", "drc_run", False)
-            ok &= r["clean"]
-        if "fill" in steps:
-            res["fill"] = fill()
-        if "drcd" in steps:
-            r = res["drcd"] = run_drc(BUILD / "tile_filled.gds", "drcd_run", True)
-            ok &= r["clean"] and not r["density"]
-        if "lvs" in steps:
-            r = res["lvs"] = run_lvs()
-            ok &= r["match"]
-    except Exception as e:  # the record says what failed; the exit status fails
-        res["error"] = f"{type(e).__name__}: {e}"
-        ok = False
+    steps = [s_ for s_ in steps if s_]
+    bad = set(steps) - set(ALL_STEPS)
+    if bad:
+        raise ValueError(f"unknown steps {sorted(bad)}; known: {ALL_STEPS}")
+    for step in ALL_STEPS:
+        if step not in steps:
+            continue
+        t0 = time.time()
+        try:
+            if step == "build":
+                info = build(rebuild_blocks, mode=mode)
+                write_atomic(BUILD / "tile.json", json.dumps(info, indent=2, default=str))
+                r = {k: info[k] for k in ("placement", "route_failed", "open_pins", "block_source")}
+                r.update({"pads": len(info["pads"]), "pad_links": pad_links(BUILD / "tile.gds"),
+                          "pinout_vs_doc": compare_pads(pads_in_gds(BUILD / "tile.gds"), pads_in_doc()),
+                          "sha1": {f: _sha1(BUILD / f) for f in ("tile_merged.gds", "tile_core.gds")}})
+            else:
+                inp = BUILD / STEP_INPUT[step]
+                if not inp.is_file():
+                    raise FileNotFoundError(f"{inp} missing (run the steps before {step})")
+                r = {"drc": lambda: run_drc(BUILD / "tile_merged.gds", "drc_run", False),
+                     "fill": fill,
+                     "drcd": lambda: run_drc(BUILD / "tile_filled.gds", "drcd_run", True),
+                     "lvs": run_lvs}[step]()
+                r["input"], r["input_sha1"] = inp.name, _sha1(inp)
+                if step == "fill":
+                    r["output_sha1"] = _sha1(BUILD / "tile_filled.gds")
+        except Exception as e:  # the record says what failed; the exit status fails
+            r = {"error": f"{type(e).__name__}: {e}"}
+        r["seconds"] = round(time.time() - t0, 1)
+        r["pass"] = _step_ok(step, r)
+        write_atomic(BUILD / f"signoff_{step}.json", json.dumps(r, indent=2, default=str))
+    # summary over the current build
+    res, ok = {}, True
+    recs = {st: json.loads((BUILD / f"signoff_{st}.json").read_text())
+            for st in ALL_STEPS if (BUILD / f"signoff_{st}.json").is_file()}
+    cur = recs.get("build", {}).get("sha1", {})
+    fill_sha = recs.get("fill", {}).get("output_sha1")
+    for st in ALL_STEPS:
+        r = recs.get(st)
+        if r is None:
+            res[st] = {"status": "not run"}
+            ok = False
+            continue
+        if st != "build":
+            want = fill_sha if st == "drcd" else cur.get(STEP_INPUT[st])
+            if st == "drcd" and recs.get("fill", {}).get("input_sha1") != cur.get("tile_merged.gds"):
+                want = None
+            if r.get("input_sha1") is None or r.get("input_sha1") != want:
+                res[st] = {"status": "stale (run on another build)"}
+                ok = False
+                continue
+        res[st] = r
+        ok &= bool(r.get("pass"))
     res["pass"] = bool(ok)
     write_atomic(BUILD / "signoff.json", json.dumps(res, indent=2, default=str))
     if as_json:
         print(json.dumps(res, indent=2, default=str))
     else:
-        b = res.get("build", {})
-        if b:
-            print(f"tile: {b['pads']} pads, placement {b['placement']}, unrouted {b['route_failed'] or 'none'}, "
-                  f"open pins {b['open_pins']}, pads not reached {[k for k, v in b['pad_links'].items() if v <= 0]}, "
-                  f"pin-out vs docs/measurement-plan.md: {b['pinout_vs_doc'] or 'agrees'}")
-        for st in ("drc", "drcd"):
-            if st in res:
-                r = res[st]
-                print(f"DRC ({'with' if st == 'drcd' else 'without'} density): {r['violations']} violations "
-                      f"{r['non_density']}; density rules hit: {r['density'] or 'none'} ({r['seconds']} s)")
-        if "lvs" in res:
-            print(f"LVS tile_core: {res['lvs']['outcome']} ({res['lvs']['seconds']} s)")
-        if "error" in res:
-            print("tile: FAILED:", res["error"])
+        for st in ALL_STEPS:
+            r = res[st]
+            if "status" in r:
+                print(f"{st}: {r['status']}")
+            elif "error" in r:
+                print(f"{st}: FAILED: {r['error']}")
+            elif st == "build":
+                print(f"build: {r['pads']} pads, placement {r['placement']}, unrouted {r['route_failed'] or 'none'}, "
+                      f"open pins {r['open_pins']}, pads not reached "
+                      f"{[k for k, v in r['pad_links'].items() if v <= 0]}, pin-out vs docs/measurement-plan.md: "
+                      f"{r['pinout_vs_doc'] or 'agrees'} (blocks: {r['block_source']})")
+            elif st in ("drc", "drcd"):
+                print(f"{st}: {r['violations']} violations {r['non_density']}; density rules hit: "
+                      f"{r['density'] or 'none'} ({r['seconds']} s)")
+            elif st == "lvs":
+                print(f"lvs tile_core: {r['outcome']} ({r['seconds']} s)")
+            else:
+                print(f"fill: {r['filled_gds']} ({r['seconds']} s)")
         print("tile sign-off:", "PASS" if ok else "FAIL")
     return 0 if ok else 1
 
@@ -995,7 +1116,7 @@ def main(argv=None) -> int:
     ap.add_argument("--steps", default="build,drc,fill,drcd,lvs")
     ap.add_argument("--rebuild-blocks", action="store_true")
     ap.add_argument("--json", action="store_true")
-    ap.add_argument("--blocks-from", default="tree", choices=("tree", "head"))
+    ap.add_argument("--blocks-from", default=BLOCKS_REF, help="tree, or a git revision (default: BLOCKS_REF)")
     a = ap.parse_args(argv)
     return signoff(a.steps.split(","), a.rebuild_blocks, a.json, a.blocks_from)
 
