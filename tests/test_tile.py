@@ -1,8 +1,11 @@
-"""The tile (issue 10): cheap read-back checks of the built tile GDS.
+"""The tile (issue 10): cheap checks of the built tile.
 
 The tile is built by design/tile/layout/tile.py (ring, blocks, wiring: ~15 s once the block
-layouts and the ORFS shift register exist; they are built by the same script if missing). The
-full-deck DRC, fill and LVS (~30 min) are the datasheet's (`twnotch tile`), not make test's.
+layouts and the ORFS shift register of the revision the tile is wired for exist; the first run
+builds them, ~5 min).  Checked here: every net routed, every pad reached, the pin-out read back
+from the GDS equals the measurement plan's table, and the LVS of the tile core (~15 s), each with
+a planted fault.  The full-deck DRC, the fill and the DRC with density (~1 h on this machine) are
+the datasheet's (`twnotch tile`, make datasheet), not make test's.
 """
 from __future__ import annotations
 
@@ -85,3 +88,22 @@ def test_sr_frame_width_read_from_rtl(tile):
     t, info, out = tile
     n, w = t.sr_width()
     assert n == w["SCA_W"] + w["IDAC_W"] + w["MUX_W"] + 2 == info["sr_frame_bits"]
+
+
+def test_tile_core_lvs_matches_and_a_swapped_wire_fails(tile, tmp_path):
+    t, _, out = tile
+    r = t.run_lvs(out / "tile_core.gds", run_dir=tmp_path / "lvs")
+    assert r["match"], r["outcome"]
+    # planted fault: the schematic with two mux select lines swapped at the mux
+    net = __import__("pathlib").Path(r["netlist"])
+    text = net.read_text()
+    lines = text.splitlines()
+    i = next(k for k, ln in enumerate(lines) if ln.split() and ln.split()[-1] == "mux" and ln.startswith("x"))
+    toks = lines[i].split()
+    a, b = toks.index("mux_sel0"), toks.index("mux_sel1")
+    toks[a], toks[b] = toks[b], toks[a]
+    lines[i] = " ".join(toks)
+    bad = tmp_path / "tile_core_bad.spice"
+    bad.write_text("\n".join(lines) + "\n")
+    r2 = t.run_lvs(out / "tile_core.gds", netlist=bad, run_dir=tmp_path / "lvs_bad")
+    assert not r2["match"], r2["outcome"]

@@ -990,10 +990,11 @@ def lvs_netlist(mode: str | None = None) -> Path:
     return dest
 
 
-def run_lvs() -> dict:
+def run_lvs(core_gds: Path | None = None, netlist: Path | None = None, run_dir: Path | None = None) -> dict:
     t0 = time.time()
-    net = lvs_netlist()
-    r = kit_signoff.lvs(BUILD / "tile_core.gds", CORE, net, run_dir=BUILD / "lvs_run", run_mode="deep")
+    net = netlist or lvs_netlist()
+    r = kit_signoff.lvs(core_gds or BUILD / "tile_core.gds", CORE, net, run_dir=run_dir or BUILD / "lvs_run",
+                        run_mode="deep")
     return {"outcome": r["outcome"], "match": r["match"], "report": r["report"], "netlist": str(net),
             "seconds": round(time.time() - t0, 1)}
 
