@@ -987,6 +987,14 @@ def lvs_netlist(mode: str | None = None) -> Path:
     tmp = dest.with_suffix(".tmp")
     tmp.write_text("\n".join(parts) + "\n")
     os.replace(tmp, dest)
+    # the whole tile for reference (not compared: the kit deck cannot LVS its IO cells, see
+    # docs/pad-ring.md): tile.sch + this netlist + the kit's IO cell netlists
+    tsrc = netlist.xschem_netlist(sch.with_name("tile.sch"), lvs=True, out_dir=out)
+    ttop = [ln for ln in magic._join_continuations(tsrc.read_text()) if ln.strip() and not ln.startswith("*")]
+    kit_io = io_survey.KIT / "libs.ref" / "sg13g2_io" / "spice" / "sg13g2_io.spi"
+    tmp = out / "tile.tmp"
+    tmp.write_text("\n".join(ttop) + "\n" + dest.read_text() + f"\n.include {kit_io}\n")
+    os.replace(tmp, out / "tile.spice")
     return dest
 
 
