@@ -99,12 +99,27 @@ def test_rf_routes_short_and_spirals_at_stubs(built):
     text = p.read_text()
     xs = re.findall(r"^XL(\S+) (\S+) (\S+) \S+ sp_\w+$", text, re.M)
     assert len(xs) == len(DESIGN_SPIRALS)
+    # every stub has a node of its own where the lead meets it (a port, or for s1 / d1 the extraction
+    # run's stub label, named after the net), except the notch spirals' supply ends: the Cdec plate
+    # their strap runs onto (a MIM terminal node)
+    plates = {t for ln in text.splitlines() if "cap_cmim" in ln for t in ln.split()[1:3]}
     for name, a, b in xs:
         for node in (a, b):
-            if node.split(".")[0] in ("vdd", "gnd"):
-                continue            # the supply / ground port labels sit on stubs' plates
-            assert "." in node, f"spiral L{name} attached at the bare net {node}, not at its stub's node"
+            if name in ("n", "nd") and node.startswith("vdd"):
+                assert node in plates, f"spiral L{name}: supply end at {node}, not on its Cdec plate"
+            else:
+                assert "." not in node, f"spiral L{name} attached at {node}, not at its stub's node"
     r = lna_layout.route_resistance(p, OD)
     for net in ("s1", "d1", "ntank", "ntankd"):
-        assert r[net]["from"][0].startswith(net + ".")
-        assert 0.0 < r[net]["to_mos"] < 10.0, (net, r[net])
+        assert r[net]["from"][0] == net
+        assert 0.0 < r[net]["to_mos"] < 5.0, (net, r[net])
+
+
+def test_rf_wire_capacitance(built):
+    """The RF nets' wire capacitance to substrate (Magic, lumped per net) stays at the local-route
+    values (issue 8: the router's cell-crossing tracks gave g1 234 fF, g2 140 fF, out 113 fF)."""
+    p = lna_layout.extracted_core(OD)
+    c = lna_layout.net_capacitance(p)
+    limits = {"g1": 120e-15, "g2": 80e-15, "out": 60e-15, "s1": 60e-15, "ntank": 130e-15, "ntankd": 130e-15}
+    for net, lim in limits.items():
+        assert 0.0 < c[net] < lim, (net, c[net])

@@ -28,9 +28,9 @@ DESIGN = env.REPO / "design"
 SCA_SCH = DESIGN / "sca" / "sca.sch"
 IDAC_SCH = DESIGN / "idac" / "idac.sch"
 CORE_SCH = DESIGN / "lna" / "lna_core.sch"
-# ports of the whole (cell lna): the core's, and the two SCAs' and the DAC's digital inputs
-TOP_PORTS = ["in", "out", "vdd", "gnd", "b0", "b1", "b2", "b3", "bd0", "bd1", "bd2", "bd3",
-             "d0", "d1", "d2", "d3", "d4"]
+# nets of the whole (cell lna) that are not its ports: the tank nodes (core - SCA) and, while the
+# core takes the DAC current itself, itail (core - DAC)
+INTERNAL = ("ntank", "ntankd", "itail")
 SPIRAL_X = re.compile(r"^X(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(sp_\w+)\s*$", re.M | re.I)
 RING_EXTRA = 0.3          # pSD beyond the Activ ring (twnotch.inductor.layout.PSD_ENC)
 # fault switches for the planted-fault tests (tests/test_lna_layout.py); set by magic.build(fault=)
@@ -95,25 +95,35 @@ def lvs_netlists(b, od: Path) -> dict:
     raw.write_text(_inductor_lines(src.read_text().replace("\n+", " ")))
     res["lna_core"] = magic.klayout_lvs_netlist(raw, lv / "lna_core.spice")
     # the whole: wrapper + the three flattened cells, flattened once more
-    core_ports = magic.subckt_ports(res["lna_core"], "lna_core")
-    conn = {"in": "in", "out": "out", "vdd": "vdd", "gnd": "gnd", "ntank": "ntank",
-            "ntankd": "ntankd", "itail": "itail"}
-    sca_ports = magic.subckt_ports(res["sca"], "sca")
-    dac_ports = magic.subckt_ports(res["idac"], "idac")
-    sca_n = {"b0": "b0", "b1": "b1", "b2": "b2", "b3": "b3", "vss": "gnd", "tank": "ntank"}
-    sca_d = {"b0": "bd0", "b1": "bd1", "b2": "bd2", "b3": "bd3", "vss": "gnd", "tank": "ntankd"}
-    dac = {"d0": "d0", "d1": "d1", "d2": "d2", "d3": "d3", "d4": "d4", "iout": "itail",
-           "vdd": "vdd", "vss": "gnd"}
-    wrap = [f".subckt lna {' '.join(TOP_PORTS)}",
-            "Xcore " + " ".join(conn[p] for p in core_ports) + " lna_core",
-            "Xsca " + " ".join(sca_n[p] for p in sca_ports) + " sca",
-            "Xscad " + " ".join(sca_d[p] for p in sca_ports) + " sca",
-            "Xdac " + " ".join(dac[p] for p in dac_ports) + " idac",
-            ".ends"]
+    conn = whole_connections(res)
+    top = []
+    for c in conn.values():
+        top += [n for n in c.values() if n not in top and n not in INTERNAL]
+    wrap = [f".subckt lna {' '.join(top)}"]
+    for inst, (cell, c) in zip(("Xcore", "Xsca", "Xscad", "Xdac"),
+                               (("lna_core", conn["core"]), ("sca", conn["sca"]), ("sca", conn["scad"]),
+                                ("idac", conn["dac"]))):
+        wrap.append(f"{inst} " + " ".join(c[p] for p in magic.subckt_ports(res[cell], cell)) + f" {cell}")
+    wrap.append(".ends")
     raw = lv / "lna_raw.spice"
     raw.write_text("\n".join(wrap) + "\n" + "".join(res[c].read_text() for c in ("lna_core", "sca", "idac")))
     res["lna"] = magic.klayout_lvs_netlist(raw, lv / "lna.spice")
     return {c: res[c] for c, _ in b.cells}
+
+
+def whole_connections(nets: dict) -> dict:
+    """Port -> net of each cell instance in the whole (lna): the core's ports by name; the SCAs on
+    ntank / ntankd with their bits b* / bd*; the DAC's bits d*, and its output on the core's itail
+    when the core has that port, else a port iref of the whole (the replica loop's reference input,
+    outside this cell)."""
+    from . import magic
+    core = {p: p for p in magic.subckt_ports(nets["lna_core"], "lna_core")}
+    sca = magic.subckt_ports(nets["sca"], "sca")
+    sca_n = {p: {"vss": "gnd", "tank": "ntank"}.get(p, p) for p in sca}
+    sca_d = {p: {"vss": "gnd", "tank": "ntankd"}.get(p, "bd" + p[1:] if re.fullmatch(r"b\d", p) else p) for p in sca}
+    dac = {p: {"vss": "gnd", "iout": "itail" if "itail" in core else "iref"}.get(p, p)
+           for p in magic.subckt_ports(nets["idac"], "idac")}
+    return {"core": core, "sca": sca_n, "scad": sca_d, "dac": dac}
 
 
 def tcl_vars(b, od: Path, fault: str = "") -> list:
@@ -129,6 +139,10 @@ def tcl_vars(b, od: Path, fault: str = "") -> list:
         ext = sp.guard_clearance_um + sp.guard_width_um + RING_EXTRA
         lines.append(f"set ::TW_SPIRAL(L{name}) {{{sp.outer_um / 2:.3f} {sp.y_pin_um:.3f} "
                      f"{sp.x_outer_pin_um:.3f} {sp.x_under_um:.3f} {sp.width_um:.3f} {ext:.3f}}}")
+    lv = od / "lvs"
+    conn = whole_connections({c: lv / f"{c}.spice" for c in ("lna_core", "sca", "idac")})
+    for inst, key in (("Xcore", "core"), ("Xsca", "sca"), ("Xscad", "scad"), ("Xdac", "dac")):
+        lines.append(f"set ::TW_CONN({inst}) {{" + " ".join(f"{{{p} {n}}}" for p, n in conn[key].items()) + "}")
     lines.append(f"set ::TW_FAULT {{{fault}}}")
     return lines
 
@@ -220,9 +234,13 @@ def _rnodes(od: Path, cell: str = "lna_core") -> dict:
             for n, x, y in re.findall(r'^rnode\s+"([^"]+)"\s+\S+\s+\S+\s+(-?\d+)\s+(-?\d+)', text, re.M)}
 
 
-def _attach_node(net: str, xy, nodes: dict, names: set, tol: float = 12.0) -> str:
+def _attach_node(net: str, xy, nodes: dict, names: set, tol: float = 12.0, plates: set = frozenset(),
+                 plate_tol: float = 60.0) -> str:
     """The extracted node of `net` nearest to xy (um) that the netlist uses; the net's own name when
-    extraction made no sub-nodes of it (C-only extraction)."""
+    extraction made no sub-nodes of it (C-only extraction).  A stub without a node of its own within
+    tol (the notch spirals' supply stubs: vdd has its one port on the Ld stub) takes the nearest MIM
+    terminal node of the net (`plates`) within plate_tol: the Cdec plate its TopMetal1 strap runs
+    onto (a ~40 um, 18 um wide strap, ~0.04 ohm, left lumped)."""
     cands = [(math.dist(xy, p), n) for n, p in nodes.items()
              if n.split(".")[0] == net and n in names]
     if not cands:
@@ -231,6 +249,9 @@ def _attach_node(net: str, xy, nodes: dict, names: set, tol: float = 12.0) -> st
         raise RuntimeError(f"extracted lna_core: no node of net {net} near the spiral pin at {xy}")
     d, n = min(cands)
     if d > tol:
+        pc = [c for c in cands if c[1] in plates and c[0] <= plate_tol]
+        if pc:
+            return min(pc)[1]
         raise RuntimeError(f"extracted lna_core: nearest node of {net} to the spiral pin at "
                            f"({xy[0]:.1f}, {xy[1]:.1f}) um is {n}, {d:.1f} um away: the stub is not extracted")
     return n
@@ -245,12 +266,35 @@ def extracted_core(od: Path | None = None, rc: bool = True) -> Path:
     od = od or magic.out_dir("lna")
     if not (od / "lna_core.mag").is_file():
         raise FileNotFoundError(f"no lna layout in {od}; run `twnotch layout lna` first")
-    text = magic._extract_cell("lna_core", od, rc, parent=False)
     from . import netlist
     sch = netlist.xschem_netlist(CORE_SCH, lvs=True).read_text()
+    pins = spiral_pin_xy(od)
+    # extresist keeps nodes only where current enters or leaves the layout: a spiral stub (Magic
+    # cannot see the spiral) would be a dead end, its strap lumped.  Port labels on the stubs of
+    # internal nets give it a node there (this run only; the ports are dropped again below); the
+    # stubs of port nets carry their port (design/lna/layout/lna.tcl).
+    ports = magic.subckt_ports(od / "lvs" / "lna_core.spice", "lna_core")
+    places = _spiral_places(od)
+    pre, extra = [], []
+    for m in SPIRAL_X.finditer(sch):
+        name, p1, p2, sub, model = m.groups()
+        out = -1.0 if places["L" + name][2] else 1.0        # stub direction: away from the winding
+        for term, net in (("p1", p1), ("p2", p2)):
+            if net in ports or net in extra:
+                continue
+            x, y = pins[("L" + name, term)]
+            y += 2.0 * out
+            pre += [f"box values {x - 0.1:.3f}um {y - 0.1:.3f}um {x + 0.1:.3f}um {y + 0.1:.3f}um",
+                    f"label {net} FreeSans 0.2 0 0 0 c metal6", "port make", "port class inout"]
+            extra.append(net)
+    text = magic._extract_cell("lna_core", od, rc, parent=False, pre=tuple(pre) if rc else ())
+    if extra:
+        def drop(mm):
+            return " ".join([mm.group(1)] + [p for p in mm.group(2).split() if p not in extra])
+        text = re.sub(r"^(\.subckt\s+lna_core)\s+(.*)$", drop, text, count=1, flags=re.M)
     names = set(re.findall(r"\S+", text))
     nodes = _rnodes(od) if rc else {}
-    pins = spiral_pin_xy(od)
+    plates = {t for ln in text.splitlines() if "cap_cmim" in ln for t in ln.split()[1:3]}
     xs = []
     for m in SPIRAL_X.finditer(sch):
         name, p1, p2, sub, model = m.groups()
@@ -259,13 +303,30 @@ def extracted_core(od: Path | None = None, rc: bool = True) -> Path:
         for term, net in (("p1", p1), ("p2", p2)):
             if net not in names and not any(n.split(".")[0] == net for n in names):
                 raise RuntimeError(f"extracted lna_core has no net {net} for spiral X{name}")
-            got.append(_attach_node(net, pins[(dev, term)], nodes, names) if rc else net)
+            tol = 12.0
+            got.append(_attach_node(net, pins[(dev, term)], nodes, names, tol, plates) if rc else net)
         xs.append(f"X{name} {got[0]} {got[1]} {sub} {model}")
     text = re.sub(r"^(\.ends\b.*)$", "* spirals (not extracted by Magic): the models at their stubs' nodes\n"
                   + "\n".join(xs).replace("\\", r"\\") + r"\n\1", text, count=1, flags=re.M)
     out = od / "lna_core_extracted.spice"
     out.write_text("* lna_core: Magic RC extraction of build/layout/lna (spirals as models)\n"
                    + magic._postprocess_spice(text))
+    return out
+
+
+def net_capacitance(spice: Path) -> dict:
+    """Extracted capacitance to substrate per net (F): every C of the netlist added to the net of
+    each non-ground terminal (the net = the node name before its '.')."""
+    out: dict = {}
+    for m in re.finditer(r"^C\S*\s+(\S+)\s+(\S+)\s+(\S+)", Path(spice).read_text(), re.M):
+        a, b, v = m.groups()
+        try:
+            val = float(v)
+        except ValueError:
+            val = float(v[:-1]) * {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6}[v[-1].lower()]
+        for n in (a, b):
+            if n not in ("gnd", "0"):
+                out[n.split(".")[0]] = out.get(n.split(".")[0], 0.0) + val
     return out
 
 

@@ -395,15 +395,17 @@ def _only_subckt(text: str, cell: str) -> str:
     return m.group(0)
 
 
-def _extract_cell(cell: str, od: Path, rc: bool, parent: bool) -> str:
+def _extract_cell(cell: str, od: Path, rc: bool, parent: bool, pre: tuple = ()) -> str:
     """One cell to SPICE (.subckt <cell>): devices, wire resistance (extresist) and capacitance
     of every node to substrate (area + perimeter).  Net-to-net coupling capacitance is not
     extracted: with `extract do coupling` this Magic build reports couplings hundreds of times
     too large (10 pF between pb and vdd in the OTA, whose whole gate area is ~0.2 pF), and in a
     parent it would turn child nets into ports.  A leaf cell comes out flat; a parent
-    (parent=True) keeps its subcells as X instances (the benches break loops at them)."""
+    (parent=True) keeps its subcells as X instances (the benches break loops at them).
+    pre: Tcl lines run after loading the cell, before extracting (not saved: port labels that give
+    extresist a node where an element Magic cannot see attaches, twnotch.lna_layout)."""
     raw = od / f"{cell}_magic.spice"
-    body = [f"load {cell}", "select top cell", "extract no all", "extract do capacitance",
+    body = [f"load {cell}", *pre, "select top cell", "extract no all", "extract do capacitance",
             "extract do resistance", "extract all"]
     if rc:
         body += ["ext2sim labels on", "ext2sim", "extresist tolerance 10", "extresist all",

@@ -104,8 +104,8 @@ proc caps_at {list} {
     return $res
 }
 # one spiral place: winding centre cx cy; raw 0: mirrored about x (pins above), 1: as drawn (pins
-# below).  TopMetal1 stub on each pin, TopVia1 + via stack to a Metal2 pin registered in row ri
-# (default: the row this spiral is in).  Returns {x_p1 x_p2 y_stub_end} (stub's far end).
+# below).  TopMetal1 stub on each pin (the straps drawn after tw::finish join it to its device; ri is
+# unused).  Returns {x_p1 x_p2 y_stub_end} (stub's far end).
 proc spiral_at {d cx cy raw {ri ""}} {
     lassign $::TW_SPIRAL($d) half ypin xa xu w ext
     set cx [tw::snap $cx]; set cy [tw::snap $cy]
@@ -119,14 +119,11 @@ proc spiral_at {d cx cy raw {ri ""}} {
         set n [tw::net $d $term]
         if {[info exists ::TW_PINNET($d,$term)]} { set n $::TW_PINNET($d,$term) }
         tw::R m6 [expr {$px-$w/2}] [expr {$ypt-$s*2.0}] [expr {$px+$w/2}] [expr {$ypt+$s*7.0}]
-        set yv [expr {$ypt + $s*4.0}]
-        set hw [expr {min($w/2 - 0.5, 3.0)}]
-        tw::R m5 [expr {$px-$hw-0.6}] [expr {$yv-2.2}] [expr {$px+$hw+0.6}] [expr {$yv+2.2}]
-        tw::R via5 [expr {$px-$hw}] [expr {$yv-1.6}] [expr {$px+$hw}] [expr {$yv+1.6}]
-        tw::via_array v4 $px $yv 3 3
-        tw::via_array v3 $px $yv 3 3
-        tw::via_array v2 $px $yv 3 3
-        if {$ri eq ""} { tw::pin $n $px $yv } else { lappend tw::pins [list $n $px $yv $ri 0.26] }
+        # no via stack down to the router: every stub is strapped on the top metals to its device
+        # (a via stack here put the extracted spiral terminal behind ~2 ohm of Via2-Via4 cuts)
+        # (Magic's extresist keeps only nodes where current enters or leaves: the stub gets a node from
+        # a port label -- gnd, vdd, ntank, ntankd are put on stubs below; s1 and d1 get one in
+        # twnotch.lna_layout.extracted_core's extraction run)
     }
     return [list [expr {$cx + $xa}] [expr {$cx + $xu}] [expr {$ypt + $s*7.0}]]
 }
@@ -153,8 +150,10 @@ proc track_of {ri n} {
 proc strap_to_track {n x y ri sw {xland ""}} {
     lassign [track_of $ri $n] yt tx0 tx1
     if {$xland eq ""} { set xland $x }
-    set xland [expr {min(max($xland, $tx0 + 2.0), $tx1 - 2.0)}]
     set ww [tw::_wide $n]; if {$ww <= 0} { set ww 1.2 }
+    # a landing beyond the track's ends: the track is extended to it
+    if {$xland < $tx0 + 2.0} { tw::R m3 [expr {$xland-2.0}] [expr {$yt-$ww/2.0}] [expr {$tx0+0.5}] [expr {$yt+$ww/2.0}] }
+    if {$xland > $tx1 - 2.0} { tw::R m3 [expr {$tx1-0.5}] [expr {$yt-$ww/2.0}] [expr {$xland+2.0}] [expr {$yt+$ww/2.0}] }
     set ny [expr {max(1, int(($ww - 0.40) / 0.45) + 1)}]
     set h [expr {$sw/2.0}]
     tw::R m6 [expr {$x-$h}] $y [expr {$x+$h}] [expr {$yt + ($yt > $y ? 1 : -1) * $h}]
@@ -178,31 +177,44 @@ set y0 $tw::ycur
 set cyn [expr {$y0 + $Rn}]
 set cxn [expr {0.5 + $Rn}]
 set cxnd [expr {$cxn + 2*$Rn + $gap}]
-lassign [spiral_at LLn $cxn $cyn 0] xn1 xn2 ysn
-lassign [spiral_at LLnd $cxnd $cyn 0] xnd1 xnd2 ysnd
+# Lnd on the left, Ln on the right: the notch tank pin (and M2 on it) then sits under Ld's drain pin,
+# so the notch stage's gate (Cc -> M2) and its output (M2 -> RL) are short local routes
+lassign [spiral_at LLnd $cxn $cyn 0] xnd1 xnd2 ysnd
+lassign [spiral_at LLn $cxnd $cyn 0] xn1 xn2 ysn
+# positional names (left / right spiral's supply and tank pins)
+set xL1 $xnd1; set xL2 $xnd2; set ysL $ysnd; set xR1 $xn1; set xR2 $xn2; set ysR $ysn
 tw::_end_row $y0 [expr {$cyn - $ypn + [lindex $::TW_SPIRAL(LLn) 5]}] [expr {$cxnd + $Rn}]
 set rowN 0
 # the spirals are merged into the GDS later: mark their extent (non-electrical comment paint, not
 # written to GDS) so that the cell's bounding box, by which the parent places it, covers them
 tw::R comment 0.5 $y0 1.5 [expr {$y0+1.0}]
 # -- tank caps and supply decoupling on the notch spirals' pins
-set cn [caps_at [list [list CCdec $xn1] [list CCn $xn2] [list CCdec $xnd1] [list CCnd $xnd2]]]
+set ctl [list [list CCdec $xL1] [list CCnd $xL2] [list CCdec $xR1] [list CCn $xR2]]
+# the tail node's RF filter cap (replica-loop sense, vtn) in the gap between the left tank cap and the
+# right supply Cdec, under the pair
+if {[llength [tw::devices CCtf]]} {
+    set wtf [expr {[tw::dget CCtf w]*1e6}]
+    set ga [expr {$xL2 + [tw::dget CCnd w]*0.5e6 + 3.6 + 1.0 + 3.0}]
+    set gb [expr {$xR1 - [tw::dget CCdec w]*0.5e6 - 0.6 - 3.0}]
+    if {$gb - $ga < $wtf + 3.6 + 1.0} { error "Ctf ($wtf um) does not fit between Cnd and the Cdec ([expr {$gb-$ga}] um)" }
+    lappend ctl [list CCtf [expr {($ga + $gb - 4.6) / 2.0}]]
+}
+set cn [caps_at $ctl]
+set kCn 3; set kCnd 1
 set rowCN 1
 # -- negative-Gm pair ABBA midway between the tank pins (symmetric), tail beside it
 set xmid [expr {($xn2 + $xnd2) / 2.0}]
 set tw::RING 1
 tw::mos_row n gnd [list [list ngm [concat D [abba MM3 MM4] D]]] [expr {$xmid - 7.0}]
 set rowGM 2
-tw::mos_row n gnd [list [single mt MMt] [single mtd MMtd]] [expr {$xmid - 12.0}]
+set tl [list [single mt MMt]]
+if {[llength [tw::devices MMtd]]} { lappend tl [single mtd MMtd] }
+tw::mos_row n gnd $tl [expr {$xmid - 12.0}]
 set rowT 3
 # -- notch stage M2 on the Ln tank pin's column, its bias beside it
 tw::mos_row p vdd [list [single m2 MM2] [single mbp MMbp]] [expr {$xn2 - 4.0}]
 set rowM2 4
-# -- bias mirrors, resistors
-tw::mos_row n gnd [list [single mb1 MMb1] [single mbn MMbn]] [expr {$xn2 + 60.0}]
-set tw::RING 0
-tw::res_row [tw::devices R*]
-# -- input device M1 under the Ls pin (its source strap lands on the s1 track's left end)
+# the top spirals' pins (M1 goes under the Ls source pin, the bias beside it)
 lassign $::TW_SPIRAL(LLs) hs yps xas xus ws exs
 lassign $::TW_SPIRAL(LLd) hd ypd xad xud wd exd
 set Rs [expr {$hs + $exs}]; set Rd [expr {$hd + $exd}]
@@ -210,8 +222,46 @@ set cxs [expr {0.5 + $Rs}]
 set cxd [expr {$cxs + $Rs + 4.0 + $Rd}]
 set xs1 [expr {$cxs + $xas}]; set xs2 [expr {$cxs + $xus}]
 set xd1 [expr {$cxd + $xad}]; set xd2 [expr {$cxd + $xud}]
+set xm1 [expr {$xs1 + 10.0}]        ;# M1's row start
+# -- bias mirrors (M1's) beside M1's column
+tw::mos_row n gnd [list [single mb1 MMb1] [single mbn MMbn]] [expr {$xm1 + 45.0}]
+set tw::RING 0
+# -- resistors at their devices: Rbg1 (g1 end) just right of M1, Rref beside it; RL (out end) and
+#    Rbg2 (g2 end) at M2's column
+proc res_at {list} {
+    set y0 $tw::ycur; set ytop $y0; set xr 0.0
+    foreach it $list {
+        lassign $it r x
+        set w [tw::snap [expr {[tw::dget $r w]*1e6}]]; set l [tw::snap [expr {[tw::dget $r l]*1e6}]]
+        set ya [expr {$y0 + 0.3}]; set yb [expr {$ya + $w}]; set yc [expr {($ya+$yb)/2.0}]
+        set xa [tw::snap [expr {$x + 0.45}]]; set xb [expr {$xa + $l}]
+        tw::R poly [expr {$xa-0.43}] $ya $xa $yb
+        tw::R poly $xb $ya [expr {$xb+0.43}] $yb
+        tw::R pres $xa $ya $xb $yb
+        foreach {xp n} [list [expr {$xa-0.28}] [tw::net $r p] [expr {$xb+0.28}] [tw::net $r n]] {
+            tw::R pc [expr {$xp-0.08}] [expr {$ya+0.07}] [expr {$xp+0.08}] [expr {$yb-0.07}]
+            tw::R m1 [expr {$xp-0.13}] [expr {$ya+0.02}] [expr {$xp+0.13}] [expr {$yb-0.02}]
+            tw::via v1 $xp $yc
+            tw::pin $n $xp $yc
+        }
+        set xr [expr {max($xr, $xb + 1.5)}]
+        set ytop [expr {max($ytop, $yb + 0.3)}]
+    }
+    tw::_end_row $y0 $ytop $xr
+}
+set xrb1 [expr {$xm1 + 17.0}]
+set xrl [expr {$xn2 - 8.2}]
+set rl [list [list RRbg1 $xrb1] [list RRref [expr {$xrb1 + 23.0}]] [list RRL $xrl] [list RRbg2 [expr {$xrl + 4.7}]]]
+res_at $rl
+set rowR [expr {[llength $tw::rows] - 1}]
+# the tail filter resistor (nt -> vtn, long) in a row of its own, its nt end under the pair
+set rowRtf ""
+if {[llength [tw::devices RRtf]]} {
+    res_at [list [list RRtf [expr {($xn2 + $xnd2) / 2.0 - 8.0}]]]
+    set rowRtf [expr {[llength $tw::rows] - 1}]
+}
 set tw::RING 1
-tw::mos_row n gnd [list [single m1 MM1]] [expr {$xs1 + 10.0}]
+tw::mos_row n gnd [list [single m1 MM1]] $xm1
 set tw::RING 0
 set rowM1 [expr {[llength $tw::rows] - 1}]
 # -- Cdec on the Ls ground pin (bottom plate), Cin, Cdec on the Ld supply pin, Cd on the Ld pin, Cc
@@ -239,10 +289,22 @@ set y0 $tw::ycur
 tw::_end_row $y0 [expr {$cyt + $Rd}] [expr {$cxd + $Rd}] 1
 tw::R comment [expr {$cxd + $Rd - 1.0}] [expr {$cyt + $Rd - 1.0}] [expr {$cxd + $Rd}] [expr {$cyt + $Rd}]
 tw::finish $tw::ports
+# the router's rows, nets and pin spans (build/layout/lna/lna_core_rows.txt: where the wires are)
+set f [open [file join $::TW_OUT lna_core_rows.txt] w]
+foreach r $tw::rows ri [tw::_range [llength $tw::rows]] {
+    lassign $r y0 ytop ch0 nets
+    foreach n $nets {
+        set xs {}
+        foreach p $tw::pins { if {[lindex $p 3] == $ri && [lindex $p 0] eq $n} { lappend xs [lindex $p 1] } }
+        set tr [expr {[dict exists $tw::trunk_info(lna_core) $n] ? [dict get $tw::trunk_info(lna_core) $n] : "-"}]
+        puts $f "row $ri y0 $y0 ytop $ytop ch $ch0 net $n pins [lsort -real $xs] trunk $tr"
+    }
+}
+close $f
 
 # -- RF straps (TopMetal1)
 # tank: Ln / Lnd tank stub -> Cn / Cnd top plate -> the pair's drain tracks (mirror images) and M2
-lassign [lindex $cn 1] a ya b yb
+lassign [lindex $cn $kCn] a ya b yb
 if {$::TW_FAULT ne "notch_open"} {
     tw::R m6 [expr {$xn2-9.0}] [expr {$ysn-1.0}] [expr {$xn2+9.0}] [expr {$ya+$SW}]
 }
@@ -251,20 +313,22 @@ set gx {}
 foreach p $tw::pins { if {[lindex $p 3] == $rowGM && [lindex $p 0] in {ntank ntankd}} { lappend gx [lindex $p 1] } }
 set gx0 [tcl::mathfunc::min {*}$gx]; set gx1 [tcl::mathfunc::max {*}$gx]
 set gxc [expr {($gx0 + $gx1) / 2.0}]; set gdx [expr {max(3.6, ($gx1 - $gx0) / 2.0 - 2.2)}]
-strap_to_track ntank $xn2 [expr {$ya+1.0}] $rowGM $SW [expr {$gxc - $gdx}]
+strap_to_track ntank $xn2 [expr {$ya+1.0}] $rowGM $SW [expr {$gxc + $gdx}]
 strap_to_track ntank $xn2 [expr {$ya+1.0}] $rowM2 $SW
-lassign [lindex $cn 3] a ya b yb
+lassign [lindex $cn $kCnd] a ya b yb
 tw::R m6 [expr {$xnd2-9.0}] [expr {$ysnd-1.0}] [expr {$xnd2+9.0}] [expr {$ya+$SW}]
-strap_to_track ntankd $xnd2 [expr {$ya+1.0}] $rowGM $SW [expr {$gxc + $gdx}]
+strap_to_track ntankd $xnd2 [expr {$ya+1.0}] $rowGM $SW [expr {$gxc - $gdx}]
 # supply pins of the notch spirals -> Cdec top plates
-foreach k {0 2} x [list $xn1 $xnd1] ys [list $ysn $ysnd] {
+foreach k {0 2} x [list $xL1 $xR1] ys [list $ysL $ysR] {
     lassign [lindex $cn $k] a ya b yb
     tw::R m6 [expr {$x-9.0}] [expr {$ys-1.0}] [expr {$x+9.0}] [expr {$ya+$SW}]
 }
 # Ls: source stub -> M1's s1 track; ground stub -> Cdec bottom plate (Metal5)
 strap_to_track s1 $xs1 [expr {$ypin_s - 5.0}] $rowM1 12.0
 lassign [lindex $ct 0] a ya b yb
-tw::R m5 [expr {$xs2-8.0}] [expr {$yb}] [expr {$xs2+8.0}] [expr {$ypin_s - 5.0}]
+set ycd0 $yb
+tw::R m5 [expr {$xs2-8.0}] [expr {$yb}] [expr {$xs2+8.0}] [expr {$ypin_s - 2.0}]
+tw::R via5 [expr {$xs2-7.0}] [expr {$ypin_s - 6.5}] [expr {$xs2+7.0}] [expr {$ypin_s - 2.6}]
 # Ld: supply stub -> Cdec top plate; drain stub -> Cd top plate -> M1's d1 track; Cc's plate beside
 lassign [lindex $ct 3] a ya b yb
 tw::R m6 [expr {$xd1-9.0}] [expr {$yb-$SW}] [expr {$xd1+9.0}] [expr {$cyt + $ypd - 5.0}]
@@ -302,13 +366,16 @@ lassign [lindex $tw::rows $rowCT] tY0 tYt tCh
 lassign [lindex $cn 0] a0 ya0 b0 yb0
 lassign [lindex $cn 3] a3 ya3 b3 yb3
 set ygb [expr {$ya0 + 11.0}]
-tw::R m5 [expr {$b0}] [expr {$ygb-5.0}] [expr {$a3}] [expr {$ygb+5.0}]
+# the bar as tall as the tank caps allow (clear of the top terminals' Metal5 islands at ya+0.3..2.7)
+set hmin 1e9
+foreach c $cn { lassign $c a ya b yb; set hmin [expr {min($hmin, $yb - $ya)}] }
+tw::R m5 [expr {$b0}] [expr {$ya0 + 4.0}] [expr {$a3}] [expr {max($ygb + 5.0, $ya0 + $hmin - 1.0)}]
 lassign [lindex $cn 1] a1 ya1 b1 yb1
 lassign [lindex $cn 2] a2 ya2 b2 yb2
 set xgl [expr {($b0 + 3.6 + $a1 - 0.6) / 2.0}]      ;# between Ln's Cdec (its tab) and Cn
 set xgr [expr {($b2 + 3.6 + $a3 - 0.6) / 2.0}]      ;# between Lnd's Cdec and Cnd
-stack57 $xgl $ygb 3.0
-stack57 $xgr $ygb 3.0
+stack57 $xgl $ygb 6.0
+stack57 $xgr $ygb 6.0
 # top row: gnd spots left of Ls's Cdec, between Cin and Ld's Cdec, and left of Cd
 lassign [lindex $ct 0] c0a c0ya c0b c0yb
 lassign [lindex $ct 2] c2a c2ya c2b c2yb
@@ -324,33 +391,44 @@ tw::R m5 [expr {$c3b}] [expr {$ygt-5.0}] [expr {$c4a}] [expr {$ygt+5.0}]
 stack57 $xtl $ygt 3.0
 stack57 $xtm $ygt 3.0
 stack57 $xtr $ygt 3.0
-# TopMetal2: left vertical, top-left horizontal, right vertical
+# TopMetal2: left vertical, top-left horizontal, right vertical (the verticals and the bottom piece
+# 20 um wide: the notch tanks' and the SCAs' ground currents take them)
 set h [expr {$GW/2.0}]
-tw::R m7 [expr {$xgl-$h}] [expr {$ygb-$h}] [expr {$xgl+$h}] [expr {$ygt+$h}]
+set hg 10.0
+tw::R m7 [expr {$xgl-$hg}] [expr {$ygb-$hg}] [expr {$xgl+$hg}] [expr {$ygt+$h}]
 tw::R m7 [expr {$xtl-$h}] [expr {$ygt-$h}] [expr {$xtm+$h}] [expr {$ygt+$h}]
-tw::R m7 [expr {$xtr-$h}] [expr {$ygb-$h}] [expr {$xtr+$h}] [expr {$ygt+$h}]
-tw::R m7 [expr {min($xgr,$xtr)-$h}] [expr {$ygb-$h}] [expr {max($xgr,$xtr)+$h}] [expr {$ygb+$h}]
+# the Ls ground stub on TopMetal2 down to that horizontal (in parallel with its Metal5 strap; the gnd
+# port is on that stub)
+stack67 $xs2 [expr {$ypin_s - 3.5}] 2.0
+tw::R m7 [expr {$xs2-8.0}] [expr {$ygt}] [expr {$xs2+8.0}] [expr {$ypin_s - 3.5}]
+tw::R m7 [expr {$xtr-$hg}] [expr {$ygb-$hg}] [expr {$xtr+$hg}] [expr {$ygt+$h}]
+tw::R m7 [expr {min($xgr,$xtr)-$hg}] [expr {$ygb-$hg}] [expr {max($xgr,$xtr)+$hg}] [expr {$ygb+$hg}]
 # vdd: TopVia2 spots on the TopMetal1 over each supply-pin Cdec (notch row: in its channel; Ld: between
 # its Cdec and its stub)
 set yvb [expr {$cCh + 6.0}]
-foreach k {0 2} x [list $xn1 $xnd1] {
+foreach k {0 2} x [list $xL1 $xR1] ys [list $ysL $ysR] {
     lassign [lindex $cn $k] a ya b yb
     tw::R m6 [expr {$x-5.0}] [expr {$yb-$SW}] [expr {$x+5.0}] [expr {$yvb+5.0}]
     stack67 $x $yvb 3.0
+    # and straight from the supply stub (0.5 um out of the marker) up to it on TopMetal2: the spiral's
+    # supply end meets the vdd network at its pin, not through the Cdec plate
+    stack67 $x [expr {$ys - 3.5}] 2.0
+    tw::R m7 [expr {$x-$h}] [expr {$ys - 3.5}] [expr {$x+$h}] [expr {$yvb}]
 }
 set yvt [expr {$c3yb + 5.0}]   ;# clear of the spiral's IND marker (the kit measures d from the TopMetal2 extents)
 stack67 $xd1 $yvt 3.0
-set xsp [expr {($xnd1 + $xd1) / 2.0}]
-tw::R m7 [expr {min($xnd1,$xd1)-$h-1.0}] [expr {$yvb-$h}] [expr {max($xnd1,$xd1)+$h+1.0}] [expr {$yvb+$h}]
+set xsp [expr {($xR1 + $xd1) / 2.0}]
+tw::R m7 [expr {min($xR1,$xd1)-$h-1.0}] [expr {$yvb-$h}] [expr {max($xR1,$xd1)+$h+1.0}] [expr {$yvb+$h}]
 tw::R m7 [expr {$xsp-$h-2.0}] [expr {$yvb-$h}] [expr {$xsp+$h+2.0}] [expr {$yvt+$h}]
 tw::R m7 [expr {min($xsp,$xd1)-$h-1.0}] [expr {$yvt-$h}] [expr {max($xsp,$xd1)+$h+1.0}] [expr {$yvt+$h}]
 # across to Ln's Cdec, under the gnd left vertical on Metal5
-set xc1 [expr {$xgl + $h + 8.0}]; set xc0 [expr {$xgl - $h - 8.0}]
-tw::R m7 [expr {$xc1-4.0}] [expr {$yvb-$h}] [expr {$xnd1}] [expr {$yvb+$h}]
-tw::R m7 [expr {$xn1}] [expr {$yvb-$h}] [expr {$xc0+4.0}] [expr {$yvb+$h}]
-stack57 $xc1 $yvb 3.0
-stack57 $xc0 $yvb 3.0
-tw::R m5 [expr {$xc0}] [expr {$yvb-$h}] [expr {$xc1}] [expr {$yvb+$h}]
+set xc1 [expr {$xgl + $hg + 8.0}]; set xc0 [expr {$xgl - $hg - 8.0}]
+# (20 um tall: 10 um above the caps' channel line, widened upwards, away from the tank plates)
+set hv2 [expr {$h + 10.0}]
+tw::R m7 [expr {$xc1-4.0}] [expr {$yvb-$h}] [expr {$xR1}] [expr {$yvb+$hv2}]
+tw::R m7 [expr {$xL1-$h}] [expr {$yvb-$h}] [expr {$xc0+4.0}] [expr {$yvb+$hv2}]
+foreach xc [list $xc0 $xc1] { foreach dy {0.0 10.0} { stack57 $xc [expr {$yvb + $dy}] 3.0 } }
+tw::R m5 [expr {$xc0}] [expr {$yvb-$h}] [expr {$xc1}] [expr {$yvb+$hv2}]
 # input: the two Cin units' top plates joined (TopMetal1), their bottom plates (g1) strapped on
 # Metal5 down to M1's gate track
 lassign [lindex $ct 1] a ya b yb
@@ -377,16 +455,14 @@ proc move_port {n x y layer} {
     port class inout
     port use [expr {$n eq "vdd" ? "power" : ($n eq "gnd" ? "ground" : "signal")}]
 }
-foreach n {ntank ntankd} k {1 3} {
-    lassign [lindex $cn $k] a ya b yb
-    move_port $n [expr {($a+$b)/2.0}] [expr {($ya+$yb)/2.0}] metal6
-}
+# ports on spiral stubs, 2 um out of the marker, where the lead meets the stub: ntank / ntankd (the SCA's
+# place) on the Ln / Lnd tank stubs, gnd on the Ls ground stub, vdd on the Ld supply stub; in on a Cin plate
+move_port ntank $xn2 [expr {$ysn - 5.0}] metal6
+move_port ntankd $xnd2 [expr {$ysnd - 5.0}] metal6
 lassign [lindex $ct 1] a ya b yb
 move_port in [expr {($a+$b)/2.0}] [expr {($ya+$yb)/2.0}] metal6
-lassign [lindex $ct 0] a ya b yb
-move_port gnd $xs2 [expr {$yb+0.3}] metal5
-lassign [lindex $ct 3] a ya b yb
-move_port vdd $xd1 [expr {($ya+$yb)/2.0}] metal6
+move_port gnd $xs2 [expr {$ypin_s - 2.0}] metal6
+move_port vdd $xd1 [expr {$cyt + $ypd - 2.0}] metal6
 # RF nets whose current takes the straps: the router's Metal3 tracks beyond the last device pin
 # and its Metal4 trunk would only be dead-end stubs on the tank / load / input nodes (long thin
 # lines: mostly fringe capacitance).  They are erased; a port keeps one thin (0.3 um) track in row
@@ -421,6 +497,94 @@ cut_tails ntank $rowCN
 cut_tails ntankd $rowCN
 cut_tails d1
 cut_tails in $rowCT
+# Local routes: the netlist router runs every net's Metal3 track from its pins to a Metal4 trunk at
+# the cell's right edge (~550 um) -- on the RF nets mostly dead-end fringe capacitance.  g1, g2, out
+# and nt are cut back to their pins and joined between rows by a Metal4 link at their own column.
+# the pin xs of net n in row ri
+proc pins_x {n ri} {
+    set xs {}
+    foreach p $tw::pins { if {[lindex $p 3] == $ri && [lindex $p 0] eq $n} { lappend xs [lindex $p 1] } }
+    return $xs
+}
+proc track_w {n} {
+    set ww [tw::_wide $n]
+    if {$ww > 0} { return $ww }
+    return [expr {[tw::_is_power $n] ? $tw::PTRW : $tw::TRW}]
+}
+# cut net n's track in row ri to [min, max] of its pins and the xs in `keep`
+proc trim_track {n ri {keep {}}} {
+    lassign [track_of $ri $n] yt x0 x1
+    set ww [track_w $n]
+    set xs [concat [pins_x $n $ri] $keep]
+    set xa [expr {[tcl::mathfunc::min {*}$xs] - 0.7}]
+    set xb [expr {[tcl::mathfunc::max {*}$xs] + 0.7}]
+    # (+0.05: the 0.4 um pads of single cuts stand out of a 0.3 um track)
+    set ya [tw::um [expr {$yt-$ww/2.0-0.05}]]; set yb [tw::um [expr {$yt+$ww/2.0+0.05}]]
+    box values [tw::um $xb] $ya [tw::um [expr {$x1+$ww/2.0+0.8}]] $yb
+    erase via3; erase m3
+    if {$xa > $x0} {
+        box values [tw::um [expr {$x0-0.5}]] $ya [tw::um $xa] $yb
+        erase via3; erase m3
+    }
+    # extend to the kept xs
+    tw::R m3 $xa [expr {$yt-$ww/2.0}] $xb [expr {$yt+$ww/2.0}]
+    return $yt
+}
+# erase net n's Metal4 trunk (and its cuts)
+proc erase_trunk {n} {
+    lassign [dict get $tw::trunk_info(lna_core) $n] tx tya tyb
+    set hw [expr {[track_w $n]/2.0 + 0.5}]
+    box values [tw::um [expr {$tx-$hw}]] [tw::um [expr {$tya-[track_w $n]/2.0-0.8}]] [tw::um [expr {$tx+$hw}]] [tw::um [expr {$tyb+[track_w $n]/2.0+0.8}]]
+    erase via3; erase m4
+    dict unset tw::trunk_info(lna_core) $n
+}
+# net n local: tracks in rows `rl` cut to their pins and the column x, a Metal4 link of width w at x
+# through all of them (Via3 at each track)
+# feed: a row whose track keeps a thin (0.3 um) Metal3 feed to a short trunk at the old trunk's place,
+# for the parent's jumper (a port of the cell)
+proc localize {n x rl {w 0.3} {feed ""} {extra {}}} {
+    set ys {}
+    lassign [dict get $tw::trunk_info(lna_core) $n] tx
+    foreach ri $rl {
+        set k [list $x]
+        if {[dict exists $extra $ri]} { set k [concat $k [dict get $extra $ri]] }
+        set y [trim_track $n $ri $k]
+        lappend ys $y
+        if {$ri eq $feed} { set yf $y; set xf [tcl::mathfunc::max {*}[concat [pins_x $n $ri] $x]] }
+    }
+    erase_trunk $n
+    if {[info exists yf]} {
+        tw::R m3 $xf [expr {$yf-0.15}] $tx [expr {$yf+0.15}]
+        tw::R m4 [expr {$tx-0.15}] [expr {$yf-1.6}] [expr {$tx+0.15}] [expr {$yf+1.6}]
+        tw::via v3 $tx $yf
+        dict set tw::trunk_info(lna_core) $n [list $tx [expr {$yf-1.0}] [expr {$yf+1.0}]]
+    }
+    set ya [tcl::mathfunc::min {*}$ys]; set yb [tcl::mathfunc::max {*}$ys]
+    tw::R m4 [expr {$x-$w/2.0}] [expr {$ya-0.3}] [expr {$x+$w/2.0}] [expr {$yb+0.3}]
+    set nc [expr {max(1, int(($w - 0.40) / 0.45) + 1)}]
+    foreach y $ys {
+        set nr [expr {max(1, min(3, int(([track_w $n] - 0.40) / 0.45) + 1))}]
+        if {$nc == 1 && $nr == 1} { tw::via v3 $x $y } else { tw::via_array v3 $x $y $nc $nr }
+    }
+}
+# g1: Rbg1's g1 end (res row) -> M1's gate track, which the Cin plates' Metal5 straps land on
+set xg1 [lindex [pins_x g1 $rowR] 0]
+set keep {}
+foreach k {1 2} { lassign [lindex $ct $k] a ya b yb; lappend keep [expr {($a+$b)/2.0}] }
+trim_track g1 $rowCT
+localize g1 $xg1 [list $rowR $rowM1] 0.3 "" [dict create $rowM1 $keep]
+# g2: Cc's bottom plate (top cap row) -> Rbg2 (res row) -> M2's gate (M2 row), at Cc's pin column
+set xg2 [lindex [pins_x g2 $rowCT] 0]
+localize g2 $xg2 [list $rowM2 $rowR $rowCT] 1.0
+# out: RL's out end (res row) -> M2's drain track; the port on that track
+set xo [lindex [pins_x out $rowR] 0]
+lassign [track_of $rowM2 out] yo
+move_port out $xo $yo metal3
+localize out $xo [list $rowM2 $rowR] 1.0 $rowM2
+# nt: the pair's sources, the tail's drain, the filter resistor, at the resistor's column
+if {$rowRtf ne ""} {
+    localize nt [lindex [pins_x nt $rowRtf] 0] [list $rowGM $rowT $rowRtf]
+}
 # the parent places the cell by its bounding box: take it again after the straps
 select top cell
 set tw::trunk_info(lna_core:bbox) [box values]
@@ -431,9 +595,10 @@ save lna_core
 # ---------------------------------------------------------------- cell lna (the whole)
 tw::read_netlist $::TW_NETLIST(lna) lna
 tw::begin lna
-tw::sub_row idac Xdac {{d0 d0} {d1 d1} {d2 d2} {d3 d3} {d4 d4} {iout itail} {vdd vdd} {vss gnd}}
-tw::sub_row sca Xsca {{b0 b0} {b1 b1} {b2 b2} {b3 b3} {vss gnd} {tank ntank}}
-tw::sub_row sca Xscad {{b0 bd0} {b1 bd1} {b2 bd2} {b3 bd3} {vss gnd} {tank ntankd}}
-tw::sub_row lna_core Xcore {{in in} {itail itail} {vdd vdd} {gnd gnd} {out out} {ntank ntank} {ntankd ntankd}}
+# port -> net of each instance: ::TW_CONN(<inst>) from twnotch.lna_layout.whole_connections
+tw::sub_row idac Xdac $::TW_CONN(Xdac)
+tw::sub_row sca Xsca $::TW_CONN(Xsca)
+tw::sub_row sca Xscad $::TW_CONN(Xscad)
+tw::sub_row lna_core Xcore $::TW_CONN(Xcore)
 tw::finish $tw::ports
 save lna
