@@ -293,7 +293,9 @@ def measure(corner: Corner, short: bool = True, view: str = "schematic", sch=Non
     trims, table = choose_trim(corner, incs, short)
     st = dict(trims)                                               # (notch code, dummy code, tail code)
     ctr = st[1]
-    pins = [-45.0, -40.0, -35.0]
+    # short form: the two ends of the 10 dB span (the IM3 slope and IIP3 from two powers; each two-tone is
+    # ~230 CPU-s at tt, a third of the LNA short form); full form: three powers, the slope from a fit
+    pins = [-45.0, -35.0] if short else [-45.0, -40.0, -35.0]
     states = osc_states(trims)
     half = (len(states) + 1) // 2
     jobs = [(job_osc, (corner, incs, short, states[:half], "_a"), {}),
@@ -303,7 +305,7 @@ def measure(corner: Corner, short: bool = True, view: str = "schematic", sch=Non
     jobs += [(job_tone, (corner, incs, short, ctr, p), {}) for p in pins]
     jobs += [(_current, (corner, incs, short, ctr), {})]
     res = parallel(jobs, max_workers=MAX_PROCS)
-    osc, sp, acs, tones, cur = res[0] + res[1], res[2], res[3:6], res[6:9], res[9]
+    osc, sp, acs, tones, cur = res[0] + res[1], res[2], res[3:6], res[6:6 + len(pins)], res[-1]
     ac = acs[1]                                                    # NF at the centre-channel trim
     iip3, slope, iip3_raw = iip3_from(tones)
     ch = {i: table[(trims[i][2], trims[i][0], trims[i][1], i)] for i in range(3)}
