@@ -591,7 +591,8 @@ def build(rebuild_blocks: bool = False, out: Path = BUILD, mode: str = BLOCKS_RE
     # -- blocks
     blk = {}
     # west column, right-aligned at XR (pins east), bottom to top
-    blk["trim_sr"] = T.place("trim_sr", gds["trim_sr"], XR, C0 + 26, right=True)
+    # trim_sr's outer TopMetal2 ring >= 4 um above the VDD bus (a closer edge is a notch, TM2.b)
+    blk["trim_sr"] = T.place("trim_sr", gds["trim_sr"], XR, C0 + 30, right=True)
     blk["replica_loop"] = T.place("replica_loop", gds["replica_loop"], XR, C0 + 190, right=True)
     blk["mux"] = T.place("mux", gds["mux"], XR, C0 + 410, right=True)
     blk["opamp"] = T.place("opamp", gds["opamp"], XR, C0 + 670, right=True)
@@ -727,15 +728,14 @@ def build(rebuild_blocks: bool = False, out: Path = BUILD, mode: str = BLOCKS_RE
         xn, yn = T.gx(i), T.gy0 + j * GRID
         # Metal3 L: from the pin inward to the node's line, then along to the node
         if dx:
-            T.box("M3", dbox(pp.left if dx < 0 else pp.right, cy - 0.2, xn, cy + 0.2) if False else
-                  dbox(min(pp.left, pp.right, xn), cy - 0.2, max(pp.left, pp.right, xn), cy + 0.2))
+            T.box("M3", dbox(min(pp.left, xn), cy - 0.2, max(pp.right, xn), cy + 0.2))
             T.box("M3", dbox(xn - 0.2, min(cy, yn) - 0.2, xn + 0.2, max(cy, yn) + 0.2))
         else:
             T.box("M3", dbox(cx - 0.2, min(pp.bottom, pp.top, yn), cx + 0.2, max(pp.bottom, pp.top, yn)))
             T.box("M3", dbox(min(cx, xn) - 0.2, yn - 0.2, max(cx, xn) + 0.2, yn + 0.2))
         T.box("V3", dbox(xn - 0.095, yn - 0.095, xn + 0.095, yn + 0.095))
         T.shape("M4", dbox(xn - 0.2, yn - 0.2, xn + 0.2, yn + 0.2), net)
-        T.text("M3", net, cx, cy + (dy * 1.0) if dy else cy)
+        T.text("M3", net, cx, cy + dy * 1.0)     # on the stub, 1 um inward on north/south pads
         T.terms.setdefault(net, []).append([(0, i, j)])
 
     # -- route every signal net (largest span first)
@@ -765,17 +765,19 @@ def build(rebuild_blocks: bool = False, out: Path = BUILD, mode: str = BLOCKS_RE
     out = Path(out)
     out.mkdir(parents=True, exist_ok=True)
     ref_gds = out / "tile.gds"
-    ly.write(str(ref_gds))
+    opt = db.SaveLayoutOptions()
+    opt.gds2_write_timestamps = False      # the same build gives the same file (sign-off records key on it)
+    ly.write(str(ref_gds), opt)
     m = merge_refs(ref_gds, TOP)
     merged = out / "tile_merged.gds"
-    m.write(str(merged))
+    m.write(str(merged), opt)
     # tile_core alone (for LVS)
     c = db.Layout()
     c.read(str(ref_gds))
     tc = c.cell(CORE)
     keep = {tc.cell_index(), *tc.called_cells()}
     c.delete_cells([x.cell_index() for x in c.each_cell() if x.cell_index() not in keep])
-    c.write(str(out / "tile_core.gds"))
+    c.write(str(out / "tile_core.gds"), opt)
     info.update({"gds": str(ref_gds), "merged_gds": str(merged), "core_gds": str(out / "tile_core.gds"),
                  "build_seconds": round(time.time() - t0, 1)})
     return info
@@ -1059,11 +1061,14 @@ def signoff(steps, rebuild_blocks: bool = False, as_json: bool = False, mode: st
                 inp = BUILD / STEP_INPUT[step]
                 if not inp.is_file():
                     raise FileNotFoundError(f"{inp} missing (run the steps before {step})")
+                sha = _sha1(inp)          # of the file this step reads, taken before it runs
                 r = {"drc": lambda: run_drc(BUILD / "tile_merged.gds", "drc_run", False),
                      "fill": fill,
                      "drcd": lambda: run_drc(BUILD / "tile_filled.gds", "drcd_run", True),
                      "lvs": run_lvs}[step]()
-                r["input"], r["input_sha1"] = inp.name, _sha1(inp)
+                if _sha1(inp) != sha:
+                    raise RuntimeError(f"{inp} changed while {step} ran (a concurrent build?); run it again")
+                r["input"], r["input_sha1"] = inp.name, sha
                 if step == "fill":
                     r["output_sha1"] = _sha1(BUILD / "tile_filled.gds")
         except Exception as e:  # the record says what failed; the exit status fails

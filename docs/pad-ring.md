@@ -128,14 +128,117 @@ Reasons:
 | 2: square bond pads, 4 um bridged stand-off (current), no density | **clean (0)** | 296 s |
 | 3: as 2, with the deck's density rules | non-density **clean (0)**. Density: only the minimum-density rules are missed by the unfilled tile (AFil.g, GFil.g, M1..M5.j: 1 each; M2Fil.h 800x800 window: 3). **AFil.g1 (max Activ 55 %) passes at tile level**, like every other maximum-density rule | 411 s |
 
+## 3. The tile (issue 10)
+
+`design/tile/layout/tile.py` builds it, and `twnotch tile` (or `make datasheet`) runs it with
+its sign-off. Everything it writes goes under `build/tile/`. The steps are:
+
+```
+twnotch tile --steps build,drc,fill,drcd,lvs      # default: all steps; per-step records build/tile/signoff_<step>.json
+```
+
+**Size.** 1800 x 1800 um, with 14 pad slots per side. The LNA cell is 592 x 1021 um, so the
+1 mm frame was too small for it. The frame code is `padring.draw_ring`, the same as section 2:
+70 um seal margin, square bond pads on a 4 um bridged stand-off, and kit fillers in the gaps and
+in the empty slots. The pin-out table is in `docs/measurement-plan.md` section 1. `tests/test_tile.py`
+reads it back from the GDS.
+
+**Blocks.** The tile places the four Magic blocks (`lna`, `replica_loop`, `mux`, `opamp`) from
+their own flow (`twnotch.magic.build`). The trim register comes from its ORFS run: `rtl/impl`,
+with all pins on the east edge via `rtl/impl/io.tcl`. The tile is wired for the block pins of
+one revision, `BLOCKS_REF` in `tile.py`. The blocks are built from a `git archive` snapshot of
+that revision into `build/tile/src/<rev>/`, so a shared working tree's edits in progress cannot
+leave the tile with half-changed blocks. `--blocks-from tree` builds the working tree instead.
+
+When BLOCKS_REF moves, `tile_core.sch`, `NETS` and the symbols in `design/tile/` move with it.
+At the time of writing it has to: the LNA now holds the tail DAC and the replica loop
+(f53dab7), and the frame is 20 bits (SCA 9 bits). But the LNA layout at HEAD does not yet build
+(`KeyError: 'vtail'` in lna_layout), so the tile stays on b83d312, where all four blocks are
+LVS-clean.
+
+**Floor plan (um).**
+
+| part | where (lower left - upper right) |
+|---|---|
+| LNA | (770, 430) - (1362, 1451). Pins on its east edge face the east pads |
+| west column, right-aligned at x = 600 | trim_sr (500, 350); replica_loop (438, 514); mux (445, 734); op-amp (494, 994) |
+| routing field | x 632-770 between the west column and the LNA, plus a channel under the LNA (y 352-430) |
+
+**Power.**
+* **VSS ring.** A TopMetal1 ring runs inside the pad ring. It overlaps the IO cells' inner
+  TopMetal1 rail, which is vss in every cell, so no via is needed. The merged width stays at
+  28 um, below the 30 um slit limit (Slt.c). The ring stops 4 um short of the corner cells,
+  whose rail is chamfered (TM1.b).
+* **VDD bus.** A TopMetal2 VDD bus runs along the south side. It is tied by three 20 um fingers
+  to the TopMetal2 of each south IOPadVdd cell (that metal is vdd). One 65 um plate would need
+  slits.
+* **Block supplies.** From each block's Metal4 supply trunks, Metal5 strips run on every free
+  2 um row. They end on a TopMetal1 VSS stripe (TopVia1) and on a TopMetal2 VDD stripe (TopVia1
+  + TopVia2 through a TopMetal1 bar). The stripes go down into the ring and onto the bus. There
+  is one pair for the west column and one for the LNA.
+* **trim_sr supplies.** The register's supplies are found from its own ring texts. VDD: two
+  TopMetal2 fingers from the bus into its outer ring. VSS: its inner TopMetal1 ring is reached by
+  Metal5 under the outer ring, then TopVia1 and a TopMetal1 stripe down to the ring.
+
+**Signals.**
+* **Escapes.** Every block pin gets a Metal5 escape on the 2 um routing grid. Where the block's
+  own jumpers leave no room on the grid (the LNA's control stubs), the escape is a 0.2 um strip
+  between the jumpers with a Metal4 jog onto a grid row.
+* **Router.** A maze router joins the pins of each net: breadth-first, Metal4 vertical, Metal5
+  horizontal, Via4 at the turns.
+* **Pads.** IO core pins (Metal3 at the cell's inner edge) are reached by a Metal3 stub and a
+  Via3.
+* **RF.** rf_in and rf_out take a straight Metal5 escape, a via stack to a 10 um TopMetal2
+  line, and a via stack back down to the pad pin inside the ring.
+* **Result.** All 29 signal nets are routed. Two trim_sr outputs are left open, with no
+  destination at b83d312: `idac[5]` (the DAC there has 5 bits) and `lna_en` (the LNA layout has
+  no enable pin). Mux channels 0, 2 and 5-7 are tied to vss, because the LNA bias nodes, the
+  replica node and an IF detector are not pins of the block layouts.
+
+**LVS.** Cell `tile_core` (blocks, wiring, power; every pad connection labelled on its Metal3
+stub) is compared with `design/tile/tile_core.sch` by the kit's KLayout LVS in deep mode:
+
+* The laid-out LNA (core + 2 SCA + DAC) has no schematic of its own. `design/tile/lna.sym`
+  stands for it, and its netlist is the LNA flow's own LVS netlist. That netlist is inlined into
+  tile_core for the comparison. The reason: the kit deck extracts the spiral inductors in the
+  top circuit of the run, so with the LNA as a subcircuit, the layout's inductors would sit in
+  tile_core and the schematic's inside the LNA.
+* trim_sr's netlist is its routed netlist (`rtl/impl/v2spice.py`). Its instance is re-ordered
+  by pin name. If the frame no longer matches `design/tile/trim_sr.sym`, the build stops with
+  an error.
+* The IO cells are not in this LVS. The kit's deck does not match its own IO cells against
+  `sg13g2_io.spi`:
+  * flat mode merges the cells' pin names;
+  * deep mode found no schematic circuits;
+  * the `.cdl` is not readable ("Can't find a value for a R, C or L device").
+
+  What joins the core to each pad is checked geometrically instead (`tile.pad_links`: the
+  tile_core Metal3 overlaps every IO core pin), together with DRC of the whole tile.
+  `design/tile/io/*.sym` are symbols of the IO cells, for a full-tile schematic.
+
+**Fill and density.** First the kit's seal ring: `libs.tech/klayout/tech/scripts/sealring.py`,
+PCell SG13_dev/sealring, at the tile size. Then the kit's filler, `scripts/filler.py`: Activ/GatPoly,
+Metal1-5, TopMetal1-2 inside the seal ring. It keeps off every `*.nofill`, TRANS and
+NoMetFiller area, for example the LNA's spirals. The kit's full deck is then run with density
+on `tile_filled.gds`.
+
+RESULTS_PLACEHOLDER
+
 ## What remains
 
-* The core area is only 352 x 352 um at 1 mm with a 70 um seal margin. The inductors
-  (docs/inductor.md) will likely not fit. Options: grow the tile (`--size`; every
-  80 um adds one pad slot per side), or, if the chip-level seal ring sits outside the
-  tile, cut `--seal` down.
-* Connect the core: route the ring's vdd/vss to the blocks, and the pads' `pad`/`p2c`/
-  `c2p` pins to the LNA, buffer, bias and trim SR.
-* Pad-level LVS: the kit's `sg13g2_io.cdl` has the cell netlists.
-* Density fill over the whole tile.
-* A test for the frame, like tests/test_sr_impl.py.
+* **Move the tile to the new LNA.** The LNA now holds the tail DAC and the replica loop
+  (f53dab7), the 6-bit DAC and the 20-bit frame with a 9-bit SCA. When the LNA layout builds
+  again, these have to change together:
+  * BLOCKS_REF;
+  * `NETS` in tile.py;
+  * `design/tile/lna.sym`, `trim_sr.sym` and `tile_core.sch`. The separate replica_loop
+    instance goes away if the loop lives in the LNA.
+
+  The build stops with an error if the trim_sr pins and the symbol disagree.
+* **Pad capacitance in the RF benches.** The benches model the IOPadAnalog cells plus pad metal
+  (docs/lna.md). The tile adds two things that are not extracted yet:
+  * the route from the LNA pins to the pads: a 10 um TopMetal2 line about 100 um long, via
+    stacks, and a Metal3/Metal4 run under the VSS ring;
+  * the bond pad with its bridge.
+* **LVS of the IO cells.** The kit deck does not match its own IO cells (section 3). The
+  pad-to-core connection is checked geometrically.
