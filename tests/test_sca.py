@@ -105,7 +105,9 @@ def test_planted_fault_narrowed_switch_loses_tuning_range():
     large), the low end of the reachable notch range is lost and notch_tuning_range_mhz fails."""
     from twnotch import trim
     from twnotch.benches import lna
-    incs = [lna.spiral_lib(), sca.netlists("narrow"), lna.core_netlist()]
+    nom = sca.netlists()
+    incs = [sca.netlists("narrow") if i == nom else i for i in lna.includes()]
+    assert sca.netlists("narrow") in incs
     f = trim.tuning(C.get("tt"), True, incs=incs, tag="_fault")[0]
     assert not ROWS["notch_tuning_range_mhz"].passes(f["notch_tuning_range_mhz"]), \
         f"narrowed switch kept the tuning range: {f}"

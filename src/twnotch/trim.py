@@ -65,11 +65,12 @@ def job_notch(c, incs, short, states, tag, nf, seed=None):
     p = dict(lna.BOARD)
     p.update(lna.trim_params(0, 0, 0))
     p.update(itoff=lna.TAIL_I0, itlsb=lna.TAIL_LSB, nf=nf)
+    run = list(states) * (2 if len(states) == 1 else 1)     # a 1-element vector is a scalar in ngspice
     r = run_deck(NOTCH_BENCH, c, name=f"sca/notch_tuning{tag}/{c.name}", includes=incs, params=p, short=short,
                  pads=True, timeout=900,
-                 extra_text=lna.seed_text(seed) + lna._compose(tl=[s[2] for s in states], kl=[s[0] for s in states],
-                                                               kdl=[s[1] for s in states], fal=[s[3] for s in states],
-                                                               fbl=[s[4] for s in states]))
+                 extra_text=lna.seed_text(seed) + lna._compose(tl=[s[2] for s in run], kl=[s[0] for s in run],
+                                                               kdl=[s[1] for s in run], fal=[s[3] for s in run],
+                                                               fbl=[s[4] for s in run]))
     out = {}
     for i, s in enumerate(states):
         fn = r.run_dir / f"nt_{i}"
