@@ -48,28 +48,29 @@ R = 0.25 x model Rs (Q x 0.8), stated in `benches/lna.py` (QEXTRA) and visible i
 | L_notch_dummy (Lnd, sp_lnd) | same as L_notch | | | | |
 
 ## Trim (issue 5; design/lna/tb/lna_board.spice, src/twnotch/trim.py)
-* **SCA**: the real `design/sca/sca.sch`, one instance per tank port, coded independently (8 bits): the
-  dummy tank's array is the coarse segment (symbol defaults wc 7.5 um, wsw 20 um, ~74 fF unit, ~20 MHz of
-  notch per code), the notch tank's the fine one (wc 2.9 um, wsw 3 um, ~11.5 fF, ~1.1-1.7 MHz per code);
-  sizes in `benches/lna.py` SCA_NOTCH / SCA_DUMMY. Why (the notch is a transmission zero, >= 35 dB only
-  within ~0.7 MHz of it; one 4-bit array provably cannot cover 311 MHz): docs/sca.md. Cn, Cnd re-centred
-  34 -> 34.4 um.
+* **SCA** (issue 5, docs/sca.md): one segmented 9-bit array on the dummy tank port ntankd: coarse
+  segment `design/sca/sca.sch` (4 bits, wc 7.5 um, wsw 20 um, ~74 fF unit, 18-26 MHz of notch per code)
+  and fine segment `design/sca/sca_fine.sch` (5 bits, wc 1.45 um, wsw 0.9 um, ~3 fF unit, 0.85-1.05 MHz
+  per code, range ~1.2 coarse steps); sizes in `benches/lna.py` SCA_FINE / SCA_COARSE. The notch tank
+  keeps its fixed Cn only (its array was removed: on the notch tank the zero's sensitivity halves over
+  the range, which left 2-3 MHz gaps). Cn, Cnd 34.4 um.
 * **Tail DAC** (port itail, current into the Mtd diode, tail = 20 x itail): still the ideal stand-in,
   **6 bits, 8.00-23.75 uA, LSB 0.25 uA**. Hand analysis (docs/idac.md): the depth needs the tail within
   ~0.8 LSB of the zero's tail t0 (tail codes 24/25/26 on one pair: 34.9/47.7/31.6 dB), so 0.25 uA is the
   largest usable step; codes used 16-28 (tt), 19-33 (ss_85_lo), 11-18 (ff_m40_hi): 6 bits over 8-24 uA.
-* **Search** (`twnotch.trim`, `choose_trim`): 1. zero map: every (notch, dummy) code pair, complex gain
-  swept 2.0-2.5 GHz at tail codes 12 and 28 (design/sca/tb/notch_tuning.spice, 512 sweeps in 3 runs);
-  the |H| minimum gives the zero frequency, the real ratio H12/H28 there the zero's tail code (G linear in
-  the tail); 2. per channel the 12 pairs nearest the image re-located from sweeps at round(t0) -/+ 4;
-  3. the 6 nearest at tail codes round(t0) -/+ 2 simulated at the channel's RF and image (lna_trim.spice);
-  the choice is the maximum rejection. ~600 sweeps + 90 points per corner, ~25 s wall on 3 processes.
-* **Start-up**: osc_decay_ratio = kick response of the notch tank at all 16 codes (both arrays on the same
-  code) at the highest chosen tail code plus one, and at each channel's trim with the tail one code up and
-  either array one code off (~30 transients). `twnotch trim --corner C --json` checks the chosen centre trim
-  and all 26 neighbours (+/-1 on each code) and reports the margin (decay ratio in dB). tt: codes notch 7,
-  dummy 7, tail 22 (13.5 uA), 46.7 dB at 2441.75 MHz, zero at 2222.3 MHz / tail 21.0, worst neighbour
-  (6, 6, 22) decay ratio 0.21 (13.7 dB margin), 27 s wall with the cached zero map.
+* **Search** (`twnotch.trim`, `choose_trim`): 1. frame: both ends of every coarse code's fine ramp
+  (32 pairs), complex gain swept 2.0-2.5 GHz at tail codes 12 and 28 (design/sca/tb/notch_tuning.spice);
+  the |H| minimum gives the zero frequency, the real ratio H12/H28 there the zero's tail code; cached per
+  corner; 2. every pair's zero predicted from the frame and the fine array's C(code); 3. per channel the
+  12 pairs predicted nearest the image located from narrow sweeps (+/- 6 MHz) at round(t0) -/+ 4; 4. the
+  6 nearest at tail codes round(t0) -/+ 2 simulated at the channel's RF and image (lna_trim.spice); the
+  choice is the maximum rejection. 64 wide + 72 narrow sweeps + 90 points per corner.
+* **Start-up**: osc_decay_ratio = kick response of the notch tank at all 16 coarse codes (fine code 16)
+  at the highest chosen tail code plus one, and at each channel's trim with the tail one code up and
+  either segment one code off (~30 transients). `twnotch trim --corner C --json` checks the chosen centre trim
+  and all 26 neighbours (+/-1 on each code) and reports the margin (decay ratio in dB). tt (real DAC + loop, 2026-12-16): fine code 8,
+  coarse code 7, tail code 31 (88.7 uA nominal), 39.3 dB at 2441.75 MHz, measured zero at 2221.45 MHz / tail
+  31.0 (0.3 MHz from the image), worst neighbour (7, 6, 32) decay ratio 0.21 (13.6 dB margin), 30 trim points.
 * `twnotch trim-table` writes docs/trim-table.md (every 1 MHz channel at tt); `twnotch trim-mc [--full]`
   the trimmed-rejection Monte Carlo (kit mismatch sections, seed 5005, each run re-trimmed) with
   docs/img/trim_mc_<short|full>.png.

@@ -1,45 +1,74 @@
 # Switchable capacitor array (issue 5)
 
-`design/sca/sca.sch` (symbol `sca.sym`; ports `tank`, `b0..b3`, `vss`): a 4-bit binary switchable
-capacitor array (thesis fig. 2.9, sections 2.2.4 / 4.3). Branch k is 2^k unit `cap_cmim`
-(side `wc`) from `tank` to node d_k, in series with an `sg13_lv_nmos` switch (W = 2^k * `wsw`,
-L = 0.13 um, 2^(k+1) fingers) from d_k to `vss`, gate = bit k (0 / 1.2 V, high = branch on). No
-supply pin, no static current, no ideal element.
+Two cells, one topology (thesis fig. 2.9, sections 2.2.4 / 4.3): branch k is 2^k unit `cap_cmim` (side
+`wc`) from `tank` to node d_k, in series with an `sg13_lv_nmos` switch (W = 2^k * `wsw`, L = 0.13 um,
+2^(k+1) fingers) from d_k to `vss`, gate = bit k (0 / 1.2 V, high = branch on). No supply pin, no static
+current, no ideal element.
 
-**Two instances, segmented (coarse + fine), coded independently.** The LNA has one array on each tank
-port (design/lna/tb/lna_board.spice, sizes in `twnotch.benches.lna` SCA_NOTCH / SCA_DUMMY):
+* `design/sca/sca.sch` (symbol `sca.sym`; ports `b0..b3`, `vss`, `tank`): 4 bits, the **coarse** segment.
+* `design/sca/sca_fine.sch` (symbol `sca_fine.sym`; ports `b0..b4`, `vss`, `tank`): 5 bits, the **fine** segment.
 
-| instance | tank | wc | wsw | unit C (tt) | range (tt) | notch step |
-|---|---|---|---|---|---|---|
-| coarse (symbol defaults) | dummy `ntankd` | 7.5 um | 20 um | ~74 fF | 1.11 pF | ~17-23 MHz per code |
-| fine | notch `ntank` | 2.9 um | 3 um | ~11.5 fF | 0.17 pF | ~1.1-1.7 MHz per code |
+**One segmented 9-bit array, both segments on the dummy tank port `ntankd`** (design/lna/tb/lna_board.spice,
+sizes in `twnotch.benches.lna` SCA_FINE / SCA_COARSE = the symbols' defaults). The notch tank `ntank` keeps
+only its fixed Cn (34.4 um side, lna_core); it has no array any more.
 
-8 code bits in all (4 per array): the trim shift register must hold 4 more bits than one 4-bit array.
-Both arrays keep wsw/C ~ 0.26 um/fF (Q ~ 24-28 at tt). Earlier sizes: one 6 um / 13 um array design and
-a 50 fF / 6 um stand-in in the LNA bench, same code on both tanks.
+| segment | cell | bits | wc | wsw | unit C (tt) | range (tt) | notch step (tt) |
+|---|---|---|---|---|---|---|---|
+| coarse | sca | 4 | 7.5 um | 20 um | ~74 fF | 1.11 pF | 18-26 MHz per code |
+| fine | sca_fine | 5 | 1.45 um | 0.9 um | ~3.0 fF | 0.092 pF (1.18 coarse steps) | 0.85-1.05 MHz per code |
 
-**Why (numbers, tt unless stated; build by `twnotch.trim`).** The notch is a *transmission zero*: the gain
-vanishes where the notch tank's net admittance is zero, a point (f0, t0) in frequency and tail current.
-* The rejection is >= 35 dB only within ~0.7 MHz of f0 and ~0.8 tail LSB (0.25 uA) of t0: e.g. code pair
-  (4, 11): image 0.1 MHz off the zero 39.5 dB; pair (10, 7) 1.3 MHz off 30.8 dB; pair (7, 9) 2.9 MHz off
-  24 dB, each at its best tail code. Tail code 24 -> 25 -> 26 on one pair: 34.9 / 47.7 / 31.6 dB.
-* The tail does not move the zero: one array pair at tail codes 0..32 keeps its notch at 2220-2222 MHz.
-* The zero moves ~9 MHz per 48 fF on the notch tank and ~13 MHz per 48 fF on the dummy tank (fit over all
-  pairs; the cross-coupled pair couples both tanks).
+Code word: fine code k (0..31) + coarse code kd (0..15) = 9 bits; the trim shift register's frame is 20
+bits (rtl/trim_sr.v: sca[4:0] fine, sca[8:5] coarse, 6-bit DAC, mux, enables; reset = mid code of both).
+
+## Why: measurements (tt unless stated; `twnotch.trim`)
+
+The notch is a *transmission zero*: the gain vanishes where the notch network's net admittance is zero, a
+point (f0, t0) in frequency and tail current.
+* The rejection is >= 35 dB only within ~0.7 MHz of f0 and ~0.8 tail LSB of t0 (earlier measurement: image
+  0.1 MHz off the zero 39.5 dB, 1.3 MHz off 30.8 dB, 2.9 MHz off 24 dB, each at its best tail code). So every
+  image channel needs a reachable zero within 0.7 MHz: adjacent zeros no more than 1.4 MHz apart
+  (notch_step_mhz). The tail does not move the zero's frequency (one pair at tail codes 0..32 keeps its notch
+  within 2 MHz; single- and two-tail fits of f0 agree within 0.13 +/- 0.06 MHz, 30 pairs).
 * Range needed: the zero at a fixed code moves -94 MHz (ss_85_lo) and +134 MHz (ff_m40_hi) from tt, plus the
-  83.5 MHz band: 311 MHz. With >= 35 dB needing a zero every 1.4 MHz, that is >= 222 distinct zeros, i.e.
-  **8 bits; one 4-bit array (16 zeros, 16 x 1.4 = 22 MHz of 311 MHz covered) provably cannot do it** (measured:
-  13.4 / 8.6 dB at ss / ff with the old same-code trim).
-* Smallest change: no new device. The dummy tank already has its own array and port; coding it
-  independently gives 256 (notch, dummy) zeros. With two equal arrays the zero lattice is irregular
-  (f0 ~ -9 k - 13 kd MHz, gaps of 3-7 MHz, 8 of 9 short-form channels >= 35 dB at best); sizing the two
-  as segments (dummy coarse, notch fine, fine range >= one coarse step) gives a near-uniform lattice of
-  ~1.1-1.7 MHz steps. The fixed tank capacitors Cn, Cnd (lna_core) were re-centred from 34 to 34.4 um
-  (sides) so that ss_85_lo uses coarse codes >= 1 and ff_m40_hi coarse codes <= 14.
-* What is left: the segment boundaries are not perfectly matched (the coarse step varies 17-23 MHz over the
-  range, the fine range is ~25 MHz), so the lattice keeps some gaps of 2-3 MHz; notch_step_mhz (limit 1.4
-  MHz) fails and ~8 % of the 1 MHz channels stay below 35 dB at tt (docs/trim-table.md: 77 of 84). A 5th
-  fine bit (or a continuously tunable element) closes it.
+  83.5 MHz band: 311 MHz. With a zero every <= 1.4 MHz that is >= 222 distinct zeros: >= 8 bits.
+
+**The previous split (4-bit fine array on the notch tank, 4-bit coarse on the dummy tank) could not close the
+lattice, and a 5th fine bit on the notch tank would not have either.** Zero map of every pair at tt (512
+sweeps): the coarse step is 18-26 MHz and the dummy tank's sensitivity stays 0.25-0.31 MHz/fF over the whole
+range, but the notch tank's sensitivity halves from the top of the range to the bottom (fine step 1.9 ->
+0.9 MHz per 11.5 fF; fine range 28 -> 13 MHz, i.e. 1.1 -> 0.7 coarse steps): fine steps above 1.4 MHz at the
+top and gaps between the fine ramps at the bottom (largest in-band gap 3.2 / 2.4 / 2.8 MHz at tt / ss_85_lo /
+ff_m40_hi; at ff_m40_hi the band sits at coarse codes 10-15, where the fine range is 15.7-18.8 MHz against
+18-21 MHz coarse steps). With a 5-bit notch-tank array scaled by s, the top needs 1.9 s <= 1.4 MHz (s <= 0.74)
+and the bottom 12.7 x 31/15 x s >= 1.1 x 18.2 MHz (s >= 0.76): no size does both; it would take 6 bits.
+
+**Both segments on the same node** make the zero a function of one capacitance, so the fine/coarse ratio is
+the same everywhere. Trial at tt (fine 5-bit, wc 1.45 um, on ntankd): fine step 0.85-1.05 MHz over the whole
+range, fine range / coarse step = 1.17-1.26 for every coarse code (redundancy: every coarse step is bridged
+by the fine ramp with ~20 % overlap, which also absorbs the wcs/bcs cap corners and the 7->8 binary error).
+Removing the notch-tank array also removes its switch loss from the notch tank and one array from the layout;
+the code word grows by one bit only (9 instead of 8).
+
+Sizing of the fine cell: unit C such that 31 LSB = ~1.2 x the largest coarse step (77.5 fF at tt -> 92 fF, 3.0
+fF, wc = 1.45 um; MIM.a 1.14 um and MIM.f 1.3 um^2 are met); wsw = 0.9 um keeps sca_fine_q_min >= 15 at
+ss_85_lo (wsw = 0.7 um measured 13.9 there, 20.1 at tt). The fine array's Q hardly matters for the tank (its C
+is < 8 % of the array's), the row is kept.
+
+**Trim search that scales** (src/twnotch/trim.py; the old search measured every pair: 512 wide sweeps per
+corner, ~1000 with a 5-bit fine segment):
+1. frame: both ends of every coarse code's fine ramp, (0, kd) and (31, kd): 32 pairs, two wide sweeps each
+   (cached per corner and netlist; the sca and lna benches share it);
+2. prediction of all 512 zeros from the frame and the fine array's own C(code) (f0 and t0 linear in the
+   fine capacitance along a ramp): at tt the measured zeros differ from it by -0.2 +/- 0.5 MHz (max 0.8) and
+   t0 by 0.8 codes rms (169 pairs); at ff_m40_hi 0.5 MHz rms (max 1.3), t0 max 0.7 codes;
+3. only the pairs that matter are measured (two narrow sweeps, +/- 6 MHz around the prediction, at tails
+   t0 -/+ 4): for a trim the 12 nearest each image, then the 6 nearest at tails t0 - 2 .. t0 + 2 at the
+   channel's RF and image (lna_trim.spice); for the tuning rows every pair predicted in the image band
+   +/- 13 MHz (one sweep at the predicted tail, two where it lies within 6 codes of the DAC's ends).
+LNA short form at tt (3 channels): 64 wide + 72 narrow sweeps + 90 trim points, instead of 512 wide sweeps +
+24 refinement sweeps + 90 points; the trim is now a small part of the LNA short form (under a load average of
+~30: notch sweeps 68 s and trim points 71 s of simulator wall time, against 450 s for the 31 start-up
+transients and ~1000 s for the three two-tone transients).
 
 Tuning rows (spec/sca.toml, `twnotch.trim.tuning`, bench design/sca/tb/notch_tuning.spice): see the table
 at the end of this file.
@@ -94,6 +123,11 @@ source; C = Im(Y)/w, Q = Im(Y)/Re(Y). Code 0's Q (~2600) is the off switches' ju
 
 ## Figures of the segments and the notch tuning (short form)
 
+Two tail sources: "stand-in" = the ideal 6-bit tail source the LNA bench had until commit f53dab7 (8 uA +
+0.25 uA/code x 20, corner-independent), on which the lattice, the trim and the Monte Carlo below were
+developed; "real DAC" = design/idac + the OTA replica loop (f53dab7, issue 6) now in the bench. The array
+rows do not depend on the tail.
+
 | figure | limit | tt | ss_85_lo | ff_m40_hi |
 |---|---|---|---|---|
 | sca_c_range_pf (coarse) | >= 0.6 | 1.112 | 1.232 | 0.989 |
@@ -101,20 +135,56 @@ source; C = Im(Y)/w, Q = Im(Y)/Re(Y). Code 0's Q (~2600) is the off switches' ju
 | sca_step_max_ff (coarse) | <= 95 | 77.5 | 85.6 | 69.2 |
 | sca_step_min_ff (coarse) | >= 30 | 73.0 | 81.0 | 64.9 |
 | sca_q_min (coarse) | >= 15 | 28.1 | 20.3 | 36.6 |
-| sca_fine_q_min | >= 15 | 24.3 | 17.4 | 32.2 |
-| sca_fine_c_range_pf / step_max_ff | | 0.170 / 11.8 | 0.188 / 13.0 | 0.152 / 10.6 |
-| notch_tuning_range_mhz (margin beyond the image band) | >= 20 | 109.4 | 53.7 | 28.9 |
-| notch_step_mhz (largest gap in the band) | <= 1.4 | **3.19 FAIL** | **2.38 FAIL** | **2.75 FAIL** |
-| reachable zeros: span, MHz (count) | | 2050-2373 (229) | 2075-2317 (160) | 2151-2336 (144) |
+| sca_fine_q_min | >= 15 | 25.7 | 17.9 | 34.9 |
+| sca_fine_c_range_pf / cmin_pf / step_max_ff | | 0.089 / 0.016 / 3.07 | 0.098 / 0.016 / 3.36 | 0.080 / 0.016 / 2.76 |
+| notch_step_mhz, stand-in | <= 1.4 | 1.06 | 1.10 * | 0.94 * |
+| notch_tuning_range_mhz, stand-in | >= 20 | 111.1 | 54.3 * | 36.3 * |
+| reachable zeros, stand-in (MHz) | | 2039-2375 | 2106-2318 * | 2144-2340 * |
+| notch_step_mhz, real DAC | <= 1.4 | 1.04 | **inf (FAIL)** | 0.98 |
+| notch_tuning_range_mhz, real DAC | >= 20 | 89.2 | **-13.1 (FAIL)** | 37.1 |
+| reachable zeros, real DAC (MHz) | | 2091-2409 | 2193-2315 | 2143-2315 |
 
-notch_step_mhz fails (KNOWN OPEN, tests/cases/known_open.toml): see "What is left" above.
-sca_step_max_ff was 60 fF for the 48 fF single array; 95 fF is the coarse segment's limit (spec row).
+(* fine switch wsw 0.7 um, before it was widened to 0.9 um for sca_fine_q_min; the zeros move < 1 MHz.)
+Before this change (4-bit fine array on the notch tank): notch_step_mhz 3.19 / 2.38 / 2.75 MHz, all FAIL.
 
-**Planted faults.** `sca.netlists("narrow")` writes a copy of the netlist in build/ with the MSB
-switch 4x narrower (w = 2*wsw): Q falls and sca_q_min fails (issue 11); the same narrowed netlist in the
-LNA's zero map (both instances) loses the low end of the notch range and notch_tuning_range_mhz fails
-(issue 5; tests/test_sca.py): at tt reachable zeros 2169-2384 MHz instead of 2050-2373, margin 11.4 MHz
-(limit 20), largest in-band gap 21 MHz.
+**Open: the real tail DAC does not reach the ss_85_lo tail at the low end of the band.** With the stand-in
+the zero's tail code t0 at ss_85_lo runs from ~14 (2318 MHz) to ~60 (2106 MHz); with the real DAC the same
+zeros need codes 35 to >160 (frame: coarse code 4, t0 60 at 2204 MHz, 71 at 2172 MHz), because the DAC's
+current per code falls at the slow, hot corner while the tank needs more negative-Gm there. The images of
+2400-2413 MHz (2180-2193 MHz) are not reachable (the LNA short form at ss_85_lo, run by the issue-6 engineer
+on this design: 4.8 dB at 2400 MHz, 38.4 dB at the other two channels). At ff_m40_hi the same DAC sits at
+codes 9-17 for the band. Moves tried on this side (real DAC, frames of 32 pairs):
+* coarse switches 20 -> 35 um (less array loss): t0 at 2180 MHz 66 -> 61, the range 34 MHz lower, Cmin over its limit: no;
+* Cn 34.4 -> 36.4 um: t0 at 2180 MHz -> 54, but the range moves ~45 MHz down; with Cnd 32.2 and Cn 38.4 the
+  zero disappears above 2266 MHz at ff_m40_hi (the notch tank's own resonance bounds the zeros); Cn 35.4:
+  ss reaches 2180 MHz at t0 ~61 (tuning margin still < 0), ff_m40_hi's top falls to ~2280 MHz (margin ~17);
+* the coarse segment ganged on both tanks (same bits, wc 6 um, wsw 16 um, Cn = Cnd = 34 um): the tanks stay
+  aligned and t0 at ss drops ~10 codes (2180 MHz at t0 55), but at ff_m40_hi every zero above 2265 MHz needs
+  t0 < 0 (the DAC's code 0 is already too much current there).
+In every variant the tail the notch needs spans ~55-57 DAC codes between ff_m40_hi at the top of the image
+band and ss_85_lo at its bottom, before the 20 MHz tuning margins: the 64 codes of this DAC cannot hold both
+with margin while its current per code moves against the need over the corners. That is the DAC's corner
+behaviour (issue 6: a reference that tracks the negative-Gm cell's need, or a wider/steeper code range),
+not something the capacitor arrays can absorb; the arrays are left at the committed sizes.
 
-Tests: `.venv/bin/python -m pytest -q tests/test_sca.py` (~2.5 min: two LNA zero maps). Layout view: not yet
-(schematic only). **Layout**: the arrays are two instances of sca.sch with different wc/wsw (above).
+**Planted faults.** `sca.netlists("narrow")` writes a copy of the netlist in build/ with each segment's MSB
+switch 4x narrower (sca XMS3 w = 2*wsw, sca_fine XMS4 w = 4*wsw): Q falls and sca_q_min fails (issue 11);
+the same netlist in the LNA's tuning measurement loses the low end of the notch range and
+notch_tuning_range_mhz fails (issue 5; tests/test_sca.py).
+
+Tests: `.venv/bin/python -m pytest -q tests/test_sca.py tests/test_trim.py` (array rows, fine segment's
+binary weights and redundancy, tuning rows at tt, both planted faults, `twnotch trim --corner tt`, the short
+Monte Carlo; prediction and figure arithmetic on synthetic input). Layout view: not yet (schematic only).
+**Layout**: the LNA layout (issue 8) still draws two `sca` instances (one per tank); it must follow the bench:
+`sca` (coarse) and `sca_fine` on ntankd, none on ntank.
+
+## Trimmed-rejection Monte Carlo (stand-in tail; `twnotch trim-mc`, tt, kit mismatch sections, seed 5005,
+each run re-trimmed at 2400 / 2441.75 / 2483.5 MHz)
+
+* Short form (4 runs, CI): 36.9 / 39.4 / 38.3 / 43.4 dB (min over the three channels): 4 of 4 >= 35 dB
+  (before: 3 of 4, 32.6 dB on seed 5007).
+* Full form (40 runs): **40 of 40 >= 35 dB**, minimum 35.5 dB (seed 5033), median 37.6 dB; 2440 s wall,
+  3140 CPU-s on a machine at load ~30. The worst runs are at 2441.75 / 2483.5 MHz and sit 0.5-1 dB above the
+  limit: the image lands between two tail codes (0.25 uA step) as much as between zeros.
+
+![trim MC full](img/trim_mc_full.png)
