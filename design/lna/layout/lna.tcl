@@ -354,10 +354,11 @@ proc stack57 {x y hw} {
     tw::R via6 [expr {$x-$hw}] [expr {$y-$hw}] [expr {$x+$hw}] [expr {$y+$hw}]
     tw::R m7 [expr {$x-$hw-1.0}] [expr {$y-$hw-1.0}] [expr {$x+$hw+1.0}] [expr {$y+$hw+1.0}]
 }
-proc stack67 {x y hw} {
-    tw::R m6 [expr {$x-$hw-1.0}] [expr {$y-$hw-1.0}] [expr {$x+$hw+1.0}] [expr {$y+$hw+1.0}]
-    tw::R via6 [expr {$x-$hw}] [expr {$y-$hw}] [expr {$x+$hw}] [expr {$y+$hw}]
-    tw::R m7 [expr {$x-$hw-1.0}] [expr {$y-$hw-1.0}] [expr {$x+$hw+1.0}] [expr {$y+$hw+1.0}]
+proc stack67 {x y hw {hy ""}} {
+    if {$hy eq ""} { set hy $hw }
+    tw::R m6 [expr {$x-$hw-1.0}] [expr {$y-$hy-1.0}] [expr {$x+$hw+1.0}] [expr {$y+$hy+1.0}]
+    tw::R via6 [expr {$x-$hw}] [expr {$y-$hy}] [expr {$x+$hw}] [expr {$y+$hy}]
+    tw::R m7 [expr {$x-$hw-1.0}] [expr {$y-$hy-1.0}] [expr {$x+$hw+1.0}] [expr {$y+$hy+1.0}]
 }
 set GW 10.0
 lassign [lindex $tw::rows $rowCN] cY0 cYt cCh
@@ -385,9 +386,10 @@ set ygt [expr {$c0ya + 11.0}]
 set xtl [expr {$c0a - 0.6 - 9.0}]
 set xtm [expr {($c2b + 3.6 + $c3a - 0.6) / 2.0}]
 set xtr [expr {($c3b + 3.6 + $c4a - 0.6) / 2.0}]
-tw::R m5 [expr {$xtl}] [expr {$ygt-5.0}] [expr {$c0a}] [expr {$ygt+5.0}]
-tw::R m5 [expr {$xtm}] [expr {$ygt-5.0}] [expr {$c3a}] [expr {$ygt+5.0}]
-tw::R m5 [expr {$c3b}] [expr {$ygt-5.0}] [expr {$c4a}] [expr {$ygt+5.0}]
+# (as tall as the plates they join allow, clear of the top terminals' Metal5 islands)
+tw::R m5 [expr {$xtl}] [expr {$ygt-5.0}] [expr {$c0a}] [expr {$c0ya + ($c0yb-$c0ya) - 1.0}]
+tw::R m5 [expr {$xtm}] [expr {$c0ya + 4.0}] [expr {$c3a}] [expr {$c0ya + min($c2yb-$c2ya, $c3yb-$c3ya) - 1.0}]
+tw::R m5 [expr {$c3b}] [expr {$c0ya + 4.0}] [expr {$c4a}] [expr {max($ygt+5.0, $c0ya + ($c4yb-$c4ya) - 1.0)}]
 stack57 $xtl $ygt 3.0
 stack57 $xtm $ygt 3.0
 stack57 $xtr $ygt 3.0
@@ -395,7 +397,15 @@ stack57 $xtr $ygt 3.0
 # 20 um wide: the notch tanks' and the SCAs' ground currents take them)
 set h [expr {$GW/2.0}]
 set hg 10.0
-tw::R m7 [expr {$xgl-$hg}] [expr {$ygb-$hg}] [expr {$xgl+$hg}] [expr {$ygt+$h}]
+# The two notch tanks are driven differentially by the negative-Gm pair: the loop between them closes
+# through the supply and the ground of the notch row, so these are joined directly across the row
+# (TopMetal2 gnd band above the tank caps' height, over Ctf and the Ln Cdec, from the left stack to the
+# right vertical; TopMetal2 vdd band in the channel above, uninterrupted).  The left gnd vertical ends
+# at the band (a vertical up to the top row would cut the vdd band); the top is reached by the right one.
+set ygh0 [expr {$ya0 + $hmin + 3.5}]
+set ygh1 [expr {$ya0 + 56.0}]
+tw::R m7 [expr {$xgl-$hg}] [expr {$ygb-$hg}] [expr {$xgl+$hg}] $ygh1
+tw::R m7 [expr {$xgl-$hg}] $ygh0 [expr {$xtr+$hg}] $ygh1
 tw::R m7 [expr {$xtl-$h}] [expr {$ygt-$h}] [expr {$xtm+$h}] [expr {$ygt+$h}]
 # the Ls ground stub on TopMetal2 down to that horizontal (in parallel with its Metal5 strap; the gnd
 # port is on that stub)
@@ -409,26 +419,25 @@ set yvb [expr {$cCh + 6.0}]
 foreach k {0 2} x [list $xL1 $xR1] ys [list $ysL $ysR] {
     lassign [lindex $cn $k] a ya b yb
     tw::R m6 [expr {$x-5.0}] [expr {$yb-$SW}] [expr {$x+5.0}] [expr {$yvb+5.0}]
-    stack67 $x $yvb 3.0
-    # and straight from the supply stub (0.5 um out of the marker) up to it on TopMetal2: the spiral's
-    # supply end meets the vdd network at its pin, not through the Cdec plate
-    stack67 $x [expr {$ys - 3.5}] 2.0
-    tw::R m7 [expr {$x-$h}] [expr {$ys - 3.5}] [expr {$x+$h}] [expr {$yvb}]
+    stack67 $x $yvb 3.5 4.0
+    if {$k == 0} {
+        # the left one also straight from the supply stub (0.5 um out of the marker) up to it on
+        # TopMetal2 (TopVia2 over the stub's width, ~40 cuts); the right one's TopMetal2 would cut
+        # the gnd band, its stub reaches the band through the Cdec plate (TopMetal1)
+        set wst [expr {[lindex $::TW_SPIRAL(LLn) 4] / 2.0 - 2.0}]
+        stack67 $x [expr {$ys + 1.5}] $wst 4.0
+        tw::R m7 [expr {$x-max($h,$wst+1.0)}] [expr {$ys - 3.5}] [expr {$x+max($h,$wst+1.0)}] [expr {$yvb}]
+    }
 }
 set yvt [expr {$c3yb + 5.0}]   ;# clear of the spiral's IND marker (the kit measures d from the TopMetal2 extents)
-stack67 $xd1 $yvt 3.0
+stack67 $xd1 $yvt 6.0 3.0
 set xsp [expr {($xR1 + $xd1) / 2.0}]
 tw::R m7 [expr {min($xR1,$xd1)-$h-1.0}] [expr {$yvb-$h}] [expr {max($xR1,$xd1)+$h+1.0}] [expr {$yvb+$h}]
-tw::R m7 [expr {$xsp-$h-2.0}] [expr {$yvb-$h}] [expr {$xsp+$h+2.0}] [expr {$yvt+$h}]
-tw::R m7 [expr {min($xsp,$xd1)-$h-1.0}] [expr {$yvt-$h}] [expr {max($xsp,$xd1)+$h+1.0}] [expr {$yvt+$h}]
-# across to Ln's Cdec, under the gnd left vertical on Metal5
-set xc1 [expr {$xgl + $hg + 8.0}]; set xc0 [expr {$xgl - $hg - 8.0}]
-# (20 um tall: 10 um above the caps' channel line, widened upwards, away from the tank plates)
+tw::R m7 [expr {$xsp-$hg}] [expr {$yvb-$h}] [expr {$xsp+$hg}] [expr {$yvt+$h}]
+tw::R m7 [expr {min($xsp,$xd1)-$hg}] [expr {$yvt-$h}] [expr {max($xsp,$xd1)+$hg}] [expr {$yvt+$h}]
+# across the notch row to the Lnd supply pin's Cdec (20 um tall: widened upwards, away from the tank plates)
 set hv2 [expr {$h + 10.0}]
-tw::R m7 [expr {$xc1-4.0}] [expr {$yvb-$h}] [expr {$xR1}] [expr {$yvb+$hv2}]
-tw::R m7 [expr {$xL1-$h}] [expr {$yvb-$h}] [expr {$xc0+4.0}] [expr {$yvb+$hv2}]
-foreach xc [list $xc0 $xc1] { foreach dy {0.0 10.0} { stack57 $xc [expr {$yvb + $dy}] 3.0 } }
-tw::R m5 [expr {$xc0}] [expr {$yvb-$h}] [expr {$xc1}] [expr {$yvb+$hv2}]
+tw::R m7 [expr {$xL1-max($h,$wst+1.0)}] [expr {$yvb-$h}] [expr {$xR1}] [expr {$yvb+$hv2}]
 # input: the two Cin units' top plates joined (TopMetal1), their bottom plates (g1) strapped on
 # Metal5 down to M1's gate track
 lassign [lindex $ct 1] a ya b yb
