@@ -1,7 +1,7 @@
 """Analog test mux: short forms at tt against spec/mux.toml."""
 import pytest
 
-from twnotch import corners, spec
+from twnotch import corners, results, spec
 from twnotch.benches import mux
 
 
@@ -12,7 +12,8 @@ def rows():
 
 @pytest.fixture(scope="module")
 def figs_tt():
-    return mux.measure(corners.get("tt"), short=True)
+    # inside `make test` the bench stage has just measured tt (short form): check those figures
+    return results.this_run_figures("mux", "tt") or mux.measure(corners.get("tt"), short=True)
 
 
 def test_mux_spec_rows_present(rows):

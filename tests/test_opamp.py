@@ -4,7 +4,7 @@ import re
 
 import pytest
 
-from twnotch import corners, env, spec
+from twnotch import corners, env, results, spec
 from twnotch.benches import opamp
 
 
@@ -15,7 +15,8 @@ def rows():
 
 @pytest.fixture(scope="module")
 def figs_tt():
-    return opamp.measure(corners.get("tt"), short=True)
+    # inside `make test` the bench stage has just measured tt (short form): check those figures
+    return results.this_run_figures("opamp", "tt") or opamp.measure(corners.get("tt"), short=True)
 
 
 def test_opamp_spec_rows_cover_the_brief(rows):
