@@ -94,7 +94,7 @@ def test_notch_tuning_range_at_tt(tt_tuning):
     assert math.isfinite(v) and row.passes(v), f"tuning range margin {v:.1f} MHz fails >= {row.m1_limit}"
     assert tt_tuning["notch_f_lo_mhz"] < 2180 < 2263.5 < tt_tuning["notch_f_hi_mhz"]
     assert tt_tuning["notch_span_mhz"] > 250
-    st = tt_tuning["notch_step_mhz"]
+    st = tt_tuning.get("notch_step_mhz", float("nan"))
     assert math.isfinite(st) and 0 < st and ROWS["notch_step_mhz"].passes(st), f"largest gap {st:.2f} MHz"
     assert tt_tuning["notch_zeros_in_band"] > 100
 

@@ -53,7 +53,7 @@ def test_tuning_figures_step_and_margin():
     assert f["notch_step_mhz"] == pytest.approx(2.0)
     assert f["notch_tuning_range_mhz"] == pytest.approx(min(2299 - 2263.5, 2180 - 2150))
     f2 = trim.tuning_figures({k: v for k, v in zs.items() if v[0] > 2200e6})
-    assert f2["notch_tuning_range_mhz"] < 0 and f2["notch_step_mhz"] == float("inf")
+    assert f2["notch_tuning_range_mhz"] < 0 and "notch_step_mhz" not in f2
 
 
 def test_zero_fit_rejects_flat_input():

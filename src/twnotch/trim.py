@@ -330,10 +330,14 @@ def tuning_figures(zmap: dict) -> dict:
     lo, hi = IMAGE_BAND[0] / 1e6, IMAGE_BAND[1] / 1e6
     margin = min(f.max() - hi, lo - f.min())
     inb = f[(f >= lo - BAND_MARGIN / 1e6) & (f <= hi + BAND_MARGIN / 1e6)]
-    step = float(np.diff(inb).max()) if margin >= 0 and len(inb) >= 2 else float("inf")
-    return {"notch_tuning_range_mhz": float(margin), "notch_step_mhz": step,
-            "notch_span_mhz": float(f.max() - f.min()), "notch_f_lo_mhz": float(f.min()),
-            "notch_f_hi_mhz": float(f.max()), "notch_zeros_in_band": int(len(inb))}
+    out = {"notch_tuning_range_mhz": float(margin),
+           "notch_span_mhz": float(f.max() - f.min()), "notch_f_lo_mhz": float(f.min()),
+           "notch_f_hi_mhz": float(f.max()), "notch_zeros_in_band": int(len(inb))}
+    if margin >= 0 and len(inb) >= 2:
+        # a range that misses part of the band has no step figure there: the row is reported as not measured
+        # (a failing row in `twnotch check`), never as a number
+        out["notch_step_mhz"] = float(np.diff(inb).max())
+    return out
 
 
 def band_pairs(pred: dict) -> list[tuple[int, int]]:

@@ -20,7 +20,7 @@ figure = "notch_step_mhz"
 corner = "ss_85_lo"
 view = "schematic"
 issue = 5
-why = "reported infinite while the reachable range misses the image band (notch_tuning_range_mhz at ss_85_lo, same cause: tail DAC reach); with the stand-in tail the gap was 1.10 MHz"
+why = "not reported while the reachable range misses the image band (notch_tuning_range_mhz at ss_85_lo, same cause: tail DAC reach); with the stand-in tail the gap was 1.10 MHz"
 
 [[open]]
 block = "lna"

@@ -140,7 +140,7 @@ rows do not depend on the tail.
 | notch_step_mhz, stand-in | <= 1.4 | 1.06 | 1.10 * | 0.94 * |
 | notch_tuning_range_mhz, stand-in | >= 20 | 111.1 | 54.3 * | 36.3 * |
 | reachable zeros, stand-in (MHz) | | 2039-2375 | 2106-2318 * | 2144-2340 * |
-| notch_step_mhz, real DAC | <= 1.4 | 1.04 | **inf (FAIL)** | 0.98 |
+| notch_step_mhz, real DAC | <= 1.4 | 1.04 | **not measured (FAIL): the range misses the band** | 0.98 |
 | notch_tuning_range_mhz, real DAC | >= 20 | 89.2 | **-13.1 (FAIL)** | 37.1 |
 | reachable zeros, real DAC (MHz) | | 2091-2409 | 2193-2315 | 2143-2315 |
 
