@@ -400,11 +400,12 @@ set hg 10.0
 # The two notch tanks are driven differentially by the negative-Gm pair: the loop between them closes
 # through the supply and the ground of the notch row, so these are joined directly across the row
 # (TopMetal2 gnd band above the tank caps' height, over Ctf and the Ln Cdec, from the left stack to the
-# right vertical; TopMetal2 vdd band in the channel above, uninterrupted).  The left gnd vertical ends
-# at the band (a vertical up to the top row would cut the vdd band); the top is reached by the right one.
+# right vertical; TopMetal2 vdd band in the channel above).  Both gnd verticals run up to the top row
+# (the gnd port is there, and the SCAs' ground current comes through it in the benches); where the
+# left one crosses the vdd band, the band steps down onto a short, wide TopMetal1 bridge.
 set ygh0 [expr {$ya0 + $hmin + 3.5}]
 set ygh1 [expr {$ya0 + 56.0}]
-tw::R m7 [expr {$xgl-$hg}] [expr {$ygb-$hg}] [expr {$xgl+$hg}] $ygh1
+tw::R m7 [expr {$xgl-$hg}] [expr {$ygb-$hg}] [expr {$xgl+$hg}] [expr {$ygt+$h}]
 tw::R m7 [expr {$xgl-$hg}] $ygh0 [expr {$xtr+$hg}] $ygh1
 tw::R m7 [expr {$xtl-$h}] [expr {$ygt-$h}] [expr {$xtm+$h}] [expr {$ygt+$h}]
 # the Ls ground stub on TopMetal2 down to that horizontal (in parallel with its Metal5 strap; the gnd
@@ -435,9 +436,14 @@ set xsp [expr {($xR1 + $xd1) / 2.0}]
 tw::R m7 [expr {min($xR1,$xd1)-$h-1.0}] [expr {$yvb-$h}] [expr {max($xR1,$xd1)+$h+1.0}] [expr {$yvb+$h}]
 tw::R m7 [expr {$xsp-$hg}] [expr {$yvb-$h}] [expr {$xsp+$hg}] [expr {$yvt+$h}]
 tw::R m7 [expr {min($xsp,$xd1)-$hg}] [expr {$yvt-$h}] [expr {max($xsp,$xd1)+$hg}] [expr {$yvt+$h}]
-# across the notch row to the Lnd supply pin's Cdec (20 um tall: widened upwards, away from the tank plates)
+# across the notch row to the Lnd supply pin's Cdec (20 um tall: widened upwards, away from the tank
+# plates), on a TopMetal1 bridge under the left gnd vertical
 set hv2 [expr {$h + 10.0}]
-tw::R m7 [expr {$xL1-max($h,$wst+1.0)}] [expr {$yvb-$h}] [expr {$xR1}] [expr {$yvb+$hv2}]
+set xb0 [expr {$xgl - $hg - 14.0}]; set xb1 [expr {$xgl + $hg + 14.0}]
+tw::R m7 [expr {$xL1-max($h,$wst+1.0)}] [expr {$yvb-$h}] [expr {$xb0 + 8.0}] [expr {$yvb+$hv2}]
+tw::R m7 [expr {$xb1 - 8.0}] [expr {$yvb-$h}] [expr {$xR1}] [expr {$yvb+$hv2}]
+tw::R m6 $xb0 [expr {$yvb-$h}] $xb1 [expr {$yvb+$hv2}]
+foreach xv [list [expr {$xb0 + 4.0}] [expr {$xb1 - 4.0}]] { stack67 $xv [expr {$yvb + 5.0}] 3.0 9.0 }
 # input: the two Cin units' top plates joined (TopMetal1), their bottom plates (g1) strapped on
 # Metal5 down to M1's gate track
 lassign [lindex $ct 1] a ya b yb
