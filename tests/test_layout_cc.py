@@ -30,20 +30,26 @@ PAIRS = {
 }
 # devices whose centroids must coincide though finger counts differ (tail x2 around the diode)
 CENTRED = {"ota": [("ota", "MT", "MB0")], "opamp": [("opamp", "M5", "M8")]}
+# mirrors whose two sides may have different finger counts (the replica loop's reference mirror
+# follows the schematic's ratio; LVS checks the sizes)
+RATIOED = {("replica_loop", "MR1", "MR2"), ("replica_loop", "MR1C", "MR2C")}
 TOL = 0.005     # um
 GAP = 1.5       # um: largest channel-to-channel gap inside one stack
 
 
 def is_common_centroid(seq: str) -> bool:
     """1-D common centroid of the two devices 'A' and 'B' in a row of fingers ('.' = another
-    device): the order reads the same from both ends and both have fingers."""
-    return "A" in seq and "B" in seq and seq.count("A") == seq.count("B") and seq == seq[::-1]
+    device): the order reads the same from both ends and both have fingers (a ratioed mirror, e.g.
+    1:2, too: BABBAB BABBAB)."""
+    return "A" in seq and "B" in seq and seq == seq[::-1]
 
 
 def test_checker_rejects_non_centroid_orders():
     assert is_common_centroid("ABBA")
     assert is_common_centroid("ABBAABBA")
     assert is_common_centroid("AB....BA")
+    assert is_common_centroid("BABBABBABBAB")   # 1:2 mirror
+    assert not is_common_centroid("ABBBBB")
     assert not is_common_centroid("AABB")
     assert not is_common_centroid("ABAB")       # interleaved but centroids one pitch apart
     assert not is_common_centroid("ABBAAB")
@@ -151,7 +157,8 @@ def check_pair(block, lay, cell, a, b):
     in the order the script recorded."""
     fa, fb = lay.fingers(a), lay.fingers(b)
     assert fa and fb, f"{cell}: no fingers found for {a} / {b}"
-    assert len(fa) == len(fb), f"{cell}: {a} has {len(fa)} fingers, {b} {len(fb)}"
+    if (cell, a, b) not in RATIOED:
+        assert len(fa) == len(fb), f"{cell}: {a} has {len(fa)} fingers, {b} {len(fb)}"
     rows = {(round(c[2], 3), round(c[3], 3)) for c in fa + fb}
     assert len(rows) == 1, f"{cell}: {a}/{b} fingers are not in one row: {rows}"
     ca = sum((c[0] + c[1]) / 2 for c in fa) / len(fa)

@@ -39,14 +39,15 @@ save ota
 tw::read_netlist $::TW_NETLIST(replica_loop) replica_loop
 tw::begin replica_loop
 tw::sub_row ota XOTA {{vdd vdd} {vss vss} {inp a} {inn vref} {out vtail}}
-# reference mirror MR1/MR2 (8 fingers each, ABBA x4) and cascodes MR1C/MR2C (6 each, ABBA x3)
-tw::mos_row p vdd {
-    {rmir   {D MMR1 MMR2 MMR2 MMR1 MMR1 MMR2 MMR2 MMR1 MMR1 MMR2 MMR2 MMR1 MMR1 MMR2 MMR2 MMR1 D}}
-    {rcasc  {D MMR1C MMR2C MMR2C MMR1C MMR1C MMR2C MMR2C MMR1C MMR1C MMR2C MMR2C MMR1C D}}
-}
+# reference mirror MR1/MR2 and cascodes MR1C/MR2C, common centroid with the schematic's finger counts
+# (equal counts: ABBA ...; a ratioed mirror: mirror-symmetric, tw::cc_pattern)
+tw::mos_row p vdd [list [list rmir [tw::cc_pattern MMR1 MMR2]] [list rcasc [tw::cc_pattern MMR1C MMR2C]]]
 # the replica at the right end of its row, next to the trunks: short Metal3 from its source to
 # the vss trunk (the tail error counts every ohm there)
-# (all its fingers, as many as the schematic gives it, between two dummies)
+# (all its fingers, as many as the schematic gives it, between two dummies); its source contact is
+# a full column of Via1 cuts with a wide riser (tw::LOWR): every ohm from its source to the vss pin
+# drops I_rep * R across the replica's VGS and shows up as tail error (20 ohm -> ~2 %)
+set tw::LOWR {rep}
 set nrep [expr {int([tw::dget MMREP ng] * [tw::dget MMREP m])}]
 tw::mos_row n vss [list [list rep [concat D [lrepeat $nrep MMREP] D]]] [expr {$tw::xmax - 8.0 - 2.0 * ($nrep - 1)}]
 tw::res_row {RRREF RRZ}

@@ -203,6 +203,35 @@ proc tw::_orient {flist bulk} {
     }
     return $sel
 }
+# Common-centroid finger order of devices a and b (finger counts from the netlist), between two
+# dummies: equal counts ABBA ABBA ...; ratioed counts (e.g. a 1:2 mirror) a mirror-symmetric order
+# with a's fingers spread evenly over each half (Bresenham), the odd one (if any) in the middle,
+# each finger on its own diffusion.
+proc tw::cc_pattern {a b} {
+    set na [expr {int([tw::dget $a ng] * [tw::dget $a m])}]
+    set nb [expr {int([tw::dget $b ng] * [tw::dget $b m])}]
+    if {$na == $nb && $na % 2 == 0} {
+        set p {}
+        for {set i 0} {$i < $na / 2} {incr i} { lappend p $a $b $b $a }
+        return [concat D $p D]
+    }
+    if {$na % 2 && $nb % 2} { error "tw::cc_pattern: $a ($na) and $b ($nb) both odd: no 1-D common centroid" }
+    set mid {}
+    if {$na % 2} { set mid $a; incr na -1 } elseif {$nb % 2} { set mid $b; incr nb -1 }
+    set ha [expr {$na / 2}]; set hb [expr {$nb / 2}]; set n [expr {$ha + $hb}]
+    set half {}; set placed 0
+    for {set i 0} {$i < $n} {incr i} {
+        # a's k-th finger at the middle of its share of the half
+        if {$placed < $ha && ($i + 0.5) * $ha / double($n) >= $placed + 0.5} {
+            lappend half $a; incr placed
+        } else { lappend half $b }
+    }
+    # every finger on its own diffusion ("|" between all): with unequal counts, shared diffusion
+    # would put breaks at non-mirrored places and move the centroids apart
+    set seq [concat $half $mid [lreverse $half]]
+    return [concat D [join $seq " | "] D]
+}
+
 proc tw::_range {n} { set r {}; for {set i 0} {$i < $n} {incr i} { lappend r $i }; return $r }
 
 # Draw one MOS stack at x0, row base y0.  kind = n|p.  Returns right edge x.
@@ -333,7 +362,14 @@ proc tw::stack {kind x0 y0 flist bulk {label ""}} {
         tw::R $dc [expr {$xc-0.08}] [expr {$yd0+0.07}] [expr {$xc+0.08}] [expr {$yd1-0.07}]
         tw::R m1 [expr {$xc-0.13}] [expr {$yd0+0.02}] [expr {$xc+0.13}] [expr {$yd1-0.02}]
         set yv [expr {($yd0+$yd1)/2.0}]
-        if {$yd1 - $yd0 >= 0.9} {
+        variable LOWR
+        if {$label in $LOWR && [tw::_is_power $n] && $yd1 - $yd0 >= 0.9} {
+            # low-resistance supply contact (stacks named in tw::LOWR): a column of Via1 cuts over
+            # the finger's width and a 0.9 um Metal2 riser (two columns of Via2 onto the track)
+            set nv [expr {max(2, int(($yd1 - $yd0 - 0.5) / 0.45) + 1)}]
+            tw::via_array v1 $xc $yv 1 $nv
+            tw::pin $n $xc [expr {$yv - ($nv - 1) * 0.225}] 0.9
+        } elseif {$yd1 - $yd0 >= 0.9} {
             # two cuts on wide fingers (9 ohm per Via1 cut)
             tw::via_array v1 $xc $yv 1 2
             tw::pin $n $xc [expr {$yv-0.225}]
@@ -656,7 +692,7 @@ proc tw::finish {ports} {
     return $ti
 }
 # power nets get wide tracks and trunks, and via arrays where they change layer
-namespace eval tw { variable POWER {vdd vss}; variable PTRW 1.20; variable RING 0 }
+namespace eval tw { variable POWER {vdd vss}; variable PTRW 1.20; variable RING 0; variable LOWR {} }
 proc tw::_is_power {n} { variable POWER; return [expr {$n in $POWER}] }
 # RF nets routed wide (a cell script sets tw::WIDE {net width_um ...}; empty: none): their Metal3
 # tracks and Metal4 trunks are width_um wide with cut arrays where they change layer, so that the
