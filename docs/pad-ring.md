@@ -137,6 +137,8 @@ its sign-off. Everything it writes goes under `build/tile/`. The steps are:
 twnotch tile --steps build,drc,fill,drcd,lvs      # default: all steps; per-step records build/tile/signoff_<step>.json
 ```
 
+![tile](img/tile_layout.png)
+
 **Size.** 1800 x 1800 um, with 14 pad slots per side. The LNA cell is 592 x 1021 um, so the
 1 mm frame was too small for it. The frame code is `padring.draw_ring`, the same as section 2:
 70 um seal margin, square bond pads on a 4 um bridged stand-off, and kit fillers in the gaps and
