@@ -335,9 +335,10 @@ RF_NETS = ("in", "g1", "s1", "d1", "g2", "ntank", "ntankd", "nt", "out")
 
 
 def route_resistance(spice: Path, od: Path | None = None) -> dict:
-    """Wire resistance of each RF net in an extracted lna_core (RC): from the spiral stub node (or,
-    for nets without a spiral, the port label / the net's named node) to all the MOS terminals of
-    the net taken together (shorted), ohm; and the same to the MIM terminals on the net."""
+    """Wire resistance of each RF net in an extracted lna_core (RC): from the spiral stub node (for
+    nets without a spiral: from each MIM terminal on the net, e.g. Cin -> M1's gate, Cc -> M2's gate;
+    else the net's named node), the worst of them, to all the MOS terminals of the net taken together
+    (shorted), ohm; and the same to the MIM terminals on the net."""
     import numpy as np
     lines = [l.split() for l in Path(spice).read_text().splitlines() if l and l[0] in "RX"]
     res_edges, mos, caps, spir = [], {}, {}, {}
@@ -363,7 +364,7 @@ def route_resistance(spice: Path, od: Path | None = None) -> dict:
         nodes = sorted({n for e in edges for n in e[:2]} | mos.get(net, set()) | caps.get(net, set())
                        | spir.get(net, set()) | {net})
         idx = {n: i for i, n in enumerate(nodes)}
-        src = sorted(spir.get(net, set())) or [net]
+        src = sorted(spir.get(net, set())) or sorted(caps.get(net, set())) or [net]
 
         def reff(a, bs):
             bs = [b for b in bs if b != a]
