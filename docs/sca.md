@@ -178,13 +178,18 @@ Monte Carlo; prediction and figure arithmetic on synthetic input). Layout view: 
 **Layout**: the LNA layout (issue 8) still draws two `sca` instances (one per tank); it must follow the bench:
 `sca` (coarse) and `sca_fine` on ntankd, none on ntank.
 
-## Trimmed-rejection Monte Carlo (stand-in tail; `twnotch trim-mc`, tt, kit mismatch sections, seed 5005,
-each run re-trimmed at 2400 / 2441.75 / 2483.5 MHz)
+## Trimmed-rejection Monte Carlo (`twnotch trim-mc`, tt, kit mismatch sections, seed 5005, each run re-trimmed at 2400 / 2441.75 / 2483.5 MHz)
 
-* Short form (4 runs, CI): 36.9 / 39.4 / 38.3 / 43.4 dB (min over the three channels): 4 of 4 >= 35 dB
-  (before: 3 of 4, 32.6 dB on seed 5007).
-* Full form (40 runs): **40 of 40 >= 35 dB**, minimum 35.5 dB (seed 5033), median 37.6 dB; 2440 s wall,
-  3140 CPU-s on a machine at load ~30. The worst runs are at 2441.75 / 2483.5 MHz and sit 0.5-1 dB above the
-  limit: the image lands between two tail codes (0.25 uA step) as much as between zeros.
+Real tail DAC + replica loop (HEAD 2026-12-16 with this array), figures = min over the three channels:
+* Short form (4 runs, CI, tests/test_trim.py): 42.2 / 41.0 / 36.4 / 42.7 dB: **4 of 4 >= 35 dB**.
+* Full form (40 runs, `twnotch trim-mc --full`): **40 of 40 >= 35 dB**, minimum 36.4 dB (seed 5007, 2441.75 MHz),
+  median 40.0 dB; 25.6 min wall on 3 processes (machine at load ~25-30).
 
 ![trim MC full](img/trim_mc_full.png)
+
+With the ideal stand-in tail (same arrays, before f53dab7): short 4 of 4 (min 36.9 dB; before this change 3 of 4,
+32.6 dB on seed 5007), full 40 of 40 (min 35.5 dB, median 37.6 dB). The worst runs sit where the image falls
+between two tail codes as much as between zeros.
+
+Trim table at tt (docs/trim-table.md, real DAC): **84 of 84 channels >= 35 dB** (min 35.4 dB at 2400 MHz, median
+41.3 dB); before: 77 of 84 (min 30.7 dB).
