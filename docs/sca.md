@@ -181,7 +181,7 @@ Monte Carlo; prediction and figure arithmetic on synthetic input). Layout view: 
 ## Trimmed-rejection Monte Carlo (`twnotch trim-mc`, tt, kit mismatch sections, seed 5005, each run re-trimmed at 2400 / 2441.75 / 2483.5 MHz)
 
 Real tail DAC + replica loop (HEAD 2026-12-16 with this array), figures = min over the three channels:
-* Short form (4 runs, CI, tests/test_trim.py): 42.2 / 41.0 / 36.4 / 42.7 dB: **4 of 4 >= 35 dB**.
+* Short form (4 runs, CI, tests/test_trim.py): 40.3 / 41.0 / 36.4 / 42.7 dB: **4 of 4 >= 35 dB**.
 * Full form (40 runs, `twnotch trim-mc --full`): **40 of 40 >= 35 dB**, minimum 36.4 dB (seed 5007, 2441.75 MHz),
   median 40.0 dB; 25.6 min wall on 3 processes (machine at load ~25-30).
 
