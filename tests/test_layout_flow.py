@@ -11,13 +11,22 @@ from twnotch import magic, signoff
 CELLS = [(b, c) for b in sorted(magic.BLOCKS) for c, _ in magic.BLOCKS[b].cells]
 
 
+class _Built(dict):
+    """Each block built on first use (so `-k` selects what is built, and one block's broken build
+    fails its own tests, not every block's)."""
+    def __missing__(self, b):
+        self[b] = magic.build(b)
+        return self[b]
+
+
 @pytest.fixture(scope="module")
 def built():
-    return {b: magic.build(b) for b in sorted(magic.BLOCKS)}
+    return _Built()
 
 
 @pytest.mark.parametrize("block,cell", CELLS)
 def test_drc_clean_full_deck(built, block, cell):
+    built[block]
     r = signoff.drc(magic.out_dir(block) / f"{cell}.gds", cell, density=False)
     assert r["violations"] == 0, f"{cell}: {r['non_density']}"
 
@@ -43,6 +52,7 @@ def test_lvs_catches_a_wrong_size(built, tmp_path):
 
 @pytest.mark.parametrize("block", sorted(magic.BLOCKS))
 def test_extraction(built, block):
+    built[block]
     r = magic.extract(block)
     text = open(r["netlist"]).read()
     for cell, _ in magic.BLOCKS[block].cells:
