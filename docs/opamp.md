@@ -120,22 +120,53 @@ the 85 C off-leakage; the PMOS leakage dominates, so the extra width goes to the
 waits for the slow copy: break-before-make gap 5-11 ns, and decode glitches shorter than the delay
 (skewed select bits) never reach a gate. `com` clamp NMOS 1/0.13 when en = 0.
 
+## Layout (issue 9)
+
+Magic Tcl, `design/opamp/layout/opamp.tcl` and `design/mux/layout/mux.tcl` on the row/channel generator
+`design/ota/layout/twlib.tcl` (`twnotch layout opamp|mux`, `twnotch pex opamp|mux`); pictures
+`docs/img/opamp_layout.png`, `docs/img/mux_layout.png`. Both cells: 0 violations on the kit's full
+KLayout deck (density excluded: a chip-level rule), LVS "netlists match" with pins and W/L/fingers
+compared (a changed width fails: tests/test_layout_flow.py).
+
+Op-amp placement, every device that sets the offset drawn common-centroid with poly dummies at the
+stack ends, read back from the GDS by tests/test_layout_cc.py (finger order, centroids, dummies,
+and the order the script recorded):
+- PMOS input pair M1/M2 (2 fingers each) ABBA in its own n-well (bulk = tail); NMOS pair M9/M10 ABBA.
+- First-stage mirror load M3/M4: 8/4 as two 4 um fingers each (`ng=2` in opamp.sch, same W/L:
+  the layout change needs the finger split; one finger each could only sit side by side), ABBA.
+- Folding mirrors Mpa->Mpb (into d1) and Mpc->Mpd (into n1), two fingers each, nested
+  A C B D D B C A: each mirror and each side (pa/pc, pb/pd) shares one centroid.
+- Bias: M8 (diode) centred between the two halves of the tail source M5 and of the output source
+  M7 (diffusion breaks symmetric); Mnb/M11 and M12 plain.
+- Planted fault: the same script with the mirror drawn AABB still passes LVS and fails the
+  common-centroid test (test_planted_fault_aabb_mirror_fails).
+
+Mux: no matched devices; rows filled automatically (one stack per device), the eight delay MIMs on top.
+
+The bias networks #9 covers are inside these cells: the op-amp's (above), and the OTA's own bias
+(RB/MB0 with the tail MT around it, MPB/MP3 ABBA, the cascode biases MPCB/MNCB with RPC/RNC) in cell
+`ota`, the replica loop's reference mirror MR1/MR2 and cascodes MR1C/MR2C (ABBA x4 / x3) in
+`replica_loop`; each is in the DRC/LVS of its cell. The tail current DAC (design/idac) belongs to the
+LNA core cell (issue 8) and is laid out there, not here.
+
 ## Results (schematic, full forms, all 31 corners)
 
 `twnotch bench opamp|mux --corner C` at every corner, `twnotch check --blocks opamp,mux --corners full`:
-468 of 468 rows pass. Worst corner of each row, and tt:
+468 of 468 rows pass. Worst corner of each row, and tt. The op-amp rows are from the re-run of
+2026-12-16 (all 31 corners, every row passes) after M3/M4 and Mpa-Mpd became two fingers each
+(`ng=2`, same W/L, for the common-centroid layout); the mux rows are from the run before (mux unchanged).
 
 | figure | limit | worst (corner) | tt |
 |---|---|---|---|
-| dc_gain_db (vcm 0.6 V) | >= 60 | 63.85 (ff_85_lo) | 65.91 |
-| phase_margin_deg | >= 60 | 65.49 (ff_85_hi) | 74.4 |
-| ugf_mhz | >= 3 | 6.907 (ss_85_lo) | 10.34 |
-| psrr_db (10 kHz) | >= 30 | 45.66 (ss_85_lo) | 52.79 |
-| opamp_swing_v (10 mV error) | >= 0.5 | 0.745 (ss_85_lo) | 0.85 |
+| dc_gain_db (vcm 0.6 V) | >= 60 | 63.85 (ff_85_lo) | 65.92 |
+| phase_margin_deg | >= 60 | 65.62 (ff_85_hi) | 74.52 |
+| ugf_mhz | >= 3 | 6.931 (ss_85_lo) | 10.39 |
+| psrr_db (10 kHz) | >= 30 | 45.77 (ss_85_lo) | 52.79 |
+| opamp_swing_v (10 mV error) | >= 0.5 | 0.755 (ss_85_lo) | 0.87 |
 | opamp_current_ua | <= 350 | 252.4 (ff_85_hi) | 248.1 |
-| opamp_offset_sigma_mv (200 runs; tt, ss_85_lo, ff_m40_hi) | <= 3 | 0.6886 (ff_m40_hi) | 0.6789 |
-| slew_v_per_us | >= 2 | 3.136 (fs_85_lo) | 5.669 |
-| settling_ns (1 mV, 0.4 V step) | <= 1000 | 723 (fs_27_lo) | 146 |
+| opamp_offset_sigma_mv (200 runs; tt, ss_85_lo, ff_m40_hi) | <= 3 | 0.7659 (ss_85_lo) | 0.7511 |
+| slew_v_per_us | >= 2 | 3.204 (fs_85_lo) | 5.676 |
+| settling_ns (1 mV, 0.4 V step) | <= 1000 | 678 (fs_27_lo) | 143.5 |
 | mux_ron_ohm (0.1-1.1 V) | <= 3000 | 2438 (ss_m40_lo) | 328.5 |
 | mux_leakage_na | <= 60 | 49.63 (sf_85_hi) | 0.1857 |
 | mux_crosstalk_db (110 MHz) | <= -40 | -105.5 (ss_m40_lo) | -108.7 |
