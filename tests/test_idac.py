@@ -33,14 +33,15 @@ def test_tt_meets_spec(tt_figs, name):
     assert ROWS[name].passes(v), f"{name} = {v:.4g} {ROWS[name].unit} fails {ROWS[name].relation} {ROWS[name].m1_limit:g}"
 
 
-def test_tail_follows_dac_one_to_five(tt_figs):
+def test_tail_follows_dac_one_to_ten(tt_figs):
     i, it = tt_figs["_i_ua"], tt_figs["_itail_ma"] * 1e3
     assert len(i) == 64
     assert np.all(np.diff(i) > 0) and np.all(np.diff(it) > 0)
-    # the replica loop holds the tail (lna_core's Mt, 10 fingers) at 5x the DAC current (replica: 2 fingers)
-    assert np.allclose(it / i, 5, rtol=0.01), f"tail/iref = {it / i}"
-    # the notch zeros of the trims need 385-470 uA of tail; tt covers them with codes to spare either side
-    assert 230 < it[0] < 330 and 560 < it[-1] < 700, (it[0], it[-1])
+    # the replica loop mirrors the DAC current 1:2 into its replica (2 fingers) and holds the tail (lna_core's
+    # Mt, 10 fingers) at 5x the replica: tail = 10 x DAC
+    assert np.allclose(it / i, 10, rtol=0.01), f"tail/iref = {it / i}"
+    # the band's notch zeros need ~386-541 uA of tail over the short corners; tt spans ~290-680 uA
+    assert 260 < it[0] < 320 and 640 < it[-1] < 720, (it[0], it[-1])
 
 
 def test_mismatch_is_active(tt_figs):

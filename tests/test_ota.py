@@ -32,7 +32,7 @@ def test_tt_meets_spec(tt_figs, name):
 
 
 def test_loop_really_regulates(tt_figs):
-    # the tail copy (lna_core's Mt) carries 5 x 90 uA, and 5 x 67.5 uA after the DAC step
+    # the tail copy (lna_core's Mt) carries 10 x 45 uA, and 10 x 33.75 uA after the DAC step
     assert abs(tt_figs["_itail_ua"] - 450) < 9
     assert abs(tt_figs["_itail_step_ua"] - 337.5) < 6.75
     # the OTA is non-inverting from inp (replica drain) to out: negative feedback around the replica

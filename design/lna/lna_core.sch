@@ -6,7 +6,7 @@ S {}
 E {}
 T {lna_core: inductively degenerated CS LNA (M1, Ls, Ld; off-chip Lg in bench) -> PMOS notch stage M2 whose source
 tank Ln||Cn (+SCA at port ntank) resonates at the image; NMOS cross-coupled negative-Gm pair M3/M4 with dummy tank
-Lnd||Cnd (+SCA at ntankd), tail Mt (10 fingers of 4 um = 5x the replica MREP, 2 such fingers, of design/ota/replica_loop.sch) driven at its gate
+Lnd||Cnd (+SCA at ntankd), tail Mt (10 fingers of 4 um = 5x the replica MREP, 2 such fingers, of design/ota/replica_loop.sch: tail = 10 x DAC) driven at its gate
 vtail by the replica loop; the loop holds its replica's drain at vtn = the tail node nt through Rtf/Ctf (RF filter). Bias: Rref/Mb1 mirror, Mbn/Mbp for M2.} -600 -300 0 0 0.3 0.3 {}
 C {iopin.sym} -500 0 0 0 {name=p1 lab=vdd}
 C {iopin.sym} -500 40 0 0 {name=p2 lab=gnd}

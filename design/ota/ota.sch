@@ -5,7 +5,7 @@ V {}
 S {}
 E {}
 T {Folded-cascode OTA (NMOS input, PMOS folding, NMOS wide-swing cascode mirror load), own rppd-set bias} -200 -260 0 0 0.4 0.4 {}
-C {sg13g2_pr/rppd.sym} 0 0 0 0 {name=RB w=0.5e-6 l=136e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 0 0 0 0 {name=RB w=0.5e-6 l=272e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 N 0 -30 0 -50 {lab=vdd}
 C {lab_pin.sym} 0 -50 0 0 {name=l_RB_P lab=vdd}
 N 0 30 0 50 {lab=nb}
@@ -55,7 +55,7 @@ N 1320 30 1320 50 {lab=vss}
 C {lab_pin.sym} 1320 50 0 1 {name=l_MB2_S lab=vss}
 N 1320 0 1340 0 {lab=vss}
 C {lab_pin.sym} 1340 0 0 1 {name=l_MB2_B lab=vss}
-C {sg13g2_pr/rppd.sym} 0 220 0 0 {name=RPC w=0.5e-6 l=39e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 0 220 0 0 {name=RPC w=0.5e-6 l=78e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 N 0 190 0 170 {lab=vdd}
 C {lab_pin.sym} 0 170 0 0 {name=l_RPC_P lab=vdd}
 N 0 250 0 270 {lab=xpc}
@@ -87,7 +87,7 @@ N 800 250 800 270 {lab=xnc}
 C {lab_pin.sym} 800 270 0 1 {name=l_MNCB_S lab=xnc}
 N 800 220 820 220 {lab=vss}
 C {lab_pin.sym} 820 220 0 1 {name=l_MNCB_B lab=vss}
-C {sg13g2_pr/rppd.sym} 1040 220 0 0 {name=RNC w=0.5e-6 l=39e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1040 220 0 0 {name=RNC w=0.5e-6 l=78e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 N 1040 190 1040 170 {lab=xnc}
 C {lab_pin.sym} 1040 170 0 0 {name=l_RNC_P lab=xnc}
 N 1040 250 1040 270 {lab=vss}

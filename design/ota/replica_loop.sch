@@ -16,7 +16,7 @@ N -80 60 -100 60 {lab=vref}
 C {lab_pin.sym} -100 60 0 0 {name=l_XOTA_inn lab=vref}
 N 80 0 100 0 {lab=vtail}
 C {lab_pin.sym} 100 0 0 1 {name=l_XOTA_out lab=vtail}
-C {sg13g2_pr/sg13_lv_pmos.sym} 260 0 0 0 {name=MR1 w=80u l=1u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 260 0 0 0 {name=MR1 w=40u l=1u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 280 -30 280 -50 {lab=vdd}
 C {lab_pin.sym} 280 -50 0 1 {name=l_MR1_S lab=vdd}
 N 240 0 220 0 {lab=g}
@@ -25,7 +25,7 @@ N 280 30 280 50 {lab=n1}
 C {lab_pin.sym} 280 50 0 1 {name=l_MR1_D lab=n1}
 N 280 0 300 0 {lab=vdd}
 C {lab_pin.sym} 300 0 0 1 {name=l_MR1_B lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 520 0 0 0 {name=MR1C w=60u l=0.5u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 520 0 0 0 {name=MR1C w=30u l=0.5u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 540 -30 540 -50 {lab=n1}
 C {lab_pin.sym} 540 -50 0 1 {name=l_MR1C_S lab=n1}
 N 500 0 480 0 {lab=iref}
@@ -34,7 +34,7 @@ N 540 30 540 50 {lab=g}
 C {lab_pin.sym} 540 50 0 1 {name=l_MR1C_D lab=g}
 N 540 0 560 0 {lab=vdd}
 C {lab_pin.sym} 560 0 0 1 {name=l_MR1C_B lab=vdd}
-C {sg13g2_pr/rppd.sym} 780 0 0 0 {name=RREF w=5e-6 l=38e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 780 0 0 0 {name=RREF w=2.5e-6 l=38e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 N 780 -30 780 -50 {lab=g}
 C {lab_pin.sym} 780 -50 0 0 {name=l_RREF_P lab=g}
 N 780 30 780 50 {lab=iref}

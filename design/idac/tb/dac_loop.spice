@@ -1,6 +1,6 @@
 * Current DAC (design/idac/idac.sch) driving the real OTA replica loop (design/ota/replica_loop.sch):
 * the DAC's iout on the loop's iref pin through ammeter VIM, so iout sits at the pin's own voltage
-* at every code. XTAIL is a copy of the negative-Gm tail (lna_core Mt: 10 fingers of 4 um, the replica MREP 2 such fingers: 5x),
+* at every code. XTAIL is a copy of the negative-Gm tail (lna_core Mt: 10 fingers of 4 um, the replica MREP 2 such fingers at 2x the DAC current: 10x),
 * its drain held through ammeter VMEAS at ktd x VDD, the level of the LNA's tail node nt (0.58 VDD: nt measured
 * 0.62-0.79 V over tt/ss_85_lo/ff_m40_hi and the tail codes); the loop's vref takes the same node, as the
 * LNA's vtn does.

@@ -1,9 +1,11 @@
-* Current DAC (design/idac/idac.sch) on the real OTA replica loop's iref pin (as dac_loop.spice),
-* with the kit's *_mismatch sections: fixed seed, nmc mismatch draws (10 short, 40 full); per draw
-* the whole code sweep 0..63.
-*   vref of the loop (its replica's drain target) at ktd x VDD, the tail node level (as dac_loop.spice).
+* Current DAC (design/idac/idac.sch) with the kit's *_mismatch sections: fixed seed, nmc mismatch draws
+* (10 short, 40 full); per draw the whole code sweep 0..63.
+*   The output is held, at every code, at the voltage the real replica loop's iref pin takes at that code
+*   (dac_loop.spice at the same corner, nominal devices): the caller (twnotch.benches.idac) adds the line
+*   BPIN iref 0 V = pwl(v(code), code + 0.5, v_pin, ...) ahead of this deck.
+*   The loop itself is left out here: its input branch only sets that voltage, and the high-gain loop
+*   made every sweep point of 640 a slow non-convergence (a 10-draw MC timed out at 800 s).
 * Writes dac_mc.raw: imc (A), 64*nmc values, draw-major (imc[64*k + code]).
-.param ktd=0.58
 VDD vdd 0 dc {vdd}
 VCODE code 0 dc 0.5
 BD0 d0 0 V = {vdd}*(floor(v(code)/1)  - 2*floor(v(code)/2))
@@ -14,8 +16,6 @@ BD4 d4 0 V = {vdd}*(floor(v(code)/16) - 2*floor(v(code)/32))
 BD5 d5 0 V = {vdd}*(floor(v(code)/32) - 2*floor(v(code)/64))
 XDAC d0 d1 d2 d3 d4 d5 dout vdd 0 idac
 VIM iref dout dc 0
-ETD td 0 vdd 0 {ktd}
-XLOOP vdd 0 iref vtail td replica_loop
 .option rshunt=1e12
 .control
 if $short = 1

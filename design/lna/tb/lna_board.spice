@@ -25,7 +25,7 @@ Rbwi bwi padin {rbw}
 Cpadi padin gndc {cpad}
 Xpi gndc vddc gndc viod padin padres_i sg13g2_IOPadAnalog
 * the block: lna_core, its tail held by the OTA replica loop (design/ota/replica_loop.sch: the loop drives
-* the tail gate vtail and holds its 1:5 replica's drain at vtn, the tail node nt filtered in lna_core), the
+* the tail gate vtail and holds its replica's drain at vtn, the tail node nt filtered in lna_core), the
 * loop's reference current sunk by the 6-bit tail DAC (design/idac/idac.sch, own reference); all drawn
 * devices, supplied from the block's vdd pin
 Xdut padin vtail vddi gndc padout ntank ntankd vtn lna_core
@@ -33,7 +33,7 @@ XLOOP vddi gndc iref vtail vtn replica_loop
 XDAC t0 t1 t2 t3 t4 t5 itb vddi gndc idac
 * initial guesses of the loop's nodes (tt operating point; the solution does not depend on them): without them
 * every operating point of the high-gain loop fails plain Newton and falls back to gmin stepping (4-5x slower)
-.nodeset v(vtail)=0.45 v(xloop.a)=0.70 v(xloop.g)=0.68 v(iref)=0.51 v(xloop.n1)=1.03 v(xloop.n2)=1.03 v(xloop.xota.f1)=0.97 v(xloop.xota.f2)=0.97 v(xloop.xota.o1)=0.28 v(xloop.xota.tail)=0.42 v(xloop.xota.nb)=0.43 v(xloop.xota.nc)=0.54 v(xloop.xota.pb)=0.71 v(xloop.xota.pc)=0.48 v(xloop.xota.s1)=0.23 v(xloop.xota.s2)=0.25
+.nodeset v(vtail)=0.45 v(xloop.a)=0.70 v(xloop.g)=0.68 v(iref)=0.51 v(xloop.n1)=1.03 v(xloop.n2)=1.03 v(xloop.xota.f1)=0.95 v(xloop.xota.f2)=0.95 v(xloop.xota.o1)=0.25 v(xloop.xota.tail)=0.44 v(xloop.xota.nb)=0.37 v(xloop.xota.nc)=0.55 v(xloop.xota.pb)=0.75 v(xloop.xota.pc)=0.49 v(xloop.xota.s1)=0.23 v(xloop.xota.s2)=0.28
 * 0 V ammeters: the block's supply pin (lna_core + loop + DAC) and the DAC current from the loop's iref pin
 Vdut vddc vddi 0
 Vtail iref itb 0

@@ -3,7 +3,7 @@
 * output net is brought out as vtail_ota; Vprobe/Iprobe close the real loop here).
 *   iref : bench current source standing in for the current DAC (sinks iset from pin iref)
 *   XTAIL: copy of the negative-Gm tail (lna_core Mt: w=40u l=0.5u ng=10, 10 fingers of the replica's
-*          4 um fingers (MREP w=8u ng=2) = 5x), drain held through ammeter VMEAS at ktd x VDD, the level of the LNA's tail node nt
+*          4 um fingers (MREP w=8u ng=2) = 5x the replica, which carries 2 x iref (MR2 = 2 x MR1): 10x), drain held through ammeter VMEAS at ktd x VDD, the level of the LNA's tail node nt
 *          (0.58 VDD); the loop's vref input takes the same node, as lna_core's vtn does in the LNA.
 *          The loop in the LNA itself: design/ota/tb/lna_loop.spice.
 * Writes: rl_op.raw (operating point), stb.raw (loop gain T), psrr.raw (tail current ripple

@@ -3,7 +3,8 @@
 measure() runs, at one corner:
   tb/dac_loop.spice  the DAC on the real OTA replica loop's iref pin (design/ota/replica_loop.sch),
                      codes 0..63: DAC current at the pin's own voltage, negative-Gm tail current
-  tb/dac_mc.spice    the same with the kit's mismatch sections, fixed seed: DNL / INL
+  tb/dac_mc.spice    the DAC alone with the kit's mismatch sections, fixed seed, its output held at each code
+                     at the loop's iref-pin voltage from dac_loop: DNL / INL
   tb/dac.spice       output held at a fixed pin voltage: the DAC's own supply current, and the
                      full-code output swept in voltage (compliance)
 and returns figures named as the rows of spec/idac.toml."""
@@ -20,7 +21,7 @@ TB = DESIGN / "tb"
 OTA = env.REPO / "design" / "ota"
 NCODE = 64
 SEED = 20240605
-VHOLD = 0.41     # iref pin of the replica loop at full code, tt (dac_loop.spice)
+VHOLD = 0.38     # iref pin of the replica loop at full code, tt (dac_loop.spice)
 KNEE = 0.95      # compliance: lowest output voltage with iout >= 95 % of its saturated line
 
 
@@ -47,10 +48,17 @@ def in_loop(corner, short=True, nets=None, check=True):
     return {"i_ua": i * 1e6, "itail_ma": np.abs(d["i(itail)"]) * 1e3, "vpin": d["v(vpin)"]}
 
 
-def mismatch(corner, short=True, nets=None):
+def mismatch(corner, short=True, nets=None, vpin=None):
+    """vpin: the loop's iref pin voltage per code (in_loop at the same corner); measured here if None."""
     nets = nets or netlists()
-    r = runner.run_deck(TB / "dac_mc.spice", C.mismatch(corner), includes=nets, short=short,
-                        params={"seed": SEED}, timeout=600)
+    if vpin is None:
+        vpin = in_loop(corner, short, nets)["vpin"]
+    vpin = np.real(np.asarray(vpin, dtype=float))
+    if len(vpin) != NCODE or not np.all(np.isfinite(vpin)):
+        raise runner.SimulationError(f"idac MC: {len(vpin)} iref pin voltages, need {NCODE} finite ones")
+    pwl = ", ".join(f"{k + 0.5:g}, {v:.5f}" for k, v in enumerate(vpin))
+    r = runner.run_deck(TB / "dac_mc.spice", C.mismatch(corner), includes=nets[:1], short=short,
+                        params={"seed": SEED}, timeout=600, extra_text=f"BPIN iref 0 V = pwl(v(code), {pwl})")
     imc = np.abs(r.vec("dac_mc.raw", "imc")).reshape(-1, NCODE)
     dnl = [endpoint_dnl_inl(row) for row in imc]
     return {"imc_ua": imc * 1e6, "dnl": np.array([x[0] for x in dnl]), "inl": np.array([x[1] for x in dnl])}
@@ -78,7 +86,7 @@ def measure(corner, short: bool = True, view: str = "schematic", detail: bool = 
         corner = C.get(corner)
     nets = netlists()
     lp = in_loop(corner, short, nets)
-    mc = mismatch(corner, short, nets)
+    mc = mismatch(corner, short, nets, vpin=lp["vpin"])
     h = held(corner, short, nets)
     i = lp["i_ua"]
     figs = {"idac_full_scale_ua": float(i[-1]),

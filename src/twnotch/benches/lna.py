@@ -33,10 +33,10 @@ QEXTRA = 0.25
 SCA_CODES = 16             # coarse segment codes
 SCA_FINE_CODES = 32        # fine segment codes
 # Tail DAC: the real design/idac (6-bit code t, bits t0..t5 in lna_board.spice) sinking the OTA replica
-# loop's reference (design/ota/replica_loop.sch), which holds the tail at 5 x the DAC current.
+# loop's reference (design/ota/replica_loop.sch), which holds the tail at 10 x the DAC current.
 # tail_current(t) = TAIL_I0 + t x TAIL_LSB is the DAC's nominal (tt) current, for reports only: the benches
 # simulate the drawn DAC at each corner (docs/idac.md).
-TAIL_I0, TAIL_LSB, TAIL_CODES = 53e-6, 1.15e-6, 64     # 6-bit DAC, ~53-125 uA at tt (tail 0.27-0.62 mA)
+TAIL_I0, TAIL_LSB, TAIL_CODES = 29.3e-6, 0.607e-6, 64   # 6-bit DAC, ~29-68 uA at tt (tail 0.29-0.68 mA)
 TMAX_DIV = 1               # two-tone: simulator max step = record step / TMAX_DIV
 NPTS_FULL = 16384          # two-tone record points, full form (3 MHz spacing: 20.3 ps grid, 20 per RF cycle)
 SETTLE_FULL = 100e-9       # two-tone settling before the record, full form

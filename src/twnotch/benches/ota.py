@@ -6,7 +6,7 @@ measure() runs, at one corner:
                           (closed) loop, PSRR of the tail current, tail error, DAC-step settling
   tb/ota_offset_mc.spice  fixed-seed mismatch Monte Carlo of the OTA's input offset in the loop
   tb/lna_loop.spice       the loop in its real place, the LNA board with the real tail DAC: the LNA tail's
-                          current against 5 x the DAC current over the 64 codes, and the Tian loop gain
+                          current against 10 x the DAC current over the 64 codes, and the Tian loop gain
                           at codes LNA_CODES
 and returns figures named as the rows of spec/ota.toml."""
 from __future__ import annotations
@@ -23,8 +23,8 @@ LAYOUT_VIEW = True  # post-layout re-simulation is signed off (issue 9)
 BENCH = "ota: open-loop gain, Tian loop gain, PSRR, tail error, DAC step, offset MC"
 DESIGN = env.REPO / "design" / "ota"
 TB = DESIGN / "tb"
-ISET = 90e-6           # DAC reference current into pin iref (bench source): mid code of design/idac
-RATIO = 5              # tail (lna_core Mt, 10 fingers of 4 um) / replica (MREP, 2 fingers of 4 um)
+ISET = 45e-6           # DAC current into pin iref (bench source): mid code of design/idac
+RATIO = 10             # tail / iref: MR2:MR1 = 2 (replica at 2 iref), Mt : MREP = 10 : 2 fingers of 4 um
 STEP = 0.75            # DAC code step: iset -> 0.75 iset
 TSTEP = 2e-6
 SEED = 20240611
@@ -158,7 +158,7 @@ def offset_mc(corner, short=True, nets=None):
 
 
 def lna_loop(corner, short=True, nets=None):
-    """The loop in the LNA (tb/lna_loop.spice): tail error against 5 x the DAC current over every code, loop
+    """The loop in the LNA (tb/lna_loop.spice): tail error against 10 x the DAC current over every code, loop
     gain and phase margin at LNA_CODES (worst reported)."""
     from . import lna
     nets = nets or netlists()

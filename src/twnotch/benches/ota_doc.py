@@ -14,16 +14,16 @@ from . import ota, ota_gmid
 DOCS = env.REPO / "docs"
 
 
-def _one(name):
-    return name, ota.measure(C.get(name), short=False, detail=True)
+def _one(name, short=False):
+    return name, ota.measure(C.get(name), short=short, detail=True)
 
 
-def build(corner_names=C.SHORT) -> str:
+def build(corner_names=C.SHORT, short=False) -> str:
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
 
-    res = dict(runner.parallel([(_one, (c,), {}) for c in corner_names]))
+    res = dict(runner.parallel([(_one, (c, short), {}) for c in corner_names]))
     rows = [r for r in spec.load() if r.block == "ota"]
     fig, (a1, a2) = plt.subplots(2, 1, figsize=(5.5, 4.2), sharex=True, dpi=90)
     for c, f in res.items():
@@ -41,7 +41,7 @@ def build(corner_names=C.SHORT) -> str:
     fig, ax = plt.subplots(figsize=(4.5, 2.8), dpi=90)
     vos = res["tt"]["_vos_mv"]
     ax.hist(vos, bins=12)
-    ax.set_xlabel("OTA input offset (mV), tt, 40 runs, seed %d" % ota.SEED); ax.set_ylabel("runs")
+    ax.set_xlabel("OTA input offset (mV), tt, %d runs, seed %d" % (len(vos), ota.SEED)); ax.set_ylabel("runs")
     fig.tight_layout(); fig.savefig(DOCS / "ota_offset_hist.png"); plt.close(fig)
 
     fig, ax = plt.subplots(figsize=(4.5, 2.8), dpi=90)
@@ -65,7 +65,13 @@ def build(corner_names=C.SHORT) -> str:
     (env.BUILD / "results" / "ota").mkdir(parents=True, exist_ok=True)
     (env.BUILD / "results" / "ota" / "doc_figures.json").write_text(json.dumps(
         {c: {k: v for k, v in f.items() if not k.startswith("_")} for c, f in res.items()}, indent=1))
-    return TEMPLATE.format(gmid=ota_gmid.sizing_table(), table="\n".join(t),
+    lna = {c: {"pm_deg_codes_0_32_63": [round(float(x), 1) for x in f["_lna_pm"]],
+               "ugf_mhz": [round(float(x), 2) for x in f["_lna_ugf"]],
+               "itail_ua_code0_63": [round(float(f["_lna_itail_ua"][0]), 1), round(float(f["_lna_itail_ua"][-1]), 1)]}
+           for c, f in res.items()}
+    form = ("short forms: 10-run Monte Carlo, coarse AC grids" if short else
+            "full forms: 40-run Monte Carlo, fine AC grids")
+    return TEMPLATE.format(gmid=ota_gmid.sizing_table(), table="\n".join(t), form=form, lna=json.dumps(lna),
                            mc_mean=float(np.mean(mc)), mc_sd=float(np.std(mc, ddof=1)),
                            mc_worst=float(np.max(np.abs(mc))), extra=json.dumps(extra))
 
@@ -75,12 +81,13 @@ def build(corner_names=C.SHORT) -> str:
 TEMPLATE = ""
 
 
-def main():
+def main(short=False):
     global TEMPLATE
     TEMPLATE = (Path(__file__).with_name("ota_doc_template.md")).read_text()
-    (DOCS / "ota.md").write_text(build())
+    (DOCS / "ota.md").write_text(build(short=short))
     print(DOCS / "ota.md")
 
 
 if __name__ == "__main__":
-    main()
+    import sys
+    main(short="--short" in sys.argv)
