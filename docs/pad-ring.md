@@ -224,7 +224,33 @@ Metal1-5, TopMetal1-2 inside the seal ring. It keeps off every `*.nofill`, TRANS
 NoMetFiller area, for example the LNA's spirals. The kit's full deck is then run with density
 on `tile_filled.gds`.
 
-RESULTS_PLACEHOLDER
+**Results.** Measured on this machine while it was shared with other runs (2 DRC threads), on
+one build: blocks at BLOCKS_REF b83d312, records in `build/tile/signoff_<step>.json`, each
+keyed on the SHA-1 of the GDS it read.
+
+| step | result | time |
+|---|---|---|
+| build (ring, 5 blocks, power, 29 nets routed, 11 pad links, pin-out read back = measurement plan) | pass; open pins idac5, lna_en (see above) | ~15 s once the blocks exist |
+| DRC, kit full deck, no density, unfilled `tile_merged.gds` | **0 violations** | 1540 s |
+| seal ring + kit filler | `tile_filled.gds` | 969 s |
+| DRC, kit full deck **with density**, `tile_filled.gds` | **0 violations** (density rules included) | 2152 s |
+| LVS `tile_core` vs `tile_core.sch` (deep) | **PASS (netlists match)** | 22 s |
+
+The same revision's trim_sr (ORFS with the east-edge pins) on its own: DRC 0 non-density, LVS
+match, and the gate-level bench on the routed netlist gives 31198 checks passed and 0 failed.
+
+Earlier DRC rounds on the unfilled tile, for the record:
+
+| round | violations | what was fixed |
+|---|---|---|
+| 1 | V3.b1 4858, V4.b1 1622, M3.b 31, M5.c1 24, TM1.b 16, M4.b 10, M3.e 5, Slt.c.TM1 4, Slt.c.TM2 2, TM2.bR 1 (1122 s) | via arrays at 0.29 um spacing (Vn.b1); 0.05 um Metal5 endcaps on the 0.2 um escapes; ring kept off the corner cells; router told about every Metal4/Metal5 shape; ring 28 um and VDD fingers (slits); trim_sr VDD joined by fingers |
+| 2 | M4.b 8, TM2.bR 1 (1687 s) | no Metal4 pad on the pin trunks (the 0.4 um pad on a 0.3 um trunk left 0.05 um notches) |
+| 3 | TM2.b 10 (1769 s) | trim_sr moved 4 um up, away from the VDD bus |
+| 4 | 0 (1540 s) | |
+
+No kit cell failed its own deck here. The IO cells, the corner, the fillers, the bond pad
+generator, the seal ring and the filler were all used as the kit provides them.
+
 
 ## What remains
 
