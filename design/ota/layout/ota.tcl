@@ -38,18 +38,19 @@ save ota
 # ---------------------------------------------------------------- cell replica_loop
 tw::read_netlist $::TW_NETLIST(replica_loop) replica_loop
 tw::begin replica_loop
-tw::sub_row ota XOTA {{vdd vdd} {vss vss} {inp a} {inn vref} {out vtail}}
-# reference mirror MR1/MR2 and cascodes MR1C/MR2C, common centroid with the schematic's finger counts
-# (equal counts: ABBA ...; a ratioed mirror: mirror-symmetric, tw::cc_pattern)
-tw::mos_row p vdd [list [list rmir [tw::cc_pattern MMR1 MMR2]] [list rcasc [tw::cc_pattern MMR1C MMR2C]]]
-# the replica at the right end of its row, next to the trunks: short Metal3 from its source to
-# the vss trunk (the tail error counts every ohm there)
+# the replica first (bottom row, where the vss pin sits: the lowest end of the vss trunk) and at
+# the right end of its row, next to the trunks: short Metal3 from its source to the vss trunk and
+# no trunk length shared with the OTA's current (the tail error counts every ohm there)
 # (all its fingers, as many as the schematic gives it, between two dummies); its source contact is
 # a full column of Via1 cuts with a wide riser (tw::LOWR): every ohm from its source to the vss pin
 # drops I_rep * R across the replica's VGS and shows up as tail error (20 ohm -> ~2 %)
 set tw::LOWR {rep}
 set nrep [expr {int([tw::dget MMREP ng] * [tw::dget MMREP m])}]
-tw::mos_row n vss [list [list rep [concat D [lrepeat $nrep MMREP] D]]] [expr {$tw::xmax - 8.0 - 2.0 * ($nrep - 1)}]
+tw::mos_row n vss [list [list rep [concat D [lrepeat $nrep MMREP] D]]] [expr {[lindex $tw::trunk_info(ota:bbox) 2] - [lindex $tw::trunk_info(ota:bbox) 0] - 8.0 - 2.0 * ($nrep - 1)}]
+tw::sub_row ota XOTA {{vdd vdd} {vss vss} {inp a} {inn vref} {out vtail}}
+# reference mirror MR1/MR2 and cascodes MR1C/MR2C, common centroid with the schematic's finger counts
+# (equal counts: ABBA ...; a ratioed mirror: mirror-symmetric, tw::cc_pattern)
+tw::mos_row p vdd [list [list rmir [tw::cc_pattern MMR1 MMR2]] [list rcasc [tw::cc_pattern MMR1C MMR2C]]]
 tw::res_row {RRREF RRZ}
 # the vref divider (RRD1-3), where the schematic has it: with the loop wired to the LNA tail, vref
 # is an input (the real tail's drain level) and the cell has no divider
