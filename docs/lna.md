@@ -139,84 +139,109 @@ by a cubic spline (see IIP3 below). Transients use trapezoidal integration. Runt
 * **Short-form runtime**: ~38 s wall on 3 processes, ~160 s CPU (trim ~240 .ac points ~20 s, 32 start-up
   transients ~50 s, three two-tone runs at 12 ps steps ~75 s) against the ~90 s one-core target. The two-tone step
   cannot be coarser (24 ps moved the fundamental by 0.4 dB).
-* Layout view: see "Layout (issue 8)" below (RF floor plan done; the extracted view does not yet meet its rows).
+* Layout view: see "Layout (issue 8)" below (local routes and supply; the extracted view meets every row at
+  tt but the image rejection, fails rejection, gain and NF at ss_85_lo).
 
-## Layout (issue 8): `design/lna/layout/lna.tcl`, built by `twnotch layout lna` (Magic Tcl, ~3 s)
-Cells sca, idac, lna_core and the whole lna (core + SCA on ntank + SCA on ntankd + DAC on itail; the
-SCA/DAC cells are still generated from their schematics' sizes and stacked below the core, as before).
-lna_core is 574 x 914 um, the whole 591 x 1021 um.
+## Layout (issue 8): `design/lna/layout/lna.tcl`, built by `twnotch layout lna` (Magic Tcl, ~5 s)
+Cells sca, idac, lna_core and the whole lna (core + SCA on ntank + SCA on ntankd + the DAC; the
+SCA/DAC cells are still generated from their schematics' sizes and stacked below the core). The whole's
+wiring is derived from the cells' ports (`lna_layout.whole_connections`): the core follows the replica-loop
+schematic (vtail, vtn, Mt 10 fingers, Rtf, Ctf; the DAC's output is a port `iref` of the whole, for the loop
+outside it). lna_core is 575 x 898 um, the whole 595 x 1051 um.
 
-**Floor plan of lna_core** (bottom to top): Ln | Lnd (mirrored, pins up) - notch row: a Cdec unit on each
-supply pin and Cn / Cnd on the tank pins (the TopMetal1 stub runs straight onto the cap's top plate) - the
-negative-Gm pair (ABBA, in a guard ring) centred between the two tank pins, its tail beside it - M2 on the Ln
-tank pin's column - bias mirrors, resistors - M1 (guard ring) under the Ls source pin - top row: Cdec on the
-Ls ground pin (bottom plate), Cin x2, Cdec on the Ld supply pin, Cd on the Ld drain pin, Cc beside it -
-Ls | Ld (as drawn, pins down, facing the circuit). The netlist router (twlib `tw::finish`) still connects
-every pin (LVS by construction); the RF current takes straps drawn in lna.tcl:
-* TopMetal1 10-18 um straps: spiral stub -> tank/decoupling cap plate -> TopVia1/Via4/Via3 stack onto the
-  device's Metal3 track (ntank, ntankd landing points mirror images about the pair; s1 and d1 onto M1's
-  tracks); the Cin bottom plates (g1) on Metal5 straight down to M1's gate track.
-* ground: Metal5 bar through the notch row's four bottom plates, TopMetal2 verticals up to the Ls ground pin
-  (gnd port) and to Cd; supply: TopMetal2 spine from the Lnd supply Cdec to the Ld supply Cdec (vdd port) and
-  across the notch row to the Ln supply Cdec (Metal5 where it crosses the ground vertical).
-* the router's dead-end feeds on ntank, ntankd, d1, in (tracks beyond the last pin, Metal4 trunks) are
-  erased; the ports ntank/ntankd/in keep one 0.3 um feed for the parent's jumper (SCA, input).
-* ports where the RF reference is: ntank/ntankd on the Cn/Cnd plates, in on the Cin plate, gnd on the Ls
-  ground pin's Cdec plate, vdd on the Ld supply pin's Cdec plate.
-* every spiral stub lands on a device terminal (a MIM plate, M1's source track), so extresist has a node
-  at the stub: `lna_layout.extracted_core` attaches each spiral model at the extracted node nearest its
-  pin (`spiral_pin_xy`, `<cell>.res.ext` rnode places), no longer at the net's label.
+![layout](img/lna_layout.png)
 
-**Sign-off (2026-12-16, build/layout/lna, lna_pytest)**: DRC 0 on the full deck without density (lna and
-every cell), LVS match (deep) for sca, idac, lna_core and lna, spiral parameters as designed
-(d = 92.0 / 64.0 / 42.0 um), guard-ring check passes; planted faults still caught (notch open -> LVS
-mismatch, spacing -> Act DRC errors, ring removed -> layout check). `pytest tests/test_lna_layout.py`:
-12 passed (88 s), including a new test that the spirals sit on stub nodes and s1/d1/ntank/ntankd < 10 ohm.
+**Floor plan of lna_core** (bottom to top): Lnd | Ln (mirrored, pins up; Ln on the right, so that the notch
+tank pin and M2 on it sit under Ld's drain pin) - notch row: a Cdec unit on each supply pin, Cnd / Cn on the
+tank pins (the TopMetal1 stub runs straight onto the top plate), Ctf between them - the negative-Gm pair
+(ABBA, guard ring) centred between the tank pins, its tail beside it - M2 on the Ln tank pin's column -
+bias mirrors beside M1's column - resistors at their devices (Rbg1, Rref right of M1; RL and Rbg2 at M2;
+Rtf in a row of its own, its nt end under the pair) - M1 (guard ring) under the Ls source pin - top row:
+Cdec on the Ls ground pin, Cin x2, Cdec on the Ld supply pin, Cd on the Ld drain pin, Cc beside it -
+Ls | Ld (as drawn, pins down).
+* **Local routes**: the netlist router (twlib `tw::finish`) runs every net's Metal3 track to a Metal4 trunk
+  at the cell's right edge (~550 um). On g1, g2, out and nt the tracks are cut back to their pins and the
+  rows joined by a Metal4 link at the net's own column (`localize`); the ntank/ntankd/d1/in tails as before.
+* **Spiral stubs** carry no via stack to the router any more (it put the extracted spiral terminal behind
+  ~2 ohm of Via2-Via4 cuts): every stub is strapped on the top metals to its device; the gnd, vdd, ntank and
+  ntankd ports sit on stubs (Ls ground, Ld supply, Ln / Lnd tank stubs: the SCAs' place), and the extraction
+  run labels the s1 / d1 stubs as ports so that extresist keeps a node there (`extracted_core`, dropped
+  from the port list again). The notch spirals' supply ends attach at their Cdec plate's node (an 18 um
+  TopMetal1 strap, ~40 um, left lumped).
+* **Supply and ground**: the negative-Gm pair drives the two notch tanks differentially, so the loop between
+  them closes through vdd and gnd of the notch row: a TopMetal2 gnd band across the row above the tank caps
+  (over Ctf and the Ln Cdec, not over the tank plates) and an uninterrupted 20 um TopMetal2 vdd band in the
+  channel above (a TopMetal1 bridge where it crosses the left gnd vertical); 20 um gnd verticals to the top
+  row, the Ls ground stub also on TopMetal2, Metal5 bars as tall as the caps allow, larger TopVia2 arrays.
 
-**Extracted route resistance** (Magic extresist, `lna_layout.route_resistance`: from the spiral stub node to
-all MOS terminals of the net shorted; before = the previous row/trunk layout, label-based, from issue 8's
-state):
+**Sign-off (2026-12-16, build/lnaE and build/layout/lna_pytest)**: DRC 0 on the full deck without density
+(lna_core and the whole), LVS match (deep) for sca, idac, lna_core and lna, spiral parameters as designed,
+guard-ring check passes; planted faults still caught (notch open -> LVS mismatch, spacing -> Act DRC,
+ring removed -> layout check). `pytest tests/test_lna_layout.py -n 2 --dist loadfile`: 13 passed (171 s),
+including the stub-node / route-R (< 5 ohm) test and a new RF wire-capacitance test (g1 < 120 fF, g2 < 80,
+out < 60, s1 < 60, ntank/ntankd < 130 fF; the issue-8 state fails it).
 
-| net | before | after, to MOS | after, to MIM |
+**Where the parasitics were, and are** (Magic, lumped per net to substrate; the split by layer from the GDS
+with the kit's Magic coefficients, within a few % of Magic's totals):
+
+| net | issue-8 state | now | what it was |
 |---|---|---|---|
-| s1 (Ls - M1 source) | 488 | 6.2 | - |
-| d1 (Ld - M1 drain) | ~530 | 5.3 | 2.4 (Cd) |
-| ntank (Ln - pair/M2) | ~670 | 3.0 | 1.1 (Cn) |
-| ntankd (Lnd - pair) | | 4.5 | 1.1 (Cnd) |
-| supply pins Ln / Lnd / Ld -> vdd port | 28-50 (first new plan) | 2.2 / 2.4 / 2.0 | |
-| Cn / Cnd / Cd bottom plates -> gnd port | 45-48 / 21 | 0.8 / 1.2 / 1.0 | |
-| Ls ground pin -> gnd port | 57 | 2.1 | |
-| g1 (Cin -> M1 gate) | | 18.8 (Cin bottom to gate) | |
+| g1 | 234 fF | 86 fF | 160 fF of 4 um Metal3 tracks from M1's gate / Rbg1 / Cin to the right-edge trunk |
+| g2 | 140 | 43 | 99 fF of 2 um Metal3 tracks (M2's gate, Rbg2, Cc) to the trunk; Cc now above M2 |
+| out | 113 | 30 | 98 fF of 3 um Metal3 (M2's drain, RL at x = 45 um) to the trunk |
+| nt | 66 | 30 | Metal3 tracks to the trunk |
+| ntank / ntankd | 120 / 82 | 97 / 92 | TopMetal1 straps 41 fF, the 0.3 um feed to the SCA jumper ~30 fF (kept: the SCA is outside the core) |
+| d1 | 118 | 114 | TopMetal1 strap Cd -> M1's drain (57 fF): absorbed by Cd |
+| in, s1 | 75, 50 | 75, 40 | |
 
-Parasitic capacitance to substrate (lumped per net): ntank 120 fF, ntankd 82 fF, d1 118 fF, g1 234 fF,
-g2 140 fF, in 75 fF, out 113 fF, s1 50 fF (the tails' erasure took ntank from 267, ntankd from 149, d1 from 211).
+Route resistance (`lna_layout.route_resistance`, from the spiral stub node, or for g1/g2 from the MIM
+terminal, to all MOS terminals of the net): s1 6.2 -> 2.6 ohm, d1 5.3 -> 1.8, ntank 3.0 -> 1.9, ntankd
+4.5 -> 3.5, out 2.2, nt 2.8; Cin -> M1 gate 18.4 ohm (13.4 of it the gate bar: one Via1 cut and a 0.3 um
+Metal1 bar, twlib's stack), Cc -> M2 gate 26.5 ohm. Supply network: between the two notch tanks vdd 0.56 ->
+0.40 ohm, gnd (Cnd - Cn bottom plates) 0.44 -> 0.29 ohm; gnd port -> Cn / Cnd / Cd bottom plates
+1.1-1.5 -> 0.38 / 0.29 / 0.46 ohm.
 
-**Layout-view benches (tt, 2026-12-16)**: `twnotch bench lna --corner tt --short --view layout` fails its
-trim: "no SCA code pair reaches the images with a DAC tail code" (run time 4 min on 2 processes), so no
-layout-view row is reported (the check counts them as failed). What the extracted core does, from
-design/sca/tb/notch_tuning.spice sweeps 1.6-3.2 GHz at SCA code 8/8 (board and pads as in the benches):
+**What the wire R still costs** (ad-hoc what-ifs on the extracted netlist, wire R of a net group scaled,
+notch_tuning-style sweeps 1.6-3.2 GHz, SCA codes 8/5, tt): the zero
+needs tail code ~42 (layout) against ~26 (schematic); with the vdd/gnd network R x 1e-3 it needs ~20; with the
+upper (port side) gnd R x 1e-3 ~28: the SCAs' ground current comes back through the core's gnd port in the
+benches. At the same codes the layout's zeros are 45-50 MHz below the schematic's (2220-2225 against 2270 MHz
+at 8/5): the wiring on ntank/ntankd; Cn = Cnd 33.7 um (from 34.4) moves them up 30 MHz, ~33.3 um would put
+them back (owned by the trim design, issue 5: stated there, not changed here).
 
-| netlist | gain at 2441.75 MHz | gain peak | notch |
-|---|---|---|---|
-| schematic | 20.2 dB | 20.9 dB at 2080 MHz | -0.1 dB at 2195 MHz (tail 28) |
-| extracted RC (this layout) | 10.6 dB | 16.1 dB at 1900 MHz | none at any tail code 12-63 |
-| same, every wire R x 1e-3 | 14.7 dB | 21.6 dB at 1990 MHz | -16.3 dB at 2150 MHz (tail 28) |
-| same, R x 1e-3 and no wire C on the RF nets | 20.3 dB | 22.3 dB at 2020 MHz | -2.3 dB at 2190 MHz |
-| previous row/trunk layout, RC (issue 8 state, bench) | 2.4 dB | | rejection -3.2 dB, NF 8.6 dB |
-| first pass of this plan (before the TopMetal2 supply/ground), RC (bench, old trim) | 7.1 dB | | rejection -1.9 dB, NF 6.8 dB, S11 -11.3 dB, trim at the rails |
+**Layout-view benches** (`twnotch bench lna --corner C --short --view layout`, re-trimmed per corner):
 
-Which wire R costs most (each set x 1e-3 alone, gain at 2441.75 MHz, from 10.7 dB): vdd+gnd +1.8 dB,
-s1 +0.9, ntank/ntankd/nt +0.5, g1/in +0.6, d1 +0.5, g2/out +0.3; with R removed, the wire C of d1+g2 costs
-1.8 dB, out 1.6 dB, g1+in 0.9 dB. The notch disappears with R: the tank loop (Ln ~2.8 ohm of its own at
-2.4 GHz) sees ~1.1 ohm stub-to-Cn, ~0.8 ohm Cn-to-gnd and ~2.2 ohm supply pin-to-vdd in series, more loss than
-the negative-Gm cell cancels at the top tail code (23.75 uA).
+| figure | limit | schematic tt (stored 09:33) | layout tt, first pass (5ef8185) | layout tt | layout ss_85_lo | layout ff_m40_hi |
+|---|---|---|---|---|---|---|
+| voltage gain (min of 3), dB | >= 15 | 20.0 | 15.8 | 15.9 | 12.9 | 18.1 |
+| NF, dB | <= 4 | 2.68 | 3.75 | 3.54 | 5.01 | 2.53 |
+| image rejection (min of 3), dB | >= 35 | 37.6 | -3.1 | 20.5 | -1.3 | 41.6 |
+| IIP3, dBm | >= -16 | -9.7 | -12.6 | -10.4 | -9.0 | -12.1 |
+| current, mA | <= 4 | 3.34 | 3.89 | 3.83 | 3.08 | 4.76 |
+| S11, dB | <= -10 | -12.6 | -22.9 | -21.9 | -18.0 | -20.7 |
+| S12, dB | <= -30 | -42.4 | -45.7 | -45.6 | -45.7 | -46.3 |
+| mu_min | >= 1 | 1.42 | 1.36 | 1.36 | 1.32 | 1.41 |
+| osc decay ratio | < 1 | 0.27 | 0.03 | 0.06 | 0.05 | 0.05 |
+| ... rejection per channel 2400 / 2441.75 / 2483.5 | | 42.4 / 37.6 / 37.7 | -3.1 / 4.0 / 58.5 | 20.5 / 28.7 / 44.7 | -1.3 / 11.3 / 14.6 | 42.1 / 43.8 / 41.6 |
+| trims (fine, coarse, tail code) per channel | | (2,9,30) (8,7,24) (15,5,19) | (21,3,53) (21,3,53) (10,3,53) | (3,7,55) (6,5,45) (11,3,37) | (22,0,53) (22,0,55) (0,0,48) | (16,12,42) (6,10,33) (0,8,25) |
+| run time short form, wall (machine load ~25-35) | | | 1236 s | 1053 s | 932 s | 707 s |
 
-**Open (layout)**: (1) the extracted view misses gain, NF, rejection and S11 rows at tt; ss_85_lo and
-ff_m40_hi not run. (2) To get there: the RF tanks were sized for the schematic; with ~120 fF on ntank,
-~120 fF on d1, ~140 fF on g2, ~230 fF on g1 and ~110 fF on out the load and input resonances sit ~2.0 GHz:
-Cd, Cc, Cn/Cnd and the input match must be re-centred with the layout's parasitics (a schematic change, with
-the designers), and the remaining series R of the tank loops (MIM plate contacts, TopVia stacks, supply
-pin to port) brought below ~0.5 ohm each (wider stubs onto the plates, more TopVia2, supply/ground straps on
-TopMetal2 to a supply pad next to the tanks). (3) The SCA and DAC are still stacked below the core and fed
-through 0.3 um Metal4/Metal5 jumpers to the core's ntank/ntankd/itail feeds: they should sit at the tank caps.
-(4) Magic's extraction is RC only: the ~0.6 nH of the long TopMetal1/TopMetal2 straps is not in the netlist.
+The layout passes every row at ff_m40_hi except the current (4.76 mA; the schematic's ff is 4.05 mA, over
+as well), and at tt everything but the rejection (20.5 / 28.7 / 44.7 dB: tail codes 37-55 against 19-30 in the
+schematic). At ss_85_lo the notch has no zero within the tail range (the trims sit at the SCAs' rails, tail
+48-55) and gain (12.9 dB) and NF (5.0 dB) fail: the layout loses ~4 dB of gain against the schematic at tt and
+ss alike (15.9 / 20.0, 12.9 / 16.9 dB), and the schematic's ss margin is 1.9 dB. The layout-view rows therefore
+stay out of the check (benches/lna.py has no LAYOUT_VIEW).
+
+Cd, Cc and the input match are unchanged: the extracted view meets gain, NF, S11, S12, mu at Cd = 21 um; a
+smaller Cd raises the layout's gain (Cd 20 / 18 um: +0.8 / +2.0 dB at tt) but takes the schematic's
+stability margin (mu 1.32 -> 1.15 / -0.01 at tt, same trim), and neither Cd nor Cc moves the rejection.
+
+**Open (layout)**: (1) image rejection in the layout view (the zero needs ~16 tail codes more than in the
+schematic; the SCAs should sit at the tank caps with a local ground instead of returning through the core's
+gnd port; Cn/Cnd for the 45-50 MHz shift). (2) The M1 gate feed (13 ohm of the 18 ohm Cin -> gate; a series gate
+resistance of that size is a likely part of the layout's +0.9 dB NF at tt, not isolated) needs gate-bar contacts
+at both ends and cut arrays in the stack generator (twlib, shared). (5) ss_85_lo gain/NF (above). (3) The Ls-ground
+Cdec unit's vdd plate reaches vdd only through the router (25 ohm): moving that unit to the notch row raised
+the gain 0.7 dB in a netlist what-if (not done). (4) Magic's extraction is RC to substrate only: no
+net-to-net coupling (TopMetal2 gnd/vdd over tank/input plates, ~10 fF each) and no inductance of the straps.
