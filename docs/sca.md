@@ -167,6 +167,54 @@ with margin while its current per code moves against the need over the corners. 
 behaviour (issue 6: a reference that tracks the negative-Gm cell's need, or a wider/steeper code range),
 not something the capacitor arrays can absorb; the arrays are left at the committed sizes.
 
+## All 31 corners (real tail DAC + loop; array rows and the frame's reachable range)
+
+Array rows from the short-form AC benches; the reachable range from the frame (both ends of every fine
+ramp, 32 pairs: what sets notch_tuning_range_mhz; a pair inside a ramp can reach slightly further, so the
+frame's margin is a lower bound). `twnotch bench sca --corner C` adds the in-band measurement (step row).
+Run 2026-12-16 09:48-10:40 on HEAD 7789d82 with this array (the short-corner step figures are in the table
+above).
+
+| corner | sca_q_min | sca_fine_q_min | sca_cmin_pf | sca_c_range_pf | sca_step_max / min fF | reachable zeros (frame), MHz | tuning margin, MHz |
+|---|---|---|---|---|---|---|---|
+| tt | 28.1 | 25.7 | 0.170 | 1.112 | 77.5 / 73.0 | 2091-2409 | 89.2 |
+| tt_m40_lo | 26.4 | 23.3 | 0.172 | 1.236 | 85.9 / 81.3 | 2101-2313 | 49.6 |
+| tt_m40_hi | 37.1 | 33.7 | 0.167 | 0.989 | 69.2 / 64.9 | 2145-2333 | 35.4 |
+| tt_27_lo | 23.9 | 21.6 | 0.172 | 1.235 | 85.8 / 81.2 | 2148-2315 | 31.9 |
+| tt_27_hi | 33.0 | 30.5 | 0.168 | 0.988 | 69.2 / 64.8 | 2145-2395 | 35.3 |
+| tt_85_lo | 21.3 | 19.5 | 0.173 | 1.234 | 85.7 / 81.1 | 2202-2313 | -22.2 **FAIL** |
+| tt_85_hi | 29.2 | 27.2 | 0.169 | 0.987 | 69.1 / 64.8 | 2143-2459 | 36.8 |
+| ss_m40_lo | not run | | | | | | |
+| ss_m40_hi | 36.3 | 31.7 | 0.168 | 0.988 | 69.2 / 64.8 | 2146-2300 | 33.7 |
+| ss_27_lo | 22.8 | 19.8 | 0.173 | 1.234 | 85.8 / 81.2 | 2150-2317 | 29.6 |
+| ss_27_hi | 32.2 | 28.8 | 0.168 | 0.987 | 69.1 / 64.8 | 2147-2372 | 33.4 |
+| ss_85_lo | 20.3 | 17.9 | 0.174 | 1.232 | 85.6 / 81.0 | 2200-2315 | -19.7 **FAIL** |
+| ss_85_hi | 28.4 | 25.6 | 0.170 | 0.986 | 69.0 / 64.7 | 2145-2447 | 34.8 |
+| ff_m40_lo | 26.8 | 25.1 | 0.171 | 1.236 | 85.9 / 81.3 | 2077-2311 | 47.2 |
+| ff_m40_hi | 36.6 | 34.9 | 0.167 | 0.989 | 69.2 / 64.9 | 2143-2315 | 37.1 |
+| ff_27_lo | 24.0 | 22.9 | 0.171 | 1.236 | 85.9 / 81.3 | 2128-2313 | 49.5 |
+| ff_27_hi | 32.4 | 31.3 | 0.167 | 0.989 | 69.2 / 64.9 | 2143-2388 | 36.6 |
+| ff_85_lo | 21.4 | 20.5 | 0.172 | 1.235 | 85.8 / 81.2 | 2196-2311 | -16.4 **FAIL** |
+| ff_85_hi | 28.7 | 27.8 | 0.168 | 0.988 | 69.2 / 64.8 | 2142-2456 | 38.3 |
+| sf_m40_lo | 25.8 | 22.3 | 0.172 | 1.236 | 85.8 / 81.2 | 2083-2314 | 50.6 |
+| sf_m40_hi | 36.7 | 32.7 | 0.167 | 0.988 | 69.2 / 64.8 | 2146-2317 | 34.4 |
+| sf_27_lo | 23.4 | 20.7 | 0.172 | 1.235 | 85.8 / 81.2 | 2150-2316 | 30.2 |
+| sf_27_hi | 32.6 | 29.7 | 0.168 | 0.988 | 69.2 / 64.8 | 2146-2385 | 34.1 |
+| sf_85_lo | 20.8 | 18.7 | 0.174 | 1.233 | 85.7 / 81.1 | 2199-2315 | -19.3 **FAIL** |
+| sf_85_hi | 28.8 | 26.4 | 0.169 | 0.987 | 69.1 / 64.7 | 2144-2454 | 35.6 |
+| fs_m40_lo | 26.6 | 24.3 | 0.171 | 1.236 | 85.9 / 81.3 | 2100-2312 | 48.0 |
+| fs_m40_hi | 36.9 | 34.4 | 0.167 | 0.989 | 69.2 / 64.9 | 2144-2331 | 36.3 |
+| fs_27_lo | 24.0 | 22.3 | 0.172 | 1.236 | 85.9 / 81.3 | 2147-2314 | 32.6 |
+| fs_27_hi | 32.7 | 31.0 | 0.167 | 0.989 | 69.2 / 64.8 | 2144-2392 | 36.1 |
+| fs_85_lo | 21.3 | 20.0 | 0.173 | 1.234 | 85.8 / 81.2 | 2197-2312 | -16.5 **FAIL** |
+| fs_85_hi | 29.0 | 27.5 | 0.168 | 0.988 | 69.1 / 64.8 | 2142-2458 | 37.7 |
+
+Every array row passes at every corner measured (worst: sca_q_min 20.3 and sca_fine_q_min 17.9 at ss_85_lo,
+Cmin 0.174 pF, range >= 0.987 pF, steps 64.8-85.9 fF). The tuning margin fails at every hot, low-supply corner
+(tt/ss/sf/fs/ff_85_lo: reachable zeros stop at 2196-2202 MHz): the real DAC's top code is short of the tail
+those zeros need (see "Open" above), at every MOS corner alike, so it follows the temperature/supply and the
+DAC's own reference, not the arrays. Every other corner measured keeps >= 29.6 MHz (ss_27_lo) on the tighter side.
+
 **Planted faults.** `sca.netlists("narrow")` writes a copy of the netlist in build/ with each segment's MSB
 switch 4x narrower (sca XMS3 w = 2*wsw, sca_fine XMS4 w = 4*wsw): Q falls and sca_q_min fails (issue 11);
 the same netlist in the LNA's tuning measurement loses the low end of the notch range and
