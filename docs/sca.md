@@ -184,7 +184,7 @@ above).
 | tt_27_hi | 33.0 | 30.5 | 0.168 | 0.988 | 69.2 / 64.8 | 2145-2395 | 35.3 |
 | tt_85_lo | 21.3 | 19.5 | 0.173 | 1.234 | 85.7 / 81.1 | 2202-2313 | -22.2 **FAIL** |
 | tt_85_hi | 29.2 | 27.2 | 0.169 | 0.987 | 69.1 / 64.8 | 2143-2459 | 36.8 |
-| ss_m40_lo | not run | | | | | | |
+| ss_m40_lo | not completed (*) | | | | | | |
 | ss_m40_hi | 36.3 | 31.7 | 0.168 | 0.988 | 69.2 / 64.8 | 2146-2300 | 33.7 |
 | ss_27_lo | 22.8 | 19.8 | 0.173 | 1.234 | 85.8 / 81.2 | 2150-2317 | 29.6 |
 | ss_27_hi | 32.2 | 28.8 | 0.168 | 0.987 | 69.1 / 64.8 | 2147-2372 | 33.4 |
@@ -208,6 +208,9 @@ above).
 | fs_27_hi | 32.7 | 31.0 | 0.167 | 0.989 | 69.2 / 64.8 | 2144-2392 | 36.1 |
 | fs_85_lo | 21.3 | 20.0 | 0.173 | 1.234 | 85.8 / 81.2 | 2197-2312 | -16.5 **FAIL** |
 | fs_85_hi | 29.0 | 27.5 | 0.168 | 0.988 | 69.1 / 64.8 | 2142-2458 | 37.7 |
+
+(*) ss_m40_lo: every operating point of the DAC + replica loop fails Newton, gmin and source stepping and
+falls back to a transient op (~75 s per state, 7 of 64 frame states in 9 min); stopped. Array rows there: not run.
 
 Every array row passes at every corner measured (worst: sca_q_min 20.3 and sca_fine_q_min 17.9 at ss_85_lo,
 Cmin 0.174 pF, range >= 0.987 pF, steps 64.8-85.9 fF). The tuning margin fails at every hot, low-supply corner
