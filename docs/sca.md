@@ -210,7 +210,7 @@ above).
 | fs_85_hi | 29.0 | 27.5 | 0.168 | 0.988 | 69.1 / 64.8 | 2142-2458 | 37.7 |
 
 (*) ss_m40_lo: every operating point of the DAC + replica loop fails Newton, gmin and source stepping and
-falls back to a transient op (~75 s per state, 7 of 64 frame states in 9 min); stopped. Array rows there: not run.
+falls back to a transient op (~75 s per state, 7 of 64 frame states in 9 min); stopped (its array rows were not recorded).
 
 Every array row passes at every corner measured (worst: sca_q_min 20.3 and sca_fine_q_min 17.9 at ss_85_lo,
 Cmin 0.174 pF, range >= 0.987 pF, steps 64.8-85.9 fF). The tuning margin fails at every hot, low-supply corner
