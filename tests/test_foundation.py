@@ -281,3 +281,30 @@ def test_this_run_figures_only_from_the_same_run_and_form(tmp_path, monkeypatch)
     monkeypatch.setenv(results.RUN_ENV, "R1")
     results.result_path("lna", "schematic", "tt", tmp_path).write_text("{half")
     assert results.this_run_figures("lna", "tt") is None
+
+
+def test_this_run_detail_needs_the_same_run(tmp_path, monkeypatch):
+    import numpy as np
+    from twnotch import results
+    monkeypatch.setattr(results, "RESULTS", tmp_path)
+    monkeypatch.setenv(results.RUN_ENV, "R1")
+    full = {"dc_gain_db": 64.0, "_T": np.array([1.0, 2.0])}
+    rec = results.record("ota", "b", "schematic", "tt", True, {"dc_gain_db": 64.0})
+    rec["run"] = "R1"
+    results.save(rec)
+    results.save_detail(rec, full)
+    d = results.this_run_detail("ota", "tt")
+    assert d["dc_gain_db"] == 64.0 and list(d["_T"]) == [1.0, 2.0]
+    monkeypatch.setenv(results.RUN_ENV, "R2")
+    assert results.this_run_detail("ota", "tt") is None
+    monkeypatch.setenv(results.RUN_ENV, "R1")
+    rec["run"] = "R0"                     # a later record of another run: its stale detail is not used
+    results.save(rec)
+    assert results.this_run_detail("ota", "tt") is None
+
+
+def test_detail_benches_report_the_same_figures_either_way():
+    from twnotch.benches import idac, ota
+    full = {"a": 1.0, "_arr": [1, 2], "loop_gain_db": 80.0}
+    assert ota.summary(full) == {"a": 1.0}
+    assert idac.summary(full) == {"a": 1.0, "loop_gain_db": 80.0}

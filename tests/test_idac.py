@@ -8,7 +8,7 @@ import numpy as np
 import pytest
 
 from twnotch import corners as C
-from twnotch import spec
+from twnotch import results, spec
 from twnotch import env, netlist
 from twnotch.benches import idac
 
@@ -17,7 +17,8 @@ ROWS = {r.name: r for r in spec.load() if r.block == "idac"}
 
 @pytest.fixture(scope="module")
 def tt_figs():
-    return idac.measure(C.get("tt"), short=True, detail=True)
+    # inside `make test` the bench stage has just measured tt (short form) and kept its detail
+    return results.this_run_detail("idac", "tt") or idac.measure(C.get("tt"), short=True, detail=True)
 
 
 def test_spec_rows_complete():

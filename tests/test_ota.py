@@ -6,7 +6,7 @@ import numpy as np
 import pytest
 
 from twnotch import corners as C
-from twnotch import spec
+from twnotch import results, spec
 from twnotch.benches import ota
 
 ROWS = {r.name: r for r in spec.load() if r.block == "ota"}
@@ -14,7 +14,8 @@ ROWS = {r.name: r for r in spec.load() if r.block == "ota"}
 
 @pytest.fixture(scope="module")
 def tt_figs():
-    return ota.measure(C.get("tt"), short=True, detail=True)
+    # inside `make test` the bench stage has just measured tt (short form) and kept its detail
+    return results.this_run_detail("ota", "tt") or ota.measure(C.get("tt"), short=True, detail=True)
 
 
 def test_spec_rows_complete():

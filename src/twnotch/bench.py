@@ -45,13 +45,21 @@ def run(block: str, corner: str, short: bool = True, view: str = "schematic", sa
     mod = module(block)
     c = C.get(corner)
     t0 = time.time()
-    figs = mod.measure(c, short=short, view=view)
+    if getattr(mod, "KEEP_DETAIL", False):
+        # the module's detail (arrays: curves, Monte Carlo draws) costs no extra simulation: keep it beside
+        # the record so that pytest in the same `make test` checks it without running the bench again
+        full = mod.measure(c, short=short, view=view, detail=True)
+        figs = mod.summary(full)
+    else:
+        full, figs = None, mod.measure(c, short=short, view=view)
     rec = results.record(block, getattr(mod, "BENCH", block), view, corner, short, figs)
     rec["seconds"] = round(time.time() - t0, 2)
     if os.environ.get(results.RUN_ENV):
         rec["run"] = os.environ[results.RUN_ENV]
     if save:
         results.save(rec)
+        if full is not None:
+            results.save_detail(rec, full)
     return rec
 
 

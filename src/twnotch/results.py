@@ -4,6 +4,7 @@ from __future__ import annotations
 import json
 import math
 import os
+import pickle
 import tempfile
 from pathlib import Path
 
@@ -73,6 +74,41 @@ def gather(root: Path | None = None) -> list[dict]:
         rec["_path"] = str(p)
         out.append(rec)
     return out
+
+
+def _detail_path(block: str, view: str, corner: str) -> Path:
+    return result_path(block, view, corner).with_suffix(".detail.pkl")
+
+
+def save_detail(rec: dict, full: dict):
+    """A bench's detail (its measure(detail=True) dict) beside the record, stamped with the record's run id."""
+    p = _detail_path(rec["block"], rec["view"], rec["corner"])
+    p.parent.mkdir(parents=True, exist_ok=True)
+    fd, tmp = tempfile.mkstemp(dir=p.parent, prefix=f".{p.name}.", suffix=".tmp")
+    try:
+        with os.fdopen(fd, "wb") as f:
+            pickle.dump({"run": rec.get("run"), "short": rec["short"], "detail": full}, f)
+        os.replace(tmp, p)
+    except BaseException:
+        if os.path.exists(tmp):
+            os.unlink(tmp)
+        raise
+
+
+def this_run_detail(block: str, corner: str, view: str = "schematic", short: bool = True) -> dict | None:
+    """As this_run_figures, for the detail dict a KEEP_DETAIL bench saved in this `twnotch test` run."""
+    run = os.environ.get(RUN_ENV)
+    p = _detail_path(block, view, corner)
+    if not run or not p.is_file() or this_run_figures(block, corner, view, short) is None:
+        return None
+    try:
+        with open(p, "rb") as f:
+            d = pickle.load(f)
+    except (pickle.UnpicklingError, EOFError, OSError):
+        return None
+    if d.get("run") != run or d.get("short") != bool(short):
+        return None
+    return d["detail"]
 
 
 def this_run_figures(block: str, corner: str, view: str = "schematic", short: bool = True) -> dict | None:

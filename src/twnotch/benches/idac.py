@@ -104,6 +104,14 @@ def measure(corner, short: bool = True, view: str = "schematic", detail: bool = 
     return figs
 
 
+KEEP_DETAIL = True   # bench.run keeps the detail beside the record (tests/test_idac.py checks it)
+
+
+def summary(figs: dict) -> dict:
+    """The figures of measure(detail=True) that measure() reports."""
+    return {k: v for k, v in figs.items() if not k.startswith("_")}
+
+
 def doc(corners=("tt", "ss_85_lo", "ff_m40_hi"), short=True) -> str:
     """docs/idac.md material: runs measure() at the corners, writes docs/img/idac_code.png, returns the
     markdown tables (figures per corner; I(code), tail and iref pin every 8 codes). `python -m

@@ -199,6 +199,12 @@ def measure(corner, short: bool = True, view: str = "schematic", detail: bool = 
     figs.update(replica_loop(corner, short, nets))
     figs.update(offset_mc(corner, short, nets))
     figs.update(lna_loop(corner, short, nets))
-    if detail:
-        return figs
+    return figs if detail else summary(figs)
+
+
+KEEP_DETAIL = True   # bench.run keeps the detail beside the record (tests/test_ota.py checks it)
+
+
+def summary(figs: dict) -> dict:
+    """The figures of measure(detail=True) that measure() reports."""
     return {k: v for k, v in figs.items() if not k.startswith("_") and k != "loop_gain_db"}
