@@ -349,15 +349,15 @@ def band_pairs(pred: dict) -> list[tuple[int, int]]:
 
 
 def tuning(corner, short=True, incs=None, tag="_tune") -> tuple[dict, dict]:
-    """Tuning figures of one corner: the frame, then every pair predicted in the band measured (one sweep at
-    its predicted tail code where that lies well inside the DAC: single- and two-tail f0 agree within
-    0.13 +/- 0.06 MHz at tt, 30 pairs)."""
+    """Tuning figures of one corner: the frame, then every pair predicted in the band measured (two tails each:
+    freq_only mixed two methods whose f0 differ by ~0.1-0.5 MHz, which showed up as a false 1.46 MHz gap at
+    ss_85_lo where the pairs switch from one method to the other)."""
     from .benches import lna
     incs = incs or lna.includes()
     fr = frame(corner, incs, short, tag=tag)
     pred = predict(fr, fine_weights(corner, short, incs))
     zm = dict(fr)
-    zm.update(measure(corner, incs, short, band_pairs(pred), pred, tag=tag, freq_only=True))
+    zm.update(measure(corner, incs, short, band_pairs(pred), pred, tag=tag))
     return tuning_figures(zm), zm
 
 

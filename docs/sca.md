@@ -123,10 +123,11 @@ source; C = Im(Y)/w, Q = Im(Y)/Re(Y). Code 0's Q (~2600) is the off switches' ju
 
 ## Figures of the segments and the notch tuning (short form)
 
-Two tail sources: "stand-in" = the ideal 6-bit tail source the LNA bench had until commit f53dab7 (8 uA +
-0.25 uA/code x 20, corner-independent), on which the lattice, the trim and the Monte Carlo below were
-developed; "real DAC" = design/idac + the OTA replica loop (f53dab7, issue 6) now in the bench. The array
-rows do not depend on the tail.
+Three tail sources: "stand-in" = the ideal 6-bit tail source the LNA bench had until commit f53dab7 (8 uA +
+0.25 uA/code x 20, corner-independent), on which the lattice and the search were developed; "real DAC" =
+design/idac + the OTA replica loop as first put in the bench (f53dab7); "DAC 0028860" = the same after its
+range was reworked (0028860: 44 + 0..63 units of ~0.61 uA, loop mirror 1:2), the state at the end of this
+session. The array rows do not depend on the tail.
 
 | figure | limit | tt | ss_85_lo | ff_m40_hi |
 |---|---|---|---|---|
@@ -143,11 +144,16 @@ rows do not depend on the tail.
 | notch_step_mhz, real DAC | <= 1.4 | 1.04 | **not measured (FAIL): the range misses the band** | 0.98 |
 | notch_tuning_range_mhz, real DAC | >= 20 | 89.2 | **-13.1 (FAIL)** | 37.1 |
 | reachable zeros, real DAC (MHz) | | 2091-2409 | 2193-2315 | 2143-2315 |
+| notch_step_mhz, DAC 0028860 | <= 1.4 | 1.03 | 1.12 | 0.93 |
+| notch_tuning_range_mhz, DAC 0028860 | >= 20 | 110.5 | 25.0 | 33.5 |
+| reachable zeros, DAC 0028860 (MHz) | | 2038-2374 | 2155-2317 | 2143-2297 |
 
 (* fine switch wsw 0.7 um, before it was widened to 0.9 um for sca_fine_q_min; the zeros move < 1 MHz.)
 Before this change (4-bit fine array on the notch tank): notch_step_mhz 3.19 / 2.38 / 2.75 MHz, all FAIL.
 
-**Open: the real tail DAC does not reach the ss_85_lo tail at the low end of the band.** With the stand-in
+**Was open with the first real DAC (f53dab7), closed at the short corners by the DAC rework 0028860 (table
+above; ss_85_lo margin 25.0 MHz, two-tail measurement, 15 s wall): the tail DAC did not reach the ss_85_lo
+tail at the low end of the band.** With the stand-in
 the zero's tail code t0 at ss_85_lo runs from ~14 (2318 MHz) to ~60 (2106 MHz); with the real DAC the same
 zeros need codes 35 to >160 (frame: coarse code 4, t0 60 at 2204 MHz, 71 at 2172 MHz), because the DAC's
 current per code falls at the slow, hot corner while the tank needs more negative-Gm there. The images of
@@ -167,7 +173,7 @@ with margin while its current per code moves against the need over the corners. 
 behaviour (issue 6: a reference that tracks the negative-Gm cell's need, or a wider/steeper code range),
 not something the capacitor arrays can absorb; the arrays are left at the committed sizes.
 
-## All 31 corners (real tail DAC + loop; array rows and the frame's reachable range)
+## All 31 corners (first real tail DAC f53dab7 + loop; array rows and the frame's reachable range)
 
 Array rows from the short-form AC benches; the reachable range from the frame (both ends of every fine
 ramp, 32 pairs: what sets notch_tuning_range_mhz; a pair inside a ramp can reach slightly further, so the
@@ -217,6 +223,8 @@ Cmin 0.174 pF, range >= 0.987 pF, steps 64.8-85.9 fF). The tuning margin fails a
 (tt/ss/sf/fs/ff_85_lo: reachable zeros stop at 2196-2202 MHz): the real DAC's top code is short of the tail
 those zeros need (see "Open" above), at every MOS corner alike, so it follows the temperature/supply and the
 DAC's own reference, not the arrays. Every other corner measured keeps >= 29.6 MHz (ss_27_lo) on the tighter side.
+This table is for the first DAC (f53dab7); with the reworked DAC (0028860) only the three short corners were
+re-measured (ss_85_lo now passes); the other 85_lo corners are to be re-run (`twnotch bench sca --corner C`).
 
 **Planted faults.** `sca.netlists("narrow")` writes a copy of the netlist in build/ with each segment's MSB
 switch 4x narrower (sca XMS3 w = 2*wsw, sca_fine XMS4 w = 4*wsw): Q falls and sca_q_min fails (issue 11);
