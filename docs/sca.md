@@ -28,7 +28,7 @@ point (f0, t0) in frequency and tail current.
   0.1 MHz off the zero 39.5 dB, 1.3 MHz off 30.8 dB, 2.9 MHz off 24 dB, each at its best tail code). So every
   image channel needs a reachable zero within 0.7 MHz: adjacent zeros no more than 1.4 MHz apart
   (notch_step_mhz). The tail does not move the zero's frequency (one pair at tail codes 0..32 keeps its notch
-  within 2 MHz; single- and two-tail fits of f0 agree within 0.13 +/- 0.06 MHz, 30 pairs).
+  within 2 MHz; single- and two-tail fits of f0 agree within 0.13 +/- 0.06 MHz at tt, 30 pairs, but not well enough to mix them).
 * Range needed: the zero at a fixed code moves -94 MHz (ss_85_lo) and +134 MHz (ff_m40_hi) from tt, plus the
   83.5 MHz band: 311 MHz. With a zero every <= 1.4 MHz that is >= 222 distinct zeros: >= 8 bits.
 
@@ -64,7 +64,7 @@ corner, ~1000 with a 5-bit fine segment):
 3. only the pairs that matter are measured (two narrow sweeps, +/- 6 MHz around the prediction, at tails
    t0 -/+ 4): for a trim the 12 nearest each image, then the 6 nearest at tails t0 - 2 .. t0 + 2 at the
    channel's RF and image (lna_trim.spice); for the tuning rows every pair predicted in the image band
-   +/- 13 MHz (one sweep at the predicted tail, two where it lies within 6 codes of the DAC's ends).
+   +/- 13 MHz, each at two tails (a single-tail shortcut, 0.13 +/- 0.06 MHz off at tt, made a false gap at ss_85_lo).
 LNA short form at tt (3 channels): 64 wide + 72 narrow sweeps + 90 trim points, instead of 512 wide sweeps +
 24 refinement sweeps + 90 points; the trim is now a small part of the LNA short form (under a load average of
 ~30: notch sweeps 68 s and trim points 71 s of simulator wall time, against 450 s for the 31 start-up
