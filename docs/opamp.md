@@ -175,26 +175,33 @@ LNA core cell (issue 8) and is laid out there, not here.
 | mux_bbm_gap_ns | >= 1 | 5.343 (ff_m40_hi) | 7.837 |
 | mux_glitch_v | <= 0.3 | 0.004444 (ff_85_hi) | 0.003411 |
 
-Layout view (extracted Magic layout, `--view layout`, full forms; DRC 0 on the full deck without density, LVS match, all rows pass):
+Layout view (extracted Magic layout, `--view layout`, full forms, run 2026-12-16 on the current layout; DRC 0 on the full deck without density, LVS match). Only the corners below were run (the 31-corner layout run did not fit the session; docs/datasheet.md shows the missing corners as failing rows); every row run passes.
 
-| figure | tt | ss_85_lo | ff_m40_hi |
-|---|---|---|---|
-| dc_gain_db (vcm 0.6 V) | 65.85 | 65.04 | 66.8 |
-| phase_margin_deg | 73.69 | 78.95 | 65.75 |
-| ugf_mhz | 11.03 | 7.206 | 16.23 |
-| psrr_db (10 kHz) | 52.45 | 45.59 | 72.28 |
-| opamp_swing_v (10 mV error) | 0.845 | 0.74 | 0.975 |
-| opamp_current_ua | 248.1 | 242.3 | 251.5 |
-| opamp_offset_sigma_mv (200 runs; tt, ss_85_lo, ff_m40_hi) | 0.696 | 0.709 | 0.7038 |
-| slew_v_per_us | 5.765 | 3.122 | 7.631 |
-| settling_ns (1 mV, 0.4 V step) | 160.8 | 639.2 | 98.15 |
-| mux_ron_ohm (0.1-1.1 V) | 433.1 | 747.4 | 308.5 |
-| mux_leakage_na | 0.189 | 0.4969 | 0.1635 |
-| mux_crosstalk_db (110 MHz) | -109.6 | -109 | -109.2 |
-| mux_off_isolation_db (110 MHz) | 128.8 | 125.4 | 131.9 |
-| mux_path_bw_mhz | 16.51 | 9.685 | 23.58 |
-| mux_bbm_gap_ns | 10.83 | 16.02 | 7.334 |
-| mux_glitch_v | 0.003375 | 0.002075 | 0.004653 |
+Op-amp:
+
+| figure | limit | tt | ss_85_lo | ff_m40_hi | tt_27_hi | tt_27_lo | tt_m40_hi | tt_m40_lo |
+|---|---|---|---|---|---|---|---|---|
+| dc_gain_db | >= 60 | 65.87 | 65.03 | 66.86 | 65.95 | 65.82 | 67.26 | 67.23 |
+| phase_margin_deg | >= 60 | 73.62 | 78.88 | 65.59 | 67.96 | 78.59 | 67.17 | 73.54 |
+| ugf_mhz | >= 3 | 11.05 | 7.213 | 16.27 | 11.36 | 10.28 | 15.52 | 14.84 |
+| psrr_db | >= 30 | 52.44 | 45.7 | 72.78 | 61.48 | 47.71 | 63.21 | 48.15 |
+| opamp_swing_v | >= 0.5 | 0.865 | 0.755 | 1 | 0.93 | 0.8 | 0.98 | 0.845 |
+| opamp_current_ua | <= 350 | 248.2 | 242.4 | 251.6 | 250.3 | 244.5 | 249.6 | 242.8 |
+| opamp_offset_sigma_mv | <= 3 | 0.6484 | 0.6602 | 0.6568 | - | - | - | - |
+| slew_v_per_us | >= 2 | 5.772 | 3.197 | 7.624 | 6.969 | 4.116 | 7.18 | 4.14 |
+| settling_ns | <= 1000 | 157.3 | 610.8 | 98.63 | 91.88 | 378.2 | 103.6 | 257.1 |
+
+Mux:
+
+| figure | limit | tt | ss_85_lo | ff_m40_hi |
+|---|---|---|---|---|
+| mux_ron_ohm | <= 3000 | 433.1 | 747.4 | 308.5 |
+| mux_leakage_na | <= 60 | 0.189 | 0.4969 | 0.1635 |
+| mux_crosstalk_db | <= -40 | -109.7 | -109.1 | -109.3 |
+| mux_off_isolation_db | >= 40 | 128.9 | 125.4 | 131.9 |
+| mux_path_bw_mhz | >= 1 | 16.56 | 9.724 | 23.64 |
+| mux_bbm_gap_ns | >= 1 | 10.83 | 16.02 | 7.334 |
+| mux_glitch_v | <= 0.3 | 0.003375 | 0.002075 | 0.004653 |
 
 Before this change (issue 7 follow-up): dc_gain_db 51.6 dB at ff_85_hi (6 hot corners below 60 dB),
 settling 1858 ns at ss_m40_lo, mux_ron_ohm 7.3 kohm at ss_m40_lo, mux_leakage_na up to 21 nA against 1 nA.
