@@ -10,4 +10,4 @@ figure = "image_rejection_db"
 corner = "ss_85_lo"
 view = "schematic"
 issue = 5
-why = "4.8 dB at 2400 MHz: its image (2180 MHz) needs a tail DAC code > 63 at ss_85_lo (same cause as sca notch_tuning_range_mhz); 38.4 dB at the other two channels"
+why = "with the reworked DAC (0028860) the 2180 MHz zero is reachable (tail code 47) but 2400 MHz trims to 33.4 dB (36.6 / 37.4 dB at 2441.75 / 2483.5 MHz, issue-5 session 10:49 UTC); the sca rows at ss_85_lo pass (step 1.12 MHz): not yet analysed (tail step vs zero offset at the trim)"
