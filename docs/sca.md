@@ -153,7 +153,10 @@ Before this change (4-bit fine array on the notch tank): notch_step_mhz 3.19 / 2
 
 **Was open with the first real DAC (f53dab7), closed at the short corners by the DAC rework 0028860 (table
 above; ss_85_lo margin 25.0 MHz, two-tail measurement, 15 s wall): the tail DAC did not reach the ss_85_lo
-tail at the low end of the band.** With the stand-in
+tail at the low end of the band.**
+Still open with DAC 0028860: the LNA short form at ss_85_lo trims 2400 MHz to 33.4 dB (fine 30, coarse 4, tail 47;
+36.6 / 37.4 dB at the other channels; 183 s wall): the zero is reachable, the shortfall is not analysed yet
+(candidates: the 0.61 uA x 10 tail step against the ~0.8-LSB capture width, or the trim's tail window). With the stand-in
 the zero's tail code t0 at ss_85_lo runs from ~14 (2318 MHz) to ~60 (2106 MHz); with the real DAC the same
 zeros need codes 35 to >160 (frame: coarse code 4, t0 60 at 2204 MHz, 71 at 2172 MHz), because the DAC's
 current per code falls at the slow, hot corner while the tank needs more negative-Gm there. The images of
