@@ -11,9 +11,10 @@
   inputs swapped fails the bench.
 
 The ORFS run (~2 min here, more on a loaded machine) plus the full DRC (~1 min)
-make this slow.  TWNOTCH_SR_REUSE=1 reuses build/rtl/impl/ when its 6_final.gds
-and 6_final.v are newer than trim_sr.v, config.mk and constraint.sdc (e.g. after
-`make -C rtl impl`); otherwise the flow is run from scratch.
+make this slow.  The flow runs once per test run (impl.ensure_orfs, a file lock in build/rtl/):
+whichever of this file and tests/test_tile.py comes first runs it, the other reuses it.
+TWNOTCH_SR_REUSE=1 also reuses build/rtl/impl/ from an earlier run when its 6_final.gds and
+6_final.v are newer than trim_sr.v, config.mk and constraint.sdc (e.g. after `make -C rtl impl`).
 """
 from __future__ import annotations
 
@@ -36,8 +37,8 @@ FAULTS = ROOT / "build" / "rtl" / "impl" / "faults"
 
 @pytest.fixture(scope="module")
 def flow():
-    if not (os.environ.get("TWNOTCH_SR_REUSE") == "1" and impl.fresh()):
-        impl.run_orfs(int(os.environ.get("NUM_CORES", 3)))
+    # built once per test run, shared with the tile (tests/test_tile.py) under a file lock
+    impl.ensure_orfs(int(os.environ.get("NUM_CORES", 3)), reuse=os.environ.get("TWNOTCH_SR_REUSE") == "1")
     assert impl.FINAL_GDS.is_file() and impl.FINAL_V.is_file()
     return impl.orfs_metrics()
 

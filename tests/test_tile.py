@@ -1,8 +1,8 @@
 """The tile (issue 10): cheap checks of the built tile.
 
-The tile is built by design/tile/layout/tile.py (ring, blocks, wiring: ~15 s once the block
-layouts and the ORFS shift register of the revision the tile is wired for exist; the first run
-builds them, ~5 min).  Checked here: every net routed, every pad reached, the pin-out read back
+The tile is built by design/tile/layout/tile.py from this working tree (the Magic blocks rebuilt,
+then ring and wiring); the shift register is the ORFS run that tests/test_sr_impl.py uses
+(rtl/impl/run.py ensure_orfs: once per test run, under a file lock, whichever file comes first).  Checked here: every net routed, every pad reached, the pin-out read back
 from the GDS equals the measurement plan's table, and the LVS of the tile core (~15 s), each with
 a planted fault.  The full-deck DRC, the fill and the DRC with density (~1 h on this machine) are
 the datasheet's (`twnotch tile`, make datasheet), not make test's.
@@ -27,8 +27,13 @@ def tile(tmp_path_factory):
 def test_every_net_routed_and_every_pad_reached(tile):
     t, info, out = tile
     assert info["route_failed"] == {}
-    # the only open pins are trim_sr outputs with no destination on the tile
-    assert set(info["open_pins"]) <= {"lna_en", "idac5", "idac6", "sca9"}, info["open_pins"]
+    # the only open pins are the trim_sr outputs that no block takes (SR_UNUSED, with the reason);
+    # every block input the register drives (DAC d0..d5, coarse SCA bd0..bd3, mux selects) is wired
+    assert set(info["open_pins"]) == set(t.SR_UNUSED), info["open_pins"]
+    driven = {n for b, m in t.NETS.items() if b != "trim_sr" for n in m.values()}
+    sr_out = {n for p, n in t.NETS["trim_sr"].items() if p not in ("clk", "rst_n", "sdi", "ld", "rb", "VDD", "VSS")}
+    assert sr_out - {"sr_sdo_c"} - driven == set(t.SR_UNUSED)
+    assert {f"idac{i}" for i in range(6)} | {"mux_sel0", "mux_sel1", "mux_sel2"} <= driven
     links = t.pad_links(out / "tile.gds")
     # 11 IO cells with a core-side signal pin (rf_in/out, buf_out, iref, ibias, 5 SR inputs, sdo)
     assert len(links) == 11

@@ -8,10 +8,10 @@ V {}
 S {}
 E {}
 L 4 -60 -20 60 -20 {}
-L 4 60 -20 60 320 {}
-L 4 60 320 -60 320 {}
-L 4 -60 320 -60 -20 {}
-T {lna (laid-out LNA: lna_core + notch/dummy SCA + tail DAC)} -55 -45 0 0 0.25 0.25 {}
+L 4 60 -20 60 360 {}
+L 4 60 360 -60 360 {}
+L 4 -60 360 -60 -20 {}
+T {lna (laid-out LNA: lna_core + notch/dummy SCA + 6-bit tail DAC)} -55 -45 0 0 0.25 0.25 {}
 T {@name} -40 -65 0 0 0.25 0.25 {}
 B 5 -82.5 -2.5 -77.5 2.5 {name=vdd dir=inout}
 L 4 -80 0 -60 0 {}
@@ -61,6 +61,18 @@ T {d3} -55 274 0 0 0.2 0.2 {}
 B 5 -82.5 297.5 -77.5 302.5 {name=d4 dir=in}
 L 4 -80 300 -60 300 {}
 T {d4} -55 294 0 0 0.2 0.2 {}
+B 5 -82.5 317.5 -77.5 322.5 {name=d5 dir=in}
+L 4 -80 320 -60 320 {}
+T {d5} -55 314 0 0 0.2 0.2 {}
+B 5 -82.5 337.5 -77.5 342.5 {name=vtail dir=in}
+L 4 -80 340 -60 340 {}
+T {vtail} -55 334 0 0 0.2 0.2 {}
 B 5 77.5 -2.5 82.5 2.5 {name=out dir=out}
 L 4 60 0 80 0 {}
 T {out} 55 -6 0 1 0.2 0.2 {}
+B 5 77.5 17.5 82.5 22.5 {name=vtn dir=out}
+L 4 60 20 80 20 {}
+T {vtn} 55 14 0 1 0.2 0.2 {}
+B 5 77.5 37.5 82.5 42.5 {name=iref dir=inout}
+L 4 60 40 80 40 {}
+T {iref} 55 34 0 1 0.2 0.2 {}

@@ -7,7 +7,9 @@ E {}
 T {twnotch tile core (issue 10): the blocks as laid out in design/tile/layout/tile.py, wired as on the tile.
 The LVS netlist of cell tile_core is this schematic (design/tile/layout/tile.py --steps lvs).
 mux channels: 0 vss, 1 vref, 2 vss, 3 vtail, 4 iref (DAC/replica input), 5-7 vss (g1, g2, replica node a and the IF detector are not brought out by the block layouts).
-idac[5] and lna_en of trim_sr are left open: the laid-out DAC has 5 bits and the LNA layout no enable pin.} -600 -500 0 0 0.3 0.3 {}
+lna: the laid-out LNA (core, SCA on ntank b0-b3, SCA on ntankd bd0-bd3, 6-bit tail DAC d0-d5 whose output iref is the replica loop's reference).
+replica loop: vtail drives the LNA tail, vref = the LNA tail node vtn.  b0-b3 tied to vss (the notch-tank SCA the schematic no longer has; switches off).
+trim_sr: sca[8:5] (coarse) -> bd0-bd3, idac[5:0] -> d5-d0; lna_en and sca[4:0] (fine segment: sca_fine not in the LNA layout) left open.} -600 -500 0 0 0.3 0.3 {}
 C {iopin.sym} -700 -300 0 0 {name=p1 lab=vdd}
 C {iopin.sym} -700 -270 0 0 {name=p2 lab=vss}
 C {iopin.sym} -700 -240 0 0 {name=p3 lab=rf_in_c}
@@ -25,20 +27,24 @@ C {lna.sym} 400 0 0 0 {name=xlna}
 C {lab_pin.sym} 320.0 0.0 0 0 {name=l_xlna_vdd sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 320.0 20.0 0 0 {name=l_xlna_gnd sig_type=std_logic lab=vss}
 C {lab_pin.sym} 320.0 40.0 0 0 {name=l_xlna_in sig_type=std_logic lab=rf_in_c}
-C {lab_pin.sym} 320.0 60.0 0 0 {name=l_xlna_b0 sig_type=std_logic lab=sca0}
-C {lab_pin.sym} 320.0 80.0 0 0 {name=l_xlna_b1 sig_type=std_logic lab=sca1}
-C {lab_pin.sym} 320.0 100.0 0 0 {name=l_xlna_b2 sig_type=std_logic lab=sca2}
-C {lab_pin.sym} 320.0 120.0 0 0 {name=l_xlna_b3 sig_type=std_logic lab=sca3}
-C {lab_pin.sym} 320.0 140.0 0 0 {name=l_xlna_bd0 sig_type=std_logic lab=sca4}
-C {lab_pin.sym} 320.0 160.0 0 0 {name=l_xlna_bd1 sig_type=std_logic lab=sca5}
-C {lab_pin.sym} 320.0 180.0 0 0 {name=l_xlna_bd2 sig_type=std_logic lab=sca6}
-C {lab_pin.sym} 320.0 200.0 0 0 {name=l_xlna_bd3 sig_type=std_logic lab=sca7}
+C {lab_pin.sym} 320.0 60.0 0 0 {name=l_xlna_b0 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 320.0 80.0 0 0 {name=l_xlna_b1 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 320.0 100.0 0 0 {name=l_xlna_b2 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 320.0 120.0 0 0 {name=l_xlna_b3 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 320.0 140.0 0 0 {name=l_xlna_bd0 sig_type=std_logic lab=sca5}
+C {lab_pin.sym} 320.0 160.0 0 0 {name=l_xlna_bd1 sig_type=std_logic lab=sca6}
+C {lab_pin.sym} 320.0 180.0 0 0 {name=l_xlna_bd2 sig_type=std_logic lab=sca7}
+C {lab_pin.sym} 320.0 200.0 0 0 {name=l_xlna_bd3 sig_type=std_logic lab=sca8}
 C {lab_pin.sym} 320.0 220.0 0 0 {name=l_xlna_d0 sig_type=std_logic lab=idac0}
 C {lab_pin.sym} 320.0 240.0 0 0 {name=l_xlna_d1 sig_type=std_logic lab=idac1}
 C {lab_pin.sym} 320.0 260.0 0 0 {name=l_xlna_d2 sig_type=std_logic lab=idac2}
 C {lab_pin.sym} 320.0 280.0 0 0 {name=l_xlna_d3 sig_type=std_logic lab=idac3}
 C {lab_pin.sym} 320.0 300.0 0 0 {name=l_xlna_d4 sig_type=std_logic lab=idac4}
+C {lab_pin.sym} 320.0 320.0 0 0 {name=l_xlna_d5 sig_type=std_logic lab=idac5}
+C {lab_pin.sym} 320.0 340.0 0 0 {name=l_xlna_vtail sig_type=std_logic lab=vtail}
 C {lab_pin.sym} 480.0 0.0 2 0 {name=l_xlna_out sig_type=std_logic lab=rf_out_c}
+C {lab_pin.sym} 480.0 20.0 2 0 {name=l_xlna_vtn sig_type=std_logic lab=vref}
+C {lab_pin.sym} 480.0 40.0 2 0 {name=l_xlna_iref sig_type=std_logic lab=iref_c}
 C {../ota/replica_loop.sym} 0 0 0 0 {name=xrep}
 C {lab_pin.sym} -80.0 0.0 0 0 {name=l_xrep_vdd sig_type=std_logic lab=vdd}
 C {lab_pin.sym} -80.0 20.0 0 0 {name=l_xrep_vss sig_type=std_logic lab=vss}
@@ -97,3 +103,4 @@ C {lab_pin.sym} -1120 320.0 2 0 {name=l_xsr_sca_4_ sig_type=std_logic lab=sca4}
 C {lab_pin.sym} -1120 340.0 2 0 {name=l_xsr_sca_5_ sig_type=std_logic lab=sca5}
 C {lab_pin.sym} -1120 360.0 2 0 {name=l_xsr_sca_6_ sig_type=std_logic lab=sca6}
 C {lab_pin.sym} -1120 380.0 2 0 {name=l_xsr_sca_7_ sig_type=std_logic lab=sca7}
+C {lab_pin.sym} -1120 400.0 2 0 {name=l_xsr_sca_8_ sig_type=std_logic lab=sca8}

@@ -8,9 +8,9 @@ V {}
 S {}
 E {}
 L 4 -60 -20 60 -20 {}
-L 4 60 -20 60 400 {}
-L 4 60 400 -60 400 {}
-L 4 -60 400 -60 -20 {}
+L 4 60 -20 60 420 {}
+L 4 60 420 -60 420 {}
+L 4 -60 420 -60 -20 {}
 T {trim_sr (ORFS, rtl/trim_sr.v)} -55 -45 0 0 0.25 0.25 {}
 T {@name} -40 -65 0 0 0.25 0.25 {}
 B 5 -82.5 -2.5 -77.5 2.5 {name=clk dir=in}
@@ -94,3 +94,6 @@ T {sca6} 55 354 0 1 0.2 0.2 {}
 B 5 77.5 377.5 82.5 382.5 {name=sca7 dir=out}
 L 4 60 380 80 380 {}
 T {sca7} 55 374 0 1 0.2 0.2 {}
+B 5 77.5 397.5 82.5 402.5 {name=sca8 dir=out}
+L 4 60 400 80 400 {}
+T {sca8} 55 394 0 1 0.2 0.2 {}

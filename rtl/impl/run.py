@@ -87,6 +87,49 @@ def run_orfs(cores: int = 3) -> dict:
     return orfs_metrics()
 
 
+_RUN_TOKEN = f"pid{os.getpid()}-{time.time():.0f}"
+
+
+def run_token() -> str:
+    """Identity of this test run: pytest-xdist's run id (the same in every worker of one run),
+    else this process."""
+    return os.environ.get("PYTEST_XDIST_TESTRUNUID") or _RUN_TOKEN
+
+
+def ensure_orfs(cores: int = 3, reuse: bool = False, copy_to: Path | None = None) -> dict:
+    """The ORFS run, built once and shared: test_sr_impl.py and the tile (design/tile/layout/tile.py)
+    both call this.  Under an exclusive file lock (build/rtl/.impl.lock) the flow runs unless its
+    results are fresh (newer than the inputs) and either `reuse` is set or they were built in this
+    same test run (run_token(), written to build/rtl/impl/run_token.txt after a successful run).
+    So within one make test the flow runs once, whichever test file comes first or in whichever
+    worker, and a waiting process never sees a half-written result.  copy_to: 6_final.gds/.v and
+    the RTL copied there while the lock is still held.  Returns orfs_metrics() + 'reused'."""
+    import fcntl
+    OUT.parent.mkdir(parents=True, exist_ok=True)
+    stamp = OUT / "run_token.txt"
+    with open(OUT.parent / ".impl.lock", "w") as fh:
+        fcntl.flock(fh, fcntl.LOCK_EX)
+        try:
+            tok = run_token()
+            same_run = stamp.is_file() and stamp.read_text().strip() == tok
+            reused = fresh() and (reuse or same_run)
+            if not reused:
+                stamp.unlink(missing_ok=True)
+                run_orfs(cores)
+                stamp.write_text(tok + "\n")
+            m = orfs_metrics()
+            if copy_to is not None:
+                copy_to = Path(copy_to)
+                copy_to.mkdir(parents=True, exist_ok=True)
+                for f in (FINAL_GDS, FINAL_V, RTL / "trim_sr.v"):
+                    tmp = copy_to / (f.name + ".tmp")
+                    shutil.copy2(f, tmp)
+                    os.replace(tmp, copy_to / f.name)
+            return m | {"reused": reused}
+        finally:
+            fcntl.flock(fh, fcntl.LOCK_UN)
+
+
 def orfs_metrics() -> dict:
     rep = json.loads((LOGS / "6_report.json").read_text())
     cells = re.findall(r"^\s*(sg13g2_\w+)\s+\S+\s*\(", FINAL_V.read_text(), re.M)
@@ -171,12 +214,9 @@ def main(argv=None) -> int:
     for s in steps:
         t0 = time.time()
         if s == "orfs":
-            if a.reuse and fresh():
-                summary["orfs"] = orfs_metrics()
-                summary["orfs_reused"] = True
-                continue
-            summary["orfs"] = run_orfs(a.cores)
-            summary["orfs_reused"] = False
+            m = ensure_orfs(a.cores, reuse=a.reuse)
+            summary["orfs_reused"] = m.pop("reused")
+            summary["orfs"] = m
         elif s == "drc":
             summary["drc"] = run_drc()
         elif s == "lvs":

@@ -82,16 +82,28 @@ CORE_PIN = {A: (26.105, 50.875), IN: (39.725, 40.225), OUT: (38.145, 41.855)}
 SR_DIR = REPO / "build" / "tile" / "blocks" / "trim_sr"   # snapshot of the ORFS result used by the tile
 SR_V = SR_DIR / "6_final.v"
 MAGIC_BLOCKS = {"lna": "lna", "ota": "replica_loop", "opamp": "opamp", "mux": "mux"}
-XR = 600.0                            # west column: right edge of every block
+LNA_DY = 74.77                        # LNA bottom above C0: every pin of its east edge finds a free
+                                      # escape row (the rf in/out ones straight) at this offset
+XR = 636.0                            # west column: right edge of every block (the ~300 um wide
+                                      # replica_loop then clears the VSS ring by 6 um: its TopMetal1
+                                      # cap plate must not land on the ring)
 PLACE = {  # cell -> (x of the right edge or left edge, y of the bottom), set in place_blocks
 }
 POWER = {"vdd": "vdd", "vss": "vss"}
 # block pin -> tile net (unlisted pins of a block: that block's pin name prefixed, left open)
+# The LNA layout (twnotch layout lna) is core + the 4-bit SCA on ntank (b0..b3) + the 4-bit SCA on
+# ntankd (bd0..bd3) + the 6-bit tail DAC (d0..d5, its output = port iref, the replica loop's reference);
+# the replica loop stays a block of its own (replica_loop: vtail drives the LNA's tail, its vref input
+# is the LNA's tail node vtn).  Shift-register frame (rtl/trim_sr.v): sca[8:5] = coarse segment on the
+# dummy tank -> bd0..bd3; sca[4:0] = fine segment (sca_fine), which the LNA layout does not contain yet
+# (open, see SR_UNUSED); b0..b3: the notch-tank SCA that the schematic no longer has (removed in the
+# segmented-array change) is still in the layout: its switches held off (tied to vss).
 NETS = {
     "lna": {"in": "rf_in_c", "out": "rf_out_c", "vdd": "vdd", "gnd": "vss",
-            "b0": "sca0", "b1": "sca1", "b2": "sca2", "b3": "sca3",
-            "bd0": "sca4", "bd1": "sca5", "bd2": "sca6", "bd3": "sca7",
-            "d0": "idac0", "d1": "idac1", "d2": "idac2", "d3": "idac3", "d4": "idac4"},
+            "b0": "vss", "b1": "vss", "b2": "vss", "b3": "vss",
+            "bd0": "sca5", "bd1": "sca6", "bd2": "sca7", "bd3": "sca8",
+            **{f"d{i}": f"idac{i}" for i in range(6)},
+            "vtail": "vtail", "vtn": "vref", "iref": "iref_c"},
     "replica_loop": {"vdd": "vdd", "vss": "vss", "iref": "iref_c", "vtail": "vtail", "vref": "vref"},
     "opamp": {"vdd": "vdd", "vss": "vss", "inp": "mux_com", "inn": "buf_out_c", "out": "buf_out_c",
               "ibias": "ibias_c", "en": "mux_en"},
@@ -100,11 +112,15 @@ NETS = {
             "sel0": "mux_sel0", "sel1": "mux_sel1", "sel2": "mux_sel2", "en": "mux_en"},
     "trim_sr": {"clk": "sr_clk_c", "rst_n": "sr_rst_n_c", "sdi": "sr_sdi_c", "ld": "sr_ld_c",
                 "rb": "sr_rb_c", "sdo": "sr_sdo_c", "mux_en": "mux_en", "lna_en": "lna_en",
-                **{f"sca[{i}]": f"sca{i}" for i in range(8)},
+                **{f"sca[{i}]": f"sca{i}" for i in range(9)},
                 **{f"idac[{i}]": f"idac{i}" for i in range(6)},
                 **{f"mux_sel[{i}]": f"mux_sel{i}" for i in range(3)},
                 "VDD": "vdd", "VSS": "vss"},
 }
+# shift-register outputs that no block on the tile takes (left open at the register's pin):
+# lna_en (the LNA has no enable input) and sca[4:0] (the fine SCA segment is not in the LNA layout)
+SR_UNUSED = {"lna_en": "the LNA has no enable input",
+             **{f"sca{i}": "fine SCA segment (sca_fine) not in the LNA layout" for i in range(5)}}
 # pad pin -> core net (IO cell core-side pin)
 PAD_NET = {"rf_in": "rf_in_c", "rf_out": "rf_out_c", "buf_out": "buf_out_c", "iref": "iref_c",
            "ibias": "ibias_c", "sr_clk": "sr_clk_c", "sr_rst_n": "sr_rst_n_c", "sr_sdi": "sr_sdi_c",
@@ -129,7 +145,7 @@ def sr_width(rtl: Path | None = None):
 # The block revision this tile (tile_core.sch, NETS, the symbols in design/tile/) is wired for:
 # the blocks' layouts and pins as committed there (all four Magic blocks LVS-clean at that
 # revision).  Move it, with tile_core.sch, when the blocks' pins change.
-BLOCKS_REF = "b83d312000179bbb61206989791455865c073dcf"
+BLOCKS_REF = "tree"
 
 
 def resolve(mode: str) -> str:
@@ -163,28 +179,36 @@ def source_root(mode: str = "tree") -> Path:
 
 def ensure_blocks(rebuild: bool = False, mode: str = "tree") -> dict:
     """GDS per block in build/tile/blocks/<b>/: the Magic blocks built by their own flow
-    (twnotch.magic.build of the source root), the shift register by its ORFS run (rtl/impl/run.py
-    of the source root, result copied).  Rebuilt on `rebuild` or when built from another source."""
+    (twnotch.magic.build of the source root, under its lock), the shift register from its ORFS run.
+    mode 'tree' (the default, what make test uses): the Magic blocks are rebuilt from this working
+    tree on every call (a few seconds each; never a stale copy), and the shift register is the ORFS
+    run in build/rtl/impl/ shared with tests/test_sr_impl.py (rtl/impl/run.py ensure_orfs: built once
+    per test run under a file lock, copied here while the lock is held).  A git revision: both built
+    in a snapshot of that revision (git archive), rebuilt only when the revision changes."""
     rev = resolve(mode)
     root = source_root(mode)
     out = {}
     for b, cell in MAGIC_BLOCKS.items():
         od = BUILD / "blocks" / b
         gds, stamp = od / f"{cell}.gds", od / "source.txt"
-        if rebuild or not gds.is_file() or not stamp.is_file() or stamp.read_text().strip() != rev or rev == "tree":
-            if od.exists() and (rebuild or rev != "tree" or not gds.is_file()):
-                shutil.rmtree(od)
-            if not gds.is_file():
-                code = ("import sys; sys.path.insert(0, sys.argv[1]); from pathlib import Path; "
-                        "from twnotch import magic; magic.build(sys.argv[2], out=Path(sys.argv[3]))")
-                p = subprocess.run([sys.executable, "-c", code, str(root / "src"), b, str(od)], cwd=root,
-                                   env=env.child_env(), capture_output=True, text=True)
-                if p.returncode != 0 or not gds.is_file():
-                    raise RuntimeError(f"layout of block {b} ({rev}) failed:\n{p.stdout[-1500:]}\n{p.stderr[-2500:]}")
-                stamp.write_text(rev + "\n")
+        if rebuild or rev == "tree" or not gds.is_file() or not stamp.is_file() or stamp.read_text().strip() != rev:
+            stamp.unlink(missing_ok=True)
+            code = ("import sys; sys.path.insert(0, sys.argv[1]); from pathlib import Path; "
+                    "from twnotch import magic; magic.build(sys.argv[2], out=Path(sys.argv[3]))")
+            p = subprocess.run([sys.executable, "-c", code, str(root / "src"), b, str(od)], cwd=root,
+                               env=env.child_env(), capture_output=True, text=True)
+            if p.returncode != 0 or not gds.is_file():
+                raise RuntimeError(f"layout of block {b} ({rev}) failed:\n{p.stdout[-1500:]}\n{p.stderr[-2500:]}")
+            stamp.write_text(rev + "\n")
         out[cell] = gds
     sr, stamp = SR_DIR, SR_DIR / "source.txt"
-    if rebuild or not (sr / "6_final.gds").is_file() or not stamp.is_file() or stamp.read_text().strip() != rev:
+    if rev == "tree":
+        sys.path.insert(0, str(REPO / "rtl" / "impl"))
+        import run as impl
+        stamp.unlink(missing_ok=True)
+        impl.ensure_orfs(int(os.environ.get("NUM_CORES", 3)), reuse=not rebuild, copy_to=sr)
+        stamp.write_text(rev + "\n")
+    elif rebuild or not (sr / "6_final.gds").is_file() or not stamp.is_file() or stamp.read_text().strip() != rev:
         res = root / "build" / "rtl" / "impl" / "results" / "ihp-sg13g2" / "trim_sr" / "base"
         args = [sys.executable, str(root / "rtl" / "impl" / "run.py"), "--steps", "orfs"] + ([] if rebuild else ["--reuse"])
         p = subprocess.run(args, cwd=root, env=env.child_env(), capture_output=True, text=True)
@@ -428,11 +452,15 @@ class Tile:
         metal5 = db.Region(cell.begin_shapes_rec(self.ly.layer(*L["M5"]))).transformed(db.Trans(dv))
         return {"cell": cell_name, "box": box, "pins": pins, "m5": metal5.merged(), "trans": t}
 
-    def escapes(self, blk: dict, nets: dict, xr_end: float, power_cols: dict, special=None) -> dict:
+    def escapes(self, blk: dict, nets: dict, xr_end: float, power_cols: dict, special=None,
+                jog_desc: bool = False) -> dict:
         """Metal5 escape strips from the Metal4 pin trunks on the block's east edge.
         Signals run to the first grid column at or beyond xr_end (their terminal); supply pins
         get a strip on every free row, ending on the power stripes (power_cols: net -> x_end);
-        `special` nets (net -> x_end) get a straight strip to x_end and no router terminal."""
+        `special` nets (net -> x_end) get a straight strip to x_end and no router terminal.
+        jog_desc: the Metal4 jog columns in descending x (the first pin jogs farthest east), so that a
+        later pin's strip to its jog stops short of the rows the earlier jogs feed (the LNA's DAC
+        bits: six short trunks 0.7 um apart)."""
         special = special or {}
         box = blk["box"]
         m5 = blk["m5"]
@@ -444,10 +472,12 @@ class Tile:
             iend += 1
         # signals first, by the top of their trunk (interval greedy: each takes the lowest free row)
         # then pins tied to a supply (one row each), then the supply trunks (>= 1 um wide: every free row)
-        order = sorted(blk["pins"].items(), key=lambda kv: (nets.get(kv[0]) in POWER, kv[1][0][1].width() >= 1.0,
+        # (the `special` nets, which must run straight, choose their row before all others)
+        order = sorted(blk["pins"].items(), key=lambda kv: (nets.get(kv[0]) not in special,
+                                                            nets.get(kv[0]) in POWER, kv[1][0][1].width() >= 1.0,
                                                             kv[1][0][1].top, kv[0]))
         m5w = m5.dup()                 # the block's Metal5 plus the strips drawn here
-        njog = 0
+        njog = ptie = 0
 
         def clear(b_, m=0.26):
             return m5w.interacting(db.Region(dbox(b_.left, b_.bottom, b_.right, b_.top)
@@ -483,6 +513,33 @@ class Tile:
                     add(st, net)
                     if tb.width() < 1.0:
                         break
+                if not rows and tb.width() < 1.0:
+                    # a narrow pin tied to a supply (the LNA's b0..b3) with no straight row: a Metal5
+                    # strip to a Metal4 jog of its own just east of the block, then a grid row to the
+                    # supply stripe (columns 1, 2, ... um east of the block, one per such pin)
+                    xj = box.right + 1.0 + 1.0 * ptie
+                    for y in np.arange(lo, hi + 1e-9, 0.005):
+                        y = float(round(y, 3))
+                        st = dbox(xc - 0.145, y - 0.10, xj + 0.145, y + 0.10)
+                        if rows or not clear(st, 0.242):
+                            continue
+                        for j in sorted((jj for jj in range(self.gi(y) - 4, self.gi(y) + 5) if jj not in used),
+                                        key=lambda jj: abs(self.gy0 + jj * GRID - y)):
+                            yg = self.gy0 + j * GRID
+                            row = dbox(xj - WW / 2, yg - WW / 2, x_end, yg + WW / 2)
+                            if abs(yg - y) < 0.8 or not clear(row):
+                                continue
+                            self.via4(xc, y, pad=0.2, net=net, pad4=0)
+                            add(st, net)
+                            self.via4(xj, y, pad=0.2, net=net)
+                            self.box("M4", dbox(xj - WW / 2, min(y, yg) - WW / 2, xj + WW / 2, max(y, yg) + WW / 2),
+                                     net=net)
+                            self.via4(xj, yg, net=net)
+                            add(row, net)
+                            used.add(j)
+                            rows.append(j)
+                            ptie += 1
+                            break
                 if not rows:
                     raise RuntimeError(f"{blk['cell']}.{pin}: no free row for a Metal5 escape")
                 out[pin] = (net, rows)
@@ -500,15 +557,21 @@ class Tile:
                     break
             if not done and net in special:
                 raise RuntimeError(f"{blk['cell']}.{pin}: no free grid row for the straight escape of {net}")
-            if not done:
-                xj = box.right + 1.0 + 1.0 * njog
+            # first the rows next to the jog (+-1), then further ones (+-4: a cluster of short trunks,
+            # e.g. the DAC bits, has more pins than rows beside it)
+            for reach in (1, 4):
+                if done:
+                    break
+                nsig = sum(1 for p_ in blk["pins"] if nets.get(p_) is not None and nets[p_] not in POWER
+                           and nets[p_] not in special)
+                xj = box.right + 1.0 + 1.0 * ((nsig - 1 - njog) if jog_desc else njog)
                 for y in np.arange(lo, hi + 1e-9, 0.005):
                     y = float(round(y, 3))
                     w2 = 0.10               # a 0.2 um strip (Mn.a) between the block's own jumpers
                     st = dbox(xc - 0.145, y - w2, xj + 0.145, y + w2)   # 0.05 endcaps (M5.c1)
                     if not clear(st, 0.242):
                         continue
-                    js = sorted((jj for jj in (self.gi(y) - 1, self.gi(y), self.gi(y) + 1) if jj not in used),
+                    js = sorted((jj for jj in range(self.gi(y) - reach, self.gi(y) + reach + 1) if jj not in used),
                                 key=lambda jj: abs(self.gy0 + jj * GRID - y))
                     for j in js:
                         yg = self.gy0 + j * GRID
@@ -593,10 +656,11 @@ def build(rebuild_blocks: bool = False, out: Path = BUILD, mode: str = BLOCKS_RE
     # west column, right-aligned at XR (pins east), bottom to top
     # trim_sr's outer TopMetal2 ring >= 4 um above the VDD bus (a closer edge is a notch, TM2.b)
     blk["trim_sr"] = T.place("trim_sr", gds["trim_sr"], XR, C0 + 30, right=True)
-    blk["replica_loop"] = T.place("replica_loop", gds["replica_loop"], XR, C0 + 190, right=True)
+    # replica_loop (now ~300 um wide) at the top of the column, clear of the west pads' routes
+    blk["replica_loop"] = T.place("replica_loop", gds["replica_loop"], XR, C0 + 836, right=True)
     blk["mux"] = T.place("mux", gds["mux"], XR, C0 + 410, right=True)
     blk["opamp"] = T.place("opamp", gds["opamp"], XR, C0 + 670, right=True)
-    blk["lna"] = T.place("lna", gds["lna"], 770, C0 + 105.77)   # its pin stubs on the 2 um rows
+    blk["lna"] = T.place("lna", gds["lna"], 770, C0 + LNA_DY)
     for name, b in blk.items():
         T.block_area(b["box"], 1.0)
     info["placement"] = {n: [round(v, 3) for v in (b["box"].left, b["box"].bottom, b["box"].right, b["box"].top)]
@@ -631,7 +695,7 @@ def build(rebuild_blocks: bool = False, out: Path = BUILD, mode: str = BLOCKS_RE
                 rows_w[net] += rows
     lx = blk["lna"]["box"].right
     esc_l = T.escapes(blk["lna"], NETS["lna"], lx + 32, {"vss": lx + 9.31, "vdd": lx + 23.31},
-                      special={n: lx + 44 for n in RF_NETS})
+                      special={n: lx + 44 for n in RF_NETS}, jog_desc=True)
     rows_l = {"vdd": [], "vss": []}
     for pin, (net, rows) in esc_l.items():
         if net in rows_l:
