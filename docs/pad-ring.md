@@ -147,24 +147,32 @@ reads it back from the GDS.
 
 **Blocks.** The tile places the four Magic blocks (`lna`, `replica_loop`, `mux`, `opamp`) from
 their own flow (`twnotch.magic.build`). The trim register comes from its ORFS run: `rtl/impl`,
-with all pins on the east edge via `rtl/impl/io.tcl`. The tile is wired for the block pins of
-one revision, `BLOCKS_REF` in `tile.py`. The blocks are built from a `git archive` snapshot of
-that revision into `build/tile/src/<rev>/`, so a shared working tree's edits in progress cannot
-leave the tile with half-changed blocks. `--blocks-from tree` builds the working tree instead.
+with all pins on the east edge via `rtl/impl/io.tcl`. The tile is built from the blocks of this
+working tree (`BLOCKS_REF = "tree"`): the Magic blocks are rebuilt on every build (a few seconds
+each), and the trim register is the ORFS run in `build/rtl/impl/` that `tests/test_sr_impl.py` also
+uses. `rtl/impl/run.py ensure_orfs` runs it at most once per test run, under a file lock in
+`build/rtl/`, whichever test file or xdist worker asks first, and copies the result into
+`build/tile/blocks/trim_sr/` while it still holds the lock. `--blocks-from <rev>` still builds a
+`git archive` snapshot of a committed revision.
 
-When BLOCKS_REF moves, `tile_core.sch`, `NETS` and the symbols in `design/tile/` move with it.
-At the time of writing it has to: the LNA now holds the tail DAC and the replica loop
-(f53dab7), and the frame is 20 bits (SCA 9 bits). But the LNA layout at HEAD does not yet build
-(`KeyError: 'vtail'` in lna_layout), so the tile stays on b83d312, where all four blocks are
-LVS-clean.
+**Wiring to the blocks (issue 10 follow-up, 2026-12-16).** The LNA layout (`twnotch layout lna`:
+cells sca, idac, lna_core, lna; DRC 0 and LVS match on all four) holds the core, a 4-bit SCA on
+ntank (b0..b3), a 4-bit SCA on ntankd (bd0..bd3) and the 6-bit tail DAC (d0..d5, its output is
+the LNA pin `iref`). The replica loop is **not** inside the LNA layout, so it stays a block of its
+own: its `vtail` drives the LNA's `vtail`, its `vref` input is the LNA's tail node `vtn`, and its
+`iref` is the DAC output (net iref_c, also the iref pad and mux channel 4). The 20-bit frame:
+idac[5:0] -> d5..d0, sca[8:5] (coarse segment) -> bd0..bd3, mux_sel/mux_en as before. Left open
+at the register (`SR_UNUSED` in tile.py, checked by the test): lna_en (no enable input on the LNA)
+and sca[4:0], the fine segment, because `sca_fine` is not in the LNA layout yet. b0..b3 are tied
+to vss (switches off): the schematic no longer has a notch-tank array, but the layout still has it.
 
 **Floor plan (um).**
 
 | part | where (lower left - upper right) |
 |---|---|
-| LNA | (770, 430) - (1362, 1451). Pins on its east edge face the east pads |
-| west column, right-aligned at x = 600 | trim_sr (500, 350); replica_loop (438, 514); mux (445, 734); op-amp (494, 994) |
-| routing field | x 632-770 between the west column and the LNA, plus a channel under the LNA (y 352-430) |
+| LNA | (770, 399) - (1365, 1450). Pins on its east edge face the east pads |
+| west column, right-aligned at x = 636 | trim_sr (536, 354); mux (481, 734); op-amp (530, 994); replica_loop (338, 1160) - (636, 1330), at the top: it is ~300 um wide now and would block the west pads' routes lower down; x = 636 keeps its TopMetal1 plate 6 um off the VSS ring (at x = 600 the plate sat on the ring and shorted vtail to vss, found by the tile LVS) |
+| routing field | x 668-770 between the west column and the LNA, plus a channel under the LNA (y 352-399) |
 
 **Power.**
 * **VSS ring.** A TopMetal1 ring runs inside the pad ring. It overlaps the IO cells' inner
@@ -224,7 +232,8 @@ Metal1-5, TopMetal1-2 inside the seal ring. It keeps off every `*.nofill`, TRANS
 NoMetFiller area, for example the LNA's spirals. The kit's full deck is then run with density
 on `tile_filled.gds`.
 
-**Results.** Measured on this machine while it was shared with other runs (2 DRC threads), on
+**Results (blocks at b83d312, before the rewiring above; the DRC/fill rows are not re-run on the
+new build unless stated below).** Measured on this machine while it was shared with other runs (2 DRC threads), on
 one build: blocks at BLOCKS_REF b83d312, records in `build/tile/signoff_<step>.json`, each
 keyed on the SHA-1 of the GDS it read.
 
@@ -254,15 +263,13 @@ generator, the seal ring and the filler were all used as the kit provides them.
 
 ## What remains
 
-* **Move the tile to the new LNA.** The LNA now holds the tail DAC and the replica loop
-  (f53dab7), the 6-bit DAC and the 20-bit frame with a 9-bit SCA. When the LNA layout builds
-  again, these have to change together:
-  * BLOCKS_REF;
-  * `NETS` in tile.py;
-  * `design/tile/lna.sym`, `trim_sr.sym` and `tile_core.sch`. The separate replica_loop
-    instance goes away if the loop lives in the LNA.
-
-  The build stops with an error if the trim_sr pins and the symbol disagree.
+* **Fine SCA segment and the notch-tank array.** The LNA layout has no `sca_fine` (sca[4:0] open)
+  and still has the notch-tank SCA (b0..b3, tied off here). When the LNA layout follows the
+  segmented schematic, `NETS["lna"]`, `SR_UNUSED`, `design/tile/lna.sym` and `tile_core.sch` change
+  together; the build and the LVS fail if they disagree.
+* **iref pad.** The iref pad sits on the DAC output node (the loop's reference); the measurement
+  plan still describes it as the external reference input.
+* **Full DRC of the rewired tile**: see the sign-off note below if it was run.
 * **Pad capacitance in the RF benches.** The benches model the IOPadAnalog cells plus pad metal
   (docs/lna.md). The tile adds two things that are not extracted yet:
   * the route from the LNA pins to the pads: a 10 um TopMetal2 line about 100 um long, via
