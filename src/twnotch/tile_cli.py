@@ -37,7 +37,7 @@ def register_cli(subparsers) -> None:
     p.add_argument("--steps", default=STEPS)
     p.add_argument("--rebuild-blocks", action="store_true", help="rebuild the block layouts and the ORFS run")
     p.add_argument("--blocks-from", default=None,
-                   help="tree (this working tree) or a git revision; default: the revision the tile is wired "
-                        "for (BLOCKS_REF in design/tile/layout/tile.py)")
+                   help="tree (this working tree) or a git revision; default: BLOCKS_REF in "
+                        "design/tile/layout/tile.py ('tree')")
     p.add_argument("--json", action="store_true")
     p.set_defaults(func=_cmd_tile)

@@ -142,9 +142,10 @@ def sr_width(rtl: Path | None = None):
     return w["SCA_W"] + w["IDAC_W"] + w["MUX_W"] + 2, w
 
 
-# The block revision this tile (tile_core.sch, NETS, the symbols in design/tile/) is wired for:
-# the blocks' layouts and pins as committed there (all four Magic blocks LVS-clean at that
-# revision).  Move it, with tile_core.sch, when the blocks' pins change.
+# Where the blocks come from by default: this working tree ('tree'; the tile's NETS, symbols and
+# tile_core.sch follow the blocks' pins there), or a git revision (built from a snapshot).  When a
+# block's pins change, NETS, SR_UNUSED, design/tile/*.sym and tile_core.sch change with it: the
+# build (symbol/port checks) and the tile-core LVS fail otherwise.
 BLOCKS_REF = "tree"
 
 
