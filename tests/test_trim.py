@@ -56,6 +56,29 @@ def test_tuning_figures_step_and_margin():
     assert f2["notch_tuning_range_mhz"] < 0 and "notch_step_mhz" not in f2
 
 
+def test_measure_near_follows_measured_prediction_error(monkeypatch):
+    """measure_near(): when the prediction is off by more than the spacing of the 2 NCAND pairs it first picks
+    (ss_85_lo: ~4 MHz), the pairs truly nearest the image are measured after the correction; without the
+    re-selection (rounds=0) they are not (the 33.4 dB trim of 2400 MHz at ss_85_lo)."""
+    true = {(k, kd): (2250e6 - 0.5e6 * (k + 26 * kd), 40.0 + 0.1 * (k + 26 * kd))
+            for kd in range(lna.SCA_CODES) for k in range(lna.SCA_FINE_CODES)}
+    pred = {p: (f0 - 4.3e6, t0 + 7.0) for p, (f0, t0) in true.items()}       # biased prediction
+
+    def fake_measure(c, incs, short, keys, pr, procs=3, tag="", seed=None, freq_only=False):
+        return {p: true[p] for p in keys}
+    monkeypatch.setattr(trim, "measure", fake_measure)
+    fim = 2180e6
+    best = min(true, key=lambda p: abs(true[p][0] - fim))
+    fc = fim + 2 * lna.IF
+    assert best not in trim.measure_near(None, [], True, [fc], pred, rounds=0)
+    zm = trim.measure_near(None, [], True, [fc], pred)
+    assert best in zm
+    near = sorted(true, key=lambda p: abs(true[p][0] - fim))[:trim.NCAND]
+    assert all(p in zm for p in near)
+    c = trim.corrected(pred, {p: true[p] for p in near})
+    assert c[best][0] == pytest.approx(true[best][0]) and c[best][1] == pytest.approx(true[best][1])
+
+
 def test_zero_fit_rejects_flat_input():
     import numpy as np
     f = np.linspace(*trim.FSWEEP)

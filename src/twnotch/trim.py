@@ -18,6 +18,9 @@ zeros instead of scanning the 512 x 64 product, and it measures only what it nee
    the tuning figures) is located again from two narrow sweeps (+/- NARROW[0] around the predicted f0,
    NARROW[1] points) at tail codes round(t0) -/+ REFINE; a pair whose zero is not inside the window gets
    the wide sweep.  Only measured zeros are ever used for a trim or a spec figure.
+   The pairs to measure for a trim are chosen from the prediction, then again from the prediction
+   corrected by the measured error (measure_near): the frame extrapolates far from its tails at slow, hot
+   corners (ss_85_lo: ~4 MHz, ~7 codes), so the first choice can miss the pairs nearest the image.
 4. per channel: the NCAND measured pairs closest to the image, each at the tail codes round(t0) - DT ..
    round(t0) + DT, simulated at the channel's RF and image (design/lna/tb/lna_trim.spice); the choice is
    the maximum rejection."""
@@ -39,7 +42,9 @@ FSWEEP = WIDE
 NARROW = (6e6, 25)          # measurement sweep: predicted f0 +/- 6 MHz, 25 points (0.5 MHz)
 REFINE = 4                  # measurement sweeps at tail codes round(t0) -/+ REFINE
 FREQ_ONLY_T = 6             # tuning figures: one sweep per pair when its predicted t0 is this far inside the DAC
+FIT = 2                     # zero_fit method (part of the frame cache key)
 NCAND, DT = 6, 2
+RESELECT = 2               # re-selection rounds after the prediction's error is measured (measure_near)
 BAND_MARGIN = 10e6          # the step figure covers the image band +/- this
 SELECT_MARGIN = 3e6         # pairs predicted this far outside the step window are measured too
 NOTCH_BENCH = env.REPO / "design" / "sca" / "tb" / "notch_tuning.spice"
@@ -104,10 +109,17 @@ def zero_fit(f, ha, hb, ta=TA, tb=TB):
     if fa is None or fb is None:
         return None
     i = (ia + ib) // 2
-    r = (ha[i] / hb[i]).real
-    if not math.isfinite(r) or abs(1 - r) < 1e-3:
+    # H_A / (H_A - H_B) = ((TA - t0) + j B/g) / (TA - TB): its real part gives t0 at any frequency near the
+    # zero, the tank's B(f) only adds an imaginary part.  (The earlier Re(H_A / H_B) mixed B into t0 when the
+    # sample was off the zero, worst when one tail sat on the zero: t0 24.2 for a zero at 22.1 under the
+    # seed-5008 mismatch draw at tt, so the trim simulated the wrong tails and 2483.5 MHz trimmed to 34.8 dB.)
+    d = ha[i] - hb[i]
+    if not (np.isfinite(d) and abs(d) > 0):
         return None
-    t0 = (ta - r * tb) / (1 - r)
+    q = (ha[i] / d).real
+    if not math.isfinite(q):
+        return None
+    t0 = ta - (ta - tb) * q
     f0 = fa + (fb - fa) * (t0 - ta) / (tb - ta)
     return float(f0), float(t0)
 
@@ -144,7 +156,7 @@ def _hash(c, incs, short, *extra) -> str:
     h = hashlib.sha1()
     for f in list(incs) + [NOTCH_BENCH, env.REPO / "design" / "lna" / "tb" / "lna_board.spice"]:
         h.update(Path(f).read_bytes())
-    h.update(repr((c, short, WIDE, TA, TB, lna.BOARD, lna.TAIL_I0, lna.TAIL_LSB) + extra).encode())
+    h.update(repr((c, short, WIDE, TA, TB, lna.BOARD, lna.TAIL_I0, lna.TAIL_LSB, FIT) + extra).encode())
     return h.hexdigest()[:16]
 
 
@@ -236,6 +248,46 @@ def candidates(zmap: dict, f_image: float, n: int = NCAND) -> list[tuple[int, in
     return sorted(ok, key=lambda q: abs(q[2] - f_image))[:n]
 
 
+def corrected(pred: dict, zm: dict) -> dict:
+    """The prediction shifted by its measured error: per coarse code, the mean (measured - predicted) f0 and
+    t0 of its measured pairs (the mean over all measured pairs for a coarse code with none).  The frame's
+    tails (TA, TB) sit far below the tail of the zeros at a slow, hot corner, so its extrapolated zeros
+    are off by several MHz / codes there (ss_85_lo: ~+4 MHz, ~-7 codes at 2180 MHz, docs/sca.md); the
+    error is smooth along a ramp, so one offset per coarse code re-centres the choice of pairs."""
+    if not zm:
+        return pred
+    err = {p: (zm[p][0] - pred[p][0], zm[p][1] - pred[p][1]) for p in zm if p in pred}
+    if not err:
+        return pred
+    allf = float(np.mean([e[0] for e in err.values()]))
+    allt = float(np.mean([e[1] for e in err.values()]))
+    by = {}
+    for (k, kd), e in err.items():
+        by.setdefault(kd, []).append(e)
+    off = {kd: (float(np.mean([e[0] for e in v])), float(np.mean([e[1] for e in v]))) for kd, v in by.items()}
+    return {(k, kd): (f0 + off.get(kd, (allf, allt))[0], t0 + off.get(kd, (allf, allt))[1])
+            for (k, kd), (f0, t0) in pred.items()}
+
+
+def measure_near(c, incs, short, fcs, pred, procs=3, tag="", ncand=NCAND, seed=None, rounds=RESELECT) -> dict:
+    """Measured zeros of the 2 ncand pairs nearest each image.  The first choice comes from the prediction;
+    then the prediction is corrected by what was measured (corrected()) and the pairs now nearest each image
+    that were not measured yet are measured too, up to `rounds` times (usually one extra round of a few
+    narrow sweeps; without it the pairs nearest the image at ss_85_lo were never measured and 2400 MHz
+    trimmed to 33.4 dB instead of 45.7 dB)."""
+    from .benches import lna
+    zm = {}
+    cur = pred
+    for r in range(rounds + 1):
+        near = {(k, kd) for fc in fcs for k, kd, _, _ in candidates(cur, fc - 2 * lna.IF, 2 * ncand)}
+        new = sorted(near - set(zm))
+        if not new:
+            break
+        zm.update(measure(c, incs, short, new, cur, procs, f"{tag}_r{r if r else ''}", seed))
+        cur = corrected(pred, zm)
+    return zm
+
+
 def search(c, incs, short, fcs, pred, procs=3, tag="", ncand=NCAND, dt=DT, seed=None, measured=False):
     """Per channel (RF frequencies fcs): ({i: (k, kd, t)}, {(t, k, kd, i): (gRF dB, gIM dB)}).
     pred: predicted zeros; the 2 ncand pairs nearest each image are measured (measure()), the ncand nearest
@@ -245,8 +297,7 @@ def search(c, incs, short, fcs, pred, procs=3, tag="", ncand=NCAND, dt=DT, seed=
     if measured:
         zref = pred
     else:
-        near = {(k, kd) for fc in fcs for k, kd, _, _ in candidates(pred, fc - 2 * lna.IF, 2 * ncand)}
-        zref = measure(c, incs, short, sorted(near), pred, procs, tag + "_r", seed)
+        zref = measure_near(c, incs, short, fcs, pred, procs, tag, ncand, seed)
     pts = []
     for i, fc in enumerate(fcs):
         for k, kd, f0, t0 in candidates(zref, fc - 2 * lna.IF, ncand):

@@ -154,9 +154,31 @@ Before this change (4-bit fine array on the notch tank): notch_step_mhz 3.19 / 2
 **Was open with the first real DAC (f53dab7), closed at the short corners by the DAC rework 0028860 (table
 above; ss_85_lo margin 25.0 MHz, two-tail measurement, 15 s wall): the tail DAC did not reach the ss_85_lo
 tail at the low end of the band.**
-Still open with DAC 0028860: the LNA short form at ss_85_lo trims 2400 MHz to 33.4 dB (fine 30, coarse 4, tail 47;
-36.6 / 37.4 dB at the other channels; 183 s wall): the zero is reachable, the shortfall is not analysed yet
-(candidates: the 0.61 uA x 10 tail step against the ~0.8-LSB capture width, or the trim's tail window). With the stand-in
+**Closed (issue 5): ss_85_lo 2400 MHz trimmed to 33.4 dB with DAC 0028860; the cause was the trim search, not
+the DAC step or the notch depth.** The search measured the 12 pairs nearest 2180 MHz *by the frame's prediction*,
+which at ss_85_lo is off by ~+4 MHz and ~-7 tail codes there (predicted (31, 4) 2175.6 MHz / t0 55.2, measured
+2179.5 MHz / 47.7: the frame's tails 12/28 are far below the zero's tail, so its extrapolation bends). With two
+pairs per MHz (the segments overlap) those 12 span only ~+/-3 MHz, so the pairs truly nearest the image, (5, 5) at
+2179.67 MHz and (31, 4) at 2179.50 MHz, were never measured nor simulated; the best pair tried, (30, 4) at
+2180.41 MHz / t0 47.54, gave 33.4 dB at tail 47. Measured on lna_trim.spice at tails 45-50 (dB):
+(5, 5) 27.3 / 33.5 / **45.7** / 31.8 / 26.2 / 22.7; (31, 4) 26.1 / 31.2 / 43.1 / 34.4 / 27.5 / 23.6;
+(30, 4) 25.8 / 29.8 / 33.4 / 30.3 / 26.0 / 22.8. So one tail step (0.509 uA x 10 at ss) is narrower than the capture
+width once the frequency offset is < ~0.3 MHz, and the notch is deep enough there.
+Fix (src/twnotch/trim.py, measure_near/corrected): after the first measurement the prediction is shifted by its
+measured error (mean per coarse code) and the pairs now nearest each image that were not measured are measured
+too (<= 2 extra rounds; at ss_85_lo 45 instead of 36 pairs, +1 s; tt 39 instead of 36). LNA short form after the
+fix: ss_85_lo 45.7 / 36.6 / 37.4 dB (trim (5, 5, 47) at 2400 MHz; 66 s bench), tt 42.4 / 37.6 / 37.7 dB (68 s),
+ff_m40_hi 42.3 / 38.9 / 39.7 dB (68 s); the known-open row was removed.
+Second fix, same commit (zero_fit): the tail of a zero was Re(H_A/H_B) extrapolated at one frequency sample,
+which mixes the tank's susceptance into t0 when that sample is off the zero; under the short Monte Carlo's
+seed 5008 (tt) it put the (14, 5) zero at t0 24.2 instead of 22.1 (narrow sweeps at tails 14/22), so the trim
+simulated tails 25-29 and 2483.5 MHz trimmed to 34.8 dB (test_trim_monte_carlo_short failed at HEAD with DAC
+0028860, with or without the re-selection). t0 now comes from Re(H_A/(H_A - H_B)), in which the susceptance
+term is purely imaginary: 21.97 / 22.10 / 22.25 for fine codes 13/14/15 from tails 14/22, 18/26 or 20/28 alike;
+that draw now trims to 62.5 / 44.6 / 44.8 dB. The frame cache key carries the fit version (trim.FIT). The three
+LNA short corners give the same trims and figures after this change (194 / 121 / 162 s wall with the frames
+rebuilt, ss_85_lo / tt / ff_m40_hi, machine shared). Before (DAC 0028860): the zero is
+reachable, 33.4 dB at 2400 MHz. With the stand-in
 the zero's tail code t0 at ss_85_lo runs from ~14 (2318 MHz) to ~60 (2106 MHz); with the real DAC the same
 zeros need codes 35 to >160 (frame: coarse code 4, t0 60 at 2204 MHz, 71 at 2172 MHz), because the DAC's
 current per code falls at the slow, hot corner while the tank needs more negative-Gm there. The images of
