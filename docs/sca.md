@@ -177,7 +177,10 @@ simulated tails 25-29 and 2483.5 MHz trimmed to 34.8 dB (test_trim_monte_carlo_s
 term is purely imaginary: 21.97 / 22.10 / 22.25 for fine codes 13/14/15 from tails 14/22, 18/26 or 20/28 alike;
 that draw now trims to 62.5 / 44.6 / 44.8 dB. The frame cache key carries the fit version (trim.FIT). The three
 LNA short corners give the same trims and figures after this change (194 / 121 / 162 s wall with the frames
-rebuilt, ss_85_lo / tt / ff_m40_hi, machine shared). Before (DAC 0028860): the zero is
+rebuilt, ss_85_lo / tt / ff_m40_hi, machine shared).
+The tuning rows with the new fit (`twnotch bench sca --short`, 11:12 UTC): notch_step_mhz 1.09 / 1.03 / 0.92 MHz,
+notch_tuning_range_mhz 24.8 / 110.8 / 37.0 MHz at ss_85_lo / tt / ff_m40_hi (before: 1.12 / 1.03 / 0.93, 25.0 / 110.5 /
+33.5); 25 / 27 / 59 s wall. Before (DAC 0028860): the zero is
 reachable, 33.4 dB at 2400 MHz. With the stand-in
 the zero's tail code t0 at ss_85_lo runs from ~14 (2318 MHz) to ~60 (2106 MHz); with the real DAC the same
 zeros need codes 35 to >160 (frame: coarse code 4, t0 60 at 2204 MHz, 71 at 2172 MHz), because the DAC's
