@@ -16,7 +16,9 @@ Rprobe padout 0 100k
 setplot const
 let nl = length(tl)
 save @n.xdut.xmt.nsg13_lv_nmos[ids] i(vtail) v(vtn) v(vtail) v(tcv)
-dc vtc 0.5 63.5 1
+* swept from the top code down: upward, the operating point was lost at code 40 at ss_27_lo (gmin and
+* source stepping failed, transient op "timestep too small"); downward it converges there
+dc vtc 63.5 0.5 -1
 let itail = @n.xdut.xmt.nsg13_lv_nmos[ids]
 let idac = i(vtail)
 let code = v(tcv) - 0.5

@@ -171,7 +171,8 @@ def lna_loop(corner, short=True, nets=None):
     r = runner.run_deck(TB / "lna_loop.spice", corner, includes=incs, short=short, params=p, pads=True,
                         timeout=900, extra_text=lna._compose(tl=LNA_CODES))
     d = r.raw("tail.raw")
-    it, idac = np.abs(np.real(d["i(itail)"])), np.abs(np.real(d["i(idac)"]))
+    order = np.argsort(np.real(d["code"]))                     # the deck sweeps the codes downward
+    it, idac = np.abs(np.real(d["i(itail)"]))[order], np.abs(np.real(d["i(idac)"]))[order]
     if len(it) != lna.TAIL_CODES or not np.all(np.isfinite(it)):
         raise runner.SimulationError(f"{r.name}: the code sweep gave {len(it)} tail currents, not {lna.TAIL_CODES}")
     err = it / (RATIO * idac) - 1
