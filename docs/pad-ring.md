@@ -269,7 +269,10 @@ generator, the seal ring and the filler were all used as the kit provides them.
   together; the build and the LVS fail if they disagree.
 * **iref pad.** The iref pad sits on the DAC output node (the loop's reference); the measurement
   plan still describes it as the external reference input.
-* **Full DRC of the rewired tile**: see the sign-off note below if it was run.
+* **Fill and the density DRC of the rewired tile** were not re-run. On the rewired build (blocks from
+  the working tree, 2026-12-16, `twnotch tile --steps build,drc,lvs`, 2 DRC threads on a shared
+  machine): build 26 nets routed, 11 pad links, pin-out agrees with the measurement plan; kit full
+  deck without density on `tile_merged.gds` **0 violations** (1081 s); tile_core LVS **match** (20 s).
 * **Pad capacitance in the RF benches.** The benches model the IOPadAnalog cells plus pad metal
   (docs/lna.md). The tile adds two things that are not extracted yet:
   * the route from the LNA pins to the pads: a 10 um TopMetal2 line about 100 um long, via
