@@ -68,8 +68,10 @@ GDS and compares them with this table.
 * **Supplies.** VDD 1.2 V (core) through a current meter, for the LNA current row. IOVDD 3.3 V.
   Decoupling is 100 nF + 10 uF at each supply pad, and 1 nF at the LNA-side vdd pad.
 * **Bias pins.**
-  * iref: a precision current sink or source, or a resistor to the right rail. It sets the
-    replica loop's reference; `docs/ota.md` and `docs/idac.md` give the value.
+  * iref: an observation pin, not a bias input. It sits on the on-chip tail DAC's output (the replica
+    loop's `iref` node, which the DAC sinks; the DAC has its own rppd reference, `docs/idac.md`). Leave it
+    open in normal operation; a high-impedance DMM (or mux channel 4 through buf_out) reads its voltage.
+    Forcing a current into it overrides the DAC and is only a debug option.
   * ibias: 10 uA drawn from the pin by a current source to ground, the op-amp's bench bias
     (`docs/opamp.md`).
 * **buf_out.** Goes into a scope or DMM input, 10 pF || 1 Mohm. That is the load the op-amp
@@ -118,7 +120,7 @@ quoted as tt [ss_85_lo .. ff_m40_hi].
 | LNA current | VDD current meter, LNA enabled, tail at its trimmed code | `lna_current_ma` (<= 4) | 3.16 [2.60 .. 3.79] mA |
 | negative-Gm start-up | Generator off, spectrum analyser on rf_out. Step through every SCA code at the trimmed tail code and at one code above it: there must be no tone | `osc_decay_ratio` (< 1) | decays at every code simulated |
 | notch tuning | Swept generator; find the rejection minimum for each SCA code | `notch_tuning_range_mhz`, `notch_step_mhz` | `docs/sca.md` |
-| tail current and DAC | Mux to the tail node (ch 3) and the iref pin (ch 4); buf_out on a DMM; step every DAC code | idac rows, ota `tail_error_pct` (<= 2 %) | DAC full scale 155.2 [128.2 .. 189.7] uA, zero scale 28.9 [23.7 .. 35.5] uA (`docs/idac.md`); tail error 0.23 [0.37 .. 0.12] % |
+| tail current and DAC | Mux to the tail node (ch 3) and the iref pin (ch 4); buf_out on a DMM; step every DAC code | idac rows, ota `tail_error_pct` (<= 2 %) | DAC full scale 67.6 [56.6 .. 81.5] uA, zero scale 29.3 [24.5 .. 35.4] uA, tail = 10 x DAC (`docs/idac.md`, tt [ss_85_lo .. ff_m40_hi], short form); tail error in the LNA 0.074 [0.068 .. 0.019] % (`docs/ota.md`) |
 | op-amp buffer | Mux to a DC node, buf_out on the scope. Offset: channel 0 tied to ground. Swing: the bias pad swept. Step response: the mux switched between two DC nodes | opamp rows: `opamp_swing_v` (>= 0.5), `slew_v_per_us` (>= 2), `settling_ns` (<= 1000), `opamp_offset_sigma_mv` (<= 3, over parts) | swing 0.85 V (worst 0.745, ss_85_lo); slew 5.7 V/us (worst 3.1); settling 146 ns (worst 723 ns); offset sigma 0.68 mV |
 | mux | Ron from buf_out versus a known source impedance (iref pin driven); break-before-make on the scope while switching | `mux_ron_ohm` (<= 3000), `mux_bbm_gap_ns` (>= 1) | Ron 329 ohm tt (worst 2438, ss_m40_lo); bbm 7.8 ns (worst 5.3) |
 | supply current | VDD and IOVDD meters in the reset state and after trim | `opamp_current_ua` (<= 350), `ota_current_ua` (<= 150) | 248 / 79.5 uA tt |
