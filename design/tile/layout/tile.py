@@ -488,6 +488,16 @@ class Tile:
             self.shape("M5", b_, net)
             m5w.insert(b_.to_itype(dbu))
 
+        def jog(xc, xj, y, yg, st, row, net):
+            """Metal5 strip st from the pin column xc to xj at y, a Metal4 jog at xj from y to the grid row
+            yg, and the Metal5 row from there on."""
+            self.via4(xc, y, pad=0.2, net=net, pad4=0)
+            add(st, net)
+            self.via4(xj, y, pad=0.2, net=net)
+            self.box("M4", dbox(xj - WW / 2, min(y, yg) - WW / 2, xj + WW / 2, max(y, yg) + WW / 2), net=net)
+            self.via4(xj, yg, net=net)
+            add(row, net)
+
         for pin, lst in order:
             net = nets.get(pin)
             if net is None:
@@ -530,13 +540,7 @@ class Tile:
                             row = dbox(xj - WW / 2, yg - WW / 2, x_end, yg + WW / 2)
                             if abs(yg - y) < 0.8 or not clear(row):
                                 continue
-                            self.via4(xc, y, pad=0.2, net=net, pad4=0)
-                            add(st, net)
-                            self.via4(xj, y, pad=0.2, net=net)
-                            self.box("M4", dbox(xj - WW / 2, min(y, yg) - WW / 2, xj + WW / 2, max(y, yg) + WW / 2),
-                                     net=net)
-                            self.via4(xj, yg, net=net)
-                            add(row, net)
+                            jog(xc, xj, y, yg, st, row, net)
                             used.add(j)
                             rows.append(j)
                             ptie += 1
@@ -581,13 +585,7 @@ class Tile:
                         row = dbox(xj - WW / 2, yg - WW / 2, x_t, yg + WW / 2)
                         if not clear(row):
                             continue
-                        self.via4(xc, y, pad=0.2, net=net, pad4=0)
-                        add(st, net)
-                        self.via4(xj, y, pad=0.2, net=net)
-                        self.box("M4", dbox(xj - WW / 2, min(y, yg) - WW / 2, xj + WW / 2, max(y, yg) + WW / 2),
-                                 net=net)
-                        self.via4(xj, yg, net=net)
-                        add(row, net)
+                        jog(xc, xj, y, yg, st, row, net)
                         used.add(j)
                         njog += 1
                         done = True
