@@ -269,8 +269,10 @@ Monte Carlo; prediction and figure arithmetic on synthetic input). Layout view: 
 
 Real tail DAC + replica loop (HEAD 2026-12-16 with this array), figures = min over the three channels:
 * Short form (4 runs, CI, tests/test_trim.py): 40.3 / 41.0 / 36.4 / 42.7 dB: **4 of 4 >= 35 dB**.
-* Full form (40 runs, `twnotch trim-mc --full`): **40 of 40 >= 35 dB**, minimum 36.4 dB (seed 5007, 2441.75 MHz),
-  median 40.0 dB; 25.6 min wall on 3 processes (machine at load ~25-30).
+* Full form (40 runs, `twnotch trim-mc --full`), re-run 2026-12-16 11:22-11:50 UTC on the reworked DAC (0028860) and
+  the corrected search (b52ee93): **40 of 40 >= 35 dB**, minimum 36.0 dB (seed 5033,
+  2483.5 MHz), median 38.5 dB; ~28 min wall (machine at load ~30). The first run (first real DAC,
+  f53dab7): 40 of 40, minimum 36.4 dB, median 40.0 dB.
 
 ![trim MC full](img/trim_mc_full.png)
 
