@@ -39,3 +39,35 @@ with a start-up transient past its 900 s timeout: each ngspice ran OpenMP thread
 per process) on top of the process pools. Now every child gets OMP_NUM_THREADS=1 and bench timeouts scale
 with 8 / usable cores. The 2-core measurement is still owed; from the 8-core run's ~60-70 CPU-minutes of
 benches plus pytest, expect ~45-60 min on 2 cores, so the LNA short-form zero map needs to get cheaper.
+
+## 2026-12-16, third session: the 2-core measurement (issue 11)
+
+All runs from fresh clones, `CI=true bash .ci/run`; cores 0-1 reserved with `taskset -c 0,1`, while five other
+engineers' simulations loaded cores 2-7 (load average 25-35), so every figure is pessimistic for a quiet 2-core CI.
+
+| run | HEAD | benches (schematic, short) | layout build + re-sim | pytest | total |
+|---|---|---|---|---|---|
+| 2 cores, start of session | 80d5a04 | 3116 s | 976 s | 1401 s (1 failed: trim CLI test) | 92 min |
+| 2 cores, pytest alone | 0f7eff4-era | - | - | 2333 s (207 passed; no reuse of the bench stage) | - |
+| 2 cores, after the cuts below | 983c86e | 2529 s | 1078 s | see below | > 60 min |
+| 6 cores (`taskset -c 2-7`) | 36d2ecd | 1063 s | 448 s | 497 s (210 passed) | 35 min |
+
+Found and fixed on the way:
+* xschem's first runs on a fresh HOME race to create `~/.xschem`; one exits 1 silently (2 of 80 trials with 4 at
+  once): the first 2-core run failed its first bench. Netlisting now takes a lock (src/twnotch/netlist.py).
+* pytest ran every block's tt short form a second time. The bench stage's records now carry the run's id
+  (`TWNOTCH_RUN`); test_lna, test_opamp, test_mux check the figures just measured, and the OTA and DAC benches keep
+  their detail (arrays) beside the record for test_ota / test_idac. Outside `make test` the tests measure themselves.
+  (pytest alone measured: test_idac setup 1189 s, test_lna 664 s, test_ota 146 s, test_opamp 144 s at 2 cores.)
+* LNA short-form two-tone at two powers (-45, -35 dBm) instead of three (each ~230 CPU-s at tt). A 2048-point record
+  was tried and rejected: IM3 moved by 2-2.5 dB against the 4096-point record (IIP3 +1 dB optimistic).
+* The tile test and test_sr_impl share one ORFS run (rtl/impl/run.py ensure_orfs, file lock).
+* The trim search (issue 5) no longer maps every code pair: its share of the LNA short form is now ~10 s per corner.
+
+Where the 2-core time goes now (983c86e, seconds of wall time with two workers): LNA short forms 928 / 928 / 750 s
+(tt, ss_85_lo, ff_m40_hi; each dominated by the two-tone and start-up transients, three ngspice processes each), the
+layout-view re-simulation of ota/opamp/mux at three corners 1078 s (mux 220-290 s per corner: the extracted mux's
+break-before-make transient), idac 52-192 s, ota ~230-270 s per corner. The 60-minute target on 2 cores is not met
+yet: the bench and layout stages alone took 60 min on the loaded machine. Next steps, not done: schedule the longest
+benches first (the LNA's three corners and the layout view in one pool instead of two stages), and measure on a quiet
+machine before cutting bench content further.
