@@ -20,14 +20,14 @@ class ResultError(ValueError):
     pass
 
 
-def write_atomic(path: Path, text: str):
+def write_atomic(path: Path, text: str | bytes):
     """Write to a temporary file beside `path`, then rename: a crash never leaves half a file
     and never destroys the last good one."""
     path = Path(path)
     path.parent.mkdir(parents=True, exist_ok=True)
     fd, tmp = tempfile.mkstemp(dir=path.parent, prefix=f".{path.name}.", suffix=".tmp")
     try:
-        with os.fdopen(fd, "w") as f:
+        with os.fdopen(fd, "wb" if isinstance(text, bytes) else "w") as f:
             f.write(text)
             f.flush()
             os.fsync(f.fileno())
@@ -82,17 +82,8 @@ def _detail_path(block: str, view: str, corner: str) -> Path:
 
 def save_detail(rec: dict, full: dict):
     """A bench's detail (its measure(detail=True) dict) beside the record, stamped with the record's run id."""
-    p = _detail_path(rec["block"], rec["view"], rec["corner"])
-    p.parent.mkdir(parents=True, exist_ok=True)
-    fd, tmp = tempfile.mkstemp(dir=p.parent, prefix=f".{p.name}.", suffix=".tmp")
-    try:
-        with os.fdopen(fd, "wb") as f:
-            pickle.dump({"run": rec.get("run"), "short": rec["short"], "detail": full}, f)
-        os.replace(tmp, p)
-    except BaseException:
-        if os.path.exists(tmp):
-            os.unlink(tmp)
-        raise
+    write_atomic(_detail_path(rec["block"], rec["view"], rec["corner"]),
+                 pickle.dumps({"run": rec.get("run"), "short": rec["short"], "detail": full}))
 
 
 def this_run_detail(block: str, corner: str, view: str = "schematic", short: bool = True) -> dict | None:
