@@ -49,7 +49,7 @@ engineers' simulations loaded cores 2-7 (load average 25-35), so every figure is
 |---|---|---|---|---|---|
 | 2 cores, start of session | 80d5a04 | 3116 s | 976 s | 1401 s (1 failed: trim CLI test) | 92 min |
 | 2 cores, pytest alone | 0f7eff4-era | - | - | 2333 s (207 passed; no reuse of the bench stage) | - |
-| 2 cores, after the cuts below | 983c86e | 2529 s | 1078 s | see below | > 60 min |
+| 2 cores, after the cuts below | 983c86e | 2529 s | 1078 s | 1316 s (208 passed, 1 failed: MC seed 5008, fixed in b52ee93) | 83 min |
 | 6 cores (`taskset -c 2-7`) | 36d2ecd | 1063 s | 448 s | 497 s (210 passed) | 35 min |
 
 Found and fixed on the way:
@@ -68,6 +68,6 @@ Where the 2-core time goes now (983c86e, seconds of wall time with two workers):
 (tt, ss_85_lo, ff_m40_hi; each dominated by the two-tone and start-up transients, three ngspice processes each), the
 layout-view re-simulation of ota/opamp/mux at three corners 1078 s (mux 220-290 s per corner: the extracted mux's
 break-before-make transient), idac 52-192 s, ota ~230-270 s per corner. The 60-minute target on 2 cores is not met
-yet: the bench and layout stages alone took 60 min on the loaded machine. Next steps, not done: schedule the longest
+yet: 83 min on the loaded machine (bench and layout stages 60 min, pytest 22 min). Next steps, not done: schedule the longest
 benches first (the LNA's three corners and the layout view in one pool instead of two stages), and measure on a quiet
 machine before cutting bench content further.
