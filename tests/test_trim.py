@@ -97,3 +97,73 @@ def test_trim_monte_carlo_short():
     for r in rec["per_run"]:
         assert all(math.isfinite(x) for x in r["ir_db"])
         assert IR.passes(r["min_db"]), f"seed {r['seed']}: trimmed rejection {r['min_db']:.1f} dB, trims {r['trims']}"
+
+
+def _corner_rec(**kw):
+    """A synthetic trim-corners record (the shape trim.corner_record returns)."""
+    trims = {0: (4, 5, 48), 1: (13, 3, 40), 2: (24, 1, 32)}
+    zm = {(i, 0): (2180e6 + 1e6 * i, 48.8 - 0.2 * i) for i in range(84)}
+    rec = {"corner": "tt_85_lo", "short": True,
+           "channels": [{"f_rf_mhz": fc / 1e6, "sca_fine": t[0], "sca_coarse": t[1], "tail_code": t[2],
+                         "image_rejection_db": 41.0, "gain_db": 18.0} for fc, t in zip(lna.BAND, trims.values())],
+           "image_rejection_db": 41.0, "osc_states": 31, "osc_decay_ratio_max": 0.26, "osc_worst_state": [4, 5, 49],
+           "osc_margin_db": 11.7, "notch_tuning_range_mhz": 26.6, "notch_step_mhz": 1.1,
+           **trim.dac_headroom(trims, zm, lna.TAIL_CODES)}
+    rec.update(kw)
+    return rec
+
+
+def test_dac_headroom_arithmetic():
+    trims = {0: (4, 5, 48), 1: (13, 3, 40), 2: (24, 1, 32)}
+    zm = {(0, 0): (2181e6, 48.8), (1, 0): (2262e6, 31.9), (2, 0): (2300e6, 70.0), (3, 0): (2170e6, -3.0)}
+    h = trim.dac_headroom(trims, zm, 64)
+    assert (h["tail_min"], h["tail_max"], h["head_lo"], h["head_hi"]) == (32, 48, 32, 15)
+    # only zeros inside the image band count: 2300 and 2170 MHz are outside it
+    assert h["t0_band_min"] == pytest.approx(31.9) and h["t0_band_max"] == pytest.approx(48.8)
+    assert h["zero_head_hi"] == pytest.approx(63 - 48.8)
+    # a band zero beyond the DAC's top code gives negative headroom (the DAC does not reach it)
+    zm[(4, 0)] = (2185e6, 66.0)
+    assert trim.dac_headroom(trims, zm, 64)["zero_head_hi"] < 0
+
+
+def test_corner_status_planted_failures():
+    """Each planted defect of a corner record makes it fail, for its own reason; the good record passes."""
+    assert trim.corner_status(_corner_rec()) == []
+    bad = _corner_rec()
+    bad["channels"][0]["image_rejection_db"] = 33.4
+    assert any("rejection" in b for b in trim.corner_status(bad))
+    assert any("decay" in b for b in trim.corner_status(_corner_rec(osc_decay_ratio_max=1.02)))
+    assert any("margin" in b for b in trim.corner_status(_corner_rec(notch_tuning_range_mhz=-13.1)))
+    nostep = _corner_rec()
+    del nostep["notch_step_mhz"]
+    assert any("step" in b for b in trim.corner_status(nostep))
+    assert any("step" in b for b in trim.corner_status(_corner_rec(notch_step_mhz=float("nan"))))
+    assert any("top code" in b for b in trim.corner_status(_corner_rec(head_hi=0)))
+
+
+def test_corners_table_shows_missing_and_failed_corners(tmp_path, monkeypatch):
+    """The every-corner table: a corner without a record or whose last run failed is a FAIL row; the section
+    is replaced in place, and trim_table keeps it when it rewrites the per-channel table."""
+    monkeypatch.setattr(trim, "CORNER_DIR", tmp_path / "rec")
+    good = _corner_rec()
+    good["failures"] = trim.corner_status(good)
+    trim.save_corner(good)
+    trim.save_corner_error("ss_m40_lo", "SimulationError: op point | timed out")
+    recs = trim.load_corners(["tt_85_lo", "ss_m40_lo", "ff_85_lo"])
+    assert "error" in recs["ss_m40_lo"] and "ff_85_lo" not in recs
+    md = trim.corners_md(recs, ["tt_85_lo", "ss_m40_lo", "ff_85_lo"])
+    rows = {l.split("|")[1].strip(): l for l in md.splitlines() if l.startswith("| ") and "---" not in l}
+    assert rows["tt_85_lo"].rstrip().endswith("pass |")
+    assert "FAIL" in rows["ss_m40_lo"] and "FAIL" in rows["ff_85_lo"]
+    assert "1 of 3 corners pass" in md
+    doc = tmp_path / "t.md"
+    doc.write_text("# head\n\ntext\n")
+    trim.write_corners_section(doc, md)
+    trim.write_corners_section(doc, md.replace("1 of 3", "ONE of 3"))
+    txt = doc.read_text()
+    assert txt.startswith("# head") and txt.count(trim.CORNERS_BEGIN) == 1 and "ONE of 3" in txt
+    # a later good run of the failed corner replaces its error
+    ok = _corner_rec(corner="ss_m40_lo")
+    ok["failures"] = []
+    trim.save_corner(ok)
+    assert "error" not in trim.load_corners(["ss_m40_lo"])["ss_m40_lo"]

@@ -107,6 +107,34 @@ def cmd_trim_table(args) -> int:
     return 0
 
 
+def cmd_trim_corners(args) -> int:
+    """Trim every corner of a set (or a comma list), store each record (build/results/trim_corners/), then
+    write the table of all stored records into docs/trim-table.md; non-zero exit if any corner fails."""
+    from . import corners, trim
+    names = list(corners.SETS[args.corners]) if args.corners in corners.SETS else args.corners.split(",")
+    for n in names:
+        corners.get(n)
+    if not args.render_only:
+        for n in names:
+            try:
+                rec = trim.corner_record(corners.get(n), short=not args.full)
+            except Exception as e:          # a failed corner is a FAIL row, the last good record is kept
+                trim.save_corner_error(n, f"{type(e).__name__}: {e}")
+                print(f"{n}: FAIL: {type(e).__name__}: {e}", flush=True)
+                continue
+            trim.save_corner(rec)
+            print(f"{n}: {'pass' if not rec['failures'] else 'FAIL ' + '; '.join(rec['failures'])} "
+                  f"(IR {rec['image_rejection_db']:.1f} dB, margin {rec['notch_tuning_range_mhz']:.1f} MHz, "
+                  f"tails {rec['tail_min']}-{rec['tail_max']}, {rec['seconds']} s)", flush=True)
+    shown = list(corners.SETS["full"]) if args.corners in corners.SETS else names
+    recs = trim.load_corners(shown)
+    trim.write_corners_section(args.out, trim.corners_md(recs, shown))
+    if args.json:
+        _print(recs, True)
+    ran = trim.load_corners(names)
+    return 0 if all(n in ran and "error" not in ran[n] and not ran[n]["failures"] for n in names) else 1
+
+
 def cmd_trim_mc(args) -> int:
     from . import trim
     png = None if args.no_png else str(env.REPO / "docs" / "img" / f"trim_mc_{'full' if args.full else 'short'}.png")
@@ -162,6 +190,12 @@ def build_parser() -> argparse.ArgumentParser:
     sp = add("trim-table", cmd_trim_table, "trim of every 1 MHz channel 2400-2483 MHz -> docs/trim-table.md")
     sp.add_argument("--corner", default="tt")
     sp.add_argument("--full", action="store_true")
+    sp.add_argument("--out", default=str(env.REPO / "docs" / "trim-table.md"))
+    sp = add("trim-corners", cmd_trim_corners, "trim of the three band channels, start-up margin, tuning margin "
+             "and DAC headroom at every corner of a set -> table in docs/trim-table.md")
+    sp.add_argument("--corners", default="full", help="corner set (short|full) or comma-separated corner names")
+    sp.add_argument("--full", action="store_true", help="full-form benches (200 ns start-up transient)")
+    sp.add_argument("--render-only", action="store_true", help="only rewrite the table from the stored records")
     sp.add_argument("--out", default=str(env.REPO / "docs" / "trim-table.md"))
     sp = add("trim-mc", cmd_trim_mc, "trimmed image rejection Monte Carlo (mismatch, fixed seed, every run "
              "re-trimmed); short 4 runs, --full 40; histogram docs/img/trim_mc_<form>.png")

@@ -444,6 +444,9 @@ def trim_table(corner, short=True, out=None, limit=35.0) -> dict:
         lines += [f"| {r[0] / 1e6:.0f} | {r[1][0]} | {r[1][1]} | {r[1][2]} | {r[2]:.1f}{'' if r[2] >= limit else ' *'} | {r[3]:.1f} |"
                   for r in rows]
         lines += ["", "(* below the limit)", ""]
+        old = Path(out).read_text() if Path(out).is_file() else ""
+        if CORNERS_BEGIN in old and CORNERS_END in old:      # keep the every-corner section (trim-corners)
+            lines += [old[old.index(CORNERS_BEGIN):old.index(CORNERS_END) + len(CORNERS_END)], ""]
         results.write_atomic(Path(out), "\n".join(lines))
     return rec
 
@@ -491,3 +494,164 @@ def monte_carlo(corner_name="tt", short=True, runs=None, seed=MC_SEED, png=None)
         fig.savefig(png)
         plt.close(fig)
     return rec
+
+
+# ---- every corner of a set: tuning, trimmed rejection at the band channels, start-up margin, DAC headroom ----
+CORNER_DIR = results.RESULTS / "trim_corners"
+IR_LIMIT, OSC_LIMIT = 35.0, 1.0         # spec/lna.toml image_rejection_db, osc_decay_ratio
+MARGIN_LIMIT, STEP_LIMIT = 20.0, 1.4    # spec/sca.toml notch_tuning_range_mhz, notch_step_mhz
+
+
+def dac_headroom(trims: dict, zm: dict, tail_codes: int) -> dict:
+    """DAC code headroom of a corner.  From the chosen trims: codes left below the lowest chosen tail code and
+    above the highest (the start-up check runs the chosen code + 1, so the top needs >= 1).  From the measured
+    zeros inside the image band (all of them, reachable or not): the tail codes t0 they need, and the headroom
+    those leave at either end of the DAC (negative: the DAC does not reach part of the band)."""
+    t = [s[2] for s in trims.values()]
+    z = [t0 for f0, t0 in zm.values() if IMAGE_BAND[0] <= f0 <= IMAGE_BAND[1] and math.isfinite(t0)]
+    out = {"tail_min": int(min(t)), "tail_max": int(max(t)),
+           "head_lo": int(min(t)), "head_hi": int(tail_codes - 1 - max(t))}
+    if z:
+        out.update(t0_band_min=float(min(z)), t0_band_max=float(max(z)),
+                   zero_head_lo=float(min(z)), zero_head_hi=float(tail_codes - 1 - max(z)))
+    return out
+
+
+def corner_status(rec: dict) -> list[str]:
+    """The reasons a corner record fails (empty: it passes): trimmed rejection at every band channel,
+    start-up decay, tuning margin, notch step (missing = failed), a trim at the DAC's top code."""
+    bad = []
+    for ch in rec["channels"]:
+        if not ch["image_rejection_db"] >= IR_LIMIT:
+            bad.append(f"rejection {ch['image_rejection_db']:.1f} dB at {ch['f_rf_mhz']:.2f} MHz")
+    if not rec["osc_decay_ratio_max"] < OSC_LIMIT:
+        bad.append(f"start-up decay ratio {rec['osc_decay_ratio_max']:.3g}")
+    if not rec["notch_tuning_range_mhz"] >= MARGIN_LIMIT:
+        bad.append(f"tuning margin {rec['notch_tuning_range_mhz']:.1f} MHz")
+    if not rec.get("notch_step_mhz", float("nan")) <= STEP_LIMIT:
+        bad.append(f"notch step {rec.get('notch_step_mhz', 'not measured')}")
+    if rec["head_hi"] < 1:
+        bad.append("a trim at the DAC's top code (no code above it for the start-up check)")
+    return bad
+
+
+def corner_record(corner, short=True) -> dict:
+    """One corner: tuning figures (frame + every pair in the image band), the trim of the three band channels
+    (search()), the start-up check at the LNA bench's states (lna.osc_states: every coarse code at the highest
+    chosen tail + 1, each trim with the tail one up and either segment one off), the DAC headroom."""
+    import time
+    from .benches import lna
+    t_start = time.time()
+    incs = lna.includes()
+    tf, zm = tuning(corner, short, incs, tag="_corners")
+    pred = predict(frame(corner, incs, short, tag="_corners"), fine_weights(corner, short, incs))
+    trims, table = search(corner, incs, short, lna.BAND, pred, tag="_cornersc")
+    ir = rejection(table, trims)
+    st = lna.osc_states(trims)
+    half = (len(st) + 1) // 2
+    res = parallel([(lna.job_osc, (corner, incs, short, st[:half], "_corners_a"), {}),
+                    (lna.job_osc, (corner, incs, short, st[half:], "_corners_b"), {})], max_workers=2)
+    osc = res[0] + res[1]
+    worst = max(osc, key=lambda o: o["ratio"])
+    rec = {"corner": corner.name, "short": bool(short),
+           "channels": [{"f_rf_mhz": fc / 1e6, "sca_fine": trims[i][0], "sca_coarse": trims[i][1],
+                         "tail_code": trims[i][2], "image_rejection_db": ir[i],
+                         "gain_db": table[(trims[i][2], trims[i][0], trims[i][1], i)][0]}
+                        for i, fc in enumerate(lna.BAND)],
+           "image_rejection_db": min(ir.values()),
+           "osc_states": len(osc), "osc_decay_ratio_max": worst["ratio"],
+           "osc_worst_state": [worst["sca"], worst["scad"], worst["tail"]],
+           "osc_margin_db": -20 * math.log10(max(worst["ratio"], 1e-12)),
+           **tf, **dac_headroom(trims, zm, lna.TAIL_CODES)}
+    vals = [rec["image_rejection_db"], rec["osc_decay_ratio_max"], rec["notch_tuning_range_mhz"]]
+    if not all(math.isfinite(v) for v in vals):
+        raise SimulationError(f"trim corners at {corner.name}: a figure is not finite ({vals}); nothing written")
+    rec["failures"] = corner_status(rec)
+    rec["seconds"] = round(time.time() - t_start, 1)
+    return rec
+
+
+def save_corner(rec: dict) -> Path:
+    p = CORNER_DIR / f"{rec['corner']}.json"
+    results.write_atomic(p, json.dumps(rec, indent=1, default=float) + "\n")
+    (CORNER_DIR / f"{rec['corner']}.error").unlink(missing_ok=True)
+    return p
+
+
+def save_corner_error(name: str, err: str) -> Path:
+    """A failed corner run: its error is stored beside (never over) the last good record; the table shows
+    the corner as FAIL with this error while it is newer than the record."""
+    p = CORNER_DIR / f"{name}.error"
+    results.write_atomic(p, err)
+    return p
+
+
+def load_corners(names) -> dict:
+    """{corner: record}; a corner whose latest run failed gets {"error": ...} instead."""
+    out = {}
+    for n in names:
+        p, e = CORNER_DIR / f"{n}.json", CORNER_DIR / f"{n}.error"
+        if e.is_file() and (not p.is_file() or e.stat().st_mtime >= p.stat().st_mtime):
+            out[n] = {"error": e.read_text().strip()}
+        elif p.is_file():
+            out[n] = json.loads(p.read_text())
+    return out
+
+
+CORNERS_BEGIN, CORNERS_END = "<!-- trim-corners: begin -->", "<!-- trim-corners: end -->"
+
+
+def corners_md(recs: dict, names) -> str:
+    """Markdown table of the stored corner records (`twnotch trim-corners`); a corner without a record is a
+    FAIL row (not run / failed), never left out."""
+    lines = [CORNERS_BEGIN, "",
+             "## Trims at every corner (`twnotch trim-corners`)", "",
+             "Per corner: the trim of the three band channels (fine / coarse SCA code / tail DAC code), the trimmed "
+             "image rejection, the start-up margin (worst decay ratio of the kick response over the LNA bench's "
+             "start-up states: chosen codes with the tail one code up and either segment one off, and every coarse "
+             "code at the highest chosen tail + 1; margin = -20 log10(ratio)), the tuning margin and largest in-band "
+             "step (spec/sca.toml) and the DAC code headroom: codes left below / above the chosen tails, and the tail "
+             "codes t0 that the measured zeros of the whole image band need (headroom to codes 0 and 63). "
+             f"Limits: rejection >= {IR_LIMIT:g} dB, decay ratio < 1, margin >= {MARGIN_LIMIT:g} MHz, step <= "
+             f"{STEP_LIMIT:g} MHz, a code above every chosen tail.", "",
+             "| corner | trims 2400 / 2441.75 / 2483.5 MHz (fine/coarse/tail) | rejection dB | start-up ratio (margin dB) "
+             "| tuning margin MHz | step MHz | chosen tails, headroom lo/hi | band zeros t0, headroom lo/hi | status |",
+             "|---|---|---|---|---|---|---|---|---|"]
+    npass = 0
+    for n in names:
+        r = recs.get(n)
+        if r is None:
+            lines.append(f"| {n} | not run | | | | | | | **FAIL** |")
+            continue
+        if "error" in r:
+            msg = " ".join(r["error"].split())[:200].replace("|", "/")
+            lines.append(f"| {n} | run failed | | | | | | | **FAIL**: {msg} |")
+            continue
+        tr = " / ".join(f"{c['sca_fine']}/{c['sca_coarse']}/{c['tail_code']}" for c in r["channels"])
+        irs = " / ".join(f"{c['image_rejection_db']:.1f}" for c in r["channels"])
+        step = f"{r['notch_step_mhz']:.2f}" if "notch_step_mhz" in r else "not measured"
+        zr = (f"{r['t0_band_min']:.1f}-{r['t0_band_max']:.1f}, {r['zero_head_lo']:.1f} / {r['zero_head_hi']:.1f}"
+              if "t0_band_min" in r else "-")
+        ok = not r["failures"]
+        npass += ok
+        lines.append(f"| {n} | {tr} | {irs} | {r['osc_decay_ratio_max']:.3f} ({r['osc_margin_db']:.1f}) | "
+                     f"{r['notch_tuning_range_mhz']:.1f} | {step} | {r['tail_min']}-{r['tail_max']}, {r['head_lo']} / "
+                     f"{r['head_hi']} | {zr} | {'pass' if ok else '**FAIL**: ' + '; '.join(r['failures'])} |")
+    lines += ["", f"**{npass} of {len(list(names))} corners pass.** Form: "
+              + ", ".join(sorted({('short' if r['short'] else 'full') for r in recs.values() if 'short' in r}) or ["-"])
+              + " (the start-up transient is 15 ns in the short form, 200 ns in the full form; the notch sweeps "
+              "and trim points are the same decks in both).", "", CORNERS_END]
+    return "\n".join(lines)
+
+
+def write_corners_section(path: Path, md: str):
+    """Replace the trim-corners section of `path` (or append it), atomically."""
+    path = Path(path)
+    txt = path.read_text() if path.is_file() else ""
+    if CORNERS_BEGIN in txt and CORNERS_END in txt:
+        a = txt.index(CORNERS_BEGIN)
+        b = txt.index(CORNERS_END) + len(CORNERS_END)
+        txt = txt[:a] + md + txt[b:]
+    else:
+        txt = txt.rstrip("\n") + "\n\n" + md + "\n"
+    results.write_atomic(path, txt)
