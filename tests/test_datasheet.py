@@ -53,7 +53,8 @@ def test_render_has_schematic_and_layout_columns(store):
     row = next(l for l in md.splitlines() if l.startswith(f"| {ROWS[0].name} |"))
     cells = [c.strip() for c in row.strip("|").split("|")]
     assert cells[7] == f"pass {len(SETS['full'])}/{len(SETS['full'])}"      # schematic
-    assert cells[11] == "**FAIL** 1/31"                                       # layout: one corner fails
+    n = len(SETS["full"])
+    assert cells[11] == f"**FAIL** {n - 1}/{n} pass"                          # layout: one corner fails
     assert "sch min" in md and "lay min" in md
 
 

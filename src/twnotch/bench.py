@@ -68,10 +68,3 @@ def _job(block, corner, short, view):
         return run(block, corner, short, view)
     except Exception as e:  # a failed bench is a result: it becomes a failing row in check
         return {"block": block, "view": view, "corner": corner, "error": f"{type(e).__name__}: {e}"}
-
-
-def run_set(blocks, corner_names, short=True, view="schematic", progress=None):
-    """Every (block, corner) pair in a process pool; returns records (or error records)."""
-    from .runner import parallel
-    jobs = [(_job, (b, c, short, view), {}) for b in blocks for c in corner_names]
-    return parallel(jobs)

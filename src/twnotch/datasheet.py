@@ -44,7 +44,8 @@ def _cols(cells):
     hi = f"{max(c['value'] for c in vals):.4g}" if vals else "-"
     worst = min(vals, key=lambda c: c["margin"])["corner"] if vals else "-"
     n_ok = sum(c["passed"] for c in cells)
-    res = f"pass {n_ok}/{len(cells)}" if n_ok == len(cells) else f"**FAIL** {len(cells) - n_ok}/{len(cells)}"
+    # both verdicts count the same thing, the corners that pass: "pass 31/31", "**FAIL** 28/31 pass"
+    res = f"pass {n_ok}/{len(cells)}" if n_ok == len(cells) else f"**FAIL** {n_ok}/{len(cells)} pass"
     return lo, hi, worst, res
 
 

@@ -18,19 +18,33 @@ def _stamp(t0):
     return f"{m:02d}:{s:02d}"
 
 
-def run_benches(blocks, corner_names, short, view="schematic", jobs=None):
-    """All (block, corner) benches in a pool, with progress on the terminal."""
-    pairs = [(b, c) for b in blocks for c in corner_names]
+# Rough wall seconds of one short-form bench per (block, view) on 2 cores, from the measured 2-core runs
+# (docs/test-times.md). Only the order of the pool's queue depends on it: the longest benches start first,
+# so the stage does not end on one long bench while the other core idles. A block missing here goes last.
+SHORT_COST = {("lna", "schematic"): 900, ("lna", "layout"): 900, ("mux", "layout"): 260,
+              ("ota", "schematic"): 250, ("ota", "layout"): 250, ("idac", "schematic"): 150,
+              ("opamp", "layout"): 120, ("mux", "schematic"): 80, ("opamp", "schematic"): 60,
+              ("sca", "schematic"): 30}
+
+
+def run_benches(blocks, corner_names, short, view="schematic", jobs=None, layout=()):
+    """All (block, corner) benches of `view` for `blocks`, and of the layout view for `layout`, in one
+    process pool, longest first, with progress on the terminal."""
+    pairs = [(b, view, c) for b in blocks for c in corner_names] + [(b, "layout", c) for b in layout
+                                                                      for c in corner_names]
+    pairs.sort(key=lambda p: -SHORT_COST.get(p[:2], 0))       # stable: the corner order stays within a block
     t0 = time.time()
     out = []
+    if not pairs:
+        return out
     n = max(1, min(jobs or workers(), len(pairs)))
     with ProcessPoolExecutor(max_workers=n) as ex:
-        futs = {ex.submit(bench._job, b, c, short, view): (b, c) for b, c in pairs}
+        futs = {ex.submit(bench._job, b, c, short, v): (b, v, c) for b, v, c in pairs}
         for i, f in enumerate(as_completed(futs), 1):
-            b, c = futs[f]
+            b, v, c = futs[f]
             rec = f.result()
             state = "FAILED: " + rec["error"][:160] if "error" in rec else f"{rec.get('seconds', 0)} s"
-            print(f"[{_stamp(t0)}] bench {i}/{len(pairs)}: {b} {view} {c} {state}", flush=True)
+            print(f"[{_stamp(t0)}] bench {i}/{len(pairs)}: {b} {v} {c} {state}", flush=True)
             out.append(rec)
     return out
 
@@ -72,10 +86,10 @@ def build_layouts(names, jobs=None) -> dict[str, str | None]:
     return out
 
 
-def layout_view(blocks, corner_names, short, jobs=None) -> tuple[list[str], list[dict]]:
-    """Build and extract the layouts of `blocks`, re-simulate the signed-off ones (LAYOUT_VIEW).
-    A layout that fails to build gives an error record at every corner (failing rows, never missing ones).
-    Returns (blocks whose layout view is checked, records)."""
+def layout_ready(blocks, corner_names, jobs=None) -> tuple[list[str], list[dict]]:
+    """Build and extract the layouts of `blocks`; return the blocks whose layout view is signed off
+    (LAYOUT_VIEW) and built, and error records for those whose build failed (at every corner: failing
+    rows, never missing ones)."""
     built = build_layouts([b for b in blocks if b in layout_blocks()], jobs=jobs)
     pending = [b for b in built if not layout_view_ready(b)]
     if pending:
@@ -84,8 +98,15 @@ def layout_view(blocks, corner_names, short, jobs=None) -> tuple[list[str], list
     ready = [b for b in built if b not in pending]
     recs = [{"block": b, "view": "layout", "corner": c, "error": f"layout build/extraction failed: {built[b]}"}
             for b in ready if built[b] for c in corner_names]
-    recs += run_benches([b for b in ready if not built[b]], corner_names, short, view="layout", jobs=jobs)
     return ready, recs
+
+
+def run_all(blocks, corner_names, short, jobs=None) -> tuple[list[str], list[dict]]:
+    """Layouts built first (seconds), then the schematic and layout-view benches in one pool.
+    Returns (blocks whose layout view is checked, records)."""
+    laid, recs = layout_ready(blocks, corner_names, jobs=jobs)
+    ok = [b for b in laid if not any(r["block"] == b for r in recs)]
+    return laid, recs + run_benches(blocks, corner_names, short, jobs=jobs, layout=ok)
 
 
 def this_run(recs: list[dict]) -> list[dict]:
@@ -145,13 +166,8 @@ def test(args) -> int:
     print(f"spec: {len(rows)} rows; blocks with benches: {', '.join(blocks) or 'none'}", flush=True)
 
     t = time.time()
-    recs = run_benches(blocks, SETS["short"], short=True, jobs=args.jobs)
-    times["benches_short"] = round(time.time() - t, 1)
-
-    t = time.time()
-    laid, lrecs = layout_view(blocks, SETS["short"], short=True, jobs=args.jobs)
-    recs += lrecs
-    times["layout_build_extract_resim"] = round(time.time() - t, 1)
+    laid, recs = run_all(blocks, SETS["short"], short=True, jobs=args.jobs)
+    times["layouts_and_benches_short"] = round(time.time() - t, 1)
 
     t = time.time()
     chk = check.check(rows, recs, blocks, "short", ("schematic",))
@@ -169,6 +185,7 @@ def test(args) -> int:
     n = args.jobs or workers()
     # loadfile: a test file's module fixtures (a block's bench run) are computed once, on one worker
     cmd = [sys.executable, "-m", "pytest", "-q", "-p", "no:cacheprovider", "-n", str(n), "--dist", "loadfile",
+           "--durations=20",     # the slowest tests, for docs/test-times.md
            str(env.REPO / "tests")]
     if args.pytest_args:
         cmd += args.pytest_args.split()
@@ -197,9 +214,7 @@ def datasheet(args) -> int:
             raise bench.BenchError(f"datasheet --blocks: no benches for {', '.join(sorted(unknown))}")
         blocks = [b for b in blocks if b in args.blocks.split(",")]
     print(f"datasheet: full forms of {', '.join(blocks)} at {len(SETS['full'])} corners", flush=True)
-    recs = run_benches(blocks, SETS["full"], short=False, jobs=args.jobs)
-    laid, lrecs = layout_view(blocks, SETS["full"], short=False, jobs=args.jobs)
-    recs += lrecs
+    laid, recs = run_all(blocks, SETS["full"], short=False, jobs=args.jobs)
     every = this_run(recs)
     lay_ok = sorted(set(laid) | {r["block"] for r in every if r["view"] == "layout" and r["block"] not in blocks})
     chk = check.check(rows, every, None, "full", ("schematic",), need_full=True)

@@ -4,6 +4,7 @@ from __future__ import annotations
 
 import os
 import re
+import resource
 import shutil
 import subprocess
 import time
@@ -13,7 +14,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import env
+from . import env, results
 from .corners import Corner
 
 # ngspice prints these when an analysis fails but still exits 0 in batch mode.
@@ -147,6 +148,7 @@ def run_deck(bench: Path | str, corner: Corner, *, name: str | None = None, incl
     old_env = dict(os.environ)
     os.environ.update(env.child_env())
     t0 = time.time()
+    cpu0 = _child_cpu()
     try:
         rc = NGspiceSimulator.run(deck_path, timeout=timeout, cwd=run_dir,
                                   stdout=subprocess.DEVNULL, stderr=subprocess.STDOUT)
@@ -156,6 +158,7 @@ def run_deck(bench: Path | str, corner: Corner, *, name: str | None = None, incl
         os.environ.clear()
         os.environ.update(old_env)
     dt = time.time() - t0
+    _log_time(name, bench, run_dir, dt, _child_cpu() - cpu0)
     logf = run_dir / "deck.log"
     log = logf.read_text(errors="replace") if logf.is_file() else ""
     if rc != 0:
@@ -163,6 +166,26 @@ def run_deck(bench: Path | str, corner: Corner, *, name: str | None = None, incl
         raise SimulationError(f"{name}: ngspice exited {rc} on bench {bench} (log {logf}):\n{tail}")
     _check_log(log, bench, run_dir, name)
     return RunResult(name, run_dir, log, dt)
+
+
+def _child_cpu() -> float:
+    """CPU seconds (user + system) of this process's finished children: around one simulator call
+    (each process runs its simulators one after another) the difference is that simulator's."""
+    ru = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return ru.ru_utime + ru.ru_stime
+
+
+def _log_time(name, bench, run_dir, wall, cpu):
+    """Within `make test` (TWNOTCH_RUN set) one line per simulator run to build/times/<run>.tsv:
+    where the CPU goes (docs/test-times.md). Appends of one short line from several processes."""
+    run = os.environ.get(results.RUN_ENV)
+    if not run:
+        return
+    path = env.BUILD / "times" / f"{run}.tsv"
+    path.parent.mkdir(parents=True, exist_ok=True)
+    with open(path, "a") as f:
+        f.write(f"{name}\t{bench}\t{run_dir.relative_to(env.BUILD) if run_dir.is_relative_to(env.BUILD) else run_dir}"
+                f"\t{wall:.1f}\t{cpu:.1f}\n")
 
 
 def _call(job):
