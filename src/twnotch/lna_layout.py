@@ -1,10 +1,13 @@
 """LNA core layout (issue 8): the pieces of the Magic flow that are special to it.
 
 The block "lna" (twnotch.magic.BLOCKS) builds, in one Magic run of design/lna/layout/lna.tcl:
-  sca      the switchable capacitor array (design/sca/sca.sch, parameters at its symbol defaults)
+  sca      the coarse segment of the switchable capacitor array (design/sca/sca.sch, 4 bits)
+  sca_fine the fine segment (design/sca/sca_fine.sch, 5 bits); both at their symbols' defaults
   idac     the tail current DAC (design/idac/idac.sch)
   lna_core the LNA core (design/lna/lna_core.sch) with the places and TopMetal1 stubs of its spirals
-  lna      the whole: lna_core, two SCAs (on ntank and ntankd) and the DAC (on itail)
+  lna      the whole, connected as the benches connect it (design/lna/tb/lna_board.spice): lna_core,
+           both SCA segments on the dummy tank ntankd (fine bits b0..b4, coarse bits bd0..bd3) and
+           the DAC (bits d0..d5, output iref: the replica loop's reference input, outside this cell)
 Magic can neither draw nor extract the spirals, so:
   * the LVS reference of lna_core turns each spiral subcircuit (X... sp_*) into the kit's `inductor`
     device with the geometry of twnotch.inductor.design.DESIGN_SPIRALS (same form as
@@ -26,11 +29,12 @@ from . import env
 
 DESIGN = env.REPO / "design"
 SCA_SCH = DESIGN / "sca" / "sca.sch"
+SCA_FINE_SCH = DESIGN / "sca" / "sca_fine.sch"
 IDAC_SCH = DESIGN / "idac" / "idac.sch"
 CORE_SCH = DESIGN / "lna" / "lna_core.sch"
-# nets of the whole (cell lna) that are not its ports: the tank nodes (core - SCA) and, while the
-# core takes the DAC current itself, itail (core - DAC)
-INTERNAL = ("ntank", "ntankd", "itail")
+# nets of the whole (cell lna) that are not its ports: the tank nodes (ntankd: core - SCA segments;
+# ntank: the notch tank, no array on it)
+INTERNAL = ("ntank", "ntankd")
 SPIRAL_X = re.compile(r"^X(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(sp_\w+)\s*$", re.M | re.I)
 RING_EXTRA = 0.3          # pSD beyond the Activ ring (twnotch.inductor.layout.PSD_ENC)
 # fault switches for the planted-fault tests (tests/test_lna_layout.py); set by magic.build(fault=)
@@ -84,11 +88,12 @@ def lvs_netlists(b, od: Path) -> dict:
     lv = od / "lvs"
     lv.mkdir(parents=True, exist_ok=True)
     res = {}
-    # sca: parameters at the symbol's defaults
-    src = netlist.xschem_netlist(SCA_SCH, lvs=True)
-    raw = lv / "sca_raw.spice"
-    raw.write_text(_subst_params(src.read_text().replace("\n+", " "), _sym_defaults(SCA_SCH.with_suffix(".sym"))))
-    res["sca"] = magic.klayout_lvs_netlist(raw, lv / "sca.spice")
+    # SCA segments: parameters at the symbols' defaults
+    for cell, sch in (("sca", SCA_SCH), ("sca_fine", SCA_FINE_SCH)):
+        src = netlist.xschem_netlist(sch, lvs=True)
+        raw = lv / f"{cell}_raw.spice"
+        raw.write_text(_subst_params(src.read_text().replace("\n+", " "), _sym_defaults(sch.with_suffix(".sym"))))
+        res[cell] = magic.klayout_lvs_netlist(raw, lv / f"{cell}.spice")
     res["idac"] = magic.klayout_lvs_netlist(netlist.xschem_netlist(IDAC_SCH, lvs=True), lv / "idac.spice")
     src = netlist.xschem_netlist(CORE_SCH, lvs=True)
     raw = lv / "lna_core_raw.spice"
@@ -100,30 +105,29 @@ def lvs_netlists(b, od: Path) -> dict:
     for c in conn.values():
         top += [n for n in c.values() if n not in top and n not in INTERNAL]
     wrap = [f".subckt lna {' '.join(top)}"]
-    for inst, (cell, c) in zip(("Xcore", "Xsca", "Xscad", "Xdac"),
-                               (("lna_core", conn["core"]), ("sca", conn["sca"]), ("sca", conn["scad"]),
+    for inst, (cell, c) in zip(("Xcore", "Xscaf", "Xscad", "Xdac"),
+                               (("lna_core", conn["core"]), ("sca_fine", conn["scaf"]), ("sca", conn["scad"]),
                                 ("idac", conn["dac"]))):
         wrap.append(f"{inst} " + " ".join(c[p] for p in magic.subckt_ports(res[cell], cell)) + f" {cell}")
     wrap.append(".ends")
     raw = lv / "lna_raw.spice"
-    raw.write_text("\n".join(wrap) + "\n" + "".join(res[c].read_text() for c in ("lna_core", "sca", "idac")))
+    raw.write_text("\n".join(wrap) + "\n" + "".join(res[c].read_text() for c in ("lna_core", "sca", "sca_fine", "idac")))
     res["lna"] = magic.klayout_lvs_netlist(raw, lv / "lna.spice")
     return {c: res[c] for c, _ in b.cells}
 
 
 def whole_connections(nets: dict) -> dict:
-    """Port -> net of each cell instance in the whole (lna): the core's ports by name; the SCAs on
-    ntank / ntankd with their bits b* / bd*; the DAC's bits d*, and its output on the core's itail
-    when the core has that port, else a port iref of the whole (the replica loop's reference input,
-    outside this cell)."""
+    """Port -> net of each cell instance in the whole (lna), as design/lna/tb/lna_board.spice connects
+    them: the core's ports by name; both SCA segments on the dummy tank ntankd, the fine one (sca_fine)
+    with bits b0..b4, the coarse one (sca) with bits bd0..bd3; the DAC's bits d*, its output a port
+    iref of the whole (the replica loop's reference input, outside this cell)."""
     from . import magic
     core = {p: p for p in magic.subckt_ports(nets["lna_core"], "lna_core")}
-    sca = magic.subckt_ports(nets["sca"], "sca")
-    sca_n = {p: {"vss": "gnd", "tank": "ntank"}.get(p, p) for p in sca}
-    sca_d = {p: {"vss": "gnd", "tank": "ntankd"}.get(p, "bd" + p[1:] if re.fullmatch(r"b\d", p) else p) for p in sca}
-    dac = {p: {"vss": "gnd", "iout": "itail" if "itail" in core else "iref"}.get(p, p)
-           for p in magic.subckt_ports(nets["idac"], "idac")}
-    return {"core": core, "sca": sca_n, "scad": sca_d, "dac": dac}
+    fine = {p: {"vss": "gnd", "tank": "ntankd"}.get(p, p) for p in magic.subckt_ports(nets["sca_fine"], "sca_fine")}
+    sca_d = {p: {"vss": "gnd", "tank": "ntankd"}.get(p, "bd" + p[1:] if re.fullmatch(r"b\d", p) else p)
+             for p in magic.subckt_ports(nets["sca"], "sca")}
+    dac = {p: {"vss": "gnd", "iout": "iref"}.get(p, p) for p in magic.subckt_ports(nets["idac"], "idac")}
+    return {"core": core, "scaf": fine, "scad": sca_d, "dac": dac}
 
 
 def tcl_vars(b, od: Path, fault: str = "") -> list:
@@ -140,9 +144,15 @@ def tcl_vars(b, od: Path, fault: str = "") -> list:
         lines.append(f"set ::TW_SPIRAL(L{name}) {{{sp.outer_um / 2:.3f} {sp.y_pin_um:.3f} "
                      f"{sp.x_outer_pin_um:.3f} {sp.x_under_um:.3f} {sp.width_um:.3f} {ext:.3f}}}")
     lv = od / "lvs"
-    conn = whole_connections({c: lv / f"{c}.spice" for c in ("lna_core", "sca", "idac")})
-    for inst, key in (("Xcore", "core"), ("Xsca", "sca"), ("Xscad", "scad"), ("Xdac", "dac")):
-        lines.append(f"set ::TW_CONN({inst}) {{" + " ".join(f"{{{p} {n}}}" for p, n in conn[key].items()) + "}")
+    conn = whole_connections({c: lv / f"{c}.spice" for c in ("lna_core", "sca", "sca_fine", "idac")})
+    # a net on one instance only that is not a port of the whole (ntank: the notch tank) is not wired
+    count = {}
+    for c in conn.values():
+        for n in set(c.values()):
+            count[n] = count.get(n, 0) + 1
+    for inst, key in (("Xcore", "core"), ("Xscaf", "scaf"), ("Xscad", "scad"), ("Xdac", "dac")):
+        lines.append(f"set ::TW_CONN({inst}) {{" + " ".join(f"{{{p} {n}}}" for p, n in conn[key].items()
+                                                           if not (n in INTERNAL and count[n] < 2)) + "}")
     lines.append(f"set ::TW_FAULT {{{fault}}}")
     return lines
 
@@ -312,6 +322,43 @@ def extracted_core(od: Path | None = None, rc: bool = True) -> Path:
     out.write_text("* lna_core: Magic RC extraction of build/layout/lna (spirals as models)\n"
                    + magic._postprocess_spice(text))
     return out
+
+
+# cells of the whole the benches instantiate themselves (design/lna/tb/lna_board.spice), extracted
+PARTS = ("sca", "sca_fine", "idac")
+
+
+def extracted_parts(od: Path | None = None) -> Path:
+    """The extracted SCA segments and DAC (Magic RC, MOS pre_layout=0) for the benches' layout view:
+    build/layout/lna/lna_parts_extracted.spice, subckts sca, sca_fine, idac with the schematic's port
+    order.  The SCA subckts carry the parameters the benches pass (wc, wsw) at the values the cells were
+    drawn with (their symbols' defaults); benches.lna refuses other values in the layout view."""
+    from . import magic
+    od = od or magic.out_dir("lna")
+    src = od / "lna_extracted.spice"
+    if not src.is_file():
+        raise FileNotFoundError(f"{src} missing: run `twnotch layout lna` and `twnotch pex lna` first")
+    text = src.read_text()
+    out = ["* SCA segments and tail DAC: Magic RC extraction of build/layout/lna (drawn at the parameters below)"]
+    for cell in PARTS:
+        m = re.search(rf"^\.subckt\s+{cell}\s.*?^\.ends\b.*?$", text, re.M | re.S)
+        if not m:
+            raise RuntimeError(f"{src}: no extracted subckt {cell}")
+        body = m.group(0)
+        if cell.startswith("sca"):
+            d = drawn_params(cell)
+            body = re.sub(rf"^(\.subckt\s+{cell}\s.*)$", lambda mm: mm.group(1) + f" wc={d['wc']:.6g} wsw={d['wsw']:.6g}",
+                          body, count=1, flags=re.M)
+        out.append(body)
+    dest = od / "lna_parts_extracted.spice"
+    dest.write_text("\n".join(out) + "\n")
+    return dest
+
+
+def drawn_params(cell: str) -> dict:
+    """The parameters (SI floats) an SCA cell of the layout is drawn with: its symbol's defaults."""
+    sch = {"sca": SCA_SCH, "sca_fine": SCA_FINE_SCH}[cell]
+    return {k: _si(v) for k, v in _sym_defaults(sch.with_suffix(".sym")).items()}
 
 
 def net_capacitance(spice: Path) -> dict:

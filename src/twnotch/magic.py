@@ -56,7 +56,8 @@ BLOCKS = {
     "opamp": Block("opamp", (("opamp", "design/opamp/opamp.sch"),), "design/opamp/layout/opamp.tcl"),
     "mux": Block("mux", (("mux", "design/mux/mux.sch"),), "design/mux/layout/mux.tcl"),
     # LNA core laid out whole (issue 8): SCA, DAC, core with its spirals, and the whole
-    "lna": Block("lna", (("sca", "design/sca/sca.sch"), ("idac", "design/idac/idac.sch"),
+    "lna": Block("lna", (("sca", "design/sca/sca.sch"), ("sca_fine", "design/sca/sca_fine.sch"),
+                         ("idac", "design/idac/idac.sch"),
                          ("lna_core", "design/lna/lna_core.sch"), ("lna", None)),
                  "design/lna/layout/lna.tcl", hooks="lna_layout"),
 }

@@ -1,6 +1,7 @@
-# LNA core laid out whole (issue 8): the SCA (design/sca/sca.sch), the tail DAC
-# (design/idac/idac.sch), the LNA core (design/lna/lna_core.sch) with the places of its spirals,
-# and the whole "lna" (core + SCA on ntank + SCA on ntankd + DAC on itail).
+# LNA core laid out whole (issue 8): the two SCA segments (design/sca/sca.sch coarse, sca_fine.sch
+# fine), the tail DAC (design/idac/idac.sch), the LNA core (design/lna/lna_core.sch) with the places
+# of its spirals, and the whole "lna" as the benches connect it (design/lna/tb/lna_board.spice):
+# core + both SCA segments on the dummy tank ntankd + the DAC (output iref, the replica loop's input).
 # Built by src/twnotch/magic.py (`twnotch layout lna`), which sets ::TWLIB, ::TW_OUT,
 # ::TW_NETLIST(<cell>) (xschem LVS netlists, spirals as kit inductor devices), ::TW_SPIRAL(<dev>)
 # (footprints from twnotch.inductor.design.DESIGN_SPIRALS) and ::TW_FAULT (planted-fault tests).
@@ -21,17 +22,23 @@ proc abba {a b} {
 }
 proc single {label d} { return [list $label [concat D [fing $d] D]] }
 
-# ---------------------------------------------------------------- cell sca
-# 4-bit array: switches (shared-drain fingers: the drain strip between two gates carries half the
-# junction area of the tank-side node) in one row, the MIM units in the row above
-tw::read_netlist $::TW_NETLIST(sca) sca
-tw::begin sca
-set sw {}
-foreach d [tw::devices M*] { lappend sw [single [string tolower $d] $d] }
-tw::mos_row n vss $sw
-tw::cap_row [tw::devices C*]
-tw::finish $tw::ports
-save sca
+# ---------------------------------------------------------------- cells sca, sca_fine
+# the two segments of the dummy tank's array (coarse design/sca/sca.sch 4 bits, fine
+# design/sca/sca_fine.sch 5 bits, parameters at their symbols' defaults = the benches' values):
+# switches (shared-drain fingers: the drain strip between two gates carries half the junction area
+# of the tank-side node) in one row, the MIM units in the row above
+proc draw_sca {cell} {
+    tw::read_netlist $::TW_NETLIST($cell) $cell
+    tw::begin $cell
+    set sw {}
+    foreach d [tw::devices M*] { lappend sw [single [string tolower $d] $d] }
+    tw::mos_row n vss $sw
+    tw::cap_row [tw::devices C*]
+    tw::finish $tw::ports
+    save $cell
+}
+draw_sca sca
+draw_sca sca_fine
 
 # ---------------------------------------------------------------- cell idac
 tw::read_netlist $::TW_NETLIST(idac) idac
@@ -228,27 +235,8 @@ tw::mos_row n gnd [list [single mb1 MMb1] [single mbn MMbn]] [expr {$xm1 + 45.0}
 set tw::RING 0
 # -- resistors at their devices: Rbg1 (g1 end) just right of M1, Rref beside it; RL (out end) and
 #    Rbg2 (g2 end) at M2's column
-proc res_at {list} {
-    set y0 $tw::ycur; set ytop $y0; set xr 0.0
-    foreach it $list {
-        lassign $it r x
-        set w [tw::snap [expr {[tw::dget $r w]*1e6}]]; set l [tw::snap [expr {[tw::dget $r l]*1e6}]]
-        set ya [expr {$y0 + 0.3}]; set yb [expr {$ya + $w}]; set yc [expr {($ya+$yb)/2.0}]
-        set xa [tw::snap [expr {$x + 0.45}]]; set xb [expr {$xa + $l}]
-        tw::R poly [expr {$xa-0.43}] $ya $xa $yb
-        tw::R poly $xb $ya [expr {$xb+0.43}] $yb
-        tw::R pres $xa $ya $xb $yb
-        foreach {xp n} [list [expr {$xa-0.28}] [tw::net $r p] [expr {$xb+0.28}] [tw::net $r n]] {
-            tw::R pc [expr {$xp-0.08}] [expr {$ya+0.07}] [expr {$xp+0.08}] [expr {$yb-0.07}]
-            tw::R m1 [expr {$xp-0.13}] [expr {$ya+0.02}] [expr {$xp+0.13}] [expr {$yb-0.02}]
-            tw::via v1 $xp $yc
-            tw::pin $n $xp $yc
-        }
-        set xr [expr {max($xr, $xb + 1.5)}]
-        set ytop [expr {max($ytop, $yb + 0.3)}]
-    }
-    tw::_end_row $y0 $ytop $xr
-}
+# (tw::res_row with each resistor's x place)
+proc res_at {list} { tw::res_row [lmap it $list {lindex $it 0}] [lmap it $list {lindex $it 1}] }
 set xrb1 [expr {$xm1 + 17.0}]
 set xrl [expr {$xn2 - 8.2}]
 set rl [list [list RRbg1 $xrb1] [list RRref [expr {$xrb1 + 23.0}]] [list RRL $xrl] [list RRbg2 [expr {$xrl + 4.7}]]]
@@ -612,7 +600,7 @@ tw::read_netlist $::TW_NETLIST(lna) lna
 tw::begin lna
 # port -> net of each instance: ::TW_CONN(<inst>) from twnotch.lna_layout.whole_connections
 tw::sub_row idac Xdac $::TW_CONN(Xdac)
-tw::sub_row sca Xsca $::TW_CONN(Xsca)
+tw::sub_row sca_fine Xscaf $::TW_CONN(Xscaf)
 tw::sub_row sca Xscad $::TW_CONN(Xscad)
 tw::sub_row lna_core Xcore $::TW_CONN(Xcore)
 tw::finish $tw::ports

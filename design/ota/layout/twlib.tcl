@@ -443,13 +443,17 @@ proc tw::mos_row {kind bulk stacks {xstart 0.0}} {
 }
 
 # A row of horizontal rppd resistors (names); each as drawn: body w x l, poly heads with contacts.
-proc tw::res_row {names} {
+# xs (optional, one per name): each resistor's place (its left poly head at x + 0.02, the body from
+# x + 0.45), e.g. beside the device it serves; without it they follow each other from x = 0.5.
+proc tw::res_row {names {xs {}}} {
     variable ycur
-    set y0 $ycur; set x 0.5; set ytop $y0
-    foreach r $names {
+    if {[llength $xs] && [llength $xs] != [llength $names]} { error "tw::res_row: [llength $names] resistors, [llength $xs] places" }
+    set y0 $ycur; set x 0.5; set ytop $y0; set xr $x
+    foreach r $names xp0 [lrange [concat $xs [lrepeat [llength $names] ""]] 0 [expr {[llength $names]-1}]] {
         set w [tw::snap [expr {[tw::dget $r w]*1e6}]]; set l [tw::snap [expr {[tw::dget $r l]*1e6}]]
         set ya [expr {$y0 + 0.3}]; set yb [expr {$ya + $w}]; set yc [expr {($ya+$yb)/2.0}]
-        set xa [expr {$x + 0.45}]; set xb [expr {$xa + $l}]
+        if {$xp0 ne ""} { set xa [tw::snap [expr {$xp0 + 0.45}]] } else { set xa [expr {$x + 0.45}] }
+        set xb [expr {$xa + $l}]
         tw::R poly [expr {$xa-0.43}] $ya $xa $yb
         tw::R poly $xb $ya [expr {$xb+0.43}] $yb
         tw::R pres $xa $ya $xb $yb
@@ -460,9 +464,10 @@ proc tw::res_row {names} {
             tw::pin $n $xp $yc
         }
         set x [expr {$xb + 1.5}]
+        set xr [expr {max($xr, $x)}]
         set ytop [expr {max($ytop, $yb + 0.3)}]
     }
-    tw::_end_row $y0 $ytop $x
+    tw::_end_row $y0 $ytop $xr
 }
 
 # A row of MIM caps (cap_cmim, plate nets p = top (TopMetal1), n = bottom (Metal5)).
@@ -479,7 +484,14 @@ proc tw::cap_row {names} {
         # bottom plate (Metal5), the MIM and its contact (vmim, TopMetal1 over it)
         tw::R m5 [expr {$xa-0.6}] [expr {$ya-0.6}] [expr {$xb+0.6}] [expr {$yb+0.6}]
         tw::R mimcap $xa $ya $xb $yb
-        tw::R mimcc [expr {$xa+0.2}] [expr {$ya+0.2}] [expr {$xb-0.2}] [expr {$yb-0.2}]
+        if {min($w, $l) >= 2.0} {
+            tw::R mimcc [expr {$xa+0.2}] [expr {$ya+0.2}] [expr {$xb-0.2}] [expr {$yb-0.2}]
+        } else {
+            # a small unit (the fine SCA's 1.45 um): inset 0.1 so that one Vmim cut fits (MIM.h), and
+            # TopMetal1 over the whole plate out to the tab (TM1.a: 1.64 um)
+            tw::R mimcc [expr {$xa+0.1}] [expr {$ya+0.1}] [expr {$xb-0.1}] [expr {$yb-0.1}]
+            tw::R m6 [expr {$xa+0.1}] [expr {$ya+0.1}] [expr {$xb+3.6}] [expr {max($yb-0.1, $ya+2.8)}]
+        }
         # bottom terminal: Metal5 tab down to a via stack at (xa, y0+0.5)
         # (tw::CAPRF 1: 3 x 3 cut arrays and a 1.2 um riser, for plates that carry RF current)
         set xp [expr {$xa + 0.5}]
