@@ -112,3 +112,60 @@ def test_tile_core_lvs_matches_and_a_swapped_wire_fails(tile, tmp_path):
     bad.write_text("\n".join(lines) + "\n")
     r2 = t.run_lvs(out / "tile_core.gds", netlist=bad, run_dir=tmp_path / "lvs_bad")
     assert not r2["match"], r2["outcome"]
+
+
+def _padcap():
+    import importlib.util
+    from twnotch import env as _env
+    path = _env.REPO / "design" / "tile" / "layout" / "padcap.py"
+    spec = importlib.util.spec_from_file_location("twnotch_tile_padcap", path)
+    mod = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(mod)
+    return mod
+
+
+def test_lna_bench_pad_capacitance_is_the_extracted_one_and_a_cut_route_fails(tile, tmp_path):
+    """The LNA bench's cpadi/cpado (benches/lna.py BOARD) agree within 5 % with the Magic extraction of the
+    rf_in/rf_out pad nets of this build (bond pad, bridge, IO cell metal, route; design/tile/layout/padcap.py).
+    Planted faults: the route's 10 um TopMetal2 line cut out -> the extracted value drops (by a few fF: the
+    route is ~30 fF of ~365); a 60 x 60 um Metal3 plate added on the
+    rf_in route -> the comparison fails; the old 31 fF bare-plate
+    value fails too."""
+    import klayout.db as db
+    from twnotch.benches import lna
+    t, info, out = tile
+    pc = _padcap()
+    res = pc.run(out / "tile_merged.gds", tmp_path / "pc", info=info, parts=("all",), write=False)
+    for net, v in res["nets"].items():
+        assert 200.0 < v["total_fF"] < 600.0, (net, v["total_fF"])
+    assert pc.compare_board(lna.BOARD, res) == []
+    assert len(pc.compare_board(dict(lna.BOARD, cpadi=31e-15), res)) == 1
+    # cut the TopMetal2 (134/0) of tile_core inside the rf_in route window, outside the IO cell
+    ly = db.Layout()
+    ly.read(str(out / "tile_merged.gds"))
+    core = ly.cell(t.CORE)
+    w = pc.windows(info, info["placement"]["lna"][2], t.SIZE, t.O, t.PAD_H, t.SEAL)["rf_in_c"]
+    x0, y0, _, y1 = w["all"]
+    cut = db.DBox(x0, y0, w["cell"][0] - 1.0, y1).to_itype(ly.dbu)
+    li = ly.layer(134, 0)
+    gone = [s for s in core.shapes(li).each_overlapping(cut)]
+    assert gone
+    for s in gone:
+        core.shapes(li).erase(s)
+    bad = tmp_path / "tile_cut.gds"
+    ly.write(str(bad))
+    res2 = pc.run(bad, tmp_path / "pc_cut", info=info, parts=("all",), write=False)
+    assert res2["nets"]["rf_in_c"]["total_fF"] < res["nets"]["rf_in_c"]["total_fF"] - 2.0
+    # a 60 x 60 um Metal3 plate added on the rf_in down-stack inside the VSS ring (tile.py: the stack at
+    # x = C1 - RING[1] - 12, at the pad's core-pin height): ~50 fF (area + fringe) more on the net
+    ly = db.Layout()
+    ly.read(str(out / "tile_merged.gds"))
+    core = ly.cell(t.CORE)
+    xd, yc = t.C1 - t.RING[1] - 12, w["centre"][1]
+    core.shapes(ly.layer(50, 0)).insert(db.DBox(xd - 65.0, yc - 30.0, xd - 5.0, yc + 30.0))
+    bad = tmp_path / "tile_plate.gds"
+    ly.write(str(bad))
+    res3 = pc.run(bad, tmp_path / "pc_plate", info=info, parts=("all",), write=False)
+    assert res3["nets"]["rf_in_c"]["total_fF"] > res["nets"]["rf_in_c"]["total_fF"] + 30.0
+    probs = pc.compare_board(lna.BOARD, res3)
+    assert len(probs) == 1 and "cpadi" in probs[0], probs

@@ -1,9 +1,11 @@
 * lna_board.spice -- everything outside lna_core that every LNA bench shares (included by each bench).
-* Parameters come from corner.spice (written by twnotch.benches.lna): lg qg cpad lbw rbw, SCA bits sb0..sb4 (fine)
+* Parameters come from corner.spice (written by twnotch.benches.lna): lg qg cpadi cpado lbw rbw, SCA bits sb0..sb4 (fine)
 * and sd0..sd3 (coarse), tail DAC code tcode (0..63).
 * Off-chip: gate inductor Lg (0402 wire-wound class, Q=qg at 2.44 GHz, 0.1 pF self-capacitance),
 * bond wires 1 nH/mm with 0.2 ohm/mm (25 um gold, skin effect at 2.4 GHz), supply/ground wires in parallel,
-* input/output pads = kit sg13g2_IOPadAnalog (ESD clamps, diodes) + bond-pad metal capacitance cpad.
+* input/output pads = kit sg13g2_IOPadAnalog (ESD clamps, diodes) + the pad nets' metal capacitance cpadi/cpado
+* (bond pad, bridge, the IO cell's pad metal and the tile route to the LNA pin, extracted from the tile:
+* design/tile/layout/padcap.py).
 .global sub!
 Vsub sub! gndc 0
 * supply: board 1.2 V with board decoupling, two parallel 1 mm bond wires to the chip
@@ -22,7 +24,7 @@ Rg lgm pcbin {2*3.14159265*2.44e9*lg/qg}
 Cgp p1 0 0.1p
 Lbwi pcbin bwi {lbw}
 Rbwi bwi padin {rbw}
-Cpadi padin gndc {cpad}
+Cpadi padin gndc {cpadi}
 Xpi gndc vddc gndc viod padin padres_i sg13g2_IOPadAnalog
 * the block: lna_core, its tail held by the OTA replica loop (design/ota/replica_loop.sch: the loop drives
 * the tail gate vtail and holds its replica's drain at vtn, the tail node nt filtered in lna_core), the
@@ -64,5 +66,5 @@ Bt3 t3 gndc V = {vdd}*(floor(v(tcv)/8)  - 2*floor(v(tcv)/16))
 Bt4 t4 gndc V = {vdd}*(floor(v(tcv)/16) - 2*floor(v(tcv)/32))
 Bt5 t5 gndc V = {vdd}*(floor(v(tcv)/32) - 2*floor(v(tcv)/64))
 * output pad
-Cpado padout gndc {cpad}
+Cpado padout gndc {cpado}
 Xpo gndc vddc gndc viod padout padres_o sg13g2_IOPadAnalog

@@ -42,15 +42,19 @@ NPTS_FULL = 16384          # two-tone record points, full form (3 MHz spacing: 2
 SETTLE_FULL = 100e-9       # two-tone settling before the record, full form
 SETTLE_SHORT = 20e-9       # two-tone settling before the record, short form (40 and 150 ns gave the same IM3)
 MAX_PROCS = 3              # at most three ngspice processes at once (shared machine)
-BOARD = dict(lg=6e-9, qg=40, cpad=31e-15, lbw=1e-9, rbw=0.2)
+BOARD = dict(lg=6e-9, qg=40, cpadi=365e-15, cpado=363e-15, lbw=1e-9, rbw=0.2)
 # The two segments' instance parameters (unit-cap side wc, switch width per unit wsw), both on the dummy
 # tank ntankd (docs/sca.md); each equals its symbol's defaults (design/sca/sca_fine.sym, sca.sym).
 SCA_FINE = dict(wc=1.45e-6, wsw=0.9e-6)
 SCA_COARSE = dict(wc=7.5e-6, wsw=20e-6)
 BOARD.update(scaf_wc=SCA_FINE["wc"], scaf_wsw=SCA_FINE["wsw"], scad_wc=SCA_COARSE["wc"], scad_wsw=SCA_COARSE["wsw"])
-# cpad: 80x80 um bond pad (kit sg13g2_bondpad.lib default size=80u) in TopMetal2 over substrate,
-# area 3.233 aF/um^2 and fringe 31.175 aF/um (kit magic ihp-sg13g2-extract.tech, "topmetal2->subs"):
-# 6400*3.233 + 320*31.175 aF = 30.7 fF.
+# cpadi/cpado: metal capacitance of the rf_in/rf_out pad nets of the tile, which the kit's IOPadAnalog
+# SPICE (ESD devices only) lacks, extracted by Magic from the built tile (design/tile/layout/padcap.py,
+# issue 10): bond pad + bridge 138.5 fF, the IO cell's pad-net metal 193.6 fF, route from the LNA pin
+# (Metal5 escape, via stacks, 10 um TopMetal2 line) 32.8 / 30.9 fF -> 364.9 / 363.0 fF.
+# tests/test_tile.py (pad capacitance) re-extracts them from the tile and fails if these differ by more than
+# 5 %.  (Before: 31 fF, a bare 80x80 um TopMetal2 plate.  With the extracted values the tt short form loses
+# the input match and ~7 dB of gain: docs/pad-ring.md section 4.)
 
 
 def sca_params(code: int, coded: int | None = None) -> dict:
@@ -127,11 +131,26 @@ def core_netlist(view: str = "schematic", sch: Path | None = None) -> Path:
 
 def includes(view: str = "schematic", sch: Path | None = None) -> list[Path]:
     """The netlists every LNA bench includes: spiral models, the SCA (design/sca/sca.sch), the tail DAC
-    (design/idac/idac.sch), the OTA replica loop (design/ota/replica_loop.sch) and lna_core."""
+    (design/idac/idac.sch), the OTA replica loop (design/ota/replica_loop.sch) and lna_core; in the layout
+    view the extracted core, SCA segments and DAC (twnotch.lna_layout)."""
     from . import sca
     from ..netlist import xschem_netlist
+    loop = xschem_netlist(env.REPO / "design" / "ota" / "replica_loop.sch")
+    if view == "layout":
+        # the layout view: the extracted core and the extracted SCA segments and DAC of the same layout
+        # (the replica loop is a block of its own, issue 6/9); the SCA cells are drawn at one parameter set
+        from .. import lna_layout, magic
+        for cell, key in (("sca_fine", "scaf"), ("sca", "scad")):
+            d = lna_layout.drawn_params(cell)
+            if any(not math.isclose(BOARD[f"{key}_{k}"], d[k], rel_tol=1e-9) for k in ("wc", "wsw")):
+                raise SimulationError(f"lna layout view: the bench's {cell} (wc, wsw) = ({BOARD[key + '_wc']}, "
+                                      f"{BOARD[key + '_wsw']}) differ from the drawn cell's {d}")
+        core = core_netlist(view, sch)
+        with magic.locked(magic.out_dir("lna")):
+            parts = lna_layout.extracted_parts()
+        return [spiral_lib(), parts, loop, core]
     return [spiral_lib(), sca.netlists(), xschem_netlist(env.REPO / "design" / "idac" / "idac.sch"),
-            xschem_netlist(env.REPO / "design" / "ota" / "replica_loop.sch"), core_netlist(view, sch)]
+            loop, core_netlist(view, sch)]
 
 
 def _run(bench, c, incs, params, short, tag, extra=""):
