@@ -28,12 +28,13 @@ def test_every_net_routed_and_every_pad_reached(tile):
     t, info, out = tile
     assert info["route_failed"] == {}
     # the only open pins are the trim_sr outputs that no block takes (SR_UNUSED, with the reason);
-    # every block input the register drives (DAC d0..d5, coarse SCA bd0..bd3, mux selects) is wired
+    # every block input the register drives (DAC d0..d5, fine SCA b0..b4, coarse SCA bd0..bd3, mux selects) is wired
     assert set(info["open_pins"]) == set(t.SR_UNUSED), info["open_pins"]
     driven = {n for b, m in t.NETS.items() if b != "trim_sr" for n in m.values()}
     sr_out = {n for p, n in t.NETS["trim_sr"].items() if p not in ("clk", "rst_n", "sdi", "ld", "rb", "VDD", "VSS")}
     assert sr_out - {"sr_sdo_c"} - driven == set(t.SR_UNUSED)
-    assert {f"idac{i}" for i in range(6)} | {"mux_sel0", "mux_sel1", "mux_sel2"} <= driven
+    assert {f"idac{i}" for i in range(6)} | {f"sca{i}" for i in range(9)} | {"mux_sel0", "mux_sel1", "mux_sel2"} <= driven
+    assert set(t.SR_UNUSED) == {"lna_en"}
     links = t.pad_links(out / "tile.gds")
     # 11 IO cells with a core-side signal pin (rf_in/out, buf_out, iref, ibias, 5 SR inputs, sdo)
     assert len(links) == 11

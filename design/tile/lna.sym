@@ -8,10 +8,10 @@ V {}
 S {}
 E {}
 L 4 -60 -20 60 -20 {}
-L 4 60 -20 60 360 {}
-L 4 60 360 -60 360 {}
-L 4 -60 360 -60 -20 {}
-T {lna (laid-out LNA: lna_core + notch/dummy SCA + 6-bit tail DAC)} -55 -45 0 0 0.25 0.25 {}
+L 4 60 -20 60 380 {}
+L 4 60 380 -60 380 {}
+L 4 -60 380 -60 -20 {}
+T {lna (laid-out LNA: lna_core + fine/coarse SCA on the dummy tank + 6-bit tail DAC)} -55 -45 0 0 0.25 0.25 {}
 T {@name} -40 -65 0 0 0.25 0.25 {}
 B 5 -82.5 -2.5 -77.5 2.5 {name=vdd dir=inout}
 L 4 -80 0 -60 0 {}
@@ -76,3 +76,6 @@ T {vtn} 55 14 0 1 0.2 0.2 {}
 B 5 77.5 37.5 82.5 42.5 {name=iref dir=inout}
 L 4 60 40 80 40 {}
 T {iref} 55 34 0 1 0.2 0.2 {}
+B 5 -82.5 357.5 -77.5 362.5 {name=b4 dir=in}
+L 4 -80 360 -60 360 {}
+T {b4} -55 354 0 0 0.2 0.2 {}

@@ -7,9 +7,9 @@ E {}
 T {twnotch tile core (issue 10): the blocks as laid out in design/tile/layout/tile.py, wired as on the tile.
 The LVS netlist of cell tile_core is this schematic (design/tile/layout/tile.py --steps lvs).
 mux channels: 0 vss, 1 vref, 2 vss, 3 vtail, 4 iref (DAC/replica input), 5-7 vss (g1, g2, replica node a and the IF detector are not brought out by the block layouts).
-lna: the laid-out LNA (core, SCA on ntank b0-b3, SCA on ntankd bd0-bd3, 6-bit tail DAC d0-d5 whose output iref is the replica loop's reference).
-replica loop: vtail drives the LNA tail, vref = the LNA tail node vtn.  b0-b3 tied to vss (the notch-tank SCA the schematic no longer has; switches off).
-trim_sr: sca[8:5] (coarse) -> bd0-bd3, idac[5:0] -> d5-d0; lna_en and sca[4:0] (fine segment: sca_fine not in the LNA layout) left open.} -600 -500 0 0 0.3 0.3 {}
+lna: the laid-out LNA (core, fine SCA segment b0-b4 and coarse segment bd0-bd3, both on the dummy tank ntankd, 6-bit tail DAC d0-d5 whose output iref is the replica loop's reference).
+replica loop: vtail drives the LNA tail, vref = the LNA tail node vtn.
+trim_sr: sca[4:0] (fine) -> b0-b4, sca[8:5] (coarse) -> bd0-bd3, idac[5:0] -> d5-d0; lna_en left open (the LNA has no enable input).} -600 -500 0 0 0.3 0.3 {}
 C {iopin.sym} -700 -300 0 0 {name=p1 lab=vdd}
 C {iopin.sym} -700 -270 0 0 {name=p2 lab=vss}
 C {iopin.sym} -700 -240 0 0 {name=p3 lab=rf_in_c}
@@ -27,10 +27,11 @@ C {lna.sym} 400 0 0 0 {name=xlna}
 C {lab_pin.sym} 320.0 0.0 0 0 {name=l_xlna_vdd sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 320.0 20.0 0 0 {name=l_xlna_gnd sig_type=std_logic lab=vss}
 C {lab_pin.sym} 320.0 40.0 0 0 {name=l_xlna_in sig_type=std_logic lab=rf_in_c}
-C {lab_pin.sym} 320.0 60.0 0 0 {name=l_xlna_b0 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 320.0 80.0 0 0 {name=l_xlna_b1 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 320.0 100.0 0 0 {name=l_xlna_b2 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 320.0 120.0 0 0 {name=l_xlna_b3 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 320.0 60.0 0 0 {name=l_xlna_b0 sig_type=std_logic lab=sca0}
+C {lab_pin.sym} 320.0 80.0 0 0 {name=l_xlna_b1 sig_type=std_logic lab=sca1}
+C {lab_pin.sym} 320.0 100.0 0 0 {name=l_xlna_b2 sig_type=std_logic lab=sca2}
+C {lab_pin.sym} 320.0 120.0 0 0 {name=l_xlna_b3 sig_type=std_logic lab=sca3}
+C {lab_pin.sym} 320.0 360.0 0 0 {name=l_xlna_b4 sig_type=std_logic lab=sca4}
 C {lab_pin.sym} 320.0 140.0 0 0 {name=l_xlna_bd0 sig_type=std_logic lab=sca5}
 C {lab_pin.sym} 320.0 160.0 0 0 {name=l_xlna_bd1 sig_type=std_logic lab=sca6}
 C {lab_pin.sym} 320.0 180.0 0 0 {name=l_xlna_bd2 sig_type=std_logic lab=sca7}

@@ -91,16 +91,15 @@ PLACE = {  # cell -> (x of the right edge or left edge, y of the bottom), set in
 }
 POWER = {"vdd": "vdd", "vss": "vss"}
 # block pin -> tile net (unlisted pins of a block: that block's pin name prefixed, left open)
-# The LNA layout (twnotch layout lna) is core + the 4-bit SCA on ntank (b0..b3) + the 4-bit SCA on
-# ntankd (bd0..bd3) + the 6-bit tail DAC (d0..d5, its output = port iref, the replica loop's reference);
-# the replica loop stays a block of its own (replica_loop: vtail drives the LNA's tail, its vref input
-# is the LNA's tail node vtn).  Shift-register frame (rtl/trim_sr.v): sca[8:5] = coarse segment on the
-# dummy tank -> bd0..bd3; sca[4:0] = fine segment (sca_fine), which the LNA layout does not contain yet
-# (open, see SR_UNUSED); b0..b3: the notch-tank SCA that the schematic no longer has (removed in the
-# segmented-array change) is still in the layout: its switches held off (tied to vss).
+# The LNA layout (twnotch layout lna) is core + the 5-bit fine SCA segment (sca_fine, b0..b4) and the
+# 4-bit coarse segment (sca, bd0..bd3), both on the dummy tank ntankd, + the 6-bit tail DAC (d0..d5, its
+# output = port iref, the replica loop's reference); the replica loop stays a block of its own
+# (replica_loop: vtail drives the LNA's tail, its vref input is the LNA's tail node vtn).  Shift-register
+# frame (rtl/trim_sr.v): sca[4:0] = fine segment -> b0..b4, sca[8:5] = coarse segment -> bd0..bd3,
+# idac[5:0] -> d5..d0 (code bit i -> d<i>).
 NETS = {
     "lna": {"in": "rf_in_c", "out": "rf_out_c", "vdd": "vdd", "gnd": "vss",
-            "b0": "vss", "b1": "vss", "b2": "vss", "b3": "vss",
+            **{f"b{i}": f"sca{i}" for i in range(5)},
             "bd0": "sca5", "bd1": "sca6", "bd2": "sca7", "bd3": "sca8",
             **{f"d{i}": f"idac{i}" for i in range(6)},
             "vtail": "vtail", "vtn": "vref", "iref": "iref_c"},
@@ -118,9 +117,8 @@ NETS = {
                 "VDD": "vdd", "VSS": "vss"},
 }
 # shift-register outputs that no block on the tile takes (left open at the register's pin):
-# lna_en (the LNA has no enable input) and sca[4:0] (the fine SCA segment is not in the LNA layout)
-SR_UNUSED = {"lna_en": "the LNA has no enable input",
-             **{f"sca{i}": "fine SCA segment (sca_fine) not in the LNA layout" for i in range(5)}}
+# lna_en (the LNA has no enable input)
+SR_UNUSED = {"lna_en": "the LNA has no enable input"}
 # pad pin -> core net (IO cell core-side pin)
 PAD_NET = {"rf_in": "rf_in_c", "rf_out": "rf_out_c", "buf_out": "buf_out_c", "iref": "iref_c",
            "ibias": "ibias_c", "sr_clk": "sr_clk_c", "sr_rst_n": "sr_rst_n_c", "sr_sdi": "sr_sdi_c",
