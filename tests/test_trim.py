@@ -167,3 +167,38 @@ def test_corners_table_shows_missing_and_failed_corners(tmp_path, monkeypatch):
     ok["failures"] = []
     trim.save_corner(ok)
     assert "error" not in trim.load_corners(["ss_m40_lo"])["ss_m40_lo"]
+
+
+def test_job_notch_resumes_after_a_hung_run(tmp_path, monkeypatch):
+    """job_notch(): a run that times out keeps the states it wrote, the rest go to a fresh run (hung state
+    first); a state that hangs NOTCH_TRIES times is left out, never given data, and locate() then leaves its
+    pair out."""
+    import numpy as np
+    from twnotch.runner import SimulationError
+    nf = 5
+    hang = {(3, 1, 20, 0, 1): 99, (1, 1, 22, 0, 1): 1}        # state: number of runs in which it hangs
+    calls = []
+
+    def fake_run(c, incs, short, states, tag, nf_, seed):
+        d = tmp_path / f"run{len(calls)}"
+        d.mkdir()
+        calls.append(list(states))
+        for i, s in enumerate(states):
+            if hang.get(tuple(s), 0) > 0:
+                hang[tuple(s)] -= 1
+                return d, SimulationError("bench timed out after 1 s")
+            np.savetxt(d / f"nt_{i}", np.column_stack([np.arange(nf), np.full(nf, s[2]), np.zeros(nf)]))
+        return d, None
+    monkeypatch.setattr(trim, "_notch_run", fake_run)
+    states = [(k, 1, t, 0, 1) for k in range(4) for t in (20, 22)]
+    import types
+    out = trim.job_notch(types.SimpleNamespace(name="tt"), [], True, states, "", nf)
+    assert set(out) == set(states) - {(3, 1, 20, 0, 1)}
+    assert all(out[s][1][0].real == s[2] for s in out)            # each state's own data
+    assert calls[0][0][2] == 20                                    # ordered by tail code
+    assert sum(1 for c in calls if (3, 1, 20, 0, 1) in c) == trim.NOTCH_TRIES
+    assert any(c and c[0] == (3, 1, 20, 0, 1) for c in calls)            # retried first in a fresh run
+    # a timeout of a run that is not a hang is raised, not retried
+    monkeypatch.setattr(trim, "_notch_run", lambda *a: (_ for _ in ()).throw(SimulationError("Error: singular matrix")))
+    with pytest.raises(SimulationError):
+        trim.job_notch(None, [], True, states, "", nf)

@@ -62,31 +62,70 @@ def frame_pairs() -> list[tuple[int, int]]:
     return [(k, kd) for kd in range(SCA_CODES) for k in (0, SCA_FINE_CODES - 1)]
 
 
-def job_notch(c, incs, short, states, tag, nf, seed=None):
-    """One ngspice run of notch_tuning.spice: complex gain over each state's sweep, states (k, kd, t, fa, fb)
-    (fa, fb in Hz, nf points each).  Returns {(k, kd, t, fa, fb): (f, H)}."""
+NOTCH_T0, NOTCH_TSTATE = 120, 40    # notch deck timeout: base + per state (s, before runner.timeout_scale)
+NOTCH_CHUNK = 16                    # states per ngspice run (a hung run costs at most one chunk's timeout)
+NOTCH_TRIES = 2                     # fresh ngspice runs a state gets before it is dropped (see job_notch)
+
+
+def _notch_run(c, incs, short, states, tag, nf, seed):
+    """One ngspice run of notch_tuning.spice over `states`: (run folder or None, error or None)."""
     from .benches import lna
     from .runner import run_deck
     p = dict(lna.BOARD)
     p.update(lna.trim_params(0, 0, 0))
     p.update(itoff=lna.TAIL_I0, itlsb=lna.TAIL_LSB, nf=nf)
     run = list(states) * (2 if len(states) == 1 else 1)     # a 1-element vector is a scalar in ngspice
-    r = run_deck(NOTCH_BENCH, c, name=f"sca/notch_tuning{tag}/{c.name}", includes=incs, params=p, short=short,
-                 pads=True, timeout=900,
-                 extra_text=lna.seed_text(seed) + lna._compose(tl=[s[2] for s in run], kl=[s[0] for s in run],
-                                                               kdl=[s[1] for s in run], fal=[s[3] for s in run],
-                                                               fbl=[s[4] for s in run]))
-    out = {}
-    for i, s in enumerate(states):
-        fn = r.run_dir / f"nt_{i}"
-        if not fn.is_file():
-            fn = r.run_dir / f"nt_{i}.data"
-        if not fn.is_file():
-            raise SimulationError(f"notch_tuning: state {s} wrote no data in {r.run_dir}")
-        d = np.loadtxt(fn)
-        if d.ndim != 2 or d.shape[0] != nf or not np.all(np.isfinite(d)):
-            raise SimulationError(f"notch_tuning: state {s}: bad data in {fn}")
-        out[tuple(s)] = (d[:, 0], d[:, 1] + 1j * d[:, 2])
+    name = f"sca/notch_tuning{tag}/{c.name}"
+    try:
+        r = run_deck(NOTCH_BENCH, c, name=name, includes=incs, params=p, short=short, pads=True,
+                     timeout=NOTCH_T0 + NOTCH_TSTATE * len(run),
+                     extra_text=lna.seed_text(seed) + lna._compose(tl=[s[2] for s in run], kl=[s[0] for s in run],
+                                                                   kdl=[s[1] for s in run], fal=[s[3] for s in run],
+                                                                   fbl=[s[4] for s in run]))
+        return r.run_dir, None
+    except SimulationError as e:
+        if "timed out" not in str(e):
+            raise
+        runs = sorted((env.BUILD / "runs" / name).glob("*"), key=lambda d: d.stat().st_mtime)
+        return (runs[-1] if runs else None), e
+
+
+def job_notch(c, incs, short, states, tag, nf, seed=None):
+    """ngspice runs of notch_tuning.spice: complex gain over each state's sweep, states (k, kd, t, fa, fb)
+    (fa, fb in Hz, nf points each), run in order of tail code (neighbouring operating points).
+    Returns {(k, kd, t, fa, fb): (f, H)}.
+    At cold corners every operating point of the DAC + replica loop needs gmin stepping, and now and then one
+    falls back to a transient op that does not finish (tt_m40_lo: one state of 90 hung > 20 min, while the
+    same state alone converges in a fresh ngspice).  A run that times out keeps what it wrote; the rest
+    of its states go to a fresh ngspice, the hung one first; a state that hangs NOTCH_TRIES times is
+    left out (its pair is not located: never a number made up for it)."""
+    states = sorted(states, key=lambda s: (s[2], s[1], s[0], s[3]))
+    out, tries, left, n = {}, {}, list(states), 0
+    while left:
+        chunk = left[:NOTCH_CHUNK]
+        d, err = _notch_run(c, incs, short, chunk, f"{tag}{'_' + str(n) if n else ''}", nf, seed)
+        n += 1
+        done = 0
+        for i, s in enumerate(chunk):
+            fn = None if d is None else next((f for f in (d / f"nt_{i}", d / f"nt_{i}.data") if f.is_file()), None)
+            if fn is None:
+                break
+            dd = np.loadtxt(fn)
+            if dd.ndim != 2 or dd.shape[0] != nf or not np.all(np.isfinite(dd)):
+                raise SimulationError(f"notch_tuning: state {s}: bad data in {fn}")
+            out[tuple(s)] = (dd[:, 0], dd[:, 1] + 1j * dd[:, 2])
+            done += 1
+        if err is None:
+            if done < len(chunk):
+                raise SimulationError(f"notch_tuning: state {chunk[done]} wrote no data in {d}")
+            left = left[len(chunk):]
+            continue
+        left = left[done:]
+        hung = tuple(left[0])
+        tries[hung] = tries.get(hung, 0) + 1
+        if tries[hung] >= NOTCH_TRIES:
+            print(f"notch_tuning at {c.name}: state {hung} hung in {tries[hung]} runs; left out ({err})", flush=True)
+            left = left[1:]
     return out
 
 
@@ -129,7 +168,7 @@ def locate(c, incs, short, req: dict, nf: int, procs=3, tag="", seed=None) -> di
     sweep (the others are left out).  ta == tb: one sweep at that tail, f0 = its |H| minimum, t0 = NaN (the
     caller keeps its prediction)."""
     states = sorted({(k, kd, t, int(round(fa)), int(round(fb))) for (k, kd), (ta, tb, fa, fb) in req.items()
-                     for t in {ta, tb}})
+                     for t in {ta, tb}}, key=lambda s: (s[2], s[1], s[0], s[3]))   # by tail: similar op points
     if not states:
         return {}
     groups = [states[i::procs] for i in range(procs)]
@@ -140,6 +179,8 @@ def locate(c, incs, short, req: dict, nf: int, procs=3, tag="", seed=None) -> di
     out = {}
     for (k, kd), (ta, tb, fa, fb) in req.items():
         fa, fb = int(round(fa)), int(round(fb))
+        if (k, kd, ta, fa, fb) not in got or (k, kd, tb, fa, fb) not in got:
+            continue                    # a state left out by job_notch: the pair is not located
         f, ha = got[(k, kd, ta, fa, fb)]
         if ta == tb:
             f0, _ = _fmin(f, ha)
