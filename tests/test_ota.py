@@ -68,3 +68,14 @@ def test_loop_in_the_lna_holds_the_real_tail(tt_figs):
 def test_planted_fault_swapped_inputs_fails_in_the_lna():
     f = ota.lna_loop(C.get("tt"), short=True, nets=ota.netlists("swap"))
     assert not ROWS["lna_loop_pm_deg"].passes(f["lna_loop_pm_deg"]), f"swapped OTA inputs went unnoticed in the LNA: {f}"
+
+
+def test_hot_ff_gain_and_planted_cascode_bias_fault():
+    # ff_85_hi has the lowest closed-loop vtail (~0.38 V): the OTA's output stack MN2 + MNC2 has the least
+    # headroom there (docs/ota.md, hand analysis). The drawn cascode bias (RNC 0.5/50 um) keeps both in
+    # saturation and the gain >= 60 dB; the bias of 0028860 (RNC 0.5/78 um) puts MNC2 in triode (49 dB).
+    row = ROWS["dc_gain_db"]
+    good = ota.open_loop(C.get("ff_85_hi"), short=True)
+    assert row.passes(good["dc_gain_db"]) and good["_gain_sign"] > 0, f"ff_85_hi dc gain {good['dc_gain_db']:.2f} dB"
+    bad = ota.open_loop(C.get("ff_85_hi"), short=True, nets=ota.netlists("ncasc_high"))
+    assert not row.passes(bad["dc_gain_db"]), f"raised cascode bias went unnoticed: {bad['dc_gain_db']:.2f} dB"

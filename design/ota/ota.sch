@@ -87,7 +87,7 @@ N 800 250 800 270 {lab=xnc}
 C {lab_pin.sym} 800 270 0 1 {name=l_MNCB_S lab=xnc}
 N 800 220 820 220 {lab=vss}
 C {lab_pin.sym} 820 220 0 1 {name=l_MNCB_B lab=vss}
-C {sg13g2_pr/rppd.sym} 1040 220 0 0 {name=RNC w=0.5e-6 l=78e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1040 220 0 0 {name=RNC w=0.5e-6 l=50e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 N 1040 190 1040 170 {lab=xnc}
 C {lab_pin.sym} 1040 170 0 0 {name=l_RNC_P lab=xnc}
 N 1040 250 1040 270 {lab=vss}

@@ -30,6 +30,7 @@ TSTEP = 2e-6
 SEED = 20240611
 LNA_CODES = (0, 32, 63)     # tail DAC codes at which the loop gain is measured in the LNA
 LNA_SCA = (7, 7)            # notch / dummy SCA codes in lna_loop.spice (the tt trim; the loop does not see them)
+RNC_LINE = re.compile(r"^(XRNC\s+xnc\s+vss\s+vss\s+rppd\s+w=\S+\s+l=)\S+(\s.*)$", re.M)
 OTA_LINE = re.compile(r"^(XOTA\s+\S+\s+\S+\s+)(\S+)(\s+)(\S+)(\s+)(\S+)(\s+ota\s*)$", re.I | re.M)
 
 
@@ -37,7 +38,9 @@ def netlists(fault: str = "", view: str = "schematic") -> dict[str, Path]:
     """Write build/netlist/ota/sim/{replica_loop_lib,replica_loop_probe}[_<fault>].spice.
     *_probe: the same drawn loop with the OTA output net renamed vtail_ota and brought out as a
     sixth port, so the bench closes the loop through the Tian probe.
-    fault='swap': the OTA's inputs exchanged (planted fault: positive feedback)."""
+    fault='swap': the OTA's inputs exchanged (planted fault: positive feedback).
+    fault='ncasc_high': the NMOS cascode bias raised back to RNC = 0.5/78 um (planted fault: the output
+    cascode MNC2 in triode at the hot ff corners, DC gain < 60 dB)."""
     import os
     out = env.BUILD / "netlist" / "ota" / "sim" / f"p{os.getpid()}"   # derived netlists: one folder
     out.mkdir(parents=True, exist_ok=True)                            # per process, never shared
@@ -54,6 +57,11 @@ def netlists(fault: str = "", view: str = "schematic") -> dict[str, Path]:
     if fault == "swap":
         src = OTA_LINE.sub(lambda m: m.group(1) + m.group(4) + m.group(3) + m.group(2) + m.group(5)
                            + m.group(6) + m.group(7), src)
+    elif fault == "ncasc_high":
+        # the NMOS cascode bias of 0028860 (RNC 0.5/78 um, nc ~0.1 V higher): MNC2 leaves saturation at hot ff
+        src, n = RNC_LINE.subn(lambda m: m.group(1) + "78e-6" + m.group(2), src)
+        if n != 1:
+            raise RuntimeError("ota netlist: RNC line not found for fault ncasc_high")
     elif fault:
         raise ValueError(f"unknown fault {fault!r}")
     probe = OTA_LINE.sub(lambda m: m.group(1) + m.group(2) + m.group(3) + m.group(4) + m.group(5)
