@@ -22,24 +22,6 @@ proc abba {a b} {
 }
 proc single {label d} { return [list $label [concat D [fing $d] D]] }
 
-# ---------------------------------------------------------------- cells sca, sca_fine
-# the two segments of the dummy tank's array (coarse design/sca/sca.sch 4 bits, fine
-# design/sca/sca_fine.sch 5 bits, parameters at their symbols' defaults = the benches' values):
-# switches (shared-drain fingers: the drain strip between two gates carries half the junction area
-# of the tank-side node) in one row, the MIM units in the row above
-proc draw_sca {cell} {
-    tw::read_netlist $::TW_NETLIST($cell) $cell
-    tw::begin $cell
-    set sw {}
-    foreach d [tw::devices M*] { lappend sw [single [string tolower $d] $d] }
-    tw::mos_row n vss $sw
-    tw::cap_row [tw::devices C*]
-    tw::finish $tw::ports
-    save $cell
-}
-draw_sca sca
-draw_sca sca_fine
-
 # ---------------------------------------------------------------- cell idac
 tw::read_netlist $::TW_NETLIST(idac) idac
 tw::begin idac
@@ -149,7 +131,7 @@ proc track_of {ri n} {
     set xs {}
     foreach p $tw::pins { if {[lindex $p 3] == $ri && [lindex $p 0] eq $n} { lappend xs [lindex $p 1] } }
     set x1 [expr {[tcl::mathfunc::max {*}$xs] + 0.15}]
-    if {[dict exists $tw::trunk_info(lna_core) $n]} { set x1 [lindex [dict get $tw::trunk_info(lna_core) $n] 0] }
+    if {[dict exists $tw::trunk_info($tw::cell) $n]} { set x1 [lindex [dict get $tw::trunk_info($tw::cell) $n] 0] }
     return [list $yt [expr {[tcl::mathfunc::min {*}$xs] - 0.15}] $x1]
 }
 # TopMetal1 strap of width sw from (x, y) vertically to net n's track in row ri, then along the
@@ -174,6 +156,43 @@ proc strap_to_track {n x y ri sw {xland ""}} {
     tw::R via5 [expr {$xland-1.6}] [expr {$yt-$h+1.1}] [expr {$xland+1.6}] [expr {$yt+$h-1.1}]
 }
 
+# A stack's gate contacted at both ends (the RF input M1 and the notch stage M2: 10 um fingers
+# contacted at one end put ~1/3 of a finger's poly in series with the gate): the fingers are carried
+# down to a second poly bar under the diffusion, both bars Metal1-strapped and contacted at every
+# gate, joined by a Metal2 link in the stack's free left column, and a second gate pin (riser to the
+# channel) there, in parallel with tw::stack's right-end one.  label: the stack; n: its gate net; ri: row.
+proc gate_both {label n ri} {
+    set e [lsearch -index 0 -inline $tw::fingers $label]
+    lassign $e lb flist xs yd0 yd1
+    lassign [lindex $tw::rows $ri] y0
+    set BAR $tw::BAR
+    set d [lindex [lsearch -all -inline -not $flist D] 0]
+    set lg [expr {[tw::dget $d l]*1e6}]
+    set gxs {}
+    foreach f $flist x $xs { if {$f ne "D"} { lappend gxs $x } }
+    set x0 [expr {[lindex $xs 0] - $lg/2.0 - 1.0}]
+    set xl [expr {$x0 + 0.25}]
+    set ybt0 [expr {$y0 + $tw::TAPH + 0.30}]
+    set ytp0 [expr {$yd1 + 0.40}]
+    foreach xc $gxs { tw::R poly [expr {$xc-$lg/2.0}] [expr {$ybt0+$BAR/2.0}] [expr {$xc+$lg/2.0}] $yd0 }
+    set xb [expr {[lindex $gxs end] + 0.15}]
+    foreach yb0 [list $ybt0 $ytp0] {
+        tw::R poly [expr {$xl-0.15}] $yb0 $xb [expr {$yb0+$BAR}]
+        tw::R m1 [expr {$xl-0.15}] [expr {$yb0+0.03}] $xb [expr {$yb0+$BAR-0.03}]
+        foreach xc [concat $gxs [list $xl]] {
+            tw::R pc [expr {$xc-0.08}] [expr {$yb0+0.10}] [expr {$xc+0.08}] [expr {$yb0+$BAR-0.10}]
+        }
+    }
+    # Via1 cuts: along the whole bottom bar (no Metal2 riser crosses it: the source/drain risers go up)
+    # under a Metal2 strap, and two at the left end of the top bar
+    set yc [expr {$ybt0 + $BAR/2.0}]
+    for {set x $xl} {$x < $xb - 0.2} {set x [expr {$x + 0.5}]} { tw::via v1 $x $yc }
+    tw::R m2 [expr {$x0-0.3}] [expr {$yc-0.35}] $xb [expr {$yc+0.35}]
+    foreach x [list $xl [expr {$xl + 0.45}]] { tw::via v1 $x [expr {$ytp0+$BAR/2.0}] }
+    # the link: a 1.3 um Metal2 column in the stack's free left end, bottom bar to top bar
+    tw::R m2 [expr {$x0-0.3}] [expr {$yc-0.35}] [expr {$x0+1.0}] [expr {$ytp0+$BAR/2.0+0.15}]
+    lappend tw::pins [list $n [expr {$x0+0.35}] [expr {$ytp0+$BAR/2.0}] $ri 1.2]
+}
 # -- bottom: notch tank spirals (mirrored, pins up)
 # planted fault "notch_open": the notch spiral's tank pin left off the ntank wire (an open)
 if {$::TW_FAULT eq "notch_open"} { set ::TW_PINNET(LLn,p2) ntank_cut }
@@ -221,6 +240,7 @@ set rowT 3
 # -- notch stage M2 on the Ln tank pin's column, its bias beside it
 tw::mos_row p vdd [list [single m2 MM2] [single mbp MMbp]] [expr {$xn2 - 4.0}]
 set rowM2 4
+gate_both m2 [tw::net MM2 g] $rowM2
 # the top spirals' pins (M1 goes under the Ls source pin, the bias beside it)
 lassign $::TW_SPIRAL(LLs) hs yps xas xus ws exs
 lassign $::TW_SPIRAL(LLd) hd ypd xad xud wd exd
@@ -252,6 +272,7 @@ set tw::RING 1
 tw::mos_row n gnd [list [single m1 MM1]] $xm1
 set tw::RING 0
 set rowM1 [expr {[llength $tw::rows] - 1}]
+gate_both m1 [tw::net MM1 g] $rowM1
 # -- Cdec on the Ls ground pin (bottom plate), Cin, Cdec on the Ld supply pin, Cd on the Ld pin, Cc
 set wdec [expr {[tw::dget CCdec w]*1e6}]
 set win [expr {[tw::dget CCin w]*1e6}]
@@ -594,6 +615,90 @@ set tw::trunk_info(lna_core:bbox) [box values]
 select clear
 set tw::WIDE {}; set tw::CAPRF 0; set tw::PTRW 1.20
 save lna_core
+
+# ---------------------------------------------------------------- cells sca, sca_fine
+# The two segments of the dummy tank's array (coarse design/sca/sca.sch 4 bits, fine
+# design/sca/sca_fine.sch 5 bits, parameters at their symbols' defaults = the benches' values), drawn
+# for the tank's Q: a bit's unit capacitors side by side in the cap row, its switch (one stack, dummies
+# at the ends) in the row below centred under them; the units' bottom plates (the switch's drain net
+# d<k>) join the switch in the channel between the rows (their risers go down into it), so the RF
+# current of a bit runs from a plate down a 1.2 um riser, along a wide Metal3 track to its own switch,
+# not out to the trunk field and back; the top plates (tank) are one TopMetal1 sheet over the whole
+# cap row, the tank port on it.
+proc draw_sca {cell dwide} {
+    tw::read_netlist $::TW_NETLIST($cell) $cell
+    tw::begin $cell
+    set tw::CAPRF 1
+    set tw::WIDE $dwide
+    set caps [tw::devices C*]
+    # cap row geometry (tw::cap_row): unit k's MIM from x + 0.6, next unit at x + w + 5.7
+    set x 0.6; set ctr [dict create]
+    foreach c $caps {
+        set w [tw::snap [expr {[tw::dget $c w]*1e6}]]
+        set m [expr {int([tw::dget $c m])}]
+        set xa0 [expr {$x + 0.6}]
+        set x [expr {$x + $m * ($w + 5.7)}]
+        dict set ctr [tw::net $c n] [expr {($xa0 + $x - 5.7 + 0.6) / 2.0 - 0.3}]
+    }
+    # switches under their units (SDW 0.42, dummies at the ends: tw::stack's widths)
+    set st {}
+    foreach d [tw::devices M*] {
+        set dn [tw::net $d d]
+        if {![dict exists $ctr $dn]} { set dn [tw::net $d s] }
+        set nf [expr {int([tw::dget $d ng] * [tw::dget $d m])}]
+        set lg [expr {[tw::dget $d l]*1e6}]
+        set sw [expr {1.0 + 2 * ($lg + 0.12) + $nf * (0.42 + $lg) + 0.42}]
+        lappend st [list [string tolower $d] [concat D [fing $d] D] [expr {[dict get $ctr $dn] - $sw / 2.0}]]
+    }
+    tw::mos_row n vss $st
+    set rS [expr {[llength $tw::rows] - 1}]
+    tw::cap_row $caps
+    set rC [expr {[llength $tw::rows] - 1}]
+    # the bottom plates join their switch's drain track in the switch row's channel, where the d tracks
+    # come last (topmost): a Metal3 drop from each plate's via stack straight down onto its own track
+    # (drawn after tw::finish; inside a bit's x span no other d track runs, and the b / vss tracks lie
+    # below it).  The plates' pins leave the router.
+    set dn [dict keys $ctr]
+    set drops {}
+    foreach p $tw::pins { if {[lindex $p 3] == $rC && [lindex $p 0] in $dn} { lappend drops $p } }
+    set tw::pins [lmap p $tw::pins { if {[lindex $p 3] == $rC && [lindex $p 0] in $dn} continue; set p }]
+    lassign [lindex $tw::rows $rS] y0 yt ch nets
+    set nets [concat [lmap n $nets { if {$n in $dn} continue; set n }] [lmap n $nets { if {$n ni $dn} continue; set n }]]
+    lset tw::rows $rS [list $y0 $yt $ch $nets]
+    # the cap row's channel lost the d tracks (its height stays)
+    lassign [lindex $tw::rows $rC] y0 yt ch nets
+    lset tw::rows $rC [list $y0 $yt $ch [lmap n $nets { if {$n in $dn} continue; set n }]]
+    # TopMetal1 sheet over all top plates (0.7 um beyond the MIMs: MIM.e), out to the last unit's tab
+    set c0 [lindex $caps 0]
+    set w [tw::snap [expr {[tw::dget $c0 w]*1e6}]]; set l [tw::snap [expr {[tw::dget $c0 l]*1e6}]]
+    lassign [lindex $tw::rows $rC] cy0
+    set ya [expr {$cy0 + 1.6}]
+    tw::R m6 0.5 [expr {$ya - 0.7}] [expr {$x - 5.7 + 3.6 + 0.6}] [expr {$ya + max($l, 2.6) + 0.7}]
+    tw::finish $tw::ports
+    foreach p $drops {
+        lassign $p n px py
+        lassign [track_of $rS $n] ytr tx0 tx1
+        set hw [expr {[tw::_wide $n] / 2.0}]
+        tw::R m3 [expr {$px-0.6}] [expr {$ytr-$hw}] [expr {$px+0.6}] [expr {$py+0.7}]
+        tw::R m3 [expr {min($px-0.6, $tx0)}] [expr {$ytr-$hw}] [expr {max($px+0.6, $tx1)}] [expr {$ytr+$hw}]
+    }
+    # the tank port on the sheet (the parent's jumper still lands on the trunk)
+    lassign [dict get $tw::trunk_info($cell) tank] tx tya tyb
+    box values [tw::um [expr {$tx-0.1}]] [tw::um $tya] [tw::um [expr {$tx+0.1}]] [tw::um [expr {$tya+0.4}]]
+    erase labels
+    set xl [expr {$x - 5.7 + 3.6}]
+    box values [tw::um [expr {$xl-0.1}]] [tw::um [expr {$ya + 0.6}]] [tw::um [expr {$xl+0.1}]] [tw::um [expr {$ya + 0.8}]]
+    label tank FreeSans 0.3 0 0 0 c metal6
+    port make [expr {[lsearch $tw::ports tank] + 1}]
+    port class inout
+    port use signal
+    set tw::WIDE {}; set tw::CAPRF 0
+    save $cell
+}
+
+# RF-drawn SCA segments (after lna_core: the same cell-scoped helpers)
+draw_sca sca {d0 1.0 d1 1.5 d2 2.0 d3 3.0}
+draw_sca sca_fine {d0 0.6 d1 0.6 d2 0.8 d3 1.0 d4 1.5}
 
 # ---------------------------------------------------------------- cell lna (the whole)
 tw::read_netlist $::TW_NETLIST(lna) lna

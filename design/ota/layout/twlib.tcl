@@ -387,14 +387,16 @@ proc tw::stack {kind x0 y0 flist bulk {label ""}} {
     return [list $xe [expr {$ytp1}]]
 }
 
-# A row of MOS stacks; kind n|p; bulk net for the tap strip.  stacks: list of {label flist}.
+# A row of MOS stacks; kind n|p; bulk net for the tap strip.  stacks: list of {label flist} or
+# {label flist x}: with x, the stack starts there (or right after the previous one, if that is further).
 proc tw::mos_row {kind bulk stacks {xstart 0.0}} {
     variable ycur; variable TAPH; variable rows
     set y0 [expr {$ycur}]
     set x0 [tw::snap $xstart]
     set x $x0; set ytop $y0
     foreach st $stacks {
-        lassign $st label flist
+        lassign $st label flist xat
+        if {$xat ne ""} { set x [tw::snap [expr {max($x, $xat)}]] }
         lassign [tw::stack $kind $x $y0 $flist $bulk $label] xe yt
         set x [expr {$xe + 1.2}]
         set ytop [expr {max($ytop, $yt)}]
