@@ -45,6 +45,41 @@ def test_lvs_match(built, cell):
         assert sorted((float(w), float(s), float(d), int(n)) for w, s, d, n in got) == want
 
 
+def test_whole_follows_schematic(built):
+    """The whole (cell lna) is connected as the benches connect the block (design/lna/tb/lna_board.spice):
+    both SCA segments on the dummy tank ntankd (fine bits b0..b4, coarse bd0..bd3), nothing on the notch
+    tank, the DAC's output the port iref."""
+    ports = magic.subckt_ports(built["netlists"]["lna"], "lna")
+    for p in ["b0", "b1", "b2", "b3", "b4", "bd0", "bd1", "bd2", "bd3", "iref", "vtail", "vtn"] + [f"d{i}" for i in range(6)]:
+        assert p in ports, (p, ports)
+    assert "ntank" not in ports and "ntankd" not in ports
+    raw = (OD / "lvs" / "lna_raw.spice").read_text()
+    inst = {l.split()[0]: l.split() for l in raw.splitlines() if l.startswith("X")}
+    assert inst["Xscaf"][-1] == "sca_fine" and inst["Xscad"][-1] == "sca"
+    sca_ports = {c: magic.subckt_ports(built["netlists"][c], c) for c in ("sca", "sca_fine")}
+    for name, cell in (("Xscaf", "sca_fine"), ("Xscad", "sca")):
+        conn = dict(zip(sca_ports[cell], inst[name][1:-1]))
+        assert conn["tank"] == "ntankd" and conn["vss"] == "gnd", conn
+    assert [inst["Xscaf"][1 + sca_ports["sca_fine"].index(f"b{k}")] for k in range(5)] == [f"b{k}" for k in range(5)]
+    assert [inst["Xscad"][1 + sca_ports["sca"].index(f"b{k}")] for k in range(4)] == [f"bd{k}" for k in range(4)]
+
+
+# measured (bb1cc2b): sca d0..d3 9.7 / 7.3 / 5.9 / 4.9 ohm (unit MIM 7.5 um: ~780 ohm reactance at
+# 2.4 GHz), sca_fine d0..d4 21.3 / 15.5 / 10.1 / 7.9 / 7.1 ohm (1.45 um units: ~20 kohm)
+@pytest.mark.parametrize("cell,nets,limit", [("sca", ["d0", "d1", "d2", "d3"], 12.0),
+                                             ("sca_fine", ["d0", "d1", "d2", "d3", "d4"], 25.0)])
+def test_sca_bits_local(built, cell, nets, limit):
+    """Each SCA bit's capacitor plates reach their own switch through a short local route (the
+    netlist router's trip to the trunk field and back gave the extracted arrays so much loss that no
+    DAC code reached the notch zero): worst plate-to-switch wire resistance (Magic RC), ohm."""
+    text = magic._postprocess_spice(magic._extract_cell(cell, OD, True, parent=False))
+    f = OD / f"{cell}_rc_test.spice"
+    f.write_text(text)
+    r = lna_layout.route_resistance(f, OD, nets)
+    for n in nets:
+        assert 0.0 < r[n]["to_mos"] < limit, (cell, n, r[n])
+
+
 def test_reference_has_inductors(built):
     text = open(built["netlists"]["lna_core"]).read()
     assert len(re.findall(r"^L\S+ .* inductor w=", text, re.M)) == len(DESIGN_SPIRALS)
@@ -113,6 +148,10 @@ def test_rf_routes_short_and_spirals_at_stubs(built):
     for net in ("s1", "d1", "ntank", "ntankd"):
         assert r[net]["from"][0] == net
         assert 0.0 < r[net]["to_mos"] < 5.0, (net, r[net])
+    # gates contacted at both ends (lna.tcl gate_both): Cin plates -> M1 gate 18.4 -> 7.6 ohm,
+    # Cc plate -> M2 gate 26.5 -> 15.2 ohm
+    assert 0.0 < r["g1"]["to_mos"] < 9.0, r["g1"]
+    assert 0.0 < r["g2"]["to_mos"] < 17.0, r["g2"]
 
 
 def test_rf_wire_capacitance(built):

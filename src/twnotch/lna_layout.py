@@ -381,8 +381,9 @@ def net_capacitance(spice: Path) -> dict:
 RF_NETS = ("in", "g1", "s1", "d1", "g2", "ntank", "ntankd", "nt", "out")
 
 
-def route_resistance(spice: Path, od: Path | None = None) -> dict:
-    """Wire resistance of each RF net in an extracted lna_core (RC): from the spiral stub node (for
+def route_resistance(spice: Path, od: Path | None = None, nets=RF_NETS) -> dict:
+    """Wire resistance of each RF net (`nets`) in an extracted lna_core (RC; or an SCA cell: its d<k>
+    nets, cap plate to switch): from the spiral stub node (for
     nets without a spiral: from each MIM terminal on the net, e.g. Cin -> M1's gate, Cc -> M2's gate;
     else the net's named node), the worst of them, to all the MOS terminals of the net taken together
     (shorted), ohm; and the same to the MIM terminals on the net."""
@@ -406,29 +407,36 @@ def route_resistance(spice: Path, od: Path | None = None) -> dict:
                 for n in t[1:3]:
                     spir.setdefault(n.split(".")[0], set()).add(n)
     out = {}
-    for net in RF_NETS:
+    for net in nets:
         edges = [e for e in res_edges if e[0].split(".")[0] == net and e[1].split(".")[0] == net]
         nodes = sorted({n for e in edges for n in e[:2]} | mos.get(net, set()) | caps.get(net, set())
                        | spir.get(net, set()) | {net})
         idx = {n: i for i, n in enumerate(nodes)}
         src = sorted(spir.get(net, set())) or sorted(caps.get(net, set())) or [net]
 
-        def reff(a, bs):
-            bs = [b for b in bs if b != a]
-            if not bs:
+        n = len(nodes)
+        G = np.zeros((n, n))
+        for x, y, r in edges:
+            g = 1.0 / max(r, 1e-6)
+            i, j = idx[x], idx[y]
+            G[i, i] += g; G[j, j] += g; G[i, j] -= g; G[j, i] -= g
+
+        def worst(srcs, bs):
+            """max over the sources of the resistance from the source to the terminals bs (shorted):
+            one solve with every source as a right-hand side (a source that is itself in bs: 0)."""
+            gnd = {idx[b] for b in bs}
+            srcs = [a for a in srcs if idx[a] not in gnd]
+            if not gnd or not srcs:
                 return 0.0
-            n = len(nodes)
-            G = np.zeros((n, n))
-            for x, y, r in edges:
-                g = 1.0 / max(r, 1e-6)
-                i, j = idx[x], idx[y]
-                G[i, i] += g; G[j, j] += g; G[i, j] -= g; G[j, i] -= g
-            gnd = [idx[b] for b in bs]
             keep = [i for i in range(n) if i not in gnd]
+            pos = {k: m for m, k in enumerate(keep)}
             Gk = G[np.ix_(keep, keep)] + np.eye(len(keep)) * 1e-12
-            I = np.zeros(len(keep)); I[keep.index(idx[a])] = 1.0
-            return float(np.linalg.solve(Gk, I)[keep.index(idx[a])])
+            rhs = np.zeros((len(keep), len(srcs)))
+            for c, a in enumerate(srcs):
+                rhs[pos[idx[a]], c] = 1.0
+            x = np.linalg.solve(Gk, rhs)
+            return float(max(x[pos[idx[a]], c] for c, a in enumerate(srcs)))
         out[net] = {"from": src,
-                    "to_mos": max(reff(a, sorted(mos.get(net, set()))) for a in src),
-                    "to_mim": max(reff(a, sorted(caps.get(net, set()))) for a in src)}
+                    "to_mos": worst(src, sorted(mos.get(net, set()))),
+                    "to_mim": max(worst([a], sorted(caps.get(net, set()) - {a})) for a in src)}
     return out
