@@ -105,20 +105,23 @@ first. Read N from the RTL; do not assume it.
 
 ## 4. Measurements and the rows they check
 
-Expected values come from the schematic-view simulations in `docs/lna.md`: the tt full form,
-and the short forms at the two extreme corners ss_85_lo and ff_m40_hi. For the other blocks
-they come from their block notes. `docs/datasheet.md` has all 31 corners. The figures are
-quoted as tt [ss_85_lo .. ff_m40_hi].
+The LNA values are the schematic-view short forms at tt, ss_85_lo and ff_m40_hi, with the pad
+capacitance extracted from the tile in the board model (365 / 363 fF, `docs/pad-ring.md` section 4;
+runs of 2026-12-16: tt 467 s, ss_85_lo 931 s, ff_m40_hi 476 s, each re-trimmed). With the real pads
+the LNA misses its gain, S11 and mu rows, and NF at ss_85_lo: its input match was designed for a
+31 fF pad, and it has to be redesigned before tape-out (issues 4/8). For the other blocks the values
+come from their block notes. `docs/datasheet.md` has all 31 corners. The figures are quoted as
+tt [ss_85_lo .. ff_m40_hi].
 
 | measurement | instrument and method | spec rows | expected (simulation) |
 |---|---|---|---|
-| S11, S21, S12, S22 0.1-10 GHz | 2-port VNA. Calibrate SOLT (or LRRM) on an impedance standard substrate to the probe tips. Pad de-embedding: an open (pads only) structure is not on this tile, so the simulated pad capacitance (kit IOPadAnalog model + pad metal, as in the benches) is subtracted in post-processing, and both raw and de-embedded data are reported. Bonded board: a thru/open board fixture is measured and de-embedded; the board's Lg is included in the simulated comparison | `s11_db` (<= -10), `s12_db` (<= -30), `mu_min` (>= 1) | S11 -13.1 [-12.0 .. -14.4] dB; S12 -42.1 [-42.1 .. -44.4] dB; mu_min 1.42 [1.38 .. 1.47] |
-| voltage gain at 2400 / 2441.75 / 2483.5 MHz | Signal generator at -40 dBm into rf_in; active probe + spectrum analyser at the rf_out pad. Probe gain and cable loss are calibrated out. The available source voltage comes from the generator power (EMF/2 into 50 ohm) | `voltage_gain_db` (>= 15, min of the 3 channels) | 19.8 [16.9 .. 22.1] dB |
-| image rejection | As the gain, at f_RF and at f_RF - 220 MHz, after the trim of section 3 | `image_rejection_db` (>= 35) | 37.0 [35.4 .. 38.8] dB (worst channel) |
-| noise figure | Y-factor. A calibrated noise source (ENR 5-6 dB, 28 V drive) goes into rf_in through the DC block and Lg. At rf_out: a spectrum analyser with a low-noise preamplifier, or an NF meter. Y = N_hot / N_cold; F_total = ENR / (Y - 1). The second-stage contribution is removed with the measured gain (Friis) | `nf_db` (<= 4) | 2.68 [3.75 .. 1.87] dB |
-| IIP3 | Two generators 3 MHz apart (2440 / 2443 MHz), each through an isolator into a resistive combiner, then into rf_in; spectrum analyser at rf_out. Use at least three input powers in the weakly non-linear region. Check the IM3 slope is 3 +/- 0.3 before extrapolating. Measure the analyser's own IM3 with the DUT bypassed; it must sit 10 dB below | `iip3_dbm` (>= -16) | -9.4 (tt, full form) [-9.6 .. -11.2] dBm |
-| LNA current | VDD current meter, LNA enabled, tail at its trimmed code | `lna_current_ma` (<= 4) | 3.16 [2.60 .. 3.79] mA |
-| negative-Gm start-up | Generator off, spectrum analyser on rf_out. Step through every SCA code at the trimmed tail code and at one code above it: there must be no tone | `osc_decay_ratio` (< 1) | decays at every code simulated |
+| S11, S21, S12, S22 0.1-10 GHz | 2-port VNA. Calibrate SOLT (or LRRM) on an impedance standard substrate to the probe tips. Pad de-embedding: an open (pads only) structure is not on this tile, so the simulated pad is subtracted in post-processing: the kit IOPadAnalog model plus the pad net's metal extracted from the tile, 365 fF on rf_in and 363 fF on rf_out (bond pad 138.5, IO cell 193.6, route 32.8 / 30.9 fF; `docs/pad-ring.md` section 4), as in the benches, and both raw and de-embedded data are reported. Bonded board: a thru/open board fixture is measured and de-embedded; the board's Lg is included in the simulated comparison | `s11_db` (<= -10), `s12_db` (<= -30), `mu_min` (>= 1) | with the extracted pads: S11 -5.8 [-5.6 .. -6.4] dB (**fails**); S12 -34.2 [-33.6 .. -35.1] dB; mu_min 0.56 [1.15 .. -0.24] (**fails**; at ff_m40_hi \|S11\| is +0.3 dB at 2.10 GHz, so the input reflects with gain below the band); S21 into 50 ohm 7.3 [4.7 .. 9.1] dB. (With the earlier 31 fF pad model: S11 -13.1, mu 1.42.) |
+| voltage gain at 2400 / 2441.75 / 2483.5 MHz | Signal generator at -40 dBm into rf_in; active probe + spectrum analyser at the rf_out pad. Probe gain and cable loss are calibrated out. The available source voltage comes from the generator power (EMF/2 into 50 ohm) | `voltage_gain_db` (>= 15, min of the 3 channels) | 12.9 [10.2 .. 14.7] dB (**fails** at all three; 19.8 with the earlier 31 fF pad model) |
+| image rejection | As the gain, at f_RF and at f_RF - 220 MHz, after the trim of section 3 | `image_rejection_db` (>= 35) | 42.5 [41.8 .. 40.4] dB (worst channel) |
+| noise figure | Y-factor. A calibrated noise source (ENR 5-6 dB, 28 V drive) goes into rf_in through the DC block and Lg. At rf_out: a spectrum analyser with a low-noise preamplifier, or an NF meter. Y = N_hot / N_cold; F_total = ENR / (Y - 1). The second-stage contribution is removed with the measured gain (Friis) | `nf_db` (<= 4) | 3.34 [4.60 .. 2.36] dB (**fails** at ss_85_lo) |
+| IIP3 | Two generators 3 MHz apart (2440 / 2443 MHz), each through an isolator into a resistive combiner, then into rf_in; spectrum analyser at rf_out. Use at least three input powers in the weakly non-linear region. Check the IM3 slope is 3 +/- 0.3 before extrapolating. Measure the analyser's own IM3 with the DUT bypassed; it must sit 10 dB below | `iip3_dbm` (>= -16) | -6.1 [-5.2 .. -7.0] dBm (short form, two powers) |
+| LNA current | VDD current meter, LNA enabled, tail at its trimmed code | `lna_current_ma` (<= 4) | 3.34 [2.79 .. 3.96] mA |
+| negative-Gm start-up | Generator off, spectrum analyser on rf_out. Step through every SCA code at the trimmed tail code and at one code above it: there must be no tone | `osc_decay_ratio` (< 1) | decays at every code simulated (worst decay ratio 0.20 [0.23 .. 0.18]) |
 | notch tuning | Swept generator; find the rejection minimum for each SCA code | `notch_tuning_range_mhz`, `notch_step_mhz` | `docs/sca.md` |
 | tail current and DAC | Mux to the tail node (ch 3) and the iref pin (ch 4); buf_out on a DMM; step every DAC code | idac rows, ota `tail_error_pct` (<= 2 %) | DAC full scale 67.6 [56.6 .. 81.5] uA, zero scale 29.3 [24.5 .. 35.4] uA, tail = 10 x DAC (`docs/idac.md`, tt [ss_85_lo .. ff_m40_hi], short form); tail error in the LNA 0.074 [0.068 .. 0.019] % (`docs/ota.md`) |
 | op-amp buffer | Mux to a DC node, buf_out on the scope. Offset: channel 0 tied to ground. Swing: the bias pad swept. Step response: the mux switched between two DC nodes | opamp rows: `opamp_swing_v` (>= 0.5), `slew_v_per_us` (>= 2), `settling_ns` (<= 1000), `opamp_offset_sigma_mv` (<= 3, over parts) | swing 0.85 V (worst 0.745, ss_85_lo); slew 5.7 V/us (worst 3.1); settling 146 ns (worst 723 ns); offset sigma 0.68 mV |

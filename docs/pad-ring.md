@@ -155,16 +155,15 @@ uses. `rtl/impl/run.py ensure_orfs` runs it at most once per test run, under a f
 `build/tile/blocks/trim_sr/` while it still holds the lock. `--blocks-from <rev>` still builds a
 `git archive` snapshot of a committed revision.
 
-**Wiring to the blocks (issue 10 follow-up, 2026-12-16).** The LNA layout (`twnotch layout lna`:
-cells sca, idac, lna_core, lna; DRC 0 and LVS match on all four) holds the core, a 4-bit SCA on
-ntank (b0..b3), a 4-bit SCA on ntankd (bd0..bd3) and the 6-bit tail DAC (d0..d5, its output is
-the LNA pin `iref`). The replica loop is **not** inside the LNA layout, so it stays a block of its
-own: its `vtail` drives the LNA's `vtail`, its `vref` input is the LNA's tail node `vtn`, and its
-`iref` is the DAC output (net iref_c, also the iref pad and mux channel 4). The 20-bit frame:
-idac[5:0] -> d5..d0, sca[8:5] (coarse segment) -> bd0..bd3, mux_sel/mux_en as before. Left open
-at the register (`SR_UNUSED` in tile.py, checked by the test): lna_en (no enable input on the LNA)
-and sca[4:0], the fine segment, because `sca_fine` is not in the LNA layout yet. b0..b3 are tied
-to vss (switches off): the schematic no longer has a notch-tank array, but the layout still has it.
+**Wiring to the blocks (issue 10, 2026-12-16).** The LNA layout (`twnotch layout lna`, since
+cda1059) holds the core, the 5-bit fine SCA segment `sca_fine` (b0..b4) and the 4-bit coarse segment
+`sca` (bd0..bd3), both on the dummy tank ntankd, and the 6-bit tail DAC (d0..d5, its output is the
+LNA pin `iref`). The replica loop is **not** inside the LNA layout, so it stays a block of its own:
+its `vtail` drives the LNA's `vtail`, its `vref` input is the LNA's tail node `vtn`, and its `iref`
+is the DAC output (net iref_c, also the iref pad and mux channel 4). Every bit of the 20-bit frame
+(`rtl/trim_sr.v`, word `{lna_en, mux_en, mux_sel, idac, sca}`) is wired: sca[4:0] -> b0..b4,
+sca[8:5] -> bd0..bd3, idac[i] -> d<i>, mux_sel/mux_en to the mux and the op-amp enable. Only
+`lna_en` stays open (`SR_UNUSED` in tile.py, checked by the test): the LNA has no enable input.
 
 **Floor plan (um).**
 
@@ -200,9 +199,8 @@ to vss (switches off): the schematic no longer has a notch-tank array, but the l
   Via3.
 * **RF.** rf_in and rf_out take a straight Metal5 escape, a via stack to a 10 um TopMetal2
   line, and a via stack back down to the pad pin inside the ring.
-* **Result.** All 29 signal nets are routed. Two trim_sr outputs are left open, with no
-  destination at b83d312: `idac[5]` (the DAC there has 5 bits) and `lna_en` (the LNA layout has
-  no enable pin). Mux channels 0, 2 and 5-7 are tied to vss, because the LNA bias nodes, the
+* **Result.** All 31 signal nets are routed (build of 2026-12-16 with the blocks at 13258df). One
+  trim_sr output is left open: `lna_en` (the LNA layout has no enable pin). Mux channels 0, 2 and 5-7 are tied to vss, because the LNA bias nodes, the
   replica node and an IF detector are not pins of the block layouts.
 
 **LVS.** Cell `tile_core` (blocks, wiring, power; every pad connection labelled on its Metal3
@@ -216,15 +214,34 @@ stub) is compared with `design/tile/tile_core.sch` by the kit's KLayout LVS in d
 * trim_sr's netlist is its routed netlist (`rtl/impl/v2spice.py`). Its instance is re-ordered
   by pin name. If the frame no longer matches `design/tile/trim_sr.sym`, the build stops with
   an error.
-* The IO cells are not in this LVS. The kit's deck does not match its own IO cells against
-  `sg13g2_io.spi`:
-  * flat mode merges the cells' pin names;
-  * deep mode found no schematic circuits;
-  * the `.cdl` is not readable ("Can't find a value for a R, C or L device").
+* The IO cells are not in this LVS: the kit's deck cannot LVS its own IO cells.
+  `design/tile/layout/io_lvs.py` measures why (~65 s; `build/tile/io_lvs/io_lvs.json`;
+  `tests/test_tile_io.py` repeats the measurements, so a kit release that fixes them fails the test).
+  For IOPadAnalog and IOPadIn, each in a wrapper cell, compared by the kit deck (flat):
+  1. **The kit's SPICE is not read.** With `sg13g2_io.spi` as the reference (a wrapper subcircuit
+     plus the file's text), the deck's reader returns an empty reference netlist: no circuit in the
+     .lvsdb reference, so nothing is compared. The `.cdl` does not load at all ("Can't find a value
+     for a R, C or L device", on its `R... 5.239K $SUB=sub! $[res_rppd]` lines).
+  2. **The secondary-protection resistor is not extracted.** The 2 x 1 um rppd of
+     `sg13g2_SecondaryProtection` (inside IOPadAnalog and IOPadIn, between the pad and the core
+     side) is drawn with GatPoly, pSD, SalBlock and ExtBlock but **no PolyRes (128/0)**. The deck's
+     rppd derivation needs PolyRes (`res_derivations.lvs`: `polyres_mk = polyres_drw.and(extblock_drw)...`).
+     So the deck reads the resistor's poly as a wire, and the extracted pad net and the core side
+     (IOPadAnalog pin `padres`, IOPadIn's level-shifter input) are **one net**. Flattened into the
+     deck's element form, `sg13g2_io.spi` is read (1 reference circuit) but does not match. On a
+     scratch copy of the cell with PolyRes drawn on ExtBlock and SalBlock (for diagnosis only, never in
+     the tile), the deck extracts the resistor between pad and padres and the short is gone.
+  3. **Guard rings are tap devices.** The cells' guard rings are extracted as ptap1/ntap1 devices
+     (2 in IOPadAnalog, 3 in IOPadIn), which the kit's SPICE (empty guard-ring subcircuits) does not
+     contain. This still fails on the marked copy.
 
-  What joins the core to each pad is checked geometrically instead (`tile.pad_links`: the
-  tile_core Metal3 overlaps every IO core pin), together with DRC of the whole tile.
-  `design/tile/io/*.sym` are symbols of the IO cells, for a full-tile schematic.
+  What is checked instead: `tile.pad_links` (the tile_core Metal3 overlaps every IO core pin: 11 pad
+  links), the pin-out read back from the GDS against `docs/measurement-plan.md`, the full-deck DRC
+  of the whole tile, and the LVS of tile_core, which ends at the IO cells' core pins. The tile uses
+  the IOPadAnalog `pad` pin for every analog net, so the pad-padres short in the extraction does not
+  hide a wrong connection of ours. It does mean that no LVS here can tell `pad` from `padres`.
+  `design/tile/io/*.sym` are symbols of the IO cells, for a full-tile schematic (`tile.sch`, netlisted
+  with the kit's IO SPICE into `build/tile/lvs/tile.spice`, not compared).
 
 **Fill and density.** First the kit's seal ring: `libs.tech/klayout/tech/scripts/sealring.py`,
 PCell SG13_dev/sealring, at the tile size. Then the kit's filler, `scripts/filler.py`: Activ/GatPoly,
@@ -232,8 +249,30 @@ Metal1-5, TopMetal1-2 inside the seal ring. It keeps off every `*.nofill`, TRANS
 NoMetFiller area, for example the LNA's spirals. The kit's full deck is then run with density
 on `tile_filled.gds`.
 
-**Results (blocks at b83d312, before the rewiring above; the DRC/fill rows are not re-run on the
-new build unless stated below).** Measured on this machine while it was shared with other runs (2 DRC threads), on
+**Sign-off of the current tile (2026-12-16, blocks at 13258df).** Run with
+`twnotch tile --steps build --blocks-from 13258df`, then `twnotch tile --steps drc` beside
+`twnotch tile --steps fill,drcd,lvs`. Both used 2 DRC threads, on this machine shared with other
+engineers' runs. The records are `build/tile/signoff_<step>.json`, each keyed on the SHA-1 of the
+GDS it read; `build/tile/signoff.json` says PASS for this build. The blocks come from a committed
+revision, not the working tree. At 13:18 the working tree's LNA (uncommitted edits to
+`design/lna/layout/lna.tcl` and `design/ota/layout/twlib.tcl`) had M2.a 4, M2.b 9 and V2.b 1
+inside `sca_fine` and `sca`. At 13258df both cells are clean alone (kit deck, no density: 0 each),
+and so is the whole tile:
+
+| step | result | time |
+|---|---|---|
+| build (ring, 5 blocks from 13258df incl. their Magic flows and the ORFS snapshot, power, 31 nets routed, 11 pad links, pin-out read back = measurement plan) | pass; open pin `lna_en` only | 416 s (blocks built from the snapshot); ~20 s from built blocks |
+| DRC, kit full deck, no density, unfilled `tile_merged.gds` | **0 violations** (main 603 s, then sg13g2_maximal) | 1311 s |
+| seal ring + kit filler -> `tile_filled.gds` | done | 747 s |
+| DRC, kit full deck **with density**, `tile_filled.gds` | **0 violations**, density rules included (main 696 s: 0, density 54 s: 0, sg13g2_maximal: 0) | 1828 s |
+| LVS `tile_core` vs `tile_core.sch` (deep), every frame bit wired | **PASS (netlists match)** | 16 s |
+| pad capacitance (`padcap.py`) on this build | rf_in 363.5 fF, rf_out 361.6 fF (route 31.5 / 29.6 fF); the bench's 365 / 363 fF agree within 5 % | 22 s |
+
+An earlier fill on the tree build of 12:38, with the fine SCA still open, took 689 s. Its density
+DRC was clean in the main and density tables, and was stopped in sg13g2_maximal when the tile was
+rewired.
+
+**Earlier results (blocks at b83d312, before the rewiring above).** Measured on this machine while it was shared with other runs (2 DRC threads), on
 one build: blocks at BLOCKS_REF b83d312, records in `build/tile/signoff_<step>.json`, each
 keyed on the SHA-1 of the GDS it read.
 
@@ -261,22 +300,116 @@ No kit cell failed its own deck here. The IO cells, the corner, the fillers, the
 generator, the seal ring and the filler were all used as the kit provides them.
 
 
+## 4. RF pad and route capacitance in the LNA benches
+
+The kit's `sg13g2_IOPadAnalog` SPICE has the ESD clamps, diodes and the secondary protection, with
+their junction capacitances in the device models, but no metal. The LNA benches had one 31 fF
+capacitor per pad for it (a bare 80 x 80 um TopMetal2 plate). `design/tile/layout/padcap.py`
+extracts the real pad nets from the built tile:
+
+```
+.venv/bin/python design/tile/layout/padcap.py     # ~25 s, build/tile/padcap/padcap.json; exit 1 if the bench disagrees
+```
+
+Method: for rf_in_c and rf_out_c, a window of `tile_merged.gds` (kit IO cells and bond pads merged
+in) is clipped and flattened with KLayout. The window runs from the LNA cell's east edge to the seal
+margin, and in y from the LNA pin's escape row to the pad cell. All texts are removed, so the IO
+cells' own labels cannot make ext2spice merge nets by name. One label is put on the bond pad.
+Magic then extracts it with the kit's extraction rules (`extract do capacitance`, as
+`twnotch.magic` does for the blocks): area and fringe capacitance to substrate, with shielding by
+lower layers, and no net-to-net coupling. Device junction capacitance is left to the device models,
+as the kit's tech file says. Three windows separate the parts:
+
+| part | rf_in_c | rf_out_c |
+|---|---|---|
+| bond pad (kit PCell, 70 um square, TopMetal2 with Metal3..TopMetal1 rings) + 4 um Metal3..TopMetal2 bridge | 138.5 fF | 138.5 fF |
+| IOPadAnalog pad-net metal (not in the kit SPICE) | 193.6 fF | 193.6 fF |
+| route: Metal5 escape from the LNA pin, via stacks, 10 um TopMetal2 line, Metal3/Metal4 under the VSS ring | 32.8 fF | 30.9 fF |
+| **total** (bench `cpadi` / `cpado`) | **364.9 fF** | **363.0 fF** |
+
+Checks of the method: a lone 100 x 100 um TopMetal2 square extracts to 44.8 fF, which is the kit
+table's 3.233 aF/um^2 x 10^4 + 31.175 aF/um x 400 exactly. The bare bond pad alone gives 126.9 fF.
+That is more than a TopMetal2 plate (~25 fF) because of its Metal3..TopMetal1 rings: Metal3 alone
+is 12.9 fF of area plus 16.5 fF of fringe, and Magic also counts the fringe of each stacked ring.
+So the bond-pad figure is an upper estimate. With `extract do coupling` this Magic build gives
+127 pF on the pad net (the known coupling fault noted in `twnotch.magic`), so coupling is left out,
+as it is for the blocks.
+
+`src/twnotch/benches/lna.py` `BOARD` now has `cpadi = 365 fF` and `cpado = 363 fF` in place of
+`cpad = 31 fF`, and `design/lna/tb/lna_board.spice` uses them, outside the signed-off block.
+`tests/test_tile.py::test_lna_bench_pad_capacitance_is_the_extracted_one_and_a_cut_route_fails`
+re-extracts the totals from the test's tile build. It fails if the bench values are more than 5 %
+off. It has three planted faults: the old 31 fF, the route's TopMetal2 cut (the value drops by
+more than 2 fF), and a 60 x 60 um Metal3 plate on the rf_in route (+50 fF, which fails).
+
+**Effect on the LNA (short form, tt, schematic view, with the trim at each channel re-run):**
+
+| figure | cpad 31 fF (before) | extracted 365 / 363 fF | limit |
+|---|---|---|---|
+| voltage_gain_db (min of 3 channels) | 19.97 | **12.88** | >= 15 **FAIL** |
+| s11_db | -12.59 | **-5.80** | <= -10 **FAIL** |
+| mu_min (0.1-10 GHz) | 1.419 | **0.562** (at 2.10 GHz) | >= 1 **FAIL** |
+| k_min | 2.45 | 0.70 | - |
+| s21_db_centre | 10.31 | 7.29 | - |
+| s12_db | -42.37 | -34.16 | <= -30 |
+| nf_db | 2.68 | 3.34 | <= 4 |
+| image_rejection_db | 37.64 | 42.51 | >= 35 |
+| iip3_dbm | -9.71 | -6.07 | >= -16 |
+| lna_current_ma | 3.34 | 3.34 | <= 4 |
+| osc_decay_ratio | 0.268 | 0.203 | < 1 |
+
+(`twnotch bench lna --corner tt --short`, 467 s; the "before" record is the 11:09 record of the same bench.)
+
+The extreme corners with the extracted pads (`build/tile/lna_pad/corners.py`, the same bench with
+2 ngspice processes beside the DRC; records in build/results as `twnotch bench` writes them):
+
+| figure | tt | ss_85_lo (931 s) | ff_m40_hi (476 s) |
+|---|---|---|---|
+| voltage_gain_db | 12.88 | 10.23 | 14.72 |
+| nf_db | 3.34 | **4.60** | 2.36 |
+| s11_db | -5.80 | -5.57 | -6.39 |
+| mu_min | 0.56 | 1.15 | **-0.24** |
+| image_rejection_db | 42.51 | 41.80 | 40.37 |
+| iip3_dbm | -6.07 | -5.17 | -6.99 |
+| lna_current_ma | 3.34 | 2.79 | 3.96 |
+
+`twnotch check --blocks lna --corners short --views schematic`: 18 pass, 9 fail. The failures are
+gain at all three corners, s11 at all three, mu_min at tt and ff_m40_hi, and nf at ss_85_lo.
+At ff_m40_hi, |S11| is +0.3 dB at 2.10 GHz: the input port reflects with gain just below the band.
+The start-up bench (`osc_decay_ratio`, 50-ohm source) still decays, at 0.18.
+
+To see which pad does what, the S-parameter bench alone was run at the centre-channel trim (11, 7, 24),
+with `build/tile/lna_pad/lgsweep.py`:
+
+| Lg | cpadi | cpado | S11 dB | S21 dB | S12 dB | mu_min | k_min |
+|---|---|---|---|---|---|---|---|
+| 6 nH | 31 fF | 31 fF | -12.5 | 10.3 | -42.3 | 1.42 | 2.50 |
+| 6 nH | 365 fF | 31 fF | -5.7 | 7.9 | -43.7 | 0.75 | 0.88 |
+| 6 nH | 31 fF | 363 fF | -12.7 | 9.9 | -39.6 | 1.21 | 1.82 |
+| 6 nH | 365 fF | 363 fF | -5.8 | 7.3 | -34.2 | 0.56 | 0.70 |
+| 4.5 nH | 365 fF | 363 fF | -8.1 | 8.0 | -33.5 | 0.32 | 0.57 |
+| 3.5 nH | 365 fF | 363 fF | -7.7 | 8.0 | -33.5 | 0.16 | 0.49 |
+| 6 nH | 250 fF | 250 fF | -8.6 | 8.7 | -37.4 | 0.92 | 0.94 |
+| 6 nH | 150 fF | 150 fF | -13.0 | 9.7 | -40.3 | 1.29 | 1.40 |
+
+The input pad costs the match: ~365 fF across the pad is -j180 ohm at 2.44 GHz, in parallel with
+the gate network. A shorter off-chip Lg alone does not restore it (best -8.1 dB) and makes mu worse.
+mu_min drops below 1 only in a narrow band at 2.10-2.15 GHz, below the image band. The start-up
+bench (50-ohm ports) still decays. Even the lower bound of the estimate (~250 fF, if Magic's stacked
+fringes are all counted away) leaves S11 at -8.6 dB and mu at 0.92. **The LNA's input match has to be
+redesigned with the pad in it (issue 4/8: the match network, Lg and Ls, or a lower-capacitance RF pad).
+Only a changed design can close this, not the tile.** Until then the LNA rows voltage_gain_db, s11_db
+and mu_min fail at tt.
+
 ## What remains
 
-* **Fine SCA segment and the notch-tank array.** The LNA layout has no `sca_fine` (sca[4:0] open)
-  and still has the notch-tank SCA (b0..b3, tied off here). When the LNA layout follows the
-  segmented schematic, `NETS["lna"]`, `SR_UNUSED`, `design/tile/lna.sym` and `tile_core.sch` change
-  together; the build and the LVS fail if they disagree.
-* **iref pad.** The iref pad sits on the DAC output node (the loop's reference); the measurement
-  plan still describes it as the external reference input.
-* **Fill and the density DRC of the rewired tile** were not re-run. On the rewired build (blocks from
-  the working tree, 2026-12-16, `twnotch tile --steps build,drc,lvs`, 2 DRC threads on a shared
-  machine): build 26 nets routed, 11 pad links, pin-out agrees with the measurement plan; kit full
-  deck without density on `tile_merged.gds` **0 violations** (1081 s); tile_core LVS **match** (20 s).
-* **Pad capacitance in the RF benches.** The benches model the IOPadAnalog cells plus pad metal
-  (docs/lna.md). The tile adds two things that are not extracted yet:
-  * the route from the LNA pins to the pads: a 10 um TopMetal2 line about 100 um long, via
-    stacks, and a Metal3/Metal4 run under the VSS ring;
-  * the bond pad with its bridge.
-* **LVS of the IO cells.** The kit deck does not match its own IO cells (section 3). The
-  pad-to-core connection is checked geometrically.
+* **The LNA does not meet its rows with the real pads** (section 4). At tt, voltage_gain_db is 12.9
+  (>= 15), s11_db -5.8 (<= -10) and mu_min 0.56 (>= 1). The input match needs a redesign that
+  includes the ~365 fF pad (issues 4/8). The tile cannot fix this.
+* **LVS of the IO cells** cannot be done with the kit's deck (section 3: no PolyRes on the secondary
+  protection resistor, the kit SPICE reads as an empty reference, guard-ring tap devices).
+  The pad-to-core connection is checked geometrically, by DRC and by the tile_core LVS up to the
+  IO core pins.
+* **Blocks from the working tree.** The sign-off above is for the blocks at 13258df. A working-tree
+  build (the default `BLOCKS_REF = "tree"`) signs off whatever the block owners have on disk, and
+  at 13:18 that was not DRC-clean.
