@@ -119,7 +119,7 @@ trim; S11 0.1-10 GHz with the band edges and centre marked.)
 
 ## Benches (design/lna/tb/)
 lna_board.spice (everything outside lna_core: bond wires 1 nH/0.2 ohm per mm, 2 supply / 3 ground wires, kit
-sg13g2_IOPadAnalog on input and output (`pads=True`, `sub!` tied to the chip ground) + 31 fF pad metal, Lg, the two design/sca instances
+sg13g2_IOPadAnalog on input and output (`pads=True`, `sub!` tied to the chip ground) + the pad nets' metal extracted from the tile (cpadi/cpado 365/363 fF, docs/pad-ring.md section 4; 31 fF before 2026-12-16), Lg, the two design/sca instances
 and the DAC stand-in), lna_trim (per-point .ac at a channel's RF and image), design/sca/tb/notch_tuning (zero map), lna_ac (gain curve, .noise), lna_sp (S, mu, K),
 lna_iip3 (two-tone), lna_osc (kick, list of trim states in one run), lna_op (current).
 Short form: .ac/.sp on coarse grids, 15 ns kicks, two-tone 2420/2440 MHz with a 50 ns record of 4096 points
@@ -142,14 +142,34 @@ by a cubic spline (see IIP3 below). Transients use trapezoidal integration. Runt
 * Layout view: see "Layout (issue 8)" below (local routes and supply; the extracted view meets every row at
   tt but the image rejection, fails rejection, gain and NF at ss_85_lo).
 
-## Layout (issue 8): `design/lna/layout/lna.tcl`, built by `twnotch layout lna` (Magic Tcl, ~5 s)
-Cells sca, idac, lna_core and the whole lna (core + SCA on ntank + SCA on ntankd + the DAC; the
-SCA/DAC cells are still generated from their schematics' sizes and stacked below the core). The whole's
-wiring is derived from the cells' ports (`lna_layout.whole_connections`): the core follows the replica-loop
-schematic (vtail, vtn, Mt 10 fingers, Rtf, Ctf; the DAC's output is a port `iref` of the whole, for the loop
-outside it). lna_core is 575 x 898 um, the whole 595 x 1051 um.
+## Layout (issue 8): `design/lna/layout/lna.tcl`, built by `twnotch layout lna` (Magic Tcl, ~5-30 s)
+Cells sca (coarse segment, 4 bits), sca_fine (fine segment, 5 bits), idac, lna_core and the whole lna, connected
+as the benches connect the block (design/lna/tb/lna_board.spice; `lna_layout.whole_connections`): both SCA
+segments on the dummy tank ntankd (fine bits b0..b4, coarse bits bd0..bd3), nothing on the notch tank (the
+old notch-tank array is gone), the 6-bit DAC's output the port `iref` (the replica loop's reference input,
+outside the cell), vtail / vtn from the core. Pins of the whole: in, out, vdd, gnd, vtail, vtn, iref, b0..b4,
+bd0..bd3, d0..d5 (b4 is new; b0..b4 are now the fine segment's bits, sca[4:0] of the frame).
 
 ![layout](img/lna_layout.png)
+
+**SCA segments drawn for the tank's Q** (cda1059, bb1cc2b). Drawn by the netlist router as before, the arrays
+put every unit's bottom plate on a 0.3 um Metal3 track out to the trunk field and back to the switches at the
+far end of the row: with the extracted cells in the bench, no DAC code reached the notch zero at tt ("no SCA code
+pair reaches the images with a DAC tail code"). Now each bit's switch is centred under its units, the bottom
+plates drop on 1.2 um Metal3 straight onto the switch's wide drain track (d0..d3 1.0-3.0 um coarse, 0.6-1.5 um
+fine) in the channel between the rows, and the top plates are one TopMetal1 sheet with the tank port on it.
+Plate-to-switch wire R (Magic RC): coarse d0..d3 9.7 / 7.3 / 5.9 / 4.9 ohm against ~780 ohm reactance of a
+7.5 um unit at 2.4 GHz; fine 21 / 16 / 10 / 7.9 / 7.1 ohm (1.45 um units, ~20 kohm). Small units (< 2 um) get a
+0.1 um mimcc inset so that a Vmim cut fits and TopMetal1 over the plate (tw::cap_row; MIM.h / TM1.a).
+
+**Gates contacted at both ends** (bb1cc2b, `gate_both` in lna.tcl): M1's and M2's 10 um fingers were fed from one
+end through one Via1 cut. The fingers now also reach a bottom poly bar with a Metal2-strapped Via1 row, joined
+to the top bar by a 1.3 um Metal2 column in the stack's free left end, with a second 1.2 um gate riser: Cin ->
+M1 gate 18.4 -> 7.6 ohm, Cc -> M2 gate 26.5 -> 15.2 ohm (extracted route R).
+
+**Shared helpers**: lna.tcl's `res_at` is now twlib's `tw::res_row` with an x per resistor; `tw::mos_row` takes an
+optional x per stack; both leave the other blocks' drawing unchanged (`twnotch layout ota|opamp|mux` after
+the change: DRC 0, LVS match for ota, replica_loop, opamp, mux).
 
 **Floor plan of lna_core** (bottom to top): Lnd | Ln (mirrored, pins up; Ln on the right, so that the notch
 tank pin and M2 on it sit under Ld's drain pin) - notch row: a Cdec unit on each supply pin, Cnd / Cn on the
