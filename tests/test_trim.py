@@ -202,3 +202,15 @@ def test_job_notch_resumes_after_a_hung_run(tmp_path, monkeypatch):
     monkeypatch.setattr(trim, "_notch_run", lambda *a: (_ for _ in ()).throw(SimulationError("Error: singular matrix")))
     with pytest.raises(SimulationError):
         trim.job_notch(None, [], True, states, "", nf)
+
+
+def test_corners_table_marks_stale_records(tmp_path, monkeypatch):
+    """A record measured on another design state (stamp differs from the current one) is a FAIL row."""
+    monkeypatch.setattr(trim, "CORNER_DIR", tmp_path / "rec")
+    r = _corner_rec()
+    r["failures"], r["design"] = [], "aaaa"
+    trim.save_corner(r)
+    recs = trim.load_corners(["tt_85_lo"])
+    assert "1 of 1 corners pass" in trim.corners_md(recs, ["tt_85_lo"], "aaaa")
+    md = trim.corners_md(recs, ["tt_85_lo"], "bbbb")
+    assert "0 of 1 corners pass" in md and "stale" in md

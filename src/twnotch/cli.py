@@ -128,7 +128,7 @@ def cmd_trim_corners(args) -> int:
                   f"tails {rec['tail_min']}-{rec['tail_max']}, {rec['seconds']} s)", flush=True)
     shown = list(corners.SETS["full"]) if args.corners in corners.SETS else names
     recs = trim.load_corners(shown)
-    trim.write_corners_section(args.out, trim.corners_md(recs, shown))
+    trim.write_corners_section(args.out, trim.corners_md(recs, shown, trim.design_stamp()))
     if args.json:
         _print(recs, True)
     ran = trim.load_corners(names)

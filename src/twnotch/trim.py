@@ -589,10 +589,9 @@ def corner_record(corner, short=True) -> dict:
     trims, table = search(corner, incs, short, lna.BAND, pred, tag="_cornersc")
     ir = rejection(table, trims)
     st = lna.osc_states(trims)
-    half = (len(st) + 1) // 2
-    res = parallel([(lna.job_osc, (corner, incs, short, st[:half], "_corners_a"), {}),
-                    (lna.job_osc, (corner, incs, short, st[half:], "_corners_b"), {})], max_workers=2)
-    osc = res[0] + res[1]
+    res = parallel([(lna.job_osc, (corner, incs, short, st[j::3], f"_corners_{j}"), {}) for j in range(3)],
+                   max_workers=3)
+    osc = res[0] + res[1] + res[2]
     worst = max(osc, key=lambda o: o["ratio"])
     rec = {"corner": corner.name, "short": bool(short),
            "channels": [{"f_rf_mhz": fc / 1e6, "sca_fine": trims[i][0], "sca_coarse": trims[i][1],
@@ -609,7 +608,18 @@ def corner_record(corner, short=True) -> dict:
         raise SimulationError(f"trim corners at {corner.name}: a figure is not finite ({vals}); nothing written")
     rec["failures"] = corner_status(rec)
     rec["seconds"] = round(time.time() - t_start, 1)
+    rec["design"] = design_stamp(incs)
     return rec
+
+
+def design_stamp(incs=None) -> str:
+    """Hash of the netlists a corner record was measured on (spirals, both SCA segments, DAC, replica loop,
+    lna_core) and the board deck: the table marks a record of another design state as stale."""
+    from .benches import lna
+    h = hashlib.sha1()
+    for f in list(incs or lna.includes()) + [env.REPO / "design" / "lna" / "tb" / "lna_board.spice"]:
+        h.update(Path(f).read_bytes())
+    return h.hexdigest()[:12]
 
 
 def save_corner(rec: dict) -> Path:
@@ -642,9 +652,10 @@ def load_corners(names) -> dict:
 CORNERS_BEGIN, CORNERS_END = "<!-- trim-corners: begin -->", "<!-- trim-corners: end -->"
 
 
-def corners_md(recs: dict, names) -> str:
+def corners_md(recs: dict, names, current: str | None = None) -> str:
     """Markdown table of the stored corner records (`twnotch trim-corners`); a corner without a record is a
-    FAIL row (not run / failed), never left out."""
+    FAIL row (not run / failed), never left out; with `current` (design_stamp()) a record measured on
+    another design state is a FAIL row too (stale)."""
     lines = [CORNERS_BEGIN, "",
              "## Trims at every corner (`twnotch trim-corners`)", "",
              "Per corner: the trim of the three band channels (fine / coarse SCA code / tail DAC code), the trimmed "
@@ -673,6 +684,9 @@ def corners_md(recs: dict, names) -> str:
         step = f"{r['notch_step_mhz']:.2f}" if "notch_step_mhz" in r else "not measured"
         zr = (f"{r['t0_band_min']:.1f}-{r['t0_band_max']:.1f}, {r['zero_head_lo']:.1f} / {r['zero_head_hi']:.1f}"
               if "t0_band_min" in r else "-")
+        stale = current is not None and r.get("design") != current
+        if stale:
+            r = dict(r, failures=list(r["failures"]) + ["stale: measured on another design state (re-run)"])
         ok = not r["failures"]
         npass += ok
         lines.append(f"| {n} | {tr} | {irs} | {r['osc_decay_ratio_max']:.3f} ({r['osc_margin_db']:.1f}) | "
