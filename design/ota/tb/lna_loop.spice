@@ -9,15 +9,6 @@
 * Writes: tail.raw  DAC code swept 0..63: itail (Mt drain current), idac (DAC current at the loop's iref pin)
 *         stb_<i>.raw  loop gain t at code tl[i]
 .include ../../lna/tb/lna_board.spice
-* DC conditioning: a 1 Tohm shunt from every node to ground (ngspice rshunt; the size of the 1e-12 S gmin ngspice
-* already puts across every junction: <= 1.3 pA per node against the uA currents measured here). Without it about
-* half the 64 code points of the sweep needed dynamic gmin stepping (200-500 s per corner) and at fs_m40_lo the
-* sweep lost its operating point at code 11 (transient op failed); ss_27_lo converged at code 40 to a point
-* 0.8 % off the line of its neighbours (tail error 0.80 %, the others 0.02 %). With it: 23-72 s, the same loop
-* gain (PM to 1e-5 deg) and tail error (tt 0.03094 vs 0.03095 %, ff_85_hi 0.2099 vs 0.2109 %), ss_27_lo 0.022 %.
-* Likely cause: nodes with no DC path but device leakage (behind capacitors and off switches), which at the
-* cold and slow corners leave the Jacobian near-singular. A failed sweep still fails the bench (runner).
-.option rshunt=1e12
 Rs p1 0 50
 Cprobe padout 0 0.1p
 Rprobe padout 0 100k
