@@ -139,8 +139,9 @@ by a cubic spline (see IIP3 below). Transients use trapezoidal integration. Runt
 * **Short-form runtime**: ~38 s wall on 3 processes, ~160 s CPU (trim ~240 .ac points ~20 s, 32 start-up
   transients ~50 s, three two-tone runs at 12 ps steps ~75 s) against the ~90 s one-core target. The two-tone step
   cannot be coarser (24 ps moved the fundamental by 0.4 dB).
-* Layout view: see "Layout (issue 8)" below (local routes and supply; the extracted view meets every row at
-  tt but the image rejection, fails rejection, gain and NF at ss_85_lo).
+* Layout view: see "Layout (issue 8)" below (with the tile's 365 fF pad model the extracted view fails gain,
+  NF, S11 and the 2400 MHz channel's rejection at tt, and has no trim at ss_85_lo; the schematic fails gain and
+  S11 with that pad model too).
 
 ## Layout (issue 8): `design/lna/layout/lna.tcl`, built by `twnotch layout lna` (Magic Tcl, ~5-30 s)
 Cells sca (coarse segment, 4 bits), sca_fine (fine segment, 5 bits), idac, lna_core and the whole lna, connected
@@ -194,12 +195,12 @@ Ls | Ld (as drawn, pins down).
   channel above (a TopMetal1 bridge where it crosses the left gnd vertical); 20 um gnd verticals to the top
   row, the Ls ground stub also on TopMetal2, Metal5 bars as tall as the caps allow, larger TopVia2 arrays.
 
-**Sign-off (2026-12-16, build/lnaE and build/layout/lna_pytest)**: DRC 0 on the full deck without density
-(lna_core and the whole), LVS match (deep) for sca, idac, lna_core and lna, spiral parameters as designed,
-guard-ring check passes; planted faults still caught (notch open -> LVS mismatch, spacing -> Act DRC,
-ring removed -> layout check). `pytest tests/test_lna_layout.py -n 2 --dist loadfile`: 13 passed (171 s),
-including the stub-node / route-R (< 5 ohm) test and a new RF wire-capacitance test (g1 < 120 fF, g2 < 80,
-out < 60, s1 < 60, ntank/ntankd < 130 fF; the issue-8 state fails it).
+**Sign-off (2026-12-16 afternoon, build/layout/f8/lna and build/layout/lna_pytest)**: DRC 0 on the full deck
+without density, LVS match (deep) for sca, sca_fine, idac, lna_core and lna (spirals as kit inductors, sizes
+compared), guard-ring check passes; planted faults still caught (notch open -> LVS mismatch, spacing -> Act DRC,
+ring removed -> layout check). `pytest -n 0 tests/test_lna_layout.py`: 17 passed (508 s wall, machine load ~26),
+new: the whole follows the schematic (segments on ntankd, bit and DAC ports), SCA bits' plate-to-switch
+route R (coarse < 12, fine < 25 ohm), gate feeds (g1 < 9, g2 < 17 ohm).
 
 **Where the parasitics were, and are** (Magic, lumped per net to substrate; the split by layer from the GDS
 with the kit's Magic coefficients, within a few % of Magic's totals):
@@ -216,12 +217,12 @@ with the kit's Magic coefficients, within a few % of Magic's totals):
 
 Route resistance (`lna_layout.route_resistance`, from the spiral stub node, or for g1/g2 from the MIM
 terminal, to all MOS terminals of the net): s1 6.2 -> 2.6 ohm, d1 5.3 -> 1.8, ntank 3.0 -> 1.9, ntankd
-4.5 -> 3.5, out 2.2, nt 2.8; Cin -> M1 gate 18.4 ohm (13.4 of it the gate bar: one Via1 cut and a 0.3 um
-Metal1 bar, twlib's stack), Cc -> M2 gate 26.5 ohm. Supply network: between the two notch tanks vdd 0.56 ->
-0.40 ohm, gnd (Cnd - Cn bottom plates) 0.44 -> 0.29 ohm; gnd port -> Cn / Cnd / Cd bottom plates
-1.1-1.5 -> 0.38 / 0.29 / 0.46 ohm.
+4.5 -> 3.5, out 2.2, nt 2.8; Cin -> M1 gate 18.4 -> 7.6 ohm and Cc -> M2 gate 26.5 -> 15.2 ohm since the gates
+are fed at both ends (bb1cc2b; the rest is Via1/Via2 cuts and the 4 um g1 track). Supply network: between the
+two notch tanks vdd 0.56 -> 0.40 ohm, gnd (Cnd - Cn bottom plates) 0.44 -> 0.29 ohm; gnd port -> Cn / Cnd / Cd
+bottom plates 1.1-1.5 -> 0.38 / 0.29 / 0.46 ohm.
 
-**What the wire R still costs** (ad-hoc what-ifs on the extracted netlist, wire R of a net group scaled,
+**What the wire R still costs** (morning session, before the SCA cells were extracted into the bench; ad-hoc what-ifs on the extracted netlist, wire R of a net group scaled,
 notch_tuning-style sweeps 1.6-3.2 GHz, SCA codes 8/5, tt): the zero
 needs tail code ~42 (layout) against ~26 (schematic); with the vdd/gnd network R x 1e-3 it needs ~20; with the
 upper (port side) gnd R x 1e-3 ~28: the SCAs' ground current comes back through the core's gnd port in the
@@ -229,39 +230,65 @@ benches. At the same codes the layout's zeros are 45-50 MHz below the schematic'
 at 8/5): the wiring on ntank/ntankd; Cn = Cnd 33.7 um (from 34.4) moves them up 30 MHz, ~33.3 um would put
 them back (owned by the trim design, issue 5: stated there, not changed here).
 
-**Layout-view benches** (`twnotch bench lna --corner C --short --view layout`, re-trimmed per corner):
+**Layout-view benches** (`twnotch bench lna --corner C --short --view layout`, re-trimmed per corner). Since
+this afternoon the layout view includes the extracted SCA segments and DAC of the same layout
+(`lna_layout.extracted_parts`, benches.lna.includes refuses SCA parameters other than the drawn ones), not only
+the extracted core; the replica loop stays the schematic (its own block). The whole-level wiring between the
+core and the SCA cells is not in the bench: the board joins the cells' ports directly (see Open).
 
-| figure | limit | schematic tt (stored 09:33) | layout tt, first pass (5ef8185) | layout tt | layout ss_85_lo | layout ff_m40_hi |
-|---|---|---|---|---|---|---|
-| voltage gain (min of 3), dB | >= 15 | 20.0 | 15.8 | 15.9 | 12.9 | 18.1 |
-| NF, dB | <= 4 | 2.68 | 3.75 | 3.54 | 5.01 | 2.53 |
-| image rejection (min of 3), dB | >= 35 | 37.6 | -3.1 | 20.5 | -1.3 | 41.6 |
-| IIP3, dBm | >= -16 | -9.7 | -12.6 | -10.4 | -9.0 | -12.1 |
-| current, mA | <= 4 | 3.34 | 3.89 | 3.83 | 3.08 | 4.76 |
-| S11, dB | <= -10 | -12.6 | -22.9 | -21.9 | -18.0 | -20.7 |
-| S12, dB | <= -30 | -42.4 | -45.7 | -45.6 | -45.7 | -46.3 |
-| mu_min | >= 1 | 1.42 | 1.36 | 1.36 | 1.32 | 1.41 |
-| osc decay ratio | < 1 | 0.27 | 0.03 | 0.06 | 0.05 | 0.05 |
-| ... rejection per channel 2400 / 2441.75 / 2483.5 | | 42.4 / 37.6 / 37.7 | -3.1 / 4.0 / 58.5 | 20.5 / 28.7 / 44.7 | -1.3 / 11.3 / 14.6 | 42.1 / 43.8 / 41.6 |
-| trims (fine, coarse, tail code) per channel | | (2,9,30) (8,7,24) (15,5,19) | (21,3,53) (21,3,53) (10,3,53) | (3,7,55) (6,5,45) (11,3,37) | (22,0,53) (22,0,55) (0,0,48) | (16,12,42) (6,10,33) (0,8,25) |
-| run time short form, wall (machine load ~25-35) | | | 1236 s | 1053 s | 932 s | 707 s |
+Changed underneath since the morning table: the board's pad-net capacitance is now the tile's extracted
+365 / 363 fF instead of 31 fF (72d278a, issue 10). With it the schematic itself no longer meets the input match
+and gain at tt (my runs, same trim state 14/2/50: gain at 2441.75 MHz 14.1 dB with its peak at 2308 MHz,
+S11 at 2441.75 MHz -7.2 dB with its minimum at 2400 MHz; `twnotch trim --corner tt`: 42.8 dB rejection,
+13.3 dB gain at 2441.75 MHz): the input match must be re-centred for the pad capacitance before either view can
+pass gain and S11 (Lg is off-chip; not changed here).
 
-The layout passes every row at ff_m40_hi except the current (4.76 mA; the schematic's ff is 4.05 mA, over
-as well), and at tt everything but the rejection (20.5 / 28.7 / 44.7 dB: tail codes 37-55 against 19-30 in the
-schematic). At ss_85_lo the notch has no zero within the tail range (the trims sit at the SCAs' rails, tail
-48-55) and gain (12.9 dB) and NF (5.0 dB) fail: the layout loses ~4 dB of gain against the schematic at tt and
-ss alike (15.9 / 20.0, 12.9 / 16.9 dB), and the schematic's ss margin is 1.9 dB. The layout-view rows therefore
-stay out of the check (benches/lna.py has no LAYOUT_VIEW).
+| figure | limit | layout tt (this afternoon, bb1cc2b layout) | layout tt, morning (for comparison) |
+|---|---|---|---|
+| voltage gain (min of 3), dB | >= 15 | 9.0 | 15.9 |
+| NF, dB | <= 4 | 4.90 | 3.54 |
+| image rejection (min of 3), dB | >= 35 | 10.8 | 20.5 |
+| ... per channel 2400 / 2441.75 / 2483.5 | | 10.8 / 42.7 / 43.2 | 20.5 / 28.7 / 44.7 |
+| trims (fine, coarse, tail) per channel | | (31,3,60) (13,2,50) (11,0,38) | (3,7,55) (6,5,45) (11,3,37) |
+| IIP3, dBm (IM3 slope) | >= -16 | -8.2 (3.00) | -10.4 |
+| current, mA | <= 4 | 3.87 | 3.83 |
+| S11, dB | <= -10 | -4.7 | -21.9 |
+| S12, dB | <= -30 | -36.0 | -45.6 |
+| mu_min | >= 1 | 1.20 | 1.36 |
+| osc decay ratio | < 1 | 0.035 | 0.06 |
+| run time short form, wall (load ~26 on 8 cores) | | 3271 s | 1053 s |
 
-Cd, Cc and the input match are unchanged: the extracted view meets gain, NF, S11, S12, mu at Cd = 21 um; a
-smaller Cd raises the layout's gain (Cd 20 / 18 um: +0.8 / +2.0 dB at tt) but takes the schematic's
-stability margin (mu 1.32 -> 1.15 / -0.01 at tt, same trim), and neither Cd nor Cc moves the rejection.
+(The morning column had the 31 fF pad model and schematic SCA/DAC cells; gain, S11 and S12 moved with the pad
+model, the schematic's too.)
 
-**Open (layout)**: (1) image rejection in the layout view (the zero needs ~16 tail codes more than in the
-schematic; the SCAs should sit at the tank caps with a local ground instead of returning through the core's
-gnd port; Cn/Cnd for the 45-50 MHz shift). (2) The M1 gate feed (13 ohm of the 18 ohm Cin -> gate; a series gate
-resistance of that size is a likely part of the layout's +0.9 dB NF at tt, not isolated) needs gate-bar contacts
-at both ends and cut arrays in the stack generator (twlib, shared). (5) ss_85_lo gain/NF (above). (3) The Ls-ground
-Cdec unit's vdd plate reaches vdd only through the router (25 ohm): moving that unit to the notch row raised
-the gain 0.7 dB in a netlist what-if (not done). (4) Magic's extraction is RC to substrate only: no
-net-to-net coupling (TopMetal2 gnd/vdd over tank/input plates, ~10 fF each) and no inductance of the straps.
+Trim at the other two corners (`twnotch trim --corner C --view layout`, centre channel 2441.75 MHz):
+* ff_m40_hi: 46.0 dB rejection, gain 11.7 dB, codes fine 31 / coarse 7 / tail 51, zero at 2222.1 MHz; start-up
+  check at the 18 neighbouring states: worst decay ratio 0.012 (no oscillation); 299 s wall.
+* ss_85_lo: no trim. The zero map (frame, two tails) puts every zero of coarse codes 0-2 at 2123-2174 MHz, below
+  the image band (2180-2263 MHz) even at the smallest capacitance, and needing tail codes 76-100 of a 0-63 DAC:
+  the extracted tanks resonate too low (the wiring capacitance on ntank/ntankd, ~95 fF each) and lose more than
+  the negative-Gm cell can restore at the slow, hot corner. 51 s wall.
+* tt (from the short form above): 2400 MHz channel 10.8 dB - its image 2180 MHz needs the fine segment past its
+  top code (31) at coarse 3 and a tail of 60; 2441.75 / 2483.5 MHz trim to 42.7 / 43.2 dB.
+
+What-ifs at tt on the extracted core (not sign-off figures: one net's lumped substrate C set to zero, same trim
+state 14/2/50, bb1cc2b layout; the same state on the build before the gate change: 9.5 dB at 2441.75 MHz, NF 5.06;
+the short form's centre channel at 13/2/50: 9.6 dB): g1 10.3 dB / NF 4.28, d1 10.4 / 4.60, in 10.2 /
+4.42, g2 10.1 / 4.74, ntank+ntankd 9.1 / 5.07; in every case the gain peak stays at or below 2100 MHz (the sweep's
+lower end): no single net's capacitance explains the layout's downward shift of the response (schematic peak
+2308 MHz), so a Cd re-centre alone does not restore the gain.
+
+The layout-view rows stay out of the check (benches/lna.py has no LAYOUT_VIEW): they fail gain, NF, S11 and the
+rejection at tt, and the trim at ss_85_lo.
+
+**Open (layout)**: (1) Input match and gain for the tile's pad capacitance (365 fF): schematic and layout alike;
+then Cd for the layout's load (d1 114 fF of wiring). (2) The notch zeros of the extracted tanks: ~45-50 MHz below
+the schematic's and needing more tail than the DAC gives at ss_85_lo: either Cn/Cnd smaller (~33.3 um; but the
+schematic's tuning margin at ss_85_lo is 25 MHz, so the SCA's coarse range would have to grow with it, issue 5)
+and less tank loss, or a larger DAC range (issue 5/6). (3) The SCA cells sit below the core in the whole
+(~300 um of Metal4 trunks and Metal5 jumpers from their tank ports to the core's ntankd, ground through the
+core's gnd port); the bench does not see that wiring. They belong at the Cnd plate with a local ground; the
+left edge of the notch row (the Lnd Cdec's ground plate, a Metal5 path under the tank stubs to the Cnd strap)
+is the place found for it, not drawn. (4) Magic's extraction is RC to substrate only: no net-to-net coupling
+(TopMetal2 gnd/vdd over tank/input plates, ~10 fF each) and no inductance of the straps. (5) The Ls-ground
+Cdec unit's vdd plate reaches vdd only through the router (25 ohm).
