@@ -268,6 +268,10 @@ Trim at the other two corners (`twnotch trim --corner C --view layout`, centre c
   the image band (2180-2263 MHz) even at the smallest capacitance, and needing tail codes 76-100 of a 0-63 DAC:
   the extracted tanks resonate too low (the wiring capacitance on ntank/ntankd, ~95 fF each) and lose more than
   the negative-Gm cell can restore at the slow, hot corner. 51 s wall.
+* What-if at ss_85_lo (extracted core with Cn = Cnd redrawn, frame only, not a sign-off figure;
+  build/f8/cnwhatif.py): 33.3 um puts the coarse-0..2 zeros at 2155-2231 MHz (in the image band) but they need
+  tail codes 68-103; 32.5 um: 2193-2273 MHz, tail 63-99. Centring the zeros alone is not enough at ss_85_lo: the
+  extracted tanks need ~10-35 DAC codes (0.6 uA x 10 each) more negative-Gm current than the 6-bit DAC gives.
 * tt (from the short form above): 2400 MHz channel 10.8 dB - its image 2180 MHz needs the fine segment past its
   top code (31) at coarse 3 and a tail of 60; 2441.75 / 2483.5 MHz trim to 42.7 / 43.2 dB.
 
