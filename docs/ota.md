@@ -143,6 +143,53 @@ Planted fault: `ota.netlists("ncasc_high")` (RNC back to 78 um) must fail dc_gai
 (tests/test_ota.py::test_hot_ff_gain_and_planted_cascode_bias_fault: 48.95 dB).
 
 
+## Full form, 31 corners (schematic view, this design: RNC 0.5/50 um)
+
+Run 2026-12-16 13:13-14:48 UTC, `twnotch bench ota --corner C --json` for every corner (full forms: 40-run
+Monte Carlo, fine AC grids), three at a time under `taskset -c 2-7`; `twnotch check --corners full --blocks ota`:
+341 passed, 0 failed. Worst and second-worst corner per row:
+
+| figure | unit | limit | worst (corner) | next (corner) | pass |
+|---|---|---|---|---|---|
+| dc_gain_db | dB | >= 60 | 62.08 (sf_85_lo) | 62.09 (ss_85_lo) | 31/31 |
+| phase_margin_deg | deg | >= 60 | 74.59 (ff_85_hi) | 74.71 (fs_85_hi) | 31/31 |
+| ugf_mhz | MHz | >= 2 | 3.53 (ss_85_lo) | 3.67 (sf_85_lo) | 31/31 |
+| tail_error_pct | % | <= 2 | 0.305 (ff_85_hi) | 0.234 (sf_85_hi) | 31/31 |
+| psrr_db | dB | >= 12 | 16.51 (ff_m40_lo) | 16.61 (fs_m40_lo) | 31/31 |
+| settling_us | us | <= 1 | 0.119 (ss_85_lo) | 0.117 (sf_85_lo) | 31/31 |
+| ota_offset_sigma_mv | mV | <= 3 | 0.862 (sf_85_lo) | 0.861 (ff_85_lo) | 31/31 |
+| ota_offset_worst_mv | mV | <= 10 | 2.63 (ff_85_lo) | 2.58 (ff_85_hi) | 31/31 |
+| ota_current_ua | uA | <= 150 | 57.3 (ff_85_hi) | 56.8 (ff_27_hi) | 31/31 |
+| lna_loop_pm_deg | deg | >= 60 | 72.92 (ff_85_hi) | 72.93 (fs_85_hi) | 31/31 |
+| lna_tail_error_pct | % | <= 2 | 0.345 (ff_m40_lo) | 0.244 (fs_85_hi) | 31/31 |
+
+The old hot-ff rows for comparison (RNC 78 um, 11:19 UTC): dc_gain_db 48.9 ff_85_hi, 54.6 ff_85_lo, 55.3 ff_27_hi.
+The other rows barely moved (ff_85_hi PM 73.9 -> 74.6 deg, LNA-loop PM 72.0 -> 72.9 deg, current 57.3 uA both).
+Caveat: other blocks changed while the sweep ran (the LNA board's pad capacitance, 5444cc1; the #5 engineer's
+uncommitted DAC RREF 372 -> 380 um entered the last three corners, ss_m40_lo/fs_m40_lo/ss_27_lo, re-run at
+14:44-14:48): the lna_* rows are the loop with the DAC and LNA of that moment.
+
+Layout view (`twnotch layout ota`: DRC 0 full deck, LVS match for ota and replica_loop; `twnotch pex ota`),
+short forms: dc gain 64.6 / 62.1 / 66.3 dB, PM 82.3 / 82.0 / 82.8 deg, tail error 0.83 / 0.63 / 1.07 %,
+LNA tail error 1.04 / 0.78 / 1.43 %, offset sigma 1.20 / 1.21 / 1.19 mV at tt / ss_85_lo / ff_m40_hi
+(`twnotch check --corners short --blocks ota --views layout`: 33 passed).
+
+## The lna_loop operating point (ss_m40_lo and the cold/slow corners)
+
+The lna_loop bench sweeps the tail DAC code with a DC sweep (`dc vtc 63.5 0.5 -1`); the DAC bits are step
+functions of the code (lna_board.spice), so every point is a jump, and at about half of the 64 points plain Newton
+from the previous point fails and ngspice's dynamic gmin stepping finds the point (30-70 of them per corner).
+The 1200 s ss_m40_lo timeout in the stored 10:57 result was the upward sweep, before 12f4f74 turned it downward;
+downward, ss_m40_lo converges with both the old and the new cascode bias (lna_loop alone 512 s and 272 s on the
+loaded machine at 13:11 and 13:04; full bench 59 s at 14:44). But it is not robust: in this session's sweep
+fs_m40_lo lost its point at code 11 (14:27, "Transient op failed", the stiff spot an input-pad ESD diode) and
+passed in a re-run at 14:45 (different DAC reference in the working tree); ss_27_lo gave one code (40) 0.8 % off
+its neighbours at 13:50 and 0.022 % at 14:48. Tried and rejected: `.option itl1/itl2=500` (slower, the same
+gmin stepping), a fresh `op` from the nodesets per code (fails at code 41, ss_27_lo), `.option rshunt=1e12`
+(ss_27_lo lost its point at code 6; committed in ee96a68 on a wrong comparison and reverted in 31609ab). A
+failed sweep fails the bench (runner: "did not converge"), and the stored earlier result is left as it was.
+Open: a continuation that does not jump (bits ramped between codes in the board deck, which is the LNA's file).
+
 ## Results (short forms: 10-run Monte Carlo, coarse AC grids)
 
 | figure | unit | limit | tt | ss_85_lo | ff_m40_hi |
