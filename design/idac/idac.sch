@@ -5,7 +5,7 @@ V {}
 S {}
 E {}
 T {6-bit tail current DAC (sinks from iout = the replica loop's iref pin): RREF+MREF (8 units) own reference; MF/MSF 44 units always on; MBk/MSk 2^k units switched by dk (k = 0..5)} -200 -300 0 0 0.4 0.4 {}
-C {sg13g2_pr/rppd.sym} 0 0 0 0 {name=RREF w=0.5e-6 l=372e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 0 0 0 0 {name=RREF w=0.5e-6 l=380e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 N 0 -30 0 -50 {lab=vdd}
 C {lab_pin.sym} 0 -50 0 1 {name=l_RREF_P lab=vdd}
 N 0 30 0 50 {lab=nref}
