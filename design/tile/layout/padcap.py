@@ -170,7 +170,7 @@ def main(argv=None) -> int:
     ap.add_argument("--out", default=str(REPO / "build" / "tile" / "padcap"))
     a = ap.parse_args(argv)
     gds = Path(a.gds)
-    r = run(gds, Path(a.out))
+    r = run(gds.resolve(), Path(a.out).resolve())
     from twnotch.benches import lna
     probs = compare_board(lna.BOARD, r)
     for net, v in r["nets"].items():
