@@ -1,5 +1,5 @@
 * lna_board.spice -- everything outside lna_core that every LNA bench shares (included by each bench).
-* Parameters come from corner.spice (written by twnotch.benches.lna): lg qg cpadi cpado lbw rbw, SCA bits sb0..sb4 (fine)
+* Parameters come from corner.spice (written by twnotch.benches.lna): lg qg cm lo qo cpadi cpado lbw rbw, SCA bits sb0..sb4 (fine)
 * and sd0..sd3 (coarse), tail DAC code tcode (0..63).
 * Off-chip: gate inductor Lg (0402 wire-wound class, Q=qg at 2.44 GHz, 0.1 pF self-capacitance),
 * bond wires 1 nH/mm with 0.2 ohm/mm (25 um gold, skin effect at 2.4 GHz), supply/ground wires in parallel,
@@ -22,6 +22,10 @@ Vio viod 0 3.3
 Lg p1 lgm {lg}
 Rg lgm pcbin {2*3.14159265*2.44e9*lg/qg}
 Cgp p1 0 0.1p
+* board shunt capacitor at the connector side of Lg (0402 C0G, Q ~ 200 at 2.44 GHz): with Lg + the bond wire it is
+* the L-match that lifts the pad's ~26 ohm (gate branch || cpadi) to 50 ohm (docs/lna.md, re-centring for the pad)
+Cm p1 cmq {cm}
+Rcm cmq 0 {1/(2*3.14159265*2.44e9*cm*200)}
 Lbwi pcbin bwi {lbw}
 Rbwi bwi padin {rbw}
 Cpadi padin gndc {cpadi}
@@ -68,3 +72,12 @@ Bt5 t5 gndc V = {vdd}*(floor(v(tcv)/32) - 2*floor(v(tcv)/64))
 * output pad
 Cpado padout gndc {cpado}
 Xpo gndc vddc gndc viod padout padres_o sg13g2_IOPadAnalog
+* output: 1 mm bond wire to the board node pcbout, where an off-chip shunt inductor Lo (0402 wire-wound, Q = qo
+* at 2.44 GHz, 0.1 pF self-capacitance) to a 100 pF board DC block resonates the output pad net (cpado + probe +
+* M2's drain + ESD, ~0.6 pF) in the band (docs/lna.md). The RF probe stays at the pad; lna_sp's port 2 is at pcbout.
+Lbwo padout bwo {lbw}
+Rbwo bwo pcbout {rbw}
+Lo pcbout lom {lo}
+Ro lom lob {2*3.14159265*2.44e9*lo/qo}
+Cop pcbout 0 0.1p
+Cblo lob 0 100p
