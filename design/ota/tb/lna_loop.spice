@@ -6,8 +6,7 @@
 * SCA codes from the corner parameters (sb*, sd*); RF input terminated, probe load at the output pad.
 * The caller sets: tcode (operating code) and, in its own .control text run before this one, the vector
 *   tl of tail codes at which the loop gain is measured (const plot).
-* Writes: tail_hi.raw, tail_lo.raw  DAC codes 63..32 and 0..31: itail (Mt drain current), idac (DAC current at the
-*         loop's iref pin)
+* Writes: tail.raw  DAC code swept 0..63: itail (Mt drain current), idac (DAC current at the loop's iref pin)
 *         stb_<i>.raw  loop gain t at code tl[i]
 .include ../../lna/tb/lna_board.spice
 Rs p1 0 50
@@ -17,21 +16,13 @@ Rprobe padout 0 100k
 setplot const
 let nl = length(tl)
 save @n.xdut.xmt.nsg13_lv_nmos[ids] i(vtail) v(vtn) v(vtail) v(tcv)
-* two sweeps, each from its own operating point at its end of the range, towards the middle: 63 down to 32 and
-* 0 up to 31. One sweep over all 64 codes lost the operating point (the bits jump at every code; about half of
-* the points need gmin stepping): upward at code 40 at ss_27_lo, downward at code 11 at fs_m40_lo
-dc vtc 63.5 32.5 -1
+* swept from the top code down: upward, the operating point was lost at code 40 at ss_27_lo (gmin and
+* source stepping failed, transient op "timestep too small"); downward it converges there
+dc vtc 63.5 0.5 -1
 let itail = @n.xdut.xmt.nsg13_lv_nmos[ids]
 let idac = i(vtail)
 let code = v(tcv) - 0.5
-write tail_hi.raw code itail idac
-destroy all
-setplot const
-dc vtc 0.5 31.5 1
-let itail = @n.xdut.xmt.nsg13_lv_nmos[ids]
-let idac = i(vtail)
-let code = v(tcv) - 0.5
-write tail_lo.raw code itail idac
+write tail.raw code itail idac
 destroy all
 save all
 setplot const

@@ -178,13 +178,9 @@ def lna_loop(corner, short=True, nets=None):
     p.update(lna.trim_params(LNA_SCA[0], LNA_SCA[1], LNA_CODES[1]))
     r = runner.run_deck(TB / "lna_loop.spice", corner, includes=incs, short=short, params=p, pads=True,
                         timeout=900, extra_text=lna._compose(tl=LNA_CODES))
-    hi, lo = r.raw("tail_hi.raw"), r.raw("tail_lo.raw")    # the deck sweeps 63..32 and 0..31
-    code = np.concatenate([np.real(lo["code"]), np.real(hi["code"])])
-    order = np.argsort(code)
-    if not np.array_equal(np.round(code[order]), np.arange(len(code))):
-        raise runner.SimulationError(f"{r.name}: the code sweeps gave codes {np.round(code[order]).tolist()}")
-    it = np.abs(np.real(np.concatenate([lo["i(itail)"], hi["i(itail)"]])))[order]
-    idac = np.abs(np.real(np.concatenate([lo["i(idac)"], hi["i(idac)"]])))[order]
+    d = r.raw("tail.raw")
+    order = np.argsort(np.real(d["code"]))                     # the deck sweeps the codes downward
+    it, idac = np.abs(np.real(d["i(itail)"]))[order], np.abs(np.real(d["i(idac)"]))[order]
     if len(it) != lna.TAIL_CODES or not np.all(np.isfinite(it)):
         raise runner.SimulationError(f"{r.name}: the code sweep gave {len(it)} tail currents, not {lna.TAIL_CODES}")
     err = it / (RATIO * idac) - 1
