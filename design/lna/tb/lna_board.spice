@@ -1,5 +1,5 @@
 * lna_board.spice -- everything outside lna_core that every LNA bench shares (included by each bench).
-* Parameters come from corner.spice (written by twnotch.benches.lna): lg qg cm lo qo cpadi cpado lbw rbw, SCA bits sb0..sb4 (fine)
+* Parameters come from corner.spice (written by twnotch.benches.lna): lg qg cm lo qo ngw cpadi cpado lbw rbw, SCA bits sb0..sb4 (fine)
 * and sd0..sd3 (coarse), tail DAC code tcode (0..63).
 * Off-chip: gate inductor Lg (0402 wire-wound class, Q=qg at 2.44 GHz, 0.1 pF self-capacitance),
 * bond wires 1 nH/mm with 0.2 ohm/mm (25 um gold, skin effect at 2.4 GHz), supply/ground wires in parallel,
@@ -13,9 +13,10 @@ Vsup vsup 0 {vdd}
 Cbrd vsup 0 100n
 Lbwv vsup vddb {lbw/2}
 Rbwv vddb vddc {rbw/2}
-* ground: three parallel 1 mm wires
-Lbwg gndc gndb {lbw/3}
-Rbwg gndb 0 {rbw/3}
+* ground: ngw parallel 1 mm wires (6 = the three VSS pads vss, vss_rfi2, vss_rfo each double-bonded; with 3 single
+* wires the pad nets' capacitance returning through the shared ground inductance made mu < 1 at ~2.1 GHz, docs/lna.md)
+Lbwg gndc gndb {lbw/ngw}
+Rbwg gndb 0 {rbw/ngw}
 * pad ring IO supply (3.3 V) for the pad ESD structures
 Vio viod 0 3.3
 * input path: port node p1 -> off-chip Lg -> 1 mm bond wire -> pad

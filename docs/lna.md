@@ -7,7 +7,8 @@ Spec rows: spec/lna.toml. Test: `.venv/bin/pytest -q tests/test_lna.py` (rows at
 
 ## Architecture (thesis ch. 2-3, adapted to 1.2 V)
 * **M1** (sg13_lv_nmos 100u/0.26u, 10 fingers): inductively degenerated CS, on-chip Ls, on-chip load tank
-  Ld || Cd, off-chip Lg (6 nH, Q 40, in the bench). L = 2x Lmin to lower Cgd/Cgs. The load tank resonates just
+  Ld || Cd, off-chip Lg (5.6 nH, Q 40, with a 1.2 pF board shunt C at the connector; 6 nH alone before the
+  tile's pad capacitance, see "Re-centring" below). L = 2x Lmin to lower Cgd/Cgs. The load tank resonates just
   below the band: with gm*Zout ~ 10 the Miller term otherwise makes Re(Zin) negative (mu < 1). A cascode was tried
   (it allows the load tank at/above the band and gives ~8 dB more image selectivity, mu 1.27 at Cd 18 um) but
   the notch then became shallow (28 dB max) for reasons not resolved in this issue; kept as an option (below).
@@ -18,7 +19,8 @@ Spec rows: spec/lna.toml. Test: `.venv/bin/pytest -q tests/test_lna.py` (rows at
 * **Q-compensation**: NMOS cross-coupled M3/M4 (80u/0.13u each) between the notch tank and an identical dummy tank
   Lnd || Cnd (+ SCA at `ntankd`), the thesis's modified cell; tail Mt (40u/0.5u) mirrored 20:1 from the DAC
   port `itail` (diode Mtd 2u/0.5u).
-* **Output**: M2's drain drives an on-chip rppd load RL (2u/2.3u, ~300 ohm) and the output pad directly.
+* **Output**: M2's drain drives an on-chip rppd load RL (2u/2.3u, ~300 ohm) and the output pad directly; on the
+  board a 4.7 nH shunt inductor at the output bond wire's end (DC-blocked) resonates the pad net (below).
   **The output is characterised into a high-impedance probe at the pad (0.1 pF || 100 kohm), not into
   50 ohm** (the on-chip next stage, the mixer, is a high-impedance load). **Voltage gain** =
   |v(output pad)| / (available source voltage = EMF/2 of the 50-ohm source). S21 into 50 ohm
@@ -46,6 +48,59 @@ R = 0.25 x model Rs (Q x 0.8), stated in `benches/lna.py` (QEXTRA) and visible i
 | L_s (Ls, sp_ls) | square, 3, 21, 2.1, 64 | 1.45 nH | 14.1 / 11.3 | 198.4 um | 25.7 GHz |
 | L_notch (Ln, sp_ln) | square, 4, 18, 2.1, 42 | 2.07 nH | 13.7 / 10.9 | 198.6 um | 20.9 GHz |
 | L_notch_dummy (Lnd, sp_lnd) | same as L_notch | | | | |
+
+## Re-centring for the pad capacitance (issues 8/10, 2026-12-16)
+The tile extraction (72d278a) put 365 fF on rf_in and 363 fF on rf_out instead of 31 fF (bond pad + bridge,
+the IO cell's pad metal, the route; real, kept). With the old board (Lg 6 nH) the tt short form lost the match
+and ~6 dB of gain (14.0 dB at 2441.75 MHz, S11 -7.2 dB; build/f8b what-ifs at trim 14/2/50: cpado alone back to
+31 fF gives 19.0 dB, cpadi alone 20.9 -> 19.0 dB: ~5 dB is the output pad, ~2 dB the input).
+
+**Input (hand analysis).** M1 at tt (ngspice .op, trim 11/7/26): gm 16.5 mS at 1.63 mA, cgg 120 fF as the model
+reports it, so the gate branch alone is a high-resistance node, Re = gm Ls/Cgs = wT Ls ~ 200 ohm (Ls 1.45 nH),
+in series with a large capacitive reactance. The pad net's shunt capacitance (wCpad = 5.6 mS for 365 fF, plus
+the ESD diodes) transforms that branch *down*: simulated at the pad (chip side of the bond wire, no Lg, tt)
+Zpad = 26 - j80 ohm at 2441.75 MHz (23.5 - j69.5 with Lg removed entirely; with cpadi = 31 fF the old 6 nH
+series-resonated it at ~50 ohm). Resonating 26 - j80 with series L alone leaves 26 ohm (S11 ~ -10 dB at best:
+4.3 nH gave -10.75 dB, no margin for corners). An L-match from 26 ohm up to 50 ohm:
+series reactance to X' = +sqrt(R (50 - R)) = +25 ohm, i.e. dX = 80 + 25 = 105 ohm = w (Lbw + Lg) ->
+Lbw + Lg = 6.8 nH, Lg = 5.8 nH -> **5.6 nH** (E12, 0402 wire-wound: Coilcraft 0402HP-5N6 / Murata LQW15AN5N6;
+Q ~ 40 modelled); then a shunt susceptance at the connector side B = X'/(R^2 + X'^2) = 25/(26^2 + 25^2) =
+19 mS -> C = 1.25 pF -> **Cm = 1.2 pF** (0402 C0G, Q 200 modelled). Simulated (tt, Cd 21): Zin 51 - j11 ohm,
+S11 -14.5 dB in band (Cm 1.5 pF: -10.7; Lg 6.2 nH: -11.2; Lg 5.1 nH: -14.9 but centred at 2590 MHz).
+
+**Output (hand analysis).** The out node (M2 drain, RL ~300 ohm) carries cpado 363 fF + probe 100 fF + M2's
+drain and the ESD diodes, ~0.6 pF: at 2.44 GHz wRC ~ 2.8, so the stage gives ~1/(wC) instead of RL: -5 dB.
+An on-chip load spiral would cost a 240 um inductor in the layout; instead the board resonates the pad net:
+a shunt Lo from the output bond wire's board end to a 100 pF DC block, L_total = Lbw + Lo = 1/(w^2 C) = 7.1 nH
+for 0.6 pF -> Lo ~ 6 nH. The tank's Q is set by RL: Q = wRC ~ 2.8, a ~0.9 GHz bandwidth, so the value is not
+critical; simulated (ss_85_lo, trim 11/7/30, Cd 24): Lo 5.6 / 4.7 / 3.9 nH -> gain 2400 / 2483.5 MHz
+17.4/15.7, 17.9/16.5, 17.2/16.2 dB (those runs at Cd 24 um, see below): **Lo = 4.7 nH** (0402HP-4N7 / LQW15AN4N7, centres the output tank a little
+above the band so the slow corner's upper edge keeps its margin). The RF probe stays at the pad (the gain
+definition is unchanged); lna_sp's port 2 now sits at the board node pcbout (after the same bond wire).
+
+**Stability: the ground return of the pad capacitance.** With the pads and the new board the tt .sp gave
+mu_min 0.29 at 2.10 GHz (|S11| 0.97 there; trim 11/7/26). Old board, same trim: both pads 365 fF mu 0.56,
+cpadi 365 / cpado 31 fF 0.59, cpadi 31 / cpado 365 fF 1.26, both 31 fF 1.40: the input pad's capacitance exposes
+it. Lossless matching at port 1 cannot change mu, so the cause is not the match but where the pad current
+returns: cpadi (and the ESD diodes) return to the chip ground gndc, which reaches the board through the same
+bond wires as M1's source degeneration Ls. Evidence (what-ifs on a copy of the board, build/f8b/tb2, Cd 21 um):
+cpadi returned to board ground -> mu 1.07 (the 0.1-0.2 GHz floor), S12 -40 dB; cpadi on gndc with the ground
+wires' L and R scaled x0.5 / x0.2 / x0.01 -> mu 1.07 / 1.07 / 1.07, k_min 1.57 / 2.93 / 4.95.
+**Fix: six ground bond wires instead of three** (`ngw` = 6 in BOARD: each of the three VSS pads - vss,
+vss_rfi2, vss_rfo, docs/pad-ring.md - double-bonded; a board/package change, no change in the chip).
+An on-chip alternative was measured and rejected: a lower load tank (Cd 21 -> 24 um) also gives mu 1.07
+(Cd sweep at tt: 16 um 0.59, 18 um -0.07, 19.5 um -0.20, 21 um 0.29, 22.5 um 0.99, 23.5-26 um 1.08) but costs
+noise: ss_85_lo NF 3.86 / 4.36 / 4.73 dB at Cd 21 / 23 / 24 um (limit 4), and the full ss_85_lo short form at
+Cd 24 failed NF (4.83 dB) and the IIP3 slope check (3.99). With six ground wires and Cd 21 um (unchanged, the
+layout needs no change): ss_85_lo trim 11/7/30 NF 3.82 dB, gain 21.4/20.7/19.9 dB, mu 1.07, S11 -13.8 dB;
+ff_m40_hi trim 11/7/15 mu 1.07, k_min 1.10, S11 -18.7 dB.
+
+| figure (short form, schematic, after re-centring) | limit | tt | ss_85_lo | ff_m40_hi |
+|---|---|---|---|---|
+TABLE_ROWS
+
+Run times (this run, `twnotch bench lna --corner C --short`, 3 processes, machine load ~15-20 on 8 cores):
+RUN_TIMES. The zero map is re-made whenever BOARD changes (it is in the trim cache key).
 
 ## Trim (issue 5; design/lna/tb/lna_board.spice, src/twnotch/trim.py)
 * **SCA** (issue 5, docs/sca.md): one segmented 9-bit array on the dummy tank port ntankd: coarse
@@ -119,7 +174,8 @@ trim; S11 0.1-10 GHz with the band edges and centre marked.)
 
 ## Benches (design/lna/tb/)
 lna_board.spice (everything outside lna_core: bond wires 1 nH/0.2 ohm per mm, 2 supply / 3 ground wires, kit
-sg13g2_IOPadAnalog on input and output (`pads=True`, `sub!` tied to the chip ground) + the pad nets' metal extracted from the tile (cpadi/cpado 365/363 fF, docs/pad-ring.md section 4; 31 fF before 2026-12-16), Lg, the two design/sca instances
+sg13g2_IOPadAnalog on input and output (`pads=True`, `sub!` tied to the chip ground) + the pad nets' metal extracted from the tile (cpadi/cpado 365/363 fF, docs/pad-ring.md section 4; 31 fF before 2026-12-16), Lg 5.6 nH with the 1.2 pF connector-side shunt Cm, the output bond wire to the board node pcbout
+with the 4.7 nH shunt Lo and its DC block, the two design/sca instances
 and the DAC stand-in), lna_trim (per-point .ac at a channel's RF and image), design/sca/tb/notch_tuning (zero map), lna_ac (gain curve, .noise), lna_sp (S, mu, K),
 lna_iip3 (two-tone), lna_osc (kick, list of trim states in one run), lna_op (current).
 Short form: .ac/.sp on coarse grids, 15 ns kicks, two-tone 2420/2440 MHz with a 50 ns record of 4096 points
@@ -140,8 +196,9 @@ by a cubic spline (see IIP3 below). Transients use trapezoidal integration. Runt
   transients ~50 s, three two-tone runs at 12 ps steps ~75 s) against the ~90 s one-core target. The two-tone step
   cannot be coarser (24 ps moved the fundamental by 0.4 dB).
 * Layout view: see "Layout (issue 8)" below (with the tile's 365 fF pad model the extracted view fails gain,
-  NF, S11 and the 2400 MHz channel's rejection at tt, and has no trim at ss_85_lo; the schematic fails gain and
-  S11 with that pad model too).
+  NF, S11 and the 2400 MHz channel's rejection at tt, and has no trim at ss_85_lo). The schematic was re-centred
+  for that pad model (section "Re-centring": board only, no device of the layout changed); the layout view has not
+  been re-run with the new board.
 
 ## Layout (issue 8): `design/lna/layout/lna.tcl`, built by `twnotch layout lna` (Magic Tcl, ~5-30 s)
 Cells sca (coarse segment, 4 bits), sca_fine (fine segment, 5 bits), idac, lna_core and the whole lna, connected
