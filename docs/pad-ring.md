@@ -249,6 +249,12 @@ Metal1-5, TopMetal1-2 inside the seal ring. It keeps off every `*.nofill`, TRANS
 NoMetFiller area, for example the LNA's spirals. The kit's full deck is then run with density
 on `tile_filled.gds`.
 
+**Sign-off at 5444cc1 (2026-12-16, 15:42; the LNA with the SCA segments redrawn, bb1cc2b).** The same
+steps with `--blocks-from 5444cc1`: build 31 nets routed, 11 pad links, open pin `lna_en` only, pin-out
+agrees; DRC no density **0** (1145 s); fill 633 s; DRC with density on `tile_filled.gds` **0** (1483 s);
+tile_core LVS **match** (16 s); `build/tile/signoff.json` PASS. Pad capacitance on this build: rf_in
+364.5 fF, rf_out 362.6 fF (the bench's 365 / 363 fF agree). The 13258df run below is kept for the record.
+
 **Sign-off of the current tile (2026-12-16, blocks at 13258df).** Run with
 `twnotch tile --steps build --blocks-from 13258df`, then `twnotch tile --steps drc` beside
 `twnotch tile --steps fill,drcd,lvs`. Both used 2 DRC threads, on this machine shared with other
@@ -410,6 +416,6 @@ and mu_min fail at tt.
   protection resistor, the kit SPICE reads as an empty reference, guard-ring tap devices).
   The pad-to-core connection is checked geometrically, by DRC and by the tile_core LVS up to the
   IO core pins.
-* **Blocks from the working tree.** The sign-off above is for the blocks at 13258df. A working-tree
+* **Blocks from the working tree.** The sign-offs above are for committed blocks (5444cc1, 13258df). A working-tree
   build (the default `BLOCKS_REF = "tree"`) signs off whatever the block owners have on disk, and
   at 13:18 that was not DRC-clean.
