@@ -8,13 +8,13 @@ the LNA's negative-Gm tail (lna_core `Mt`, 10 of the same fingers, drain = the r
 
 | device | type | W / L (um) | m (units) | role |
 |---|---|---|---|---|
-| RREF | rppd | 0.5 / 372 (~200 kohm) | 1 | own reference from vdd, ~4.9 uA at tt |
+| RREF | rppd | 0.5 / 380 (~205 kohm) | 1 | own reference from vdd, ~4.8 uA at tt |
 | MREF | sg13_lv_nmos | 4 / 12 | 8 | reference diode |
 | MF | sg13_lv_nmos | 4 / 12 | 44 | always-on offset branch (code 0 current) |
 | MB0..MB5 | sg13_lv_nmos | 4 / 12 | 1, 2, 4, 8, 16, 32 | binary branches (~0.61 uA per unit at tt) |
 | MSF, MS0..MS5 | sg13_lv_nmos | 1 / 0.13 | as their branch | series switches (gate dk at 0 / VDD; MSF at VDD) |
 
-I(code) = (44 + code) units, code 0..63: 29.3-67.6 uA at tt, tail 0.29-0.68 mA.
+I(code) = (44 + code) units, code 0..63: 28.8-66.4 uA at tt, tail 0.29-0.66 mA (RREF 380 um; 29.3-67.6 uA with the earlier 372 um).
 
 ## What the LNA needs, and why 6 bits of ~0.6 uA
 
@@ -40,6 +40,71 @@ is needed to hold both ends: **6 bits** (5 bits would need a 12 uA tail step). (
 extrapolation from tail codes 12/28 put the ss zero near code 68 with the first, 1:5 version of this DAC; the
 measured peaks say ~485 uA.)
 
+## Range over all 31 corners (issue 5): RREF 372 -> 380 um
+
+**Measured (`twnotch bench idac --corner C --short`, every corner of `twnotch corners`, 2026-12-16 14:31-14:49 UTC).**
+With RREF 0.5/372 um (0028860) every row passed at 30 corners but **ff_85_hi failed two: zero scale 36.33 uA
+(limit 36) and LSB 0.759 uA (0.75)**. Code-0 current over the corners: 23.1 (ss_m40_lo) to 36.3 uA (ff_85_hi).
+
+**Hand analysis of the reach.** The reference is I_ref = (VDD - V_GS,MREF) / R_REF. High supply (+5 % on VDD is
+~+9 % on VDD - V_GS, V_GS ~ 0.5 V), the bcs resistor and heat (the weak-inversion diode's V_GS falls with
+temperature) all raise it: ff_85_hi is the top of the spread, ss_m40_lo the bottom (+-22 % around tt). The
+tail the notch needs is almost corner independent (measured zeros: ~390-490 uA of tail over the band at every
+corner; it grows ~+16 codes from the top to the bottom of the image band at a fixed corner, more loss to cancel
+with more capacitance on the dummy tank), so the *code* that reaches it moves with the reference: ~5-12 at the cold
+high-supply corners, ~32-50 at the hot low-supply corners (docs/trim-table.md). The 64 codes are spent almost
+entirely on the reference's spread; three conditions bound the unit current (scale s relative to RREF 372 um,
+offset branch N0 units; numbers from the 372 um runs):
+1. zero scale at ff_85_hi <= 36 uA: N0 x 0.826 uA x s <= 36 -> N0 s <= 43.6;
+2. LSB at ff_85_hi <= 0.75 uA: 0.759 s <= 0.75 -> s <= 0.988;
+3. reach at the hot low-supply corners: the top code sets the low side of the tuning margin there (26.9 MHz at
+   ss_85_lo with 372 um, limit 20; the zero's tail moves ~0.3 code/MHz near 2150 MHz, frame of ss_85_lo:
+   2133 MHz t0 66, 2153 MHz t0 60), so the full-code current (N0 + 63) s may lose at most ~2 of its 107 units:
+   (N0 + 63) s >= ~105.
+N0 = 45 breaks (1) for every s that meets (3); N0 = 43 loses reach. With N0 = 44: 0.98 <= s <= 0.988. RREF 380 um
+(s ~ 0.98) sits in that window: **every idac row passes at all 31 corners** (table below), and the trims at the
+hot low-supply corners keep >= 20 MHz of tuning margin (docs/trim-table.md). The window is ~1 % wide: zero scale
+35.68 uA (0.9 % margin), LSB 0.746 uA (0.5 %). More margin needs a reference that tracks the negative-Gm
+cell's need (the PTAT trial described below moved the wrong way at ff_85_hi / ss_m40_lo) or a 7th code bit (a frame change
+of the trim register), not a resize. The DAC's devices and pins are unchanged; only RREF's length (the LNA
+layout of issue 8 draws the DAC: its rppd must follow, 380 um).
+
+Short form, RREF 380 um, all corners (I(code) on the real replica loop's iref pin; DNL/INL over 10 mismatch draws):
+
+| corner | full scale uA (>= 50) | zero scale uA (<= 36) | LSB uA (<= 0.75) | DNL LSB (<= 0.33) | INL LSB (<= 2) | supply uA (<= 20) | compliance V (<= 0.25) |
+|---|---|---|---|---|---|---|---|
+| tt | 66.39 | 28.77 | 0.597 | 0.236 | 1.01 | 4.80 | 0.11 |
+| tt_m40_lo | 55.13 | 24.00 | 0.494 | 0.305 | 1.13 | 4.03 | 0.09 |
+| tt_m40_hi | 76.38 | 33.18 | 0.686 | 0.276 | 1.08 | 5.53 | 0.09 |
+| tt_27_lo | 56.86 | 24.67 | 0.511 | 0.248 | 1.04 | 4.13 | 0.11 |
+| tt_27_hi | 77.88 | 33.71 | 0.701 | 0.225 | 0.99 | 5.62 | 0.12 |
+| tt_85_lo | 58.45 | 25.29 | 0.526 | 0.210 | 0.97 | 4.21 | 0.13 |
+| tt_85_hi | 79.29 | 34.21 | 0.715 | 0.192 | 0.92 | 5.70 | 0.14 |
+| ss_m40_lo | 52.16 | 22.72 | 0.467 | 0.308 | 1.14 | 3.89 | 0.09 |
+| ss_m40_hi | 72.73 | 31.62 | 0.653 | 0.278 | 1.09 | 5.36 | 0.09 |
+| ss_27_lo | 53.99 | 23.45 | 0.485 | 0.250 | 1.06 | 3.99 | 0.11 |
+| ss_27_hi | 74.38 | 32.22 | 0.669 | 0.227 | 1.01 | 5.46 | 0.12 |
+| ss_85_lo | 55.66 | 24.11 | 0.501 | 0.212 | 1.00 | 4.08 | 0.13 |
+| ss_85_hi | 75.89 | 32.78 | 0.684 | 0.193 | 0.94 | 5.54 | 0.14 |
+| ff_m40_lo | 58.14 | 25.29 | 0.521 | 0.308 | 1.10 | 4.16 | 0.09 |
+| ff_m40_hi | 80.08 | 34.76 | 0.719 | 0.274 | 1.06 | 5.69 | 0.09 |
+| ff_27_lo | 59.74 | 25.89 | 0.537 | 0.246 | 1.01 | 4.26 | 0.11 |
+| ff_27_hi | 81.41 | 35.19 | 0.734 | 0.224 | 0.96 | 5.78 | 0.12 |
+| ff_85_lo | 61.24 | 26.51 | 0.551 | 0.209 | 0.93 | 4.34 | 0.13 |
+| ff_85_hi | 82.68 | 35.68 | 0.746 | 0.191 | 0.88 | 5.86 | 0.14 |
+| sf_m40_lo | 54.44 | 23.57 | 0.490 | 0.305 | 1.14 | 3.96 | 0.09 |
+| sf_m40_hi | 75.50 | 32.68 | 0.680 | 0.275 | 1.08 | 5.44 | 0.09 |
+| sf_27_lo | 56.17 | 24.27 | 0.506 | 0.247 | 1.03 | 4.06 | 0.11 |
+| sf_27_hi | 77.01 | 33.23 | 0.695 | 0.225 | 0.97 | 5.54 | 0.12 |
+| sf_85_lo | 57.76 | 24.90 | 0.522 | 0.210 | 0.96 | 4.15 | 0.13 |
+| sf_85_hi | 78.41 | 33.73 | 0.709 | 0.192 | 0.90 | 5.62 | 0.14 |
+| fs_m40_lo | 55.80 | 24.36 | 0.499 | 0.307 | 1.15 | 4.10 | 0.09 |
+| fs_m40_hi | 77.24 | 33.64 | 0.692 | 0.277 | 1.11 | 5.61 | 0.09 |
+| fs_27_lo | 57.52 | 25.02 | 0.516 | 0.248 | 1.06 | 4.19 | 0.11 |
+| fs_27_hi | 78.73 | 34.15 | 0.708 | 0.226 | 1.02 | 5.70 | 0.12 |
+| fs_85_lo | 59.12 | 25.65 | 0.531 | 0.211 | 0.99 | 4.28 | 0.13 |
+| fs_85_hi | 80.13 | 34.66 | 0.722 | 0.192 | 0.94 | 5.78 | 0.14 |
+
 ## Benches (design/idac/tb/)
 
 * `dac_loop.spice`: the DAC on the real replica loop's iref pin (the pin at its own voltage, 0.38 V at full
@@ -54,6 +119,8 @@ measured peaks say ~485 uA.)
   row fails.
 
 ## Figures (short form, `twnotch bench idac --corner C --short`)
+
+(RREF 372 um, before the change above; the all-corner table above is the current design.)
 
 | figure | limit | tt | ss_85_lo | ff_m40_hi |
 |---|---|---|---|---|

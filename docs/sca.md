@@ -201,7 +201,69 @@ with margin while its current per code moves against the need over the corners. 
 behaviour (issue 6: a reference that tracks the negative-Gm cell's need, or a wider/steeper code range),
 not something the capacitor arrays can absorb; the arrays are left at the committed sizes.
 
+## Trims over the corner set with the reworked DAC (`twnotch trim-corners`, issue 5)
+
+`twnotch trim-corners [--corners full|short|c1,c2,..]` runs, per corner: the tuning measurement (frame + every
+pair in the image band, the two sca notch rows), the trim of the three band channels (2400 / 2441.75 /
+2483.5 MHz, the LNA bench's search), the start-up check at the LNA bench's 31 states (each trim with the tail one
+code up and either segment one code off, every coarse code at the highest chosen tail + 1) and the DAC code
+headroom; records in build/results/trim_corners/<corner>.json, each stamped with a hash of the netlists and
+board deck it was measured on. It writes the table into **docs/trim-table.md** (section "Trims at every
+corner"); a corner not run, whose last run failed, or measured on another design state (stale) is a FAIL row.
+Margin to oscillation = -20 log10 of the worst kick-response decay ratio (15 ns short form).
+
+What was measured this session (short form, schematic):
+* RREF 372 um (0028860), 12:44-14:31 UTC: tt, tt_85_lo, ss_85_lo, ff_85_lo, sf_85_lo, fs_85_lo, ff_m40_hi,
+  tt_m40_hi all pass. **The five *_85_lo corners that failed the tuning margin with the first DAC now pass**
+  (24-30 MHz, ff_85_lo 49.5 MHz): their zeros need codes ~30-50, the DAC's top code is 13-17 codes above.
+* The idac rows over all 31 corners then failed at ff_85_hi (docs/idac.md): RREF 372 -> 380 um (74ae0b0). The
+  window for the reference current is ~1 % wide (docs/idac.md, hand analysis): the 64 codes go almost entirely to
+  the reference's corner spread, the band and the 20 MHz margins take the rest.
+* RREF 380 um, 14:49-14:57 UTC (board as committed at 962e805; records stamped 1d72dfabd342) and, for the last
+  three rows, RREF 372 um:
+
+| corner | trims 2400 / 2441.75 / 2483.5 MHz (fine/coarse/tail) | rejection dB | start-up ratio (margin dB) | tuning margin MHz | step MHz | chosen tails, headroom lo/hi | band zeros t0, headroom lo/hi | status |
+|---|---|---|---|---|---|---|---|---|
+| tt | 6/9/32 / 11/7/26 / 18/5/20 | 40.5 / 41.8 / 47.4 | 0.207 (13.7) | 139.1 | 1.03 | 20-32, 20 / 31 | 19.9-31.4, 19.9 / 31.6 | pass |
+| ss_85_lo | 8/5/49 / 17/3/40 / 1/2/32 | 48.7 / 46.5 / 52.1 | 0.235 (12.6) | 27.5 | 1.09 | 32-49, 32 / 14 | 32.1-48.9, 32.1 / 14.1 | pass |
+| sf_85_lo | 7/5/48 / 17/3/40 / 1/2/32 | 37.7 / 41.1 / 45.7 | 0.216 (13.3) | 27.8 | 1.08 | 32-48, 32 / 15 | 31.9-48.5, 31.9 / 14.5 | pass |
+| tt_85_lo | 6/5/50 / 16/3/42 / 26/1/34 | 38.8 / 38.9 / 44.3 | 0.217 (13.3) | 24.3 | 1.09 | 34-50, 34 / 13 | 33.6-50.4, 33.6 / 12.6 | pass |
+| fs_85_lo | 31/4/50 / 14/3/41 / 25/1/34 | 51.0 / 38.4 / 37.0 | 0.218 (13.2) | 25.3 | 1.09 | 34-50, 34 / 13 | 33.6-49.9, 33.6 / 13.1 | pass |
+| ff_85_hi | 11/14/30 / 6/12/25 / 6/10/20 | 40.2 / 44.6 / 46.9 | 0.195 (14.2) | 32.5 | 0.89 | 20-30, 20 / 33 | 20.1-29.4, 20.1 / 33.6 | pass |
+| ff_85_lo | 30/4/46 / 14/3/38 / 24/1/30 | 40.2 / 40.4 / 43.7 | 0.219 (13.2) | 49.5 | 1.09 | 30-46, 30 / 17 | 30.2-45.6, 30.2 / 17.4 | pass |
+| ff_m40_hi | 7/14/12 / 3/12/8 / 29/9/5 | 44.6 / 45.2 / 40.4 | 0.182 (14.8) | 33.3 | 0.89 | 5-12, 5 / 51 | 4.5-11.8, 4.5 / 51.2 | pass |
+| tt_m40_hi | 10/14/14 / 5/12/10 / 31/9/6 | 47.1 / 44.4 / 45.4 | 0.182 (14.8) | 31.3 | 0.89 | 6-14, 6 / 49 | 6.0-13.7, 6.0 / 49.3 | pass |
+
+Tightest: tuning margin 24.3 MHz at tt_85_lo (limit 20; the low side, set by the DAC's top code), DAC headroom
+12.6 codes above the band's zeros at tt_85_lo and 4.5 codes below them at ff_m40_hi (RREF 372; 380 um lowers the
+current ~2 %, i.e. +1 code there), trimmed rejection >= 37.0 dB, worst decay ratio 0.235 (12.6 dB).
+* After 15:00 UTC the LNA was re-matched for the extracted pad capacitance (61ce494: Cd 21 -> 24 um, board L-match
+  Cm, output shunt Lo); the corner set was re-run on it (RREF 380 um) as far as time allowed, from 15:04 UTC, in
+  the order of the risk (hot low-supply, hot high-supply, cold high-supply, then the rest): docs/trim-table.md shows
+  the order of the risk. Measured on 61ce494 (stamp 3608f1b3cd13): ss_85_lo, sf_85_lo, ff_85_hi; tt on a later,
+  uncommitted state of the LNA engineer's working tree (stamp 17dc892f00a8). The rest of that run failed at netlist
+  load while the board deck was being edited (new parameters `lo`, then `ngw`, not yet in the running process's
+  board parameters) - a failed run, not a design result. All pass:
+
+| corner | trims 2400 / 2441.75 / 2483.5 MHz (fine/coarse/tail) | rejection dB | start-up ratio (margin dB) | tuning margin MHz | step MHz | chosen tails, headroom lo/hi | band zeros t0, headroom lo/hi | status |
+|---|---|---|---|---|---|---|---|---|
+| ss_85_lo | 8/5/48 / 17/3/40 / 1/2/32 | 43.3 / 52.6 / 58.8 | 0.227 (12.9) | 24.9 | 1.07 | 32-48, 32 / 15 | 32.0-48.9, 32.0 / 14.1 | pass |
+| sf_85_lo | 8/5/48 / 17/3/40 / 1/2/32 | 42.6 / 41.7 / 44.5 | 0.211 (13.5) | 43.7 | 1.07 | 32-48, 32 / 15 | 31.9-48.0, 31.9 / 15.0 | pass |
+| ff_85_hi | 11/14/29 / 6/12/24 / 6/10/20 | 69.8 / 45.5 / 45.0 | 0.221 (13.1) | 31.6 | 0.89 | 20-29, 20 / 34 | 19.7-28.9, 19.7 / 34.1 | pass |
+| tt | 6/9/31 / 11/7/25 / 18/5/20 | 42.9 / 41.3 / 46.1 | 0.230 (12.8) | 135.7 | 1.03 | 20-31, 20 / 32 | 19.8-31.0, 19.8 / 32.0 | pass |
+
+  docs/trim-table.md is rendered against the working tree at the time of rendering: corners without a record of
+  that state are FAIL rows there (not run / stale) until `twnotch trim-corners` is run again.
+* **Cold corners:** at tt_m40_lo every operating point of the DAC + replica loop needs gmin stepping and one of
+  ~90 states of a notch run fell back to a transient op that did not finish in 20 min (the same state alone
+  converges). The notch runs now go in chunks of 16 states ordered by tail code, a timed-out run keeps what it
+  wrote and the rest go to a fresh ngspice (a state hung twice is left out, its pair not located). ss_m40_lo: the
+  loop's operating point (issue 6, design/ota; 635b0f7 splits the lna_loop sweep) - see the table for whether it
+  ran.
+
 ## All 31 corners (first real tail DAC f53dab7 + loop; array rows and the frame's reachable range)
+
+(Superseded for the DAC-dependent columns by the section above; the array rows do not depend on the DAC.)
 
 Array rows from the short-form AC benches; the reachable range from the frame (both ends of every fine
 ramp, 32 pairs: what sets notch_tuning_range_mhz; a pair inside a ramp can reach slightly further, so the
