@@ -143,21 +143,32 @@ short forms: dc gain 64.6 / 62.1 / 66.3 dB, PM 82.3 / 82.0 / 82.8 deg, tail erro
 LNA tail error 1.04 / 0.78 / 1.43 %, offset sigma 1.20 / 1.21 / 1.19 mV at tt / ss_85_lo / ff_m40_hi
 (`twnotch check --corners short --blocks ota --views layout`: 33 passed).
 
-## The lna_loop operating point (ss_m40_lo and the cold/slow corners)
+## The lna_loop operating point (ss_m40_lo and the cold/slow corners) - open
 
 The lna_loop bench sweeps the tail DAC code with a DC sweep (`dc vtc 63.5 0.5 -1`); the DAC bits are step
 functions of the code (lna_board.spice), so every point is a jump, and at about half of the 64 points plain Newton
-from the previous point fails and ngspice's dynamic gmin stepping finds the point (30-70 of them per corner).
+from the previous point fails and ngspice's dynamic gmin stepping finds the point (30-70 per corner).
 The 1200 s ss_m40_lo timeout in the stored 10:57 result was the upward sweep, before 12f4f74 turned it downward;
 downward, ss_m40_lo converges with both the old and the new cascode bias (lna_loop alone 512 s and 272 s on the
-loaded machine at 13:11 and 13:04; full bench 59 s at 14:44). But it is not robust: in this session's sweep
-fs_m40_lo lost its point at code 11 (14:27, "Transient op failed", the stiff spot an input-pad ESD diode) and
-passed in a re-run at 14:45 (different DAC reference in the working tree); ss_27_lo gave one code (40) 0.8 % off
-its neighbours at 13:50 and 0.022 % at 14:48. Tried and rejected: `.option itl1/itl2=500` (slower, the same
-gmin stepping), a fresh `op` from the nodesets per code (fails at code 41, ss_27_lo), `.option rshunt=1e12`
-(ss_27_lo lost its point at code 6; committed in ee96a68 on a wrong comparison and reverted in 31609ab). A
-failed sweep fails the bench (runner: "did not converge"), and the stored earlier result is left as it was.
-Open: a continuation that does not jump (bits ramped between codes in the board deck, which is the LNA's file).
+loaded machine at 13:11 and 13:04; full bench 59 s at 14:44). It is not robust, and this session has no fix:
+* fs_m40_lo: the downward sweep loses its point at code 11 ("Transient op failed", the stiff spot an input-pad ESD
+  diode) with the DAC reference at 0.5/372 um (14:27, reproduced 14:54); with the #5 engineer's 0.5/380 um
+  (74ae0b0, now HEAD) it converges (14:45, 14:54).
+* ss_27_lo: one code 0.2-0.8 % off its neighbours in idac while itail stays on its line (code 40 at 13:50 and
+  14:56, code 55 at 14:59 after board edits; 0.022 % at 14:48): a point accepted by the convergence test that does
+  not satisfy the loop's own KCL to that precision. It stays below the 2 % limit, but it is a numerical figure.
+* ss_m40_hi: converged in the 13:13-14:48 sweep (DAC 372); at HEAD (DAC 380, 74ae0b0, and the LNA engineer's
+  board edits in the working tree) the downward sweep falls back to a transient op after 24 gmin-stepped points
+  and the bench times out (15:30-15:51, 1200 s). tt_m40_lo and fs_m40_lo pass at HEAD (15:29-15:34). So at the
+  time of writing the full form of ota fails at ss_m40_hi on the lna_* rows (no figure), all other rows pass.
+* Tried and rejected: `.option itl1/itl2=500` (slower, the same gmin stepping); a fresh `op` from the nodesets per
+  code (fails at code 41, ss_27_lo); `.option rshunt=1e12` (ss_27_lo lost its point at code 6; ee96a68, committed
+  on a comparison whose deck lacked the option, reverted in 31609ab); two sweeps from both ends towards the middle
+  (635b0f7: fs_m40_lo at 372 um converged in 62 s, but the fresh points at the ends fell back to a transient op
+  at tt_m40_lo and ss_m40_hi and hung; reverted in a3ce7e1).
+A failed sweep fails the bench ("did not converge"; the stored earlier result is kept). Next step: a
+continuation that does not jump - the DAC bits ramped between codes (the bit sources are in the LNA's board
+deck), or the code swept as a slow transient with the loop settled at each step.
 
 ## Results ({form})
 
