@@ -252,6 +252,22 @@ current ~2 %, i.e. +1 code there), trimmed rejection >= 37.0 dB, worst decay rat
 | ff_85_hi | 11/14/29 / 6/12/24 / 6/10/20 | 69.8 / 45.5 / 45.0 | 0.221 (13.1) | 31.6 | 0.89 | 20-29, 20 / 34 | 19.7-28.9, 19.7 / 34.1 | pass |
 | tt | 6/9/31 / 11/7/25 / 18/5/20 | 42.9 / 41.3 / 46.1 | 0.230 (12.8) | 135.7 | 1.03 | 20-31, 20 / 32 | 19.8-31.0, 19.8 / 32.0 | pass |
 
+  Last runs, 15:48-15:55 UTC, on the LNA of 1a2e4af (six ground bond wires ngw = 6, Cd back to 21 um) with the
+  LNA engineer's later uncommitted edits (stamps 277b2ee81a52 for the two 85_lo rows, fb96d799ec8e for ff_m40_hi):
+
+| corner | trims 2400 / 2441.75 / 2483.5 MHz (fine/coarse/tail) | rejection dB | start-up ratio (margin dB) | tuning margin MHz | step MHz | chosen tails, headroom lo/hi | band zeros t0, headroom lo/hi | status |
+|---|---|---|---|---|---|---|---|---|
+| tt_85_lo | 9/5/50 / 17/3/42 / 26/1/34 | 53.8 / 38.4 / 39.9 | 0.250 (12.0) | 20.0 | 1.05 | 34-50, 34 / 13 | 33.4-50.4, 33.4 / 12.6 | **FAIL**: tuning margin 20.0 MHz |
+| fs_85_lo | 8/5/50 / 15/3/41 / 24/1/33 | 43.8 / 40.0 / 37.9 | 0.227 (12.9) | 23.2 | 1.07 | 33-50, 33 / 13 | 33.4-49.6, 33.4 / 13.4 | pass |
+| ff_m40_hi | 23/14/13 / 14/12/9 / 11/10/6 | 48.5 / 45.3 / 38.9 | 0.217 (13.3) | 21.6 | 0.85 | 6-13, 6 / 50 | 5.5-13.0, 5.5 / 50.0 | pass |
+
+  **tt_85_lo now fails the tuning margin by 0.03 MHz (19.97 MHz, limit 20)**: the lowest reachable zero rose from
+  2155.7 to 2160.0 MHz (RREF 380 um costs ~1.4 codes ~ 4 MHz there, as the hand analysis in docs/idac.md expected;
+  the board change the rest), and ff_m40_hi's margin fell from 33.3 to 21.6 MHz (its top reachable zero 2312.6 ->
+  2286.8 MHz). Trimmed rejection (>= 37.9 dB) and start-up hold. Not fixed in this session: RREF 378 um would give
+  back ~4 MHz at 85_lo but leaves the LSB at ff_85_hi 0.1 % under its limit (0.7492 uA, measured); the DAC's code
+  window is the bottleneck (docs/idac.md) - a reference that tracks the negative-Gm need or a 7th code bit.
+
   docs/trim-table.md is rendered against the working tree at the time of rendering: corners without a record of
   that state are FAIL rows there (not run / stale) until `twnotch trim-corners` is run again.
 * **Cold corners:** at tt_m40_lo every operating point of the DAC + replica loop needs gmin stepping and one of

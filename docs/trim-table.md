@@ -101,12 +101,12 @@ Per corner: the trim of the three band channels (fine / coarse SCA code / tail D
 
 | corner | trims 2400 / 2441.75 / 2483.5 MHz (fine/coarse/tail) | rejection dB | start-up ratio (margin dB) | tuning margin MHz | step MHz | chosen tails, headroom lo/hi | band zeros t0, headroom lo/hi | status |
 |---|---|---|---|---|---|---|---|---|
-| tt | 6/9/31 / 11/7/25 / 18/5/20 | 42.9 / 41.3 / 46.1 | 0.230 (12.8) | 135.7 | 1.03 | 20-31, 20 / 32 | 19.8-31.0, 19.8 / 32.0 | pass |
+| tt | 6/9/31 / 11/7/25 / 18/5/20 | 42.9 / 41.3 / 46.1 | 0.230 (12.8) | 135.7 | 1.03 | 20-31, 20 / 32 | 19.8-31.0, 19.8 / 32.0 | **FAIL**: stale: measured on another design state (re-run) |
 | tt_m40_lo | not run | | | | | | | **FAIL** |
 | tt_m40_hi | 10/14/14 / 5/12/10 / 31/9/6 | 47.1 / 44.4 / 45.4 | 0.182 (14.8) | 31.3 | 0.89 | 6-14, 6 / 49 | 6.0-13.7, 6.0 / 49.3 | **FAIL**: stale: measured on another design state (re-run) |
 | tt_27_lo | not run | | | | | | | **FAIL** |
 | tt_27_hi | not run | | | | | | | **FAIL** |
-| tt_85_lo | 6/5/50 / 16/3/42 / 26/1/34 | 38.8 / 38.9 / 44.3 | 0.217 (13.3) | 24.3 | 1.09 | 34-50, 34 / 13 | 33.6-50.4, 33.6 / 12.6 | **FAIL**: stale: measured on another design state (re-run) |
+| tt_85_lo | 9/5/50 / 17/3/42 / 26/1/34 | 53.8 / 38.4 / 39.9 | 0.250 (12.0) | 20.0 | 1.05 | 34-50, 34 / 13 | 33.4-50.4, 33.4 / 12.6 | **FAIL**: tuning margin 20.0 MHz; stale: measured on another design state (re-run) |
 | tt_85_hi | not run | | | | | | | **FAIL** |
 | ss_m40_lo | not run | | | | | | | **FAIL** |
 | ss_m40_hi | not run | | | | | | | **FAIL** |
@@ -115,7 +115,7 @@ Per corner: the trim of the three band channels (fine / coarse SCA code / tail D
 | ss_85_lo | 8/5/48 / 17/3/40 / 1/2/32 | 43.3 / 52.6 / 58.8 | 0.227 (12.9) | 24.9 | 1.07 | 32-48, 32 / 15 | 32.0-48.9, 32.0 / 14.1 | **FAIL**: stale: measured on another design state (re-run) |
 | ss_85_hi | not run | | | | | | | **FAIL** |
 | ff_m40_lo | not run | | | | | | | **FAIL** |
-| ff_m40_hi | 7/14/12 / 3/12/8 / 29/9/5 | 44.6 / 45.2 / 40.4 | 0.182 (14.8) | 33.3 | 0.89 | 5-12, 5 / 51 | 4.5-11.8, 4.5 / 51.2 | **FAIL**: stale: measured on another design state (re-run) |
+| ff_m40_hi | 23/14/13 / 14/12/9 / 11/10/6 | 48.5 / 45.3 / 38.9 | 0.217 (13.3) | 21.6 | 0.85 | 6-13, 6 / 50 | 5.5-13.0, 5.5 / 50.0 | pass |
 | ff_27_lo | not run | | | | | | | **FAIL** |
 | ff_27_hi | not run | | | | | | | **FAIL** |
 | ff_85_lo | 30/4/46 / 14/3/38 / 24/1/30 | 40.2 / 40.4 / 43.7 | 0.219 (13.2) | 49.5 | 1.09 | 30-46, 30 / 17 | 30.2-45.6, 30.2 / 17.4 | **FAIL**: stale: measured on another design state (re-run) |
@@ -130,7 +130,7 @@ Per corner: the trim of the three band channels (fine / coarse SCA code / tail D
 | fs_m40_hi | not run | | | | | | | **FAIL** |
 | fs_27_lo | not run | | | | | | | **FAIL** |
 | fs_27_hi | not run | | | | | | | **FAIL** |
-| fs_85_lo | 31/4/50 / 14/3/41 / 25/1/34 | 51.0 / 38.4 / 37.0 | 0.218 (13.2) | 25.3 | 1.09 | 34-50, 34 / 13 | 33.6-49.9, 33.6 / 13.1 | **FAIL**: stale: measured on another design state (re-run) |
+| fs_85_lo | 8/5/50 / 15/3/41 / 24/1/33 | 43.8 / 40.0 / 37.9 | 0.227 (12.9) | 23.2 | 1.07 | 33-50, 33 / 13 | 33.4-49.6, 33.4 / 13.4 | **FAIL**: stale: measured on another design state (re-run) |
 | fs_85_hi | not run | | | | | | | **FAIL** |
 
 **1 of 31 corners pass.** Form: short (the start-up transient is 15 ns in the short form, 200 ns in the full form; the notch sweeps and trim points are the same decks in both).
