@@ -261,6 +261,7 @@ current ~2 %, i.e. +1 code there), trimmed rejection >= 37.0 dB, worst decay rat
 | fs_85_lo | 8/5/50 / 15/3/41 / 24/1/33 | 43.8 / 40.0 / 37.9 | 0.227 (12.9) | 23.2 | 1.07 | 33-50, 33 / 13 | 33.4-49.6, 33.4 / 13.4 | pass |
 | ff_m40_hi | 23/14/13 / 14/12/9 / 11/10/6 | 48.5 / 45.3 / 38.9 | 0.217 (13.3) | 21.6 | 0.85 | 6-13, 6 / 50 | 5.5-13.0, 5.5 / 50.0 | pass |
 
+  ss_85_lo on the same tree (15:55-15:58 UTC): pass, 46.6 dB, tuning margin 21.3 MHz (was 24.9 on 61ce494), tails 32-49.
   **tt_85_lo now fails the tuning margin by 0.03 MHz (19.97 MHz, limit 20)**: the lowest reachable zero rose from
   2155.7 to 2160.0 MHz (RREF 380 um costs ~1.4 codes ~ 4 MHz there, as the hand analysis in docs/idac.md expected;
   the board change the rest), and ff_m40_hi's margin fell from 33.3 to 21.6 MHz (its top reachable zero 2312.6 ->

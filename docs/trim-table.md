@@ -112,7 +112,7 @@ Per corner: the trim of the three band channels (fine / coarse SCA code / tail D
 | ss_m40_hi | not run | | | | | | | **FAIL** |
 | ss_27_lo | not run | | | | | | | **FAIL** |
 | ss_27_hi | not run | | | | | | | **FAIL** |
-| ss_85_lo | 8/5/48 / 17/3/40 / 1/2/32 | 43.3 / 52.6 / 58.8 | 0.227 (12.9) | 24.9 | 1.07 | 32-48, 32 / 15 | 32.0-48.9, 32.0 / 14.1 | **FAIL**: stale: measured on another design state (re-run) |
+| ss_85_lo | 10/5/49 / 18/3/40 / 1/2/32 | 46.6 / 51.0 / 51.0 | 0.241 (12.3) | 21.3 | 1.05 | 32-49, 32 / 14 | 32.0-48.9, 32.0 / 14.1 | pass |
 | ss_85_hi | not run | | | | | | | **FAIL** |
 | ff_m40_lo | not run | | | | | | | **FAIL** |
 | ff_m40_hi | 23/14/13 / 14/12/9 / 11/10/6 | 48.5 / 45.3 / 38.9 | 0.217 (13.3) | 21.6 | 0.85 | 6-13, 6 / 50 | 5.5-13.0, 5.5 / 50.0 | pass |
@@ -133,6 +133,6 @@ Per corner: the trim of the three band channels (fine / coarse SCA code / tail D
 | fs_85_lo | 8/5/50 / 15/3/41 / 24/1/33 | 43.8 / 40.0 / 37.9 | 0.227 (12.9) | 23.2 | 1.07 | 33-50, 33 / 13 | 33.4-49.6, 33.4 / 13.4 | **FAIL**: stale: measured on another design state (re-run) |
 | fs_85_hi | not run | | | | | | | **FAIL** |
 
-**1 of 31 corners pass.** Form: short (the start-up transient is 15 ns in the short form, 200 ns in the full form; the notch sweeps and trim points are the same decks in both).
+**2 of 31 corners pass.** Form: short (the start-up transient is 15 ns in the short form, 200 ns in the full form; the notch sweeps and trim points are the same decks in both).
 
 <!-- trim-corners: end -->
