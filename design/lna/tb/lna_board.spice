@@ -13,7 +13,7 @@ Vsup vsup 0 {vdd}
 Cbrd vsup 0 100n
 Lbwv vsup vddb {lbw/2}
 Rbwv vddb vddc {rbw/2}
-* ground: ngw parallel 1 mm wires (6 = the three VSS pads vss, vss_rfi2, vss_rfo each double-bonded; with 3 single
+* ground: ngw parallel 1 mm wires (BOARD ngw = 6: the three VSS pads vss, vss_rfi2, vss_rfo double-bonded; with 3
 * wires the pad nets' capacitance returning through the shared ground inductance made mu < 1 at ~2.1 GHz, docs/lna.md)
 Lbwg gndc gndb {lbw/ngw}
 Rbwg gndb 0 {rbw/ngw}

@@ -46,7 +46,8 @@ MAX_PROCS = 3              # at most three ngspice processes at once (shared mac
 # lg = 0402 wire-wound 5.6 nH (e.g. Coilcraft 0402HP-5N6 / Murata LQW15AN5N6, E12 value; was 6 nH with 31 fF pads),
 # cm = 1.2 pF 0402 C0G shunt at the connector side of Lg (L-match: ~26 ohm at the pad -> 50 ohm),
 # lo = 4.7 nH 0402 wire-wound (e.g. 0402HP-4N7 / LQW15AN4N7) shunt from the output bond wire's board end to a DC block (resonates the output pad net).
-# ngw = 6 ground bond wires (each of the 3 VSS pads double-bonded; was 3): stability with the pad capacitance.
+# ngw = 6 ground bond wires (the three VSS pads vss, vss_rfi2, vss_rfo double-bonded; was 3): stability with the
+# pad capacitance, with Cd 22 um in lna_core.sch (docs/lna.md: 8-9 wires cost the ff notch range).
 BOARD = dict(lg=5.6e-9, qg=40, cm=1.2e-12, lo=4.7e-9, qo=40, ngw=6, cpadi=365e-15, cpado=363e-15, lbw=1e-9, rbw=0.2)
 # The two segments' instance parameters (unit-cap side wc, switch width per unit wsw), both on the dummy
 # tank ntankd (docs/sca.md); each equals its symbol's defaults (design/sca/sca_fine.sym, sca.sym).

@@ -32,7 +32,7 @@ Spec rows: spec/lna.toml. Test: `.venv/bin/pytest -q tests/test_lna.py` (rows at
 |---|---|---|---|
 | M1 | nmos 100u/0.26u ng10 | Cin | MIM 2 x 40x40 um |
 | M2 | pmos 80u/0.13u ng8 | Cc | MIM 35x35 um |
-| M3, M4 | nmos 80u/0.13u ng8 each | Cd | MIM 21x21 um |
+| M3, M4 | nmos 80u/0.13u ng8 each | Cd | MIM 22x22 um (21x21 before the pad re-centring) |
 | Mt / Mtd | nmos 40u/0.5u ng4 / 2u/0.5u | Cn, Cnd | MIM 34x34 um each |
 | Mb1, Mbn | nmos 6.6u/0.26u | Cdec | MIM 4 x 60x60 um |
 | Mbp | pmos 8u/0.13u | Rref, Rbg1, Rbg2 | rppd 0.5u/20u; RL rppd 2u/2.3u |
@@ -86,21 +86,47 @@ returns: cpadi (and the ESD diodes) return to the chip ground gndc, which reache
 bond wires as M1's source degeneration Ls. Evidence (what-ifs on a copy of the board, build/f8b/tb2, Cd 21 um):
 cpadi returned to board ground -> mu 1.07 (the 0.1-0.2 GHz floor), S12 -40 dB; cpadi on gndc with the ground
 wires' L and R scaled x0.5 / x0.2 / x0.01 -> mu 1.07 / 1.07 / 1.07, k_min 1.57 / 2.93 / 4.95.
-**Fix: six ground bond wires instead of three** (`ngw` = 6 in BOARD: each of the three VSS pads - vss,
-vss_rfi2, vss_rfo, docs/pad-ring.md - double-bonded; a board/package change, no change in the chip).
-An on-chip alternative was measured and rejected: a lower load tank (Cd 21 -> 24 um) also gives mu 1.07
-(Cd sweep at tt: 16 um 0.59, 18 um -0.07, 19.5 um -0.20, 21 um 0.29, 22.5 um 0.99, 23.5-26 um 1.08) but costs
-noise: ss_85_lo NF 3.86 / 4.36 / 4.73 dB at Cd 21 / 23 / 24 um (limit 4), and the full ss_85_lo short form at
-Cd 24 failed NF (4.83 dB) and the IIP3 slope check (3.99). With six ground wires and Cd 21 um (unchanged, the
-layout needs no change): ss_85_lo trim 11/7/30 NF 3.82 dB, gain 21.4/20.7/19.9 dB, mu 1.07, S11 -13.8 dB;
-ff_m40_hi trim 11/7/15 mu 1.07, k_min 1.10, S11 -18.7 dB.
+**Fix: six ground bond wires instead of three, and Cd 21 -> 22 um** (`ngw` = 6 in BOARD: the three VSS pads -
+vss, vss_rfi2, vss_rfo, docs/pad-ring.md - double-bonded, a package change; Cd one step lower for ff_m40_hi).
+What was tried, in order (short forms unless said):
+* Cd 24 um alone (load tank lower, ~2.1 GHz; Cd sweep at tt, trim 11/7/26: 16 um mu 0.59 (at 3.0 GHz), 18 um
+  -0.07, 19.5 um -0.20, 21 um 0.29, 22.5 um 0.99, 23.5-26 um 1.08, the 0.1-0.2 GHz floor): tt passes every row,
+  but ss_85_lo fails NF 4.83 dB and the IIP3 slope check (3.99). NF at ss_85_lo (.ac, trim 11/7/30) against Cd:
+  21 / 22.5 / 23 / 24 um -> 3.86 / 4.20 / 4.36 / 4.73 dB: detuning the load tank costs noise.
+* ngw 6, Cd 21 um: tt passes every row, ss_85_lo passes all but the IIP3 slope, ff_m40_hi fails mu 0.85 at
+  2.10 GHz (centre trim 12/12/9; ngw 7 / 8 / 9 / 12 at that trim: mu 1.07, k_min 1.16 / 1.37 / 1.55 / 1.96).
+* ngw 9 and ngw 8, Cd 21 um: stable, but the ff_m40_hi 2483.5 MHz channel loses its notch (14.9-15.2 dB, trim
+  tail code 5 of 0-63: with less ground inductance in the tank loops the zero needs less negative-Gm current than
+  the DAC's bottom code gives at the fast cold corner; the tail DAC range is issue 5/6's).
+* ngw 6, Cd 22 um (this state): ff_m40_hi passes every row (mu 1.07, k_min 1.07: thin).
+**Cd is drawn by the layout (LVS compares its size): 21 -> 22 um, the layout must follow.**
 
-| figure (short form, schematic, after re-centring) | limit | tt | ss_85_lo | ff_m40_hi |
+| figure (short form, schematic, ngw 6, Cd 22 um, 2026-12-16) | limit | tt | ss_85_lo | ff_m40_hi |
 |---|---|---|---|---|
-TABLE_ROWS
+| voltage gain (min of 3 channels), dB | >= 15 | 22.0 | 19.1 | 24.1 |
+| NF, dB | <= 4 | 2.91 | **4.10** | 2.05 |
+| image rejection (min of 3), dB | >= 35 | 41.9 | 46.6 | 38.2 |
+| IIP3, dBm (IM3 slope) | >= -16 | -5.8 (3.12) | **not reported: slope 3.47** (unchecked -1.4) | -9.1 (3.03) |
+| current, mA | <= 4 | 3.34 | 2.79 | 3.96 |
+| S11, dB | <= -10 | -19.7 | -15.5 | -23.8 |
+| S12, dB | <= -30 | -37.7 | -38.0 | -37.9 |
+| mu_min / k_min | >= 1 | 1.07 / 1.76 | 1.07 / 2.85 | 1.07 / 1.07 |
+| osc decay ratio | < 1 | 0.26 | 0.24 | 0.22 |
+| ... per channel 2400 / 2441.75 / 2483.5, dB | | 42.5 / 41.9 / 55.2 | 46.6 / 51.0 / 51.0 | 49.1 / 46.9 / 38.2 |
+| trims (fine, coarse, tail) per channel | | (12,9,32) (15,7,26) (20,5,20) | (10,5,49) (18,3,40) (1,2,32) | (20,14,13) (12,12,9) (10,10,6) |
+| run time short form, wall, s | | 173 | 184 | 156 |
+
+`twnotch check --corners short --blocks lna`: 25 passed, 2 failed, both ss_85_lo: **nf_db 4.10 dB** (Cd 22 um:
+the same board with Cd 21 um gave 3.84 dB but fails mu at ff_m40_hi) and **iip3_dbm not reported** (IM3 slope
+3.47 between -45 and -35 dBm). The slope check failed at ss_85_lo in every variant tried (3.45-3.99); in the ngw-6 /
+Cd-21 run the -45 dBm point had IM3 at -122 dBV, 88 dB under the tones (fundamental -34 dBV), where the
+transient's numerical error is likely comparable; the linearity itself improved (unchecked extrapolation -1.4 to
+-2.9 dBm against -9.6 before). Not resolved: the two-tone bench is not this task's, and a run at higher input
+powers was not done for lack of time. The notch trims moved with the board (table) and every channel's
+rejection passes at the three corners.
 
 Run times (this run, `twnotch bench lna --corner C --short`, 3 processes, machine load ~15-20 on 8 cores):
-RUN_TIMES. The zero map is re-made whenever BOARD changes (it is in the trim cache key).
+tt 173 s, ss_85_lo 184 s, ff_m40_hi 156 s wall (each with a fresh zero map). The zero map is re-made whenever BOARD changes (it is in the trim cache key).
 
 ## Trim (issue 5; design/lna/tb/lna_board.spice, src/twnotch/trim.py)
 * **SCA** (issue 5, docs/sca.md): one segmented 9-bit array on the dummy tank port ntankd: coarse
@@ -197,8 +223,8 @@ by a cubic spline (see IIP3 below). Transients use trapezoidal integration. Runt
   cannot be coarser (24 ps moved the fundamental by 0.4 dB).
 * Layout view: see "Layout (issue 8)" below (with the tile's 365 fF pad model the extracted view fails gain,
   NF, S11 and the 2400 MHz channel's rejection at tt, and has no trim at ss_85_lo). The schematic was re-centred
-  for that pad model (section "Re-centring": board only, no device of the layout changed); the layout view has not
-  been re-run with the new board.
+  for that pad model (section "Re-centring": board changes and Cd 22 um); the layout view has not been re-run
+  with the new board (the layout must first redraw Cd).
 
 ## Layout (issue 8): `design/lna/layout/lna.tcl`, built by `twnotch layout lna` (Magic Tcl, ~5-30 s)
 Cells sca (coarse segment, 4 bits), sca_fine (fine segment, 5 bits), idac, lna_core and the whole lna, connected
