@@ -36,7 +36,7 @@ SCA_FINE_CODES = 32        # fine segment codes
 # loop's reference (design/ota/replica_loop.sch), which holds the tail at 10 x the DAC current.
 # tail_current(t) = TAIL_I0 + t x TAIL_LSB is the DAC's nominal (tt) current, for reports only: the benches
 # simulate the drawn DAC at each corner (docs/idac.md).
-TAIL_I0, TAIL_LSB, TAIL_CODES = 29.3e-6, 0.607e-6, 64   # 6-bit DAC, ~29-68 uA at tt (tail 0.29-0.68 mA)
+TAIL_I0, TAIL_LSB, TAIL_CODES = 28.8e-6, 0.597e-6, 64   # 6-bit DAC, RREF 380 um: ~29-66 uA at tt (docs/idac.md)
 TMAX_DIV = 1               # two-tone: simulator max step = record step / TMAX_DIV
 NPTS_FULL = 16384          # two-tone record points, full form (3 MHz spacing: 20.3 ps grid, 20 per RF cycle)
 SETTLE_FULL = 100e-9       # two-tone settling before the record, full form
@@ -320,7 +320,10 @@ def measure(corner: Corner, short: bool = True, view: str = "schematic", sch=Non
     ctr = st[1]
     # short form: the two ends of the 10 dB span (the IM3 slope and IIP3 from two powers; each two-tone is
     # ~230 CPU-s at tt, a third of the LNA short form); full form: three powers, the slope from a fit
-    pins = [-45.0, -35.0] if short else [-45.0, -40.0, -35.0]
+    # -40..-30 dBm, not -45..-35: at ss_85_lo the IM3 at -45 dBm lies ~90 dB under the tones and the slope
+    # bent there (measured 3.66 dB/dB from -45 to -40, 3.28 from -40 to -35, 3.10 from -35 to -30); -30 dBm is
+    # still >= 20 dB under the IIP3 at every short corner (weakly non-linear)
+    pins = [-40.0, -30.0] if short else [-40.0, -35.0, -30.0]
     states = osc_states(trims)
     half = (len(states) + 1) // 2
     jobs = [(job_osc, (corner, incs, short, states[:half], "_a"), {}),
