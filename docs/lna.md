@@ -125,6 +125,14 @@ transient's numerical error is likely comparable; the linearity itself improved 
 powers was not done for lack of time. The notch trims moved with the board (table) and every channel's
 rejection passes at the three corners.
 
+**Two-tone powers moved to -40/-30 dBm (6fbd123).** Measured at ss_85_lo on this board (trim 18,3,40): the IM3
+slope per 5 dB step is 3.66 (-45 to -40 dBm), 3.28 (-40 to -35), 3.10 (-35 to -30), so the -45 dBm point sat in
+the bench's floor (or a low-level cancellation), not in the weakly non-linear region the extrapolation needs. The
+short form now uses -40 and -30 dBm and the full form -40, -35, -30 dBm; -30 dBm is still >= 20 dB under the IIP3 at
+every short corner. Short forms after the change (16:15 UTC): IIP3 tt -6.0 (slope 3.04), ss_85_lo -2.3 (3.19),
+ff_m40_hi -9.0 dBm (2.95); `twnotch check --corners short --blocks lna`: 26 passed, 1 failed (ss_85_lo nf_db 4.10 dB,
+listed KNOWN OPEN under issue 10).
+
 Run times (this run, `twnotch bench lna --corner C --short`, 3 processes, machine load ~15-20 on 8 cores):
 tt 173 s, ss_85_lo 184 s, ff_m40_hi 156 s wall (each with a fresh zero map). The zero map is re-made whenever BOARD changes (it is in the trim cache key).
 
