@@ -3,8 +3,9 @@
 The tile is built by design/tile/layout/tile.py from this working tree (the Magic blocks rebuilt,
 then ring and wiring); the shift register is the ORFS run that tests/test_sr_impl.py uses
 (rtl/impl/run.py ensure_orfs: once per test run, under a file lock, whichever file comes first).  Checked here: every net routed, every pad reached, the pin-out read back
-from the GDS equals the measurement plan's table, and the LVS of the tile core (~15 s), each with
-a planted fault.  The full-deck DRC, the fill and the DRC with density (~1 h on this machine) are
+from the GDS equals the measurement plan's table, the LVS of the tile core (~15 s) and the LVS of the
+whole tile against tile.sch with the kit IO cells as black boxes (~20 s a run, four planted faults run
+side by side), each with a planted fault.  The full-deck DRC, the fill and the DRC with density (~1 h on this machine) are
 the datasheet's (`twnotch tile`, make datasheet), not make test's.
 """
 from __future__ import annotations
@@ -170,3 +171,99 @@ def test_lna_bench_pad_capacitance_is_the_extracted_one_and_a_cut_route_fails(ti
     assert res3["nets"]["rf_in_c"]["total_fF"] > res["nets"]["rf_in_c"]["total_fF"] + 30.0
     probs = pc.compare_board(lna.BOARD, res3)
     assert len(probs) == 1 and "cpadi" in probs[0], probs
+
+
+def _run_all(jobs: dict) -> dict:
+    """Run the LVS jobs (name -> zero-argument callable) side by side (each is a separate kit-deck process)."""
+    import os
+    from concurrent.futures import ThreadPoolExecutor
+    n = max(1, min(len(jobs), len(os.sched_getaffinity(0)) - 1, 4))
+    with ThreadPoolExecutor(n) as ex:
+        fut = {k: ex.submit(f) for k, f in jobs.items()}
+        return {k: f.result() for k, f in fut.items()}
+
+
+def test_whole_tile_lvs_matches_and_planted_pad_faults_fail(tile, tmp_path):
+    """LVS of the whole tile (pad ring + tile_core) against design/tile/tile.sch by the kit deck, the kit IO
+    cells as black boxes whose pins are named top-level ports (tile.py run_lvs_tile, docs/pad-ring.md
+    section 3).  The outcome is read from the report (run_lvs.py exits 0 on a mismatch).  Planted faults,
+    each alone, each must fail:
+      open    layout: the Metal3 stub from the core to the sr_clk pad's core pin (p2c) removed;
+      swap    tile.sch: the core-side nets of the sr_ld and sr_sdi pads swapped (p2c of IOPadIn);
+      bridge  layout: the Metal3..TopMetal2 bridge between the rf_in bond pad and its IO cell removed;
+      vdd     layout: the TopMetal2 fingers from the VDD bus to the IOPadVdd cells removed."""
+    import re
+    import shutil
+    from pathlib import Path
+    import klayout.db as db
+    t, info, out = tile
+    merged = out / "tile_merged.gds"
+    r = t.run_lvs_tile(merged, run_dir=tmp_path / "lvs_tile")
+    assert r["match"], r["outcome"]
+    assert r["pads_paired"] == len(info["pads"]) == 22
+    # every pad-to-core net is a named port of the compared top circuit (none purged away unnoticed)
+    assert set(r["layout_ports"]) == {"vdd", "vss", "rf_in", "rf_out", "buf_out", "iref", "ibias", "sr_clk_c",
+                                      "sr_rst_n_c", "sr_sdi_c", "sr_ld_c", "sr_rb_c", "sr_sdo_c"}, r["layout_ports"]
+    net = tmp_path / "tile.spice"
+    shutil.copy(r["netlist"], net)
+    core_net = tmp_path / "tile_core.spice"
+    shutil.copy(Path(r["netlist"]).with_name("tile_core.spice"), core_net)
+
+    def faulty(tag, edit):
+        ly = db.Layout()
+        ly.read(str(merged))
+        n = edit(ly)
+        assert n > 0, tag
+        bad = tmp_path / f"{tag}.gds"
+        ly.write(str(bad))
+        return bad
+
+    def open_stub(ly):
+        core, li = ly.cell(t.CORE), ly.layer(30, 0)
+        links = t.pad_links(out / "tile.gds")
+        key = min((k for k in links if k.startswith("sg13g2_IOPadIn@")), key=lambda k: float(k.split(",")[1]))
+        x, y = (float(v) for v in key.split("@")[1].split(","))       # west side: core edge at x + 180
+        gone = list(core.shapes(li).each_touching(db.DBox(x + 179.0, y - 80.0, x + 181.0, y).to_itype(ly.dbu)))
+        for s in gone:
+            core.shapes(li).erase(s)
+        return len(gone)
+
+    def cut_bridge(ly):
+        top = ly.cell(t.TOP)
+        c = next(s.text.trans.disp for s in top.shapes(ly.layer(134, 25)).each(db.Shapes.STexts)
+                 if s.text_string == "rf_in")
+        probe = db.Box(c.x - 40000, c.y - 40000, c.x + 40000, c.y + 40000)   # bond pad +- 40 um: its bridge
+        n = 0
+        for L in ((30, 0), (50, 0), (67, 0), (126, 0), (134, 0)):
+            for s in list(top.shapes(ly.layer(*L)).each_overlapping(probe)):
+                top.shapes(ly.layer(*L)).erase(s)
+                n += 1
+        return n
+
+    def cut_vdd(ly):
+        top, core, li = ly.cell(t.TOP), ly.cell(t.CORE), ly.layer(134, 0)
+        n = 0
+        for inst in top.each_inst():
+            if inst.cell.name == "sg13g2_IOPadVdd":
+                for s in list(core.shapes(li).each_overlapping(inst.dbbox().to_itype(ly.dbu))):
+                    core.shapes(li).erase(s)
+                    n += 1
+        return n
+
+    # swap in tile.sch (a copy of design/tile with its symbols)
+    d = tmp_path / "sch"
+    shutil.copytree(t.REPO / "design" / "tile", d, ignore=shutil.ignore_patterns("layout"))
+    s = (d / "tile.sch").read_text()
+    s2 = re.sub(r"(name=l_xpad_sr_ld_p2c [^}]*lab=)sr_ld_c\}", r"\1SWAP}", s)
+    s2 = re.sub(r"(name=l_xpad_sr_sdi_p2c [^}]*lab=)sr_sdi_c\}", r"\1sr_ld_c}", s2).replace("lab=SWAP}", "lab=sr_sdi_c}")
+    assert s2.count("lab=sr_ld_c}") == s.count("lab=sr_ld_c}") and s2 != s
+    (d / "tile.sch").write_text(s2)
+    swap_net = t.tile_netlist(core_net, d / "tile.sch", tmp_path / "swap" / "tile.spice")
+
+    bad = {k: faulty(k, f) for k, f in (("open", open_stub), ("bridge", cut_bridge), ("vdd", cut_vdd))}
+    jobs = {k: (lambda g=g, k=k: t.run_lvs_tile(g, netlist=net, run_dir=tmp_path / f"lvs_{k}")) for k, g in bad.items()}
+    jobs["swap"] = lambda: t.run_lvs_tile(merged, netlist=swap_net, run_dir=tmp_path / "lvs_swap", tile_sch=d / "tile.sch")
+    res = _run_all(jobs)
+    for k, x in res.items():
+        assert not x["match"], (k, x["outcome"])
+        assert "FAIL" in x["outcome"], (k, x["outcome"])

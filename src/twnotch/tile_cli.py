@@ -2,7 +2,9 @@
 
 Steps (comma list, default all): build (ring, blocks, wiring -> build/tile/tile.gds), drc (kit
 deck, no density, on the unfilled tile), fill (kit seal ring + filler), drcd (kit deck with the
-density rules on the filled tile), lvs (cell tile_core against design/tile/tile_core.sch).
+density rules on the filled tile), lvs (cell tile_core against design/tile/tile_core.sch), lvs_tile (the
+whole tile, pad ring + tile_core, against design/tile/tile.sch with the kit IO cells as black boxes on
+both sides: docs/pad-ring.md section 3).
 Results: build/tile/signoff.json (written atomically); exit 1 on any violation, mismatch,
 unrouted net or pad not reached.
 """
@@ -13,7 +15,7 @@ import sys
 
 from . import env
 
-STEPS = "build,drc,fill,drcd,lvs"
+STEPS = "build,drc,fill,drcd,lvs,lvs_tile"
 
 
 def load():
@@ -33,7 +35,7 @@ def _cmd_tile(args) -> int:
 
 def register_cli(subparsers) -> None:
     p = subparsers.add_parser("tile", help="build the tile (pad ring, blocks, wiring), fill, full-deck DRC, "
-                              "tile-core LVS -> build/tile/")
+                              "tile-core LVS, whole-tile LVS (IO cells as black boxes) -> build/tile/")
     p.add_argument("--steps", default=STEPS)
     p.add_argument("--rebuild-blocks", action="store_true", help="rebuild the block layouts and the ORFS run")
     p.add_argument("--blocks-from", default=None,

@@ -1,6 +1,6 @@
-"""twnotch tile (issue 10): pad ring, blocks placed and wired, kit fill, kit DRC, core LVS.
+"""twnotch tile (issue 10): pad ring, blocks placed and wired, kit fill, kit DRC, core and whole-tile LVS.
 
-    python design/tile/layout/tile.py [--steps build,drc,fill,drcd,lvs] [--rebuild-blocks]
+    python design/tile/layout/tile.py [--steps build,drc,fill,drcd,lvs,lvs_tile] [--rebuild-blocks]
 
 Everything goes to build/tile/:
   blocks/<block>/      the Magic blocks built by their own flow (twnotch.magic.build) into a
@@ -11,6 +11,9 @@ Everything goes to build/tile/:
   tile_merged.gds      the same with the referenced kit cells merged in (for DRC)
   tile_core.gds        cell tile_core alone, for LVS against design/tile/tile_core.sch
   tile_filled.gds      tile_merged.gds + the kit's seal ring and filler (libs.tech/klayout scripts)
+  lvs_tile_run_layout/tile_lvs.gds  tile_merged.gds with the kit IO cells reduced to their metal and
+                       their pins labelled with tile.sch's nets (whole-tile LVS, IO cells as black
+                       boxes; lvs/tile.spice is its reference)
   tile.json            pin-out, placements, routing, DRC/LVS results
 
 Floor plan (um, tile origin lower left, SIZE x SIZE): the pad ring of padring.draw_ring; in the
@@ -1050,14 +1053,8 @@ def lvs_netlist(mode: str | None = None) -> Path:
     tmp = dest.with_suffix(".tmp")
     tmp.write_text("\n".join(parts) + "\n")
     os.replace(tmp, dest)
-    # the whole tile for reference (not compared: the kit deck cannot LVS its IO cells, see
-    # docs/pad-ring.md): tile.sch + this netlist + the kit's IO cell netlists
-    tsrc = netlist.xschem_netlist(sch.with_name("tile.sch"), lvs=True, out_dir=out)
-    ttop = [ln for ln in magic._join_continuations(tsrc.read_text()) if ln.strip() and not ln.startswith("*")]
-    kit_io = io_survey.KIT / "libs.ref" / "sg13g2_io" / "spice" / "sg13g2_io.spi"
-    tmp = out / "tile.tmp"
-    tmp.write_text("\n".join(ttop) + "\n" + dest.read_text() + f"\n.include {kit_io}\n")
-    os.replace(tmp, out / "tile.spice")
+    # the whole tile (tile.sch) with the IO cells as black boxes: build/tile/lvs/tile.spice (lvs_tile)
+    tile_netlist(dest, sch.with_name("tile.sch"), out / "tile.spice")
     return dest
 
 
@@ -1070,8 +1067,252 @@ def run_lvs(core_gds: Path | None = None, netlist: Path | None = None, run_dir: 
             "seconds": round(time.time() - t0, 1)}
 
 
-STEP_INPUT = {"drc": "tile_merged.gds", "fill": "tile_merged.gds", "drcd": "tile_filled.gds", "lvs": "tile_core.gds"}
-ALL_STEPS = ("build", "drc", "fill", "drcd", "lvs")
+# ------------------------------------------------------------------ LVS of the whole tile
+# The kit deck cannot LVS its own IO cells (docs/pad-ring.md section 3, io_lvs.py), and it cannot keep a
+# black-box subcircuit either: rule_decks/rfmos_model_mapping.lvs purges the netlist unconditionally
+# (`target_netlist.purge`, whatever --purge says), and purge deletes every circuit without a device, so an
+# empty IO subcircuit (reference) or a metal-only IO cell (layout) is removed with its pins before the
+# comparison (measured: docs/pad-ring.md).  The whole tile is therefore compared with the IO cells as black
+# boxes whose pins are named top-level ports, by the kit deck unchanged (deep mode):
+#  layout     tile_merged.gds with every kit IO library cell (pads, corners, fillers and their sub-cells)
+#             reduced to its interconnect -- Metal1..TopMetal2 and the vias between them, no FEOL, so no
+#             device; the kit's own pin texts are dropped, and the top cell gets, where the kit cell has
+#             its pin texts, texts with the tile.sch net of that pad instance's pin.
+#             The pad instance of the layout is paired with the tile.sch instance by cell and the net of
+#             its `pad` pin (= the pad's bond-pad label); supply pads (all alike) by cell.
+#  reference  design/tile/tile.sch as subcircuit twnotch_tile without its IO instances, every net on an IO
+#             pin a port, the tile_core instance replaced by tile_core's contents (tile_core.spice, the LNA
+#             inlined: the deck extracts the spirals in the top circuit of the run).
+# So the net that touches pin p of pad instance k must be the net tile.sch puts on it, for every pin that
+# leads to a device; a net with no device on either side (the bond-pad side of IOPadIn/IOPadOut, iovdd,
+# iovss, padres) is purged by the deck and not compared.
+ABSTRACT_KEEP = {(8, 0), (19, 0), (10, 0), (29, 0), (30, 0), (49, 0), (50, 0), (66, 0), (67, 0), (125, 0),
+                 (126, 0), (133, 0), (134, 0)}
+PIN_TEXT = {(8, 25), (10, 25), (30, 25), (50, 25), (67, 25), (126, 25), (134, 25)}
+KIT_IO_SPI = io_survey.KIT / "libs.ref" / "sg13g2_io" / "spice" / "sg13g2_io.spi"
+IO_SYM = REPO / "design" / "tile" / "io"
+PAD_PIN = {A: "pad", IN: "pad", OUT: "pad", V: "vdd", G: "vss", IV: "iovdd", IG: "iovss"}
+SUPPLY_CELLS = {V, G, IV, IG}
+
+
+def kit_io_cells(ly: db.Layout) -> set:
+    """Indexes of the cells of `ly` that come from the kit's IO library: the cells of sg13g2_io.gds
+    called by the top cell outside tile_core (pads, corners, fillers and their sub-cells)."""
+    kit = db.Layout()
+    kit.read(str(padring.IO_GDS))
+    names = {c.name for c in kit.each_cell()}
+    top, core = ly.cell(TOP), ly.cell(CORE)
+    in_core = {core.cell_index(), *core.called_cells()}
+    clash = {ly.cell(ci).name for ci in in_core if ly.cell(ci).name in names}
+    if clash:
+        raise RuntimeError(f"cells of tile_core share names with the kit IO library: {sorted(clash)[:5]}")
+    out = {ci for ci in top.called_cells() if ly.cell(ci).name in names and ci not in in_core}
+    if not out:
+        raise RuntimeError("no kit IO cell found in the tile")
+    return out
+
+
+def kit_io_pins() -> dict:
+    """Cell -> pin list, from the .subckt lines of the kit's sg13g2_io.spi."""
+    return {m.group(1): m.group(2).split()
+            for m in re.finditer(r"^\.subckt\s+(\S+)[ \t]*([^\n]*)$", KIT_IO_SPI.read_text(), re.M | re.I)}
+
+
+def _net_count(toks: list) -> int:
+    """Number of net tokens of a SPICE element line (X: every positional token but the last)."""
+    k = toks[0][0].upper()
+    if k == "X":
+        return len([t for t in toks[1:] if "=" not in t]) - 1
+    return {"M": 4, "R": 3, "C": 2, "L": 3, "D": 2, "Q": 4}[k]
+
+
+def _subckts(lines: list) -> dict:
+    """name -> (ports, body lines) of every .subckt in joined SPICE lines."""
+    subs, cur = {}, None
+    for ln in lines:
+        t = ln.split()
+        if not t or ln.startswith("*"):
+            continue
+        if t[0].lower() == ".subckt":
+            cur = t[1]
+            subs[cur] = ([x for x in t[2:] if "=" not in x], [])
+        elif t[0].lower() == ".ends":
+            cur = None
+        elif cur is not None:
+            subs[cur][1].append(ln)
+    return subs
+
+
+def tile_sch_pads(tile_sch: Path, out_dir: Path) -> tuple:
+    """tile.sch netlisted (xschem, LVS form): (ports, IO instances [(name, cell, {pin: net})], other lines).
+    An IO instance whose symbol (design/tile/io/<cell>.sym) lists other pins, or another order, than the
+    kit's .subckt line is an error."""
+    from twnotch import magic, netlist
+    src = netlist.xschem_netlist(tile_sch, lvs=True, out_dir=out_dir)
+    subs = _subckts(magic._join_continuations(src.read_text()))
+    if len(subs) != 1:
+        raise RuntimeError(f"{src}: expected one subcircuit, found {sorted(subs)}")
+    (_, (ports, body)), = subs.items()
+    kit = kit_io_pins()
+    pads, rest = [], []
+    for ln in body:
+        t = ln.split()
+        cell = t[-1]
+        if t[0][0].upper() == "X" and cell in kit:
+            sym = _sym_pins(IO_SYM / f"{cell}.sym")
+            if sym != kit[cell] or len(t) - 2 != len(sym):
+                raise RuntimeError(f"design/tile/io/{cell}.sym pins {sym} differ from the kit's {kit[cell]}")
+            pads.append((t[0], cell, dict(zip(sym, t[1:-1]))))
+        else:
+            rest.append(ln)
+    return ports, pads, rest
+
+
+def tile_netlist(core_spice: Path, tile_sch: Path, dest: Path) -> Path:
+    """Reference of the whole-tile LVS (see above): twnotch_tile = tile.sch without its IO instances,
+    every net on an IO pin a port, tile_core's contents (core_spice, from lvs_netlist) in place of its
+    instance; then the block subcircuits of core_spice."""
+    from twnotch import magic
+    ports, pads, rest = tile_sch_pads(tile_sch, dest.parent / "tile_sch")
+    csubs = _subckts(magic._join_continuations(core_spice.read_text()))
+    if CORE not in csubs:
+        raise RuntimeError(f"{core_spice}: no .subckt {CORE}")
+    cports, cbody = csubs.pop(CORE)
+    top = []
+    for ln in rest:
+        t = ln.split()
+        if t[0][0].upper() != "X" or t[-1] != CORE:
+            raise RuntimeError(f"tile.sch: unexpected element {ln!r} (only tile_core and kit IO cells belong there)")
+        nets = t[1:-1]
+        if len(nets) != len(cports):
+            raise RuntimeError(f"tile.sch: {t[0]} has {len(nets)} pins, tile_core {len(cports)}")
+        m = dict(zip(cports, nets))
+        for d in cbody:
+            dt = d.split()
+            n = _net_count(dt)
+            top.append(" ".join([dt[0]] + [m.get(x, f"core/{x}") for x in dt[1:1 + n]] + dt[1 + n:]))
+    io_nets = sorted({n for _, _, pins in pads for n in pins.values()} - set(ports))
+    parts = ["* twnotch tile, whole-tile LVS reference (design/tile/layout/tile.py tile_netlist): tile.sch; the kit",
+             "* IO cells are black boxes, their pins' nets are ports of the top circuit",
+             f".subckt {TOP} {' '.join(list(ports) + io_nets)}", *top, f".ends {TOP}"]
+    for name, (ps, body) in csubs.items():
+        parts += [f".subckt {name} {' '.join(ps)}", *body, f".ends {name}"]
+    dest.parent.mkdir(parents=True, exist_ok=True)
+    tmp = dest.with_suffix(".tmp")
+    tmp.write_text("\n".join(parts) + "\n")
+    os.replace(tmp, dest)
+    (dest.with_suffix(".pads.json")).write_text(json.dumps(pads, indent=1))
+    return dest
+
+
+def kit_pin_texts() -> dict:
+    """Cell -> [(pin, (layer, datatype), x, y)] of the kit IO cells' own metal pin texts (cell coordinates)."""
+    kit = db.Layout()
+    kit.read(str(padring.IO_GDS))
+    out = {}
+    for c in kit.each_cell():
+        lst = []
+        for li in kit.layer_indexes():
+            info = kit.get_info(li)
+            if (info.layer, info.datatype) not in PIN_TEXT:
+                continue
+            for sh in c.shapes(li).each(db.Shapes.STexts):
+                d = sh.text.trans.disp
+                lst.append((sh.text_string, (info.layer, info.datatype), d.x * kit.dbu, d.y * kit.dbu))
+        out[c.name] = lst
+    return out
+
+
+def io_abstract(merged: Path, dest: Path, pads: list) -> dict:
+    """The layout of the whole-tile LVS (see above) from tile_merged.gds: the kit IO cells reduced to their
+    metal and vias, their pins labelled in the top cell with the tile.sch nets of the pad instance they
+    belong to (pads: tile_sch_pads()).  Returns the pairing and the label count."""
+    ly = db.Layout()
+    ly.read(str(merged))
+    top = ly.cell(TOP)
+    if top is None or ly.cell(CORE) is None:
+        raise RuntimeError(f"{merged}: expected cells {TOP} and {CORE}")
+    kitc = kit_io_cells(ly)
+    texts = kit_pin_texts()
+    kio = kit_io_pins()
+    bond = [(sh.text_string, db.DPoint(sh.text.trans.disp.x * ly.dbu, sh.text.trans.disp.y * ly.dbu))
+            for sh in top.shapes(ly.layer(*TXT["TM2"])).each(db.Shapes.STexts)]
+    # the layout's pad instances, each with the label of its bond pad (cell (40, -39): padring.draw_ring)
+    lpads = []
+    for inst in top.each_inst():
+        name = inst.cell.name
+        if inst.cell_index not in kitc or name not in kio or name not in PAD_PIN:
+            continue
+        t = inst.dcplx_trans
+        ti = t.inverted()
+        lab = [s_ for s_, d in bond if (ti * d - db.DPoint(PAD_W / 2, -BOND_GAP - BOND / 2)).length() < 1.0]
+        if len(lab) != 1:
+            raise RuntimeError(f"{name} at {t.disp}: bond pad labels {lab}, expected one")
+        lpads.append((name, lab[0], t))
+    # pair them with tile.sch's instances
+    free = list(pads)
+    pairs, labels = [], 0
+    for name, lab, t in sorted(lpads, key=lambda x: (x[0], x[1], x[2].disp.x, x[2].disp.y)):
+        cand = [q for q in free if q[1] == name and q[2][PAD_PIN[name]] == lab]
+        if not cand:
+            raise RuntimeError(f"layout pad {lab} ({name} at {t.disp}) has no instance in tile.sch")
+        q = cand[0]
+        if name in SUPPLY_CELLS and any(c[2] != q[2] for c in cand):
+            raise RuntimeError(f"tile.sch: the {name} instances are not all on the same nets")
+        free.remove(q)
+        pairs.append((q[0], name, lab, round(t.disp.x, 3), round(t.disp.y, 3)))
+        for pin, ld, x, y in texts[name]:
+            # the bond-pad pin is named by the bond pad's own label (padring.draw_ring), so the bond pad
+            # and its bridge are part of the path that names the net; a text of no kit pin is left out
+            if pin not in q[2] or pin == PAD_PIN[name]:
+                continue
+            pt = t * db.DPoint(x, y)
+            top.shapes(ly.layer(ld[0], 25)).insert(db.DText(q[2][pin], db.DTrans(pt.x, pt.y)))
+            labels += 1
+    if free:
+        raise RuntimeError(f"tile.sch pads with no pad in the layout: {[(q[0], q[1]) for q in free]}")
+    # strip the kit cells to their interconnect (no FEOL, no texts of their own)
+    for ci in kitc:
+        c = ly.cell(ci)
+        for li in ly.layer_indexes():
+            info = ly.get_info(li)
+            if (info.layer, info.datatype) not in ABSTRACT_KEEP:
+                c.shapes(li).clear()
+    dest.parent.mkdir(parents=True, exist_ok=True)
+    tmp = dest.with_name(dest.name + ".tmp.gds")
+    opt = db.SaveLayoutOptions()
+    opt.gds2_write_timestamps = False
+    ly.write(str(tmp), opt)
+    os.replace(tmp, dest)
+    return {"pairs": pairs, "labels": labels}
+
+
+def run_lvs_tile(merged: Path | None = None, netlist: Path | None = None, run_dir: Path | None = None,
+                 tile_sch: Path | None = None) -> dict:
+    """LVS of the whole tile (pad ring + tile_core) against tile.sch, the kit IO cells as black boxes
+    (see above), by the kit deck (deep).  The outcome is read from the report."""
+    t0 = time.time()
+    merged = Path(merged or BUILD / "tile_merged.gds")
+    if netlist is None:
+        lvs_netlist()
+        netlist = BUILD / "lvs" / "tile.spice"
+    sch = Path(tile_sch or CORE_SCH.with_name("tile.sch"))
+    rd = Path(run_dir or BUILD / "lvs_tile_run")
+    _, pads, _ = tile_sch_pads(sch, rd.parent / (rd.name + "_sch"))
+    gds = rd.parent / (rd.name + "_layout") / "tile_lvs.gds"
+    ab = io_abstract(merged, gds, pads)
+    r = kit_signoff.lvs(gds, TOP, netlist, run_dir=rd, run_mode="deep")
+    # the top circuit's pins as the deck left them (extracted netlist): what was compared by name
+    m = re.search(rf"^\.SUBCKT\s+{TOP}\s+(.*?)(?=^[^+])", r["extracted"], re.M | re.S)
+    ports = sorted(m.group(1).replace("+", " ").split()) if m else []
+    return {"outcome": r["outcome"], "match": r["match"], "report": r["report"], "netlist": str(netlist),
+            "layout": str(gds), "pads_paired": len(ab["pairs"]), "pin_labels": ab["labels"],
+            "layout_ports": ports, "seconds": round(time.time() - t0, 1)}
+
+
+STEP_INPUT = {"drc": "tile_merged.gds", "fill": "tile_merged.gds", "drcd": "tile_filled.gds", "lvs": "tile_core.gds",
+              "lvs_tile": "tile_merged.gds"}
+ALL_STEPS = ("build", "drc", "fill", "drcd", "lvs", "lvs_tile")
 
 
 def _sha1(path: Path) -> str:
@@ -1092,7 +1333,7 @@ def _step_ok(step: str, r: dict) -> bool:
         return r["clean"]
     if step == "drcd":
         return r["clean"] and not r["density"]
-    if step == "lvs":
+    if step in ("lvs", "lvs_tile"):
         return r["match"]
     return "filled_gds" in r
 
@@ -1126,7 +1367,8 @@ def signoff(steps, rebuild_blocks: bool = False, as_json: bool = False, mode: st
                 r = {"drc": lambda: run_drc(BUILD / "tile_merged.gds", "drc_run", False),
                      "fill": fill,
                      "drcd": lambda: run_drc(BUILD / "tile_filled.gds", "drcd_run", True),
-                     "lvs": run_lvs}[step]()
+                     "lvs": run_lvs,
+                     "lvs_tile": run_lvs_tile}[step]()
                 if _sha1(inp) != sha:
                     raise RuntimeError(f"{inp} changed while {step} ran (a concurrent build?); run it again")
                 r["input"], r["input_sha1"] = inp.name, sha
@@ -1180,6 +1422,8 @@ def signoff(steps, rebuild_blocks: bool = False, as_json: bool = False, mode: st
                       f"{r['density'] or 'none'} ({r['seconds']} s)")
             elif st == "lvs":
                 print(f"lvs tile_core: {r['outcome']} ({r['seconds']} s)")
+            elif st == "lvs_tile":
+                print(f"lvs whole tile (IO cells black boxes): {r['outcome']} ({r['seconds']} s)")
             else:
                 print(f"fill: {r['filled_gds']} ({r['seconds']} s)")
         print("tile sign-off:", "PASS" if ok else "FAIL")
@@ -1188,7 +1432,7 @@ def signoff(steps, rebuild_blocks: bool = False, as_json: bool = False, mode: st
 
 def main(argv=None) -> int:
     ap = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
-    ap.add_argument("--steps", default="build,drc,fill,drcd,lvs")
+    ap.add_argument("--steps", default=",".join(ALL_STEPS))
     ap.add_argument("--rebuild-blocks", action="store_true")
     ap.add_argument("--json", action="store_true")
     ap.add_argument("--blocks-from", default=BLOCKS_REF, help="tree, or a git revision (default: BLOCKS_REF)")
