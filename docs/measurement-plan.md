@@ -19,22 +19,22 @@ GDS and compares them with this table.
 
 | pad | side | cell | bond pad centre (x, y) | core net | connects to |
 |---|---|---|---|---|---|
-| vss | south | sg13g2_IOPadVss | (366, 105) | vss | core ground (ring rail, TopMetal1 ring) |
+| vss | south | sg13g2_IOPadVss | (366, 105) | vss | core ground (ring rail, TopMetal1 ring); not bonded (below) |
 | iovss | south | sg13g2_IOPadIOVss | (530, 105) | - | IO ground |
 | vdd | south | sg13g2_IOPadVdd | (612, 105) | vdd | 1.2 V core supply (TopMetal2 bus) |
 | vdd | south | sg13g2_IOPadVdd | (1104, 105) | vdd | 1.2 V core supply, LNA side |
-| vss | south | sg13g2_IOPadVss | (1350, 105) | vss | core ground |
-| vss | east | sg13g2_IOPadVss | (1695, 858) | vss | RF ground (G) |
+| vss | south | sg13g2_IOPadVss | (1350, 105) | vss | core ground; not bonded |
+| vss | east | sg13g2_IOPadVss | (1695, 858) | vss | RF ground (G), double-bonded |
 | rf_out | east | sg13g2_IOPadAnalog | (1695, 940) | rf_out_c | LNA `out` (S) |
-| vss | east | sg13g2_IOPadVss | (1695, 1022) | vss | RF ground (G) |
+| vss | east | sg13g2_IOPadVss | (1695, 1022) | vss | RF ground (G), double-bonded |
 | rf_in | east | sg13g2_IOPadAnalog | (1695, 1104) | rf_in_c | LNA `in` (S) |
-| vss | east | sg13g2_IOPadVss | (1695, 1186) | vss | RF ground (G) |
-| vss | north | sg13g2_IOPadVss | (1188, 1695) | vss | core ground |
+| vss | east | sg13g2_IOPadVss | (1695, 1186) | vss | RF ground (G), double-bonded |
+| vss | north | sg13g2_IOPadVss | (1188, 1695) | vss | core ground; not bonded |
 | ibias | north | sg13g2_IOPadAnalog | (778, 1695) | ibias_c | op-amp `ibias` (10 uA drawn out of the pin) |
 | iref | north | sg13g2_IOPadAnalog | (614, 1695) | iref_c | replica loop `iref`, also mux channel 4 |
 | iovdd | north | sg13g2_IOPadIOVdd | (450, 1695) | - | 3.3 V IO supply |
 | buf_out | west | sg13g2_IOPadAnalog | (105, 1352) | buf_out_c | op-amp test buffer output |
-| vss | west | sg13g2_IOPadVss | (105, 1270) | vss | core ground |
+| vss | west | sg13g2_IOPadVss | (105, 1270) | vss | core ground; not bonded |
 | sr_sdo | west | sg13g2_IOPadOut4mA | (105, 860) | sr_sdo_c | trim register serial out |
 | sr_rb | west | sg13g2_IOPadIn | (105, 778) | sr_rb_c | readback strobe |
 | sr_ld | west | sg13g2_IOPadIn | (105, 696) | sr_ld_c | load strobe |
@@ -42,31 +42,54 @@ GDS and compares them with this table.
 | sr_rst_n | west | sg13g2_IOPadIn | (105, 532) | sr_rst_n_c | asynchronous reset, active low |
 | sr_clk | west | sg13g2_IOPadIn | (105, 450) | sr_clk_c | shift clock |
 
-* **RF, probed.** rf_out and rf_in sit on the east side as G-S-G-S-G at an 82 um pitch. One
-  G-S-G probe at a time lands on either port (the middle VSS pad is shared). Port-to-port
-  isolation relies on the shared ground pads and the on-chip VSS ring. The S12 row is checked
-  with both probes down.
-* **DC, needles or bonded.** The DC and serial pads sit on the west, north and south sides, away
-  from the RF pads. They are reached with a DC needle card, or by bonding into a QFN /
-  chip-on-board. A bonded part is modelled with 1 nH and 0.2 ohm per 1 mm wire. The benches use
-  two supply wires and three ground wires (`design/lna/tb/lna_board.spice`). When rf_in is
-  bonded instead of probed, the bond-wire inductance adds to the off-chip Lg.
-* There are two vdd pads. One feeds the west column and one sits below the LNA. Both sit on the
-  same TopMetal2 bus, so both are bonded.
+* **RF, bonded.** The LNA was re-centred for the tile's pad capacitance (`docs/lna.md`, "Re-centring for the
+  pad capacitance"). Its input match, its output tank and its stability now depend on the board and the
+  bond wires of `design/lna/tb/lna_board.spice` (section 2). So the spec rows are measured with the die
+  bonded on the board: chip-on-board, or an open-cavity package with the same wires. rf_in and rf_out sit
+  on the east side as G-S-G-S-G at an 82 um pitch. Each has one 1 mm bond wire, which is part of the input
+  L-match and of the output tank.
+* **Ground wires: six, on the three RF VSS pads.** The bench returns the chip ground through
+  `ngw` = 6 parallel 1 mm wires (`BOARD` in `src/twnotch/benches/lna.py`; 1 nH and 0.2 ohm per wire).
+  `docs/lna.md` gets them from its three VSS pads double-bonded. On this tile those are the three east
+  VSS pads beside rf_in and rf_out, at (1695, 858), (1695, 1022) and (1695, 1186). Six wires, not three:
+  with three, the pad nets' capacitance returning through the shared ground inductance gave mu < 1 near
+  2.1 GHz. Eight or nine wires were also simulated (`docs/lna.md`): they stay stable, but the ff_m40_hi
+  2483.5 MHz channel loses its notch. So the other four VSS pads (south x2, north, west) stay
+  **unbonded**. They reach the same vss through the on-chip TopMetal1 VSS ring, and bonding them would
+  add ground wires the design was not centred for. The bench lumps the chip ground into one node, and
+  the resistance of the on-chip ring between the pads is not in it.
+* **Supply and IO wires.** The two vdd pads, one wire each (the bench's two parallel supply wires,
+  `lbw/2`). iovdd is bonded to 3.3 V and iovss to the board ground. In the bench the IO cells' iovss pin
+  is the chip ground and iovdd is an ideal 3.3 V; iovss has no wire of its own there.
+* **On-wafer probing** of the east G-S-G pads is possible, but then the board's L-match (Lg, Cm), the
+  output shunt Lo and the six-wire ground return are all missing. Probed S-parameters are a die-level
+  check only, and are not compared with the spec rows.
+* **DC and serial pads** (west, north and south sides, away from the RF pads) are bonded as well, or reached
+  with a DC needle card on an unbonded die.
 
 ## 2. Board
 
-* **Gate inductor.** An off-chip Lg (the value in `docs/lna.md`; 0402 wire-wound, Q about 40 at
-  2.4 GHz) in series with rf_in, and a DC block (100 pF, C0G) on the generator side. rf_in has no
-  DC on it: the LNA's gate bias is made on chip behind Cin.
-* **Output.** A bias tee on rf_out. Its RF port goes to the 50-ohm instrument (VNA port 2 or the
-  spectrum analyser) and its DC port is left open. The DC voltage on the LNA's output node is
-  then set by the on-chip load RL only, and is not pulled by the instrument. The specified
-  voltage gain is into a high-impedance probe (0.1 pF || 100 kohm active FET probe) at the rf_out
-  pad, as the spec row defines. S21 into 50 ohm is measured as well, through the bias tee, and
-  compared with the simulated `s21_db_centre`.
+The board network below is `design/lna/tb/lna_board.spice` with the values of `BOARD` in
+`src/twnotch/benches/lna.py` (lg 5.6 nH, qg 40, cm 1.2 pF, lo 4.7 nH, qo 40, ngw 6, cpadi 365 fF,
+cpado 363 fF, lbw 1 nH, rbw 0.2 ohm). The reasons for each value are in `docs/lna.md`, "Re-centring".
+
+* **Input L-match.** The path from the generator is: DC block (100 pF C0G) -> connector node `p1` -> off-chip
+  gate inductor **Lg = 5.6 nH** (0402 wire-wound, Coilcraft 0402HP-5N6 or Murata LQW15AN5N6; Q 40 and
+  0.1 pF self-capacitance in the model) -> 1 mm bond wire -> rf_in pad. A **1.2 pF shunt capacitor Cm**
+  (0402 C0G, Q 200 in the model) sits from `p1` to ground on the connector side of Lg. Lg with the bond
+  wire and Cm lifts the ~26 ohm of the pad net (gate branch || 365 fF) to 50 ohm. Before the tile's pads
+  were known it was Lg 6 nH alone. rf_in carries no DC: the LNA's gate bias is made on chip behind Cin.
+* **Output.** The path is: rf_out pad -> 1 mm bond wire -> board node `pcbout`. At `pcbout` a **shunt
+  inductor Lo = 4.7 nH** (0402HP-4N7 or LQW15AN4N7; Q 40 and 0.1 pF in the model) goes to a **100 pF DC
+  block** to ground. It resonates the output pad net in the band: cpado 363 fF, the probe, M2's drain and
+  the ESD diodes, ~0.6 pF. The DC level of the LNA's output node is set by the on-chip load RL alone.
+  The instrument (VNA port 2 or the spectrum analyser) connects at `pcbout` through a DC block; the
+  bench's S-parameter port 2 is at `pcbout`. The specified voltage gain is read at the rf_out **pad**,
+  with a high-impedance probe (0.1 pF || 100 kohm active FET probe, as the spec row defines). On a bonded
+  die that means a probe tip on the pad, or on the die end of the output bond wire.
 * **Supplies.** VDD 1.2 V (core) through a current meter, for the LNA current row. IOVDD 3.3 V.
-  Decoupling is 100 nF + 10 uF at each supply pad, and 1 nF at the LNA-side vdd pad.
+  Decoupling is 100 nF + 10 uF at each supply pad, and 1 nF at the LNA-side vdd pad. The bench has
+  100 nF on the board supply.
 * **Bias pins.**
   * iref: an observation pin, not a bias input. It sits on the on-chip tail DAC's output (the replica
     loop's `iref` node, which the DAC sinks; the DAC has its own rppd reference, `docs/idac.md`). Leave it
@@ -105,25 +128,31 @@ first. Read N from the RTL; do not assume it.
 
 ## 4. Measurements and the rows they check
 
-The LNA values are the schematic-view short forms at tt, ss_85_lo and ff_m40_hi, with the pad
-capacitance extracted from the tile in the board model (365 / 363 fF, `docs/pad-ring.md` section 4;
-runs of 2026-12-16: tt 467 s, ss_85_lo 931 s, ff_m40_hi 476 s, each re-trimmed). With the real pads
-the LNA misses its gain, S11 and mu rows, and NF at ss_85_lo: its input match was designed for a
-31 fF pad, and it has to be redesigned before tape-out (issues 4/8). For the other blocks the values
-come from their block notes. `docs/datasheet.md` has all 31 corners. The figures are quoted as
-tt [ss_85_lo .. ff_m40_hi].
+The LNA values are the schematic-view short forms at tt, ss_85_lo and ff_m40_hi on the re-centred board
+of section 2. They are quoted as tt [ss_85_lo .. ff_m40_hi], and they come from:
+
+* **[R]** `docs/lna.md`, "Re-centring for the pad capacitance", the table "short form, schematic, ngw 6,
+  Cd 22 um, 2026-12-16": each corner re-trimmed; run times 173 / 184 / 156 s wall.
+* **[T]** `docs/lna.md`, "Two-tone powers moved to -40/-30 dBm (6fbd123)": the IIP3 after the change of the
+  two-tone input powers (short forms of 16:15 UTC).
+
+`twnotch check --corners short --blocks lna` on that state gives 26 rows passed and 1 failed:
+ss_85_lo `nf_db` 4.10 dB (limit 4), listed KNOWN OPEN under issue 10 ([T]). The LNA's layout view has not
+been re-simulated with this board (`docs/lna.md`, "Open"), so the numbers are for the schematic with the
+tile's extracted pad capacitance (365 / 363 fF) in the board model. For the other blocks the values come
+from their block notes, as cited in each row. `docs/datasheet.md` has all 31 corners after `make datasheet`.
 
 | measurement | instrument and method | spec rows | expected (simulation) |
 |---|---|---|---|
-| S11, S21, S12, S22 0.1-10 GHz | 2-port VNA. Calibrate SOLT (or LRRM) on an impedance standard substrate to the probe tips. Pad de-embedding: an open (pads only) structure is not on this tile, so the simulated pad is subtracted in post-processing: the kit IOPadAnalog model plus the pad net's metal extracted from the tile, 365 fF on rf_in and 363 fF on rf_out (bond pad 138.5, IO cell 193.6, route 32.8 / 30.9 fF; `docs/pad-ring.md` section 4), as in the benches, and both raw and de-embedded data are reported. Bonded board: a thru/open board fixture is measured and de-embedded; the board's Lg is included in the simulated comparison | `s11_db` (<= -10), `s12_db` (<= -30), `mu_min` (>= 1) | with the extracted pads: S11 -5.8 [-5.6 .. -6.4] dB (**fails**); S12 -34.2 [-33.6 .. -35.1] dB; mu_min 0.56 [1.15 .. -0.24] (**fails**; at ff_m40_hi \|S11\| is +0.3 dB at 2.10 GHz, so the input reflects with gain below the band); S21 into 50 ohm 7.3 [4.7 .. 9.1] dB. (With the earlier 31 fF pad model: S11 -13.1, mu 1.42.) |
-| voltage gain at 2400 / 2441.75 / 2483.5 MHz | Signal generator at -40 dBm into rf_in; active probe + spectrum analyser at the rf_out pad. Probe gain and cable loss are calibrated out. The available source voltage comes from the generator power (EMF/2 into 50 ohm) | `voltage_gain_db` (>= 15, min of the 3 channels) | 12.9 [10.2 .. 14.7] dB (**fails** at all three; 19.8 with the earlier 31 fF pad model) |
-| image rejection | As the gain, at f_RF and at f_RF - 220 MHz, after the trim of section 3 | `image_rejection_db` (>= 35) | 42.5 [41.8 .. 40.4] dB (worst channel) |
-| noise figure | Y-factor. A calibrated noise source (ENR 5-6 dB, 28 V drive) goes into rf_in through the DC block and Lg. At rf_out: a spectrum analyser with a low-noise preamplifier, or an NF meter. Y = N_hot / N_cold; F_total = ENR / (Y - 1). The second-stage contribution is removed with the measured gain (Friis) | `nf_db` (<= 4) | 3.34 [4.60 .. 2.36] dB (**fails** at ss_85_lo) |
-| IIP3 | Two generators 3 MHz apart (2440 / 2443 MHz), each through an isolator into a resistive combiner, then into rf_in; spectrum analyser at rf_out. Use at least three input powers in the weakly non-linear region. Check the IM3 slope is 3 +/- 0.3 before extrapolating. Measure the analyser's own IM3 with the DUT bypassed; it must sit 10 dB below | `iip3_dbm` (>= -16) | -6.1 [-5.2 .. -7.0] dBm (short form, two powers) |
-| LNA current | VDD current meter, LNA enabled, tail at its trimmed code | `lna_current_ma` (<= 4) | 3.34 [2.79 .. 3.96] mA |
-| negative-Gm start-up | Generator off, spectrum analyser on rf_out. Step through every SCA code at the trimmed tail code and at one code above it: there must be no tone | `osc_decay_ratio` (< 1) | decays at every code simulated (worst decay ratio 0.20 [0.23 .. 0.18]) |
+| S11, S21, S12, S22 0.1-10 GHz | 2-port VNA on the bonded board. Port 1 at the connector node `p1` (before Cm and Lg), port 2 at `pcbout` through a DC block. These are the reference planes of the bench's S-parameter deck (lna_sp), which simulates the bond wires, Lg, Cm, Lo, the six ground wires and the pads (kit IOPadAnalog + the extracted 365 / 363 fF). Calibrate SOLT at the board's connectors. The SMA-to-`p1` and `pcbout`-to-SMA traces are de-embedded with a thru/open fixture board (the same traces without the die). Both raw and de-embedded data are reported. The die's pads are not de-embedded, because the design includes them | `s11_db` (<= -10), `s12_db` (<= -30), `mu_min` (>= 1, 0.1-10 GHz) | S11 -19.7 [-15.5 .. -23.8] dB; S12 -37.7 [-38.0 .. -37.9] dB; mu_min 1.07 [1.07 .. 1.07], k_min 1.76 [2.85 .. 1.07] ([R]; `docs/lna.md` calls the ff_m40_hi margin thin). S21 into 50 ohm at `pcbout` is information only and is not in the [R] table |
+| voltage gain at 2400 / 2441.75 / 2483.5 MHz | Signal generator at -40 dBm into `p1`; active probe + spectrum analyser at the rf_out pad (section 2). Probe gain and cable loss are calibrated out. The available source voltage comes from the generator power (EMF/2 into 50 ohm). At each channel the trim of section 3 is set first | `voltage_gain_db` (>= 15, min of the 3 channels) | 22.0 [19.1 .. 24.1] dB ([R]) |
+| image rejection | As the gain, at f_RF and at f_RF - 220 MHz, after the trim of section 3 | `image_rejection_db` (>= 35) | worst channel 41.9 [46.6 .. 38.2] dB; per channel 2400 / 2441.75 / 2483.5 MHz: tt 42.5 / 41.9 / 55.2, ss_85_lo 46.6 / 51.0 / 51.0, ff_m40_hi 49.1 / 46.9 / 38.2 dB. Trims (fine, coarse, tail) per channel: tt (12,9,32) (15,7,26) (20,5,20); ss_85_lo (10,5,49) (18,3,40) (1,2,32); ff_m40_hi (20,14,13) (12,12,9) (10,10,6) ([R]) |
+| noise figure | Y-factor. A calibrated noise source (ENR 5-6 dB, 28 V drive) goes into `p1` through the DC block, so Cm, Lg and the bond wire are in the measured path as in the bench. At rf_out: a spectrum analyser with a low-noise preamplifier, or an NF meter, at `pcbout`. Y = N_hot / N_cold; F_total = ENR / (Y - 1). The second-stage contribution is removed with the measured gain (Friis). The board losses before `p1` are de-embedded | `nf_db` (<= 4) | 2.91 [4.10 .. 2.05] dB ([R]); **fails at ss_85_lo**, KNOWN OPEN (issue 10, [T]) |
+| IIP3 | Two generators 3 MHz apart (2439 / 2442 MHz, the bench's full form), each through an isolator into a resistive combiner, then into `p1`; spectrum analyser at `pcbout`. Input powers -40, -35 and -30 dBm per tone (full form; the short form uses -40 and -30 dBm). Check the IM3 slope is 3 +/- 0.3 before extrapolating: at ss_85_lo the old -45 dBm point sat in the bench's floor ([T]: slopes 3.66 / 3.28 / 3.10 per 5 dB step from -45 to -30 dBm). Measure the analyser's own IM3 with the DUT bypassed; it must sit 10 dB below | `iip3_dbm` (>= -16) | -6.0 [-2.3 .. -9.0] dBm, IM3 slope 3.04 [3.19 .. 2.95] ([T], short form, two powers) |
+| LNA current | VDD current meter, LNA enabled, tail at its trimmed code | `lna_current_ma` (<= 4) | 3.34 [2.79 .. 3.96] mA ([R]) |
+| negative-Gm start-up | Generator off, spectrum analyser on `pcbout`. Step through every SCA code at the trimmed tail code and at one code above it: there must be no tone | `osc_decay_ratio` (< 1) | decay ratio 0.26 [0.24 .. 0.22], i.e. decays at every simulated state ([R]) |
 | notch tuning | Swept generator; find the rejection minimum for each SCA code | `notch_tuning_range_mhz`, `notch_step_mhz` | `docs/sca.md` |
-| tail current and DAC | Mux to the tail node (ch 3) and the iref pin (ch 4); buf_out on a DMM; step every DAC code | idac rows, ota `tail_error_pct` (<= 2 %) | DAC full scale 67.6 [56.6 .. 81.5] uA, zero scale 29.3 [24.5 .. 35.4] uA, tail = 10 x DAC (`docs/idac.md`, tt [ss_85_lo .. ff_m40_hi], short form); tail error in the LNA 0.074 [0.068 .. 0.019] % (`docs/ota.md`) |
+| tail current and DAC | Mux to the tail node (ch 3) and the iref pin (ch 4); buf_out on a DMM; step every DAC code | idac rows, ota `tail_error_pct` (<= 2 %) | DAC full scale 66.4 [55.7 .. 80.1] uA, zero scale 28.8 [24.1 .. 34.8] uA, LSB 0.597 [0.501 .. 0.719] uA; tail = 10 x DAC (`docs/idac.md`, all-corner table, RREF 380 um, short form); tail error in the LNA 0.074 [0.068 .. 0.019] % (`docs/ota.md`) |
 | op-amp buffer | Mux to a DC node, buf_out on the scope. Offset: channel 0 tied to ground. Swing: the bias pad swept. Step response: the mux switched between two DC nodes | opamp rows: `opamp_swing_v` (>= 0.5), `slew_v_per_us` (>= 2), `settling_ns` (<= 1000), `opamp_offset_sigma_mv` (<= 3, over parts) | swing 0.85 V (worst 0.745, ss_85_lo); slew 5.7 V/us (worst 3.1); settling 146 ns (worst 723 ns); offset sigma 0.68 mV |
 | mux | Ron from buf_out versus a known source impedance (iref pin driven); break-before-make on the scope while switching | `mux_ron_ohm` (<= 3000), `mux_bbm_gap_ns` (>= 1) | Ron 329 ohm tt (worst 2438, ss_m40_lo); bbm 7.8 ns (worst 5.3) |
 | supply current | VDD and IOVDD meters in the reset state and after trim | `opamp_current_ua` (<= 350), `ota_current_ua` (<= 150) | 248 / 79.5 uA tt |

@@ -203,8 +203,11 @@ sca[8:5] -> bd0..bd3, idac[i] -> d<i>, mux_sel/mux_en to the mux and the op-amp 
   trim_sr output is left open: `lna_en` (the LNA layout has no enable pin). Mux channels 0, 2 and 5-7 are tied to vss, because the LNA bias nodes, the
   replica node and an IF detector are not pins of the block layouts.
 
-**LVS.** Cell `tile_core` (blocks, wiring, power; every pad connection labelled on its Metal3
-stub) is compared with `design/tile/tile_core.sch` by the kit's KLayout LVS in deep mode:
+**LVS.** Two comparisons, both by the kit's KLayout LVS deck as installed (`run_lvs.py`, default switches,
+deep mode; the outcome is read from the report, because `run_lvs.py` exits 0 on a mismatch):
+
+**(a) `lvs`: cell `tile_core`** (blocks, wiring, power; every pad connection labelled on its Metal3
+stub) against `design/tile/tile_core.sch`:
 
 * The laid-out LNA (core + 2 SCA + DAC) has no schematic of its own. `design/tile/lna.sym`
   stands for it, and its netlist is the LNA flow's own LVS netlist. That netlist is inlined into
@@ -214,7 +217,64 @@ stub) is compared with `design/tile/tile_core.sch` by the kit's KLayout LVS in d
 * trim_sr's netlist is its routed netlist (`rtl/impl/v2spice.py`). Its instance is re-ordered
   by pin name. If the frame no longer matches `design/tile/trim_sr.sym`, the build stops with
   an error.
-* The IO cells are not in this LVS: the kit's deck cannot LVS its own IO cells.
+
+**(b) `lvs_tile`: the whole tile** (pad ring + tile_core, `tile_merged.gds`) against its xschem top level
+`design/tile/tile.sch`, with the kit IO cells as black boxes (`tile.run_lvs_tile`; ~20 s on the tile of
+this section, 16 s of it in the deck). How:
+
+* **Layout.** Every kit IO library cell in the ring (the 22 pad cells, the corners, the fillers and their
+  sub-cells) is reduced to its interconnect: Metal1..TopMetal2 and the vias between them. Everything
+  below Metal1 (Activ, GatPoly, Cont, implants, wells, markers) is removed, so no device is extracted
+  inside a pad, and every metal shape that our wiring could touch is still there. The kit cells' own pin
+  texts are removed too. In their place the top cell gets one text per kit pin text, at the same position and
+  on the same metal, naming the net that `tile.sch` puts on that pin of that pad instance. A pad of the
+  layout is paired with its `tile.sch` instance by cell and by the net on its bond-pad pin, which is the
+  bond pad's own label (rf_in, sr_clk, ...). The supply pads (all alike) are paired by cell. The bond-pad
+  pin itself gets no extra text: its net is named by the bond pad's label, so the bond pad, its bridge
+  and the IO cell's pad metal lie on the path that names the net. If a pad of the layout has no
+  partner in `tile.sch`, or the other way round, the step stops with an error (22 of 22 paired).
+* **Reference.** `tile.sch` (xschem, LVS form) as subcircuit `twnotch_tile`. The IO instances are taken
+  out, and every net on an IO pin becomes a port of the top circuit. The `tile_core` instance is replaced
+  by tile_core's contents, the same netlist as in (a), because the deck extracts the spirals in the top
+  circuit of the run. The symbols `design/tile/io/*.sym` must list the kit's pins in the kit's order
+  (the `.subckt` lines of `sg13g2_io.spi`); if they do not, it is an error.
+* **What is compared.** tile_core in full, as in (a), now inside the whole tile. Also every net that
+  joins a pad to the core: the net that touches pin *p* of pad *k* must be the net that `tile.sch`
+  puts there. The deck checks this by topology, and by the top-level port names in its strict port mode.
+  On this tile that covers 13 ports: vdd, vss (over the pad rails, the VSS ring, the VDD bus and its
+  fingers), rf_in, rf_out, buf_out, iref, ibias (bond pad -> bridge -> IOPadAnalog `pad` metal ->
+  route -> block) and the six core-side serial pins sr_*_c (IOPadIn `p2c`, IOPadOut4mA `c2p`). Because
+  every pin of a pad carries its own name, a core wire on `padres` instead of `pad`, or on the wrong pad,
+  would carry the wrong name. That follows from the labelling; it is not one of the planted faults. Shorts from our wiring to any metal of an IO cell are compared as well,
+  internal nets included. This is more than the kit extraction of a real IO cell could show, since that
+  extraction joins pad and padres (point 2 below).
+* **What is not compared.** The inside of the IO cells: their devices, and what joins their pins through
+  FEOL (the secondary-protection rppd, the level shifters, the clamps). Also every net that reaches no
+  device on either side. The deck purges such nets before the comparison: the bond-pad side of the
+  IOPadIn / IOPadOut4mA pads (sr_clk ... sr_sdo: bond pad, bridge, pad metal), iovdd and iovss (rails
+  and pads), and the `padres` nets. Their geometry is checked by the full-deck DRC only. Corners and
+  fillers are metal, and count only as part of the rails.
+* **Why not empty subcircuits.** First tried: the IO cells as empty subcircuits in the reference, and
+  metal-only cells in the layout. The deck reported PASS, but the .lvsdb held no IO circuit on either
+  side. The layout's top circuit had 7 ports (vss, vdd, rf_out, rf_in, buf_out, ibias, iref); the
+  sr_* pads and iovdd/iovss were gone. The cause is in the kit deck: `rule_decks/rfmos_model_mapping.lvs`
+  ends with `target_netlist.purge_devices` and `target_netlist.purge` whatever `--purge` says (lines
+  119-120 as installed), and `purge` deletes every circuit that holds no device. Even a `blank_circuit`
+  would need an edit of the deck. A short KLayout script with the same metal connectivity but no purge
+  keeps all 7 IO pad cell types as circuits through extraction and `align`, on both sides. Upstream IHP-Open-PDK
+  made the purge conditional in pull request #1105 (merged); the kit installed here predates it.
+  Once a kit with that change is installed, the IO cells can be compared as real
+  subcircuit black boxes (`blank_circuit`).
+* **Planted faults** (`tests/test_tile.py::test_whole_tile_lvs_matches_and_planted_pad_faults_fail`; each
+  fault alone, each must read FAIL from the report): (1) layout: the Metal3 stub from the core to the
+  sr_clk pad's `p2c` removed; (2) `tile.sch`: the core-side nets of the sr_ld and sr_sdi pads swapped;
+  (3) layout: the rf_in bond pad's Metal3..TopMetal2 bridge removed; (4) layout: the six TopMetal2
+  fingers from the VDD bus to the two IOPadVdd cells removed. All four fail (18.5-20 s wall per run, abstract and netlists included,
+  measured on the 16:56 tree build). In (1), (3) and (4) the deck's topology still pairs the nets. The failure
+  comes from the strict port check: the net loses its port, or carries another name. In (2) the two
+  nets swap names.
+
+* **Why the IO cells' insides are not compared.** The kit's deck cannot LVS its own IO cells.
   `design/tile/layout/io_lvs.py` measures why (~65 s; `build/tile/io_lvs/io_lvs.json`;
   `tests/test_tile_io.py` repeats the measurements, so a kit release that fixes them fails the test).
   For IOPadAnalog and IOPadIn, each in a wrapper cell, compared by the kit deck (flat):
@@ -235,13 +295,8 @@ stub) is compared with `design/tile/tile_core.sch` by the kit's KLayout LVS in d
      (2 in IOPadAnalog, 3 in IOPadIn), which the kit's SPICE (empty guard-ring subcircuits) does not
      contain. This still fails on the marked copy.
 
-  What is checked instead: `tile.pad_links` (the tile_core Metal3 overlaps every IO core pin: 11 pad
-  links), the pin-out read back from the GDS against `docs/measurement-plan.md`, the full-deck DRC
-  of the whole tile, and the LVS of tile_core, which ends at the IO cells' core pins. The tile uses
-  the IOPadAnalog `pad` pin for every analog net, so the pad-padres short in the extraction does not
-  hide a wrong connection of ours. It does mean that no LVS here can tell `pad` from `padres`.
-  `design/tile/io/*.sym` are symbols of the IO cells, for a full-tile schematic (`tile.sch`, netlisted
-  with the kit's IO SPICE into `build/tile/lvs/tile.spice`, not compared).
+  The tile uses the IOPadAnalog `pad` pin for every analog net. The whole-tile LVS (b) compares which
+  pad pin each core net touches, but it cannot compare the kit cells' insides.
 
 **Fill and density.** First the kit's seal ring: `libs.tech/klayout/tech/scripts/sealring.py`,
 PCell SG13_dev/sealring, at the tile size. Then the kit's filler, `scripts/filler.py`: Activ/GatPoly,
@@ -348,7 +403,9 @@ re-extracts the totals from the test's tile build. It fails if the bench values 
 off. It has three planted faults: the old 31 fF, the route's TopMetal2 cut (the value drops by
 more than 2 fF), and a 60 x 60 um Metal3 plate on the rf_in route (+50 fF, which fails).
 
-**Effect on the LNA (short form, tt, schematic view, with the trim at each channel re-run):**
+**Effect on the LNA before its re-centring** (kept for the record. The LNA was then re-centred on the board, see
+`docs/lna.md` "Re-centring" and `docs/measurement-plan.md`; the tables below are for Lg 6 nH, three ground wires
+and Cd 21 um). Short form, tt, schematic view, with the trim at each channel re-run:
 
 | figure | cpad 31 fF (before) | extracted 365 / 363 fF | limit |
 |---|---|---|---|
@@ -409,13 +466,19 @@ and mu_min fail at tt.
 
 ## What remains
 
-* **The LNA does not meet its rows with the real pads** (section 4). At tt, voltage_gain_db is 12.9
-  (>= 15), s11_db -5.8 (<= -10) and mu_min 0.56 (>= 1). The input match needs a redesign that
-  includes the ~365 fF pad (issues 4/8). The tile cannot fix this.
-* **LVS of the IO cells** cannot be done with the kit's deck (section 3: no PolyRes on the secondary
-  protection resistor, the kit SPICE reads as an empty reference, guard-ring tap devices).
-  The pad-to-core connection is checked geometrically, by DRC and by the tile_core LVS up to the
-  IO core pins.
-* **Blocks from the working tree.** The sign-offs above are for committed blocks (5444cc1, 13258df). A working-tree
-  build (the default `BLOCKS_REF = "tree"`) signs off whatever the block owners have on disk, and
-  at 13:18 that was not DRC-clean.
+* **The LNA with the real pads.** Section 4 is the state before the re-centring. The LNA was then
+  re-centred on the board for the ~365 fF pads (`docs/lna.md`, "Re-centring": Lg 5.6 nH with a 1.2 pF
+  shunt at the connector, a 4.7 nH shunt with a DC block at the output, six ground wires, Cd 22 um).
+  In the short forms, tt and ff_m40_hi pass every row. ss_85_lo fails `nf_db` at 4.10 dB (KNOWN OPEN,
+  issue 10). The LNA's layout view has not been re-simulated on that board. The board and the bonding
+  are in `docs/measurement-plan.md`, sections 1-2.
+* **The inside of the IO cells** cannot be compared with the kit's deck (section 3: no PolyRes on the
+  secondary-protection resistor, the kit SPICE reads as an empty reference, guard-ring tap devices).
+  The whole-tile LVS (`lvs_tile`) compares the pads as black boxes, with their pins as named ports. It
+  does not compare nets that reach no device on either side, because the deck purges them: the
+  bond-pad side of the IOPadIn/IOPadOut4mA pads, iovdd, iovss and padres. Those are covered by the
+  full-deck DRC only. The deck's unconditional `purge` (`rfmos_model_mapping.lvs`) also rules out
+  `blank_circuit` subcircuit black boxes. With a kit that has IHP-Open-PDK #1105 (the purge made
+  conditional), switch `lvs_tile` to real subcircuit black boxes.
+* **Blocks from the working tree.** A working-tree build (the default `BLOCKS_REF = "tree"`) signs off
+  whatever the block owners have on disk. The sign-off below records the commit it was built from.
