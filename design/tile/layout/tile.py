@@ -1310,6 +1310,26 @@ def run_lvs_tile(merged: Path | None = None, netlist: Path | None = None, run_di
             "layout_ports": ports, "seconds": round(time.time() - t0, 1)}
 
 
+def picture(gds: Path | None = None, png: Path | None = None, size: int = 1000) -> Path:
+    """docs/img/tile_layout.png: the built tile (tile_merged.gds) drawn by KLayout with the kit's layer
+    properties (sg13g2.lyp), texts off."""
+    import klayout.lay as lay
+    gds = Path(gds or BUILD / "tile_merged.gds")
+    png = Path(png or REPO / "docs" / "img" / "tile_layout.png")
+    v = lay.LayoutView()
+    v.load_layout(str(gds), True)
+    v.load_layer_props(str(io_survey.KIT / "libs.tech" / "klayout" / "tech" / "sg13g2.lyp"))
+    v.set_config("text-visible", "false")
+    v.set_config("background-color", "#ffffff")
+    v.set_config("grid-visible", "false")
+    v.max_hier()
+    v.zoom_fit()
+    tmp = png.with_name(png.stem + ".tmp.png")
+    v.save_image(str(tmp), size, size)
+    os.replace(tmp, png)
+    return png
+
+
 STEP_INPUT = {"drc": "tile_merged.gds", "fill": "tile_merged.gds", "drcd": "tile_filled.gds", "lvs": "tile_core.gds",
               "lvs_tile": "tile_merged.gds"}
 ALL_STEPS = ("build", "drc", "fill", "drcd", "lvs", "lvs_tile")

@@ -134,10 +134,13 @@ Reasons:
 its sign-off. Everything it writes goes under `build/tile/`. The steps are:
 
 ```
-twnotch tile --steps build,drc,fill,drcd,lvs      # default: all steps; per-step records build/tile/signoff_<step>.json
+twnotch tile --steps build,drc,fill,drcd,lvs,lvs_tile   # default: all steps; per-step records build/tile/signoff_<step>.json
 ```
 
 ![tile](img/tile_layout.png)
+
+(`tile.picture()`: `tile_merged.gds` of the build of 2026-12-16 16:56, blocks from the working tree at 0c31af7,
+kit layer properties, texts off.)
 
 **Size.** 1800 x 1800 um, with 14 pad slots per side. The LNA cell is 592 x 1021 um, so the
 1 mm frame was too small for it. The frame code is `padring.draw_ring`, the same as section 2:
