@@ -248,9 +248,10 @@ this section, 16 s of it in the deck). How:
   fingers), rf_in, rf_out, buf_out, iref, ibias (bond pad -> bridge -> IOPadAnalog `pad` metal ->
   route -> block) and the six core-side serial pins sr_*_c (IOPadIn `p2c`, IOPadOut4mA `c2p`). Because
   every pin of a pad carries its own name, a core wire on `padres` instead of `pad`, or on the wrong pad,
-  would carry the wrong name. That follows from the labelling; it is not one of the planted faults. Shorts from our wiring to any metal of an IO cell are compared as well,
-  internal nets included. This is more than the kit extraction of a real IO cell could show, since that
-  extraction joins pad and padres (point 2 below).
+  would carry the wrong name. That follows from the labelling; it is not one of the planted faults. A short from our wiring onto the pin metal of another net would join two names,
+  so it is compared too. The kit extraction of a real IO cell could not show this for pad and padres,
+  because it joins them (point 2 below). A short onto IO-cell metal that belongs to no pin is **not**
+  compared: that metal carries neither a name nor a device.
 * **What is not compared.** The inside of the IO cells: their devices, and what joins their pins through
   FEOL (the secondary-protection rppd, the level shifters, the clamps). Also every net that reaches no
   device on either side. The deck purges such nets before the comparison: the bond-pad side of the
