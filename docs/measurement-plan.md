@@ -152,10 +152,10 @@ from their block notes, as cited in each row. `docs/datasheet.md` has all 31 cor
 | LNA current | VDD current meter, LNA enabled, tail at its trimmed code | `lna_current_ma` (<= 4) | 3.34 [2.79 .. 3.96] mA ([R]) |
 | negative-Gm start-up | Generator off, spectrum analyser on `pcbout`. Step through every SCA code at the trimmed tail code and at one code above it: there must be no tone | `osc_decay_ratio` (< 1) | decay ratio 0.26 [0.24 .. 0.22], i.e. decays at every simulated state ([R]) |
 | notch tuning | Swept generator; find the rejection minimum for each SCA code | `notch_tuning_range_mhz`, `notch_step_mhz` | `docs/sca.md` |
-| tail current and DAC | Mux to the tail node (ch 3) and the iref pin (ch 4); buf_out on a DMM; step every DAC code | idac rows, ota `tail_error_pct` (<= 2 %) | DAC full scale 66.4 [55.7 .. 80.1] uA, zero scale 28.8 [24.1 .. 34.8] uA, LSB 0.597 [0.501 .. 0.719] uA; tail = 10 x DAC (`docs/idac.md`, all-corner table, RREF 380 um, short form); tail error in the LNA 0.074 [0.068 .. 0.019] % (`docs/ota.md`) |
-| op-amp buffer | Mux to a DC node, buf_out on the scope. Offset: channel 0 tied to ground. Swing: the bias pad swept. Step response: the mux switched between two DC nodes | opamp rows: `opamp_swing_v` (>= 0.5), `slew_v_per_us` (>= 2), `settling_ns` (<= 1000), `opamp_offset_sigma_mv` (<= 3, over parts) | swing 0.85 V (worst 0.745, ss_85_lo); slew 5.7 V/us (worst 3.1); settling 146 ns (worst 723 ns); offset sigma 0.68 mV |
-| mux | Ron from buf_out versus a known source impedance (iref pin driven); break-before-make on the scope while switching | `mux_ron_ohm` (<= 3000), `mux_bbm_gap_ns` (>= 1) | Ron 329 ohm tt (worst 2438, ss_m40_lo); bbm 7.8 ns (worst 5.3) |
-| supply current | VDD and IOVDD meters in the reset state and after trim | `opamp_current_ua` (<= 350), `ota_current_ua` (<= 150) | 248 / 79.5 uA tt |
+| tail current and DAC | Mux to the tail node (ch 3) and the iref pin (ch 4); buf_out on a DMM; step every DAC code | idac rows, ota `tail_error_pct` (<= 2 %) | DAC full scale 66.4 [55.7 .. 80.1] uA, zero scale 28.8 [24.1 .. 34.8] uA, LSB 0.597 [0.501 .. 0.719] uA; tail = 10 x DAC (`docs/idac.md`, all-corner table, RREF 380 um, short form); tail error in the LNA (lna_tail_error_pct) at most 0.345 % over the 31 corners (ff_m40_lo), the OTA's own tail_error_pct at most 0.305 % (ff_85_hi) (`docs/ota.md`, "Full form, 31 corners") |
+| op-amp buffer | Mux to a DC node, buf_out on the scope. Offset: channel 0 tied to ground. Swing: the bias pad swept. Step response: the mux switched between two DC nodes | opamp rows: `opamp_swing_v` (>= 0.5), `slew_v_per_us` (>= 2), `settling_ns` (<= 1000), `opamp_offset_sigma_mv` (<= 3, over parts) | swing 0.87 V tt (worst 0.755, ss_85_lo); slew 5.68 V/us (worst 3.20, fs_85_lo); settling 143.5 ns (worst 678 ns, fs_27_lo); offset sigma 0.751 mV (worst 0.766, ss_85_lo) (`docs/opamp.md`, "Results", schematic, full forms, 31 corners) |
+| mux | Ron from buf_out versus a known source impedance (iref pin driven); break-before-make on the scope while switching | `mux_ron_ohm` (<= 3000), `mux_bbm_gap_ns` (>= 1) | Ron 328.5 ohm tt (worst 2438, ss_m40_lo); bbm 7.84 ns (worst 5.34, ff_m40_hi) (`docs/opamp.md`, "Results") |
+| supply current | VDD and IOVDD meters in the reset state and after trim | `opamp_current_ua` (<= 350), `ota_current_ua` (<= 150) | op-amp 248.1 uA tt (worst 252.4, ff_85_hi; `docs/opamp.md`); OTA at most 57.3 uA (ff_85_hi; `docs/ota.md`, 31 corners, no tt figure in that table) |
 
 ## 5. What the measurement cannot see
 
