@@ -308,6 +308,26 @@ Metal1-5, TopMetal1-2 inside the seal ring. It keeps off every `*.nofill`, TRANS
 NoMetFiller area, for example the LNA's spirals. The kit's full deck is then run with density
 on `tile_filled.gds`.
 
+**Sign-off of the current blocks (2026-12-16, 16:53-17:45 UTC; blocks from the working tree at 0c31af7, clean,
+= main at that time: the re-centred LNA with Cd 22 um, RREF 380 um).** `taskset -c 2-7 .venv/bin/twnotch tile`
+(all steps of 0c31af7's tile.py, 50 min 18 s wall), then `twnotch tile --steps lvs_tile` on the same build
+with a29437f's tile.py. The machine was shared: load average 19-74 on 8 cores. Records are in
+`build/tile/signoff_<step>.json`, keyed on the SHA-1 of the GDS each step read; `build/tile/signoff.json`
+is **PASS** for every step.
+
+| step | result | time |
+|---|---|---|
+| build (ORFS trim_sr, the Magic blocks rebuilt from the tree, ring, power, routing) | 31 nets routed, none unrouted; 11 pad links; open pin `lna_en` only; the pin-out agrees with the measurement plan | 156 s |
+| DRC, kit full deck, no density, `tile_merged.gds` | **0 violations** | 827 s |
+| seal ring + kit filler -> `tile_filled.gds` | done | 519 s |
+| DRC, kit full deck **with density**, `tile_filled.gds` | **0 violations**, no density rule hit | 1496 s |
+| LVS `tile_core` vs `tile_core.sch` (deep) | **PASS (netlists match)** | 18.4 s |
+| LVS whole tile vs `tile.sch`, IO cells as black boxes (`lvs_tile`, deep) | **PASS (netlists match)**; 22 of 22 pads paired, 699 pin texts, 13 ports compared | 25.9 s |
+| pad capacitance (`padcap.py`) on this build | rf_in 364.5 fF, rf_out 362.6 fF (route 32.4 / 30.5 fF); the bench's 365 / 363 fF agree | 30 s |
+
+`tests/test_tile.py` + `tests/test_tile_io.py`: 10 passed. The whole-tile LVS test (one match and four
+planted faults, the faults run side by side) takes ~60 s wall.
+
 **Sign-off at 5444cc1 (2026-12-16, 15:42; the LNA with the SCA segments redrawn, bb1cc2b).** The same
 steps with `--blocks-from 5444cc1`: build 31 nets routed, 11 pad links, open pin `lna_en` only, pin-out
 agrees; DRC no density **0** (1145 s); fill 633 s; DRC with density on `tile_filled.gds` **0** (1483 s);
