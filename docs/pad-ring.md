@@ -325,8 +325,9 @@ is **PASS** for every step.
 | LVS whole tile vs `tile.sch`, IO cells as black boxes (`lvs_tile`, deep) | **PASS (netlists match)**; 22 of 22 pads paired, 699 pin texts, 13 ports compared | 25.9 s |
 | pad capacitance (`padcap.py`) on this build | rf_in 364.5 fF, rf_out 362.6 fF (route 32.4 / 30.5 fF); the bench's 365 / 363 fF agree | 30 s |
 
-`tests/test_tile.py` + `tests/test_tile_io.py`: 10 passed. The whole-tile LVS test (one match and four
-planted faults, the faults run side by side) takes ~60 s wall.
+`taskset -c 2-7 .venv/bin/python -m pytest -q tests/test_tile.py tests/test_tile_io.py`: 10 passed, in 163 s
+(17:11) and 226 s (17:49, load ~70). The whole-tile LVS test (one match, then four planted faults run side by
+side) took 60 s and 100 s of that.
 
 **Sign-off at 5444cc1 (2026-12-16, 15:42; the LNA with the SCA segments redrawn, bb1cc2b).** The same
 steps with `--blocks-from 5444cc1`: build 31 nets routed, 11 pad links, open pin `lna_en` only, pin-out
