@@ -41,7 +41,7 @@ Both create `.venv` from `python3` on first use and install the package. `PDK` i
 | `twnotch inductor ...`, `spiral-synth` | spiral model (Yue-Wong pi from the kit's stack files) and geometry synthesis |
 | `twnotch layout <block>`, `twnotch pex <block>` | Magic Tcl layout into `build/layout/<block>/` with DRC/LVS, and RC extraction (MOS `pre_layout=0`) |
 | `twnotch drc`, `twnotch lvs`, `twnotch layout-check` | the kit's KLayout DRC (violations counted from the report DB) and LVS (outcome read from the report), the spirals' guard-ring check |
-| `twnotch tile [--steps build,drc,fill,drcd,lvs] [--blocks-from head]` | the tile (issue 10): pad ring, blocks placed and wired, kit seal ring and fill, full-deck DRC with density, LVS of the tile core -> `build/tile/` (docs/pad-ring.md) |
+| `twnotch tile [--steps build,drc,fill,drcd,lvs,lvs_tile] [--blocks-from head]` | the tile (issue 10): pad ring, blocks placed and wired, kit seal ring and fill, full-deck DRC with density, LVS of the tile core, and LVS of the whole tile (pad ring + core against `design/tile/tile.sch`, the kit IO cells as metal-only black boxes) -> `build/tile/` (docs/pad-ring.md) |
 
 Other entry points: `make -C rtl sim|synth|gls|impl` (trim register: Icarus bench, yosys, gate level,
 OpenROAD-flow-scripts), `design/tile/layout/io_survey.py` and `padring.py` (kit IO cells under the kit's
