@@ -57,9 +57,16 @@ def test_timeout_scale_follows_cores_and_rejects_junk(monkeypatch):
         runner.timeout_scale()
 
 
-def test_ngspice_runs_single_threaded(monkeypatch):
+def test_ngspice_runs_single_threaded(monkeypatch, tmp_path):
     monkeypatch.delenv("OMP_NUM_THREADS", raising=False)
     assert env.child_env()["OMP_NUM_THREADS"] == "1"
+    # ngspice takes its OpenMP thread count from its own variable num_threads (2 when unset), not from
+    # OMP_NUM_THREADS: the run folder's .spiceinit must set it, and the simulator must see it
+    deck = tmp_path / "threads.spice"
+    deck.write_text("* num_threads as the simulator sees it\nV1 a 0 1\nR1 a 0 1k\n.control\n"
+                    "echo threads=$num_threads\nop\nwrite op.raw v(a)\n.endc\n")
+    r = runner.run_deck(deck, corners.get("tt"))
+    assert re.search(r"^threads=1\s*$", r.log, re.M), r.log[-2000:]
 
 
 def test_runner_missing_bench():

@@ -30,6 +30,15 @@ FAIL_PATTERNS = [
 BENIGN = re.compile(r"error on line .*\.option|Error: unknown parameter pre_layout", re.I)
 
 
+# ngspice built with OpenMP sets its own thread count from the variable num_threads (default 2 when unset,
+# whatever OMP_NUM_THREADS says): two threads per simulator, spin-waiting for each other at every device-load
+# barrier. With the pools filling the cores (several simulators per core) the spinning thread burns the CPU
+# its partner needs: measured 2026-12-16 on 2 cores with 6 simulators, an lna_osc deck that takes 16 CPU-s
+# alone took 60-90 CPU-s for 2 of its 16 states (~30x); with num_threads=1, 16 CPU-s (docs/test-times.md).
+# The kit's .spiceinit is copied into each run folder with this line after it.
+SINGLE_THREAD = "\n* twnotch (src/twnotch/runner.py): one simulator thread; the process pools give the parallelism\nset num_threads=1\n"
+
+
 class SimulationError(RuntimeError):
     """A bench failed; the message names the deck, the run folder and the log line."""
 
@@ -126,7 +135,8 @@ def run_deck(bench: Path | str, corner: Corner, *, name: str | None = None, incl
     name = name or f"{bench.parent.parent.name}/{bench.stem}/{corner.name}"
     kit = env.pdk_root()
     run_dir = _new_run_dir(name)
-    shutil.copy(kit / "libs.tech" / "ngspice" / ".spiceinit", run_dir / ".spiceinit")
+    init = (kit / "libs.tech" / "ngspice" / ".spiceinit").read_text()
+    (run_dir / ".spiceinit").write_text(init + SINGLE_THREAD)
     (run_dir / "corner.spice").write_text(corner_text(corner, params, short, pads))
     deck = [f"* {name}", ".include corner.spice"]
     for inc in includes:
