@@ -71,3 +71,27 @@ break-before-make transient), idac 52-192 s, ota ~230-270 s per corner. The 60-m
 yet: 83 min on the loaded machine (bench and layout stages 60 min, pytest 22 min). Next steps, not done: schedule the longest
 benches first (the LNA's three corners and the layout view in one pool instead of two stages), and measure on a quiet
 machine before cutting bench content further.
+
+## 2026-12-16, fourth session: one simulator thread (issue 11)
+
+**Cause of the slow runs.** ngspice here is built with OpenMP and sets its own thread count from its variable
+`num_threads`, **2 when unset**, whatever `OMP_NUM_THREADS` says (the kit's `.spiceinit` does not set it; ngspice's
+`spinit` says "default ... is: 2"). Every simulator ran two threads that spin-wait for each other at each
+device-load barrier, and with the pools putting several simulators on a core (the LNA bench runs its own pool inside
+the bench pool) the spinning thread burnt the CPU its partner needed. Measured on this machine, the same
+`lna_osc` deck (tt, 16 trim states): alone on one core 16 CPU-s (22 s wall); four copies plus two other simulators
+on 2 cores with two threads each: 60-90 CPU-s after 3.5 min with 2 of 16 states done (~30x); with `num_threads=1`:
+16 CPU-s each, 45-80 s wall. The bench stage's `build/times` log of the 2-core run before the fix showed the same
+(lna_iip3 352-419 CPU-s per run; the same deck alone 20.5 CPU-s).
+The runner now appends `set num_threads=1` to the kit's `.spiceinit` in every run folder
+(`src/twnotch/runner.py` SINGLE_THREAD; `tests/test_foundation.py::test_ngspice_runs_single_threaded` runs a deck
+and reads the simulator's own `num_threads`; it fails without the line).
+
+| run (fresh clone, `CI=true taskset -c 0,1 bash .ci/run`, cores 2-7 loaded by other engineers, load 45-80) | HEAD | benches (schematic + layout view, one pool) | pytest | total |
+|---|---|---|---|---|
+| 2 cores, before the fix (stopped after 62 min with 10 of 27 benches done: LNA short forms 1442 / 1490 / 1103 s wall) | 0c31af7 | > 3700 s | - | - |
+| **2 cores, with the fix** | 3aec517 | **649 s** (LNA short forms 111 / 111 / 67 s wall) | **639 s** (226 passed) | **22 min 5 s** (38.7 CPU-min user) |
+
+The spec check passed (every row but the one KNOWN OPEN row, lna nf_db ss_85_lo 4.10 dB). Slowest tests on 2 cores:
+tile routing set-up 158 s, whole-tile LVS with its planted faults 77 s, trim MC short 64 s, ORFS shift register 62 s.
+The 60-minute budget on 2 cores now has room for the LNA layout-view short forms (issue 8) once they are signed off.
