@@ -63,11 +63,26 @@ def test_loop_in_the_lna_holds_the_real_tail(tt_figs):
     assert len(it) == 64 and np.all(np.diff(it) > 0) and np.all(np.diff(idac) > 0)
     assert np.allclose(it, ota.RATIO * idac, rtol=0.02)
     assert len(tt_figs["_lna_pm"]) == len(ota.LNA_CODES) and min(tt_figs["_lna_t0_db"]) > 70
+    # lna_codes.spice steps the codes in a transient: every step settled, no single code off its neighbours (the
+    # DC sweep's symptom at ss_27_lo, docs/ota.md), the loop-gain operating points on the same solution
+    err = tt_figs["_lna_err_pct"]
+    assert np.abs(tt_figs["_lna_drift_pct"]).max() < ota.SETTLE_TOL_PCT
+    assert np.abs(err[1:-1] - 0.5 * (err[:-2] + err[2:])).max() < 0.01, "a code's tail error off its neighbours"
+    assert max(abs(x) for x in tt_figs["_lna_acop_dev_pct"]) < ota.ACOP_TOL_PCT
+
+
+def test_planted_fault_code_sweep_not_settled(monkeypatch):
+    # codes held 50 ns (not the 5 us the loop needs through the vtn filter): the settling check must fail the bench
+    monkeypatch.setattr(ota, "CODE_HOLD", 50e-9)
+    with pytest.raises(ota.runner.SimulationError, match="not settled"):
+        ota.lna_loop(C.get("tt"), short=True)
 
 
 def test_planted_fault_swapped_inputs_fails_in_the_lna():
     f = ota.lna_loop(C.get("tt"), short=True, nets=ota.netlists("swap"))
     assert not ROWS["lna_loop_pm_deg"].passes(f["lna_loop_pm_deg"]), f"swapped OTA inputs went unnoticed in the LNA: {f}"
+    # no negative feedback: the loop does not hold the tail (no code sweep, the tail error is a failing figure)
+    assert not ROWS["lna_tail_error_pct"].passes(f["lna_tail_error_pct"])
 
 
 def test_hot_ff_gain_and_planted_cascode_bias_fault():

@@ -6,8 +6,8 @@
 * SCA codes from the corner parameters (sb*, sd*); RF input terminated, probe load at the output pad.
 * The caller sets: tcode (operating code) and, in its own .control text run before this one, the vector
 *   tl of tail codes at which the loop gain is measured (const plot).
-* Writes: tail.raw  DAC code swept 0..63: itail (Mt drain current), idac (DAC current at the loop's iref pin)
-*         stb_<i>.raw  loop gain t at code tl[i]
+* Writes: stb_<i>.raw  loop gain t at code tl[i]; the log line "acop <i> <Mt drain current>" of its operating point
+*   (a fresh operating point per code; ota.py checks it against the code sweep of lna_codes.spice)
 .include ../../lna/tb/lna_board.spice
 Rs p1 0 50
 Cprobe padout 0 0.1p
@@ -15,15 +15,6 @@ Rprobe padout 0 100k
 .control
 setplot const
 let nl = length(tl)
-save @n.xdut.xmt.nsg13_lv_nmos[ids] i(vtail) v(vtn) v(vtail) v(tcv)
-* swept from the top code down: upward, the operating point was lost at code 40 at ss_27_lo (gmin and
-* source stepping failed, transient op "timestep too small"); downward it converges there
-dc vtc 63.5 0.5 -1
-let itail = @n.xdut.xmt.nsg13_lv_nmos[ids]
-let idac = i(vtail)
-let code = v(tcv) - 0.5
-write tail.raw code itail idac
-destroy all
 save all
 setplot const
 let i = 0
@@ -38,6 +29,8 @@ while i < nl
     ac dec 40 1 3g
   end
   let tv = -v(xloop.vtail_ota)/v(vtail)
+  let iop = @n.xdut.xmt.nsg13_lv_nmos[ids]
+  echo acop $&const.i $&iop
   set acv = $curplot
   alter @v.xloop.vprobe[acmag] = 0
   alter @i.xloop.iprobe[acmag] = 1

@@ -5,9 +5,10 @@ measure() runs, at one corner:
   tb/replica_loop.spice   loop gain T by a Tian/Middlebrook double-injection probe in the real
                           (closed) loop, PSRR of the tail current, tail error, DAC-step settling
   tb/ota_offset_mc.spice  fixed-seed mismatch Monte Carlo of the OTA's input offset in the loop
-  tb/lna_loop.spice       the loop in its real place, the LNA board with the real tail DAC: the LNA tail's
-                          current against 10 x the DAC current over the 64 codes, and the Tian loop gain
-                          at codes LNA_CODES
+  tb/lna_loop.spice       the loop in its real place, the LNA board with the real tail DAC: the Tian loop
+                          gain at codes LNA_CODES
+  tb/lna_codes.spice      the same: the LNA tail's current against 10 x the DAC current over the 64 codes
+                          (the codes stepped in a slow transient)
 and returns figures named as the rows of spec/ota.toml."""
 from __future__ import annotations
 
@@ -29,6 +30,9 @@ STEP = 0.75            # DAC code step: iset -> 0.75 iset
 TSTEP = 2e-6
 SEED = 20240611
 LNA_CODES = (0, 32, 63)     # tail DAC codes at which the loop gain is measured in the LNA
+CODE_HOLD = 5e-6            # lna_codes.spice: time each DAC code is held in the transient code sweep
+SETTLE_TOL_PCT = 0.002      # largest drift of the LNA tail error (percent points) over the last quarter of a step
+ACOP_TOL_PCT = 0.05         # loop-gain operating points against the code sweep: tail current within this
 LNA_SCA = (7, 7)            # notch / dummy SCA codes in lna_loop.spice (the tt trim; the loop does not see them)
 RNC_LINE = re.compile(r"^(XRNC\s+xnc\s+vss\s+vss\s+rppd\s+w=\S+\s+l=)\S+(\s.*)$", re.M)
 OTA_LINE = re.compile(r"^(XOTA\s+\S+\s+\S+\s+)(\S+)(\s+)(\S+)(\s+)(\S+)(\s+ota\s*)$", re.I | re.M)
@@ -165,9 +169,31 @@ def offset_mc(corner, short=True, nets=None):
             "_vos_mv": vos, "_tail_err_mc_pct": 100 * (it / (RATIO * ISET) - 1)}
 
 
+def _code_steps(r, thold, ncodes):
+    """Tail and DAC current at the end of each code step of the transient code sweep (tail_tran.raw: code c held
+    from (ncodes - 1 - c) thold to (ncodes - c) thold). Returns, for codes 0..ncodes-1 upward, itail, idac, and the
+    drift of the tail error (percent points) and of itail (percent) over the last quarter of each step."""
+    d = r.raw("tail_tran.raw")
+    t, code = np.real(d["time"]), np.real(d["code"])
+    it, idac = np.abs(np.real(d["i(itail)"])), np.abs(np.real(d["i(idac)"]))
+    c = np.arange(ncodes)
+    ts = (ncodes - c) * thold                  # end of code c's step (a breakpoint of the code pwl)
+    tq = ts - thold / 4
+    if t[-1] < ts.max() * (1 - 1e-9) or np.abs(np.interp(ts, t, code) - c).max() > 1e-3 \
+            or np.abs(np.interp(tq, t, code) - c).max() > 1e-3:
+        raise runner.SimulationError(f"{r.name}: the transient code sweep does not hold codes 0..{ncodes - 1} "
+                                     f"at the sample times (thold {thold:g} s)")
+    i1, d1, i0, d0 = (np.interp(ts, t, it), np.interp(ts, t, idac), np.interp(tq, t, it), np.interp(tq, t, idac))
+    drift = 100 * (i1 / (RATIO * d1) - i0 / (RATIO * d0))
+    return i1, d1, drift, 100 * (i1 / i0 - 1)
+
+
 def lna_loop(corner, short=True, nets=None):
-    """The loop in the LNA (tb/lna_loop.spice): tail error against 10 x the DAC current over every code, loop
-    gain and phase margin at LNA_CODES (worst reported)."""
+    """The loop in the LNA: loop gain and phase margin at LNA_CODES (tb/lna_loop.spice, worst reported), and the
+    tail error against 10 x the DAC current over every code (tb/lna_codes.spice: the codes stepped in a
+    transient, each step's end sampled once the loop has settled). A loop without negative feedback at some
+    code (T(0) not a positive gain) does not hold the tail: the code sweep is not run and the tail error is
+    reported as infinite (a failing figure)."""
     from . import lna
     nets = nets or netlists()
     # the LNA bench's own netlists, the loop's replaced by the same loop with the probe inside
@@ -177,13 +203,7 @@ def lna_loop(corner, short=True, nets=None):
     p = dict(lna.BOARD)
     p.update(lna.trim_params(LNA_SCA[0], LNA_SCA[1], LNA_CODES[1]))
     r = runner.run_deck(TB / "lna_loop.spice", corner, includes=incs, short=short, params=p, pads=True,
-                        timeout=900, extra_text=lna._compose(tl=LNA_CODES))
-    d = r.raw("tail.raw")
-    order = np.argsort(np.real(d["code"]))                     # the deck sweeps the codes downward
-    it, idac = np.abs(np.real(d["i(itail)"]))[order], np.abs(np.real(d["i(idac)"]))[order]
-    if len(it) != lna.TAIL_CODES or not np.all(np.isfinite(it)):
-        raise runner.SimulationError(f"{r.name}: the code sweep gave {len(it)} tail currents, not {lna.TAIL_CODES}")
-    err = it / (RATIO * idac) - 1
+                        timeout=600, extra_text=lna._compose(tl=LNA_CODES))
     figs, curves = [], []
     for i, _ in enumerate(LNA_CODES):
         s = r.raw(f"stb_{i}")
@@ -191,12 +211,37 @@ def lna_loop(corner, short=True, nets=None):
         figs.append(loop_gain_figs(f, T))
         curves.append((f, T))
     k = int(np.argmin([g["phase_margin_deg"] for g in figs]))
-    return {"lna_loop_pm_deg": figs[k]["phase_margin_deg"],
-            "lna_loop_ugf_mhz": min(g["ugf_mhz"] for g in figs),
-            "lna_tail_error_pct": float(100 * np.abs(err).max()),
-            "_lna_pm": [g["phase_margin_deg"] for g in figs], "_lna_ugf": [g["ugf_mhz"] for g in figs],
-            "_lna_t0_db": [g["loop_gain_db"] for g in figs], "_lna_curves": curves,
-            "_lna_itail_ua": it * 1e6, "_lna_idac_ua": idac * 1e6, "_lna_err_pct": 100 * err}
+    out = {"lna_loop_pm_deg": figs[k]["phase_margin_deg"],
+           "lna_loop_ugf_mhz": min(g["ugf_mhz"] for g in figs),
+           "_lna_pm": [g["phase_margin_deg"] for g in figs], "_lna_ugf": [g["ugf_mhz"] for g in figs],
+           "_lna_t0_db": [g["loop_gain_db"] for g in figs], "_lna_curves": curves, "_lna_seconds": [r.seconds]}
+    if any(g["phase_margin_deg"] <= -180.0 for g in figs):
+        # positive feedback or no loop gain: no code sweep (a transient of a latching loop only runs into the
+        # timeout); the loop does not hold the tail at all
+        out.update(lna_tail_error_pct=float("inf"), _lna_regulates=False)
+        return out
+    acop = {int(m.group(1)): abs(float(m.group(2))) for m in re.finditer(r"^acop\s+(\d+)\s+(\S+)", r.log, re.M)}
+    if sorted(acop) != list(range(len(LNA_CODES))):
+        raise runner.SimulationError(f"{r.name}: the loop-gain operating points were not reported (acop lines)")
+    rc = runner.run_deck(TB / "lna_codes.spice", corner, includes=incs, short=short, params=p, pads=True,
+                         timeout=900, extra_text=f".control\nset thold={CODE_HOLD}\n.endc")
+    it, idac, drift, idrift = _code_steps(rc, CODE_HOLD, lna.TAIL_CODES)
+    if np.abs(drift).max() > SETTLE_TOL_PCT:
+        j = int(np.argmax(np.abs(drift)))
+        raise runner.SimulationError(f"{rc.name}: the loop has not settled at the end of code {j}'s step: the tail "
+                                     f"error moved {drift[j]:+.4f} % in the last {CODE_HOLD / 4 * 1e6:g} us "
+                                     f"(tolerance {SETTLE_TOL_PCT} %)")
+    # the loop gain's operating points (fresh, one per code) must be the code sweep's: one solution of the loop
+    op_dev = [100 * (acop[i] / it[c] - 1) for i, c in enumerate(LNA_CODES)]
+    if max(abs(x) for x in op_dev) > ACOP_TOL_PCT:
+        raise runner.SimulationError(f"{r.name}: the loop-gain operating points' tail currents differ from the "
+                                     f"code sweep's by {[round(x, 4) for x in op_dev]} % at codes {LNA_CODES}")
+    err = it / (RATIO * idac) - 1
+    out.update({"lna_tail_error_pct": float(100 * np.abs(err).max()), "_lna_regulates": True,
+                "_lna_drift_pct": drift, "_lna_itail_drift_pct": idrift, "_lna_acop_dev_pct": op_dev,
+                "_lna_seconds": [r.seconds, rc.seconds],
+                "_lna_itail_ua": it * 1e6, "_lna_idac_ua": idac * 1e6, "_lna_err_pct": 100 * err})
+    return out
 
 
 def measure(corner, short: bool = True, view: str = "schematic", detail: bool = False) -> dict:

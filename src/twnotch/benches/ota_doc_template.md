@@ -143,32 +143,48 @@ short forms: dc gain 64.6 / 62.1 / 66.3 dB, PM 82.3 / 82.0 / 82.8 deg, tail erro
 LNA tail error 1.04 / 0.78 / 1.43 %, offset sigma 1.20 / 1.21 / 1.19 mV at tt / ss_85_lo / ff_m40_hi
 (`twnotch check --corners short --blocks ota --views layout`: 33 passed).
 
-## The lna_loop operating point (ss_m40_lo and the cold/slow corners) - open
+## The LNA-loop code sweep: a transient instead of a DC sweep (issue 6)
 
-The lna_loop bench sweeps the tail DAC code with a DC sweep (`dc vtc 63.5 0.5 -1`); the DAC bits are step
-functions of the code (lna_board.spice), so every point is a jump, and at about half of the 64 points plain Newton
-from the previous point fails and ngspice's dynamic gmin stepping finds the point (30-70 per corner).
-The 1200 s ss_m40_lo timeout in the stored 10:57 result was the upward sweep, before 12f4f74 turned it downward;
-downward, ss_m40_lo converges with both the old and the new cascode bias (lna_loop alone 512 s and 272 s on the
-loaded machine at 13:11 and 13:04; full bench 59 s at 14:44). It is not robust, and this session has no fix:
-* fs_m40_lo: the downward sweep loses its point at code 11 ("Transient op failed", the stiff spot an input-pad ESD
-  diode) with the DAC reference at 0.5/372 um (14:27, reproduced 14:54); with the #5 engineer's 0.5/380 um
-  (74ae0b0, now HEAD) it converges (14:45, 14:54).
-* ss_27_lo: one code 0.2-0.8 % off its neighbours in idac while itail stays on its line (code 40 at 13:50 and
-  14:56, code 55 at 14:59 after board edits; 0.022 % at 14:48): a point accepted by the convergence test that does
-  not satisfy the loop's own KCL to that precision. It stays below the 2 % limit, but it is a numerical figure.
-* ss_m40_hi: converged in the 13:13-14:48 sweep (DAC 372); at HEAD (DAC 380, 74ae0b0, and the LNA engineer's
-  board edits in the working tree) the downward sweep falls back to a transient op after 24 gmin-stepped points
-  and the bench times out (15:30-15:51, 1200 s). tt_m40_lo and fs_m40_lo pass at HEAD (15:29-15:34). So at the
-  time of writing the full form of ota fails at ss_m40_hi on the lna_* rows (no figure), all other rows pass.
-* Tried and rejected: `.option itl1/itl2=500` (slower, the same gmin stepping); a fresh `op` from the nodesets per
-  code (fails at code 41, ss_27_lo); `.option rshunt=1e12` (ss_27_lo lost its point at code 6; ee96a68, committed
-  on a comparison whose deck lacked the option, reverted in 31609ab); two sweeps from both ends towards the middle
-  (635b0f7: fs_m40_lo at 372 um converged in 62 s, but the fresh points at the ends fell back to a transient op
-  at tt_m40_lo and ss_m40_hi and hung; reverted in a3ce7e1).
-A failed sweep fails the bench ("did not converge"; the stored earlier result is kept). Next step: a
-continuation that does not jump - the DAC bits ramped between codes (the bit sources are in the LNA's board
-deck), or the code swept as a slow transient with the loop settled at each step.
+Until now the lna_loop bench swept the tail DAC code with a DC sweep (`dc vtc 63.5 0.5 -1`). The DAC bits are
+floor() step functions of the code voltage (the Bt0..Bt5 lines of design/lna/tb/lna_board.spice), so every point
+of that sweep is a jump of the DAC current, and the previous point is no continuation: at about half of the 64
+points plain Newton failed and ngspice's dynamic gmin stepping found the point. It was not robust: ss_m40_hi fell
+back to a transient op after 24 gmin-stepped points and timed out (15:30-15:51, 1200 s), fs_m40_lo lost its
+point at code 11 with the DAC at 0.5/372 um (14:27, 14:54), ss_27_lo accepted single codes 0.2-0.8 % off their
+neighbours in idac (13:50, 14:56, 14:59). Tried and rejected in the earlier session: `.option itl1/itl2=500`,
+a fresh `op` per code (fails at code 41, ss_27_lo), `.option rshunt=1e12` (ss_27_lo lost code 6), two sweeps
+from both ends (the fresh end points fell back to a transient op at tt_m40_lo and ss_m40_hi).
+
+Now (`design/ota/tb/lna_codes.spice`, `ota.lna_loop`) the 64 codes are stepped **down in one slow transient**:
+the operating point at code 63 (the same first point the DC sweep had), then every `CODE_HOLD` = 5 us the code
+voltage ramps one code lower in 1 ns (the bits switch together in the middle of the ramp), and the bench samples
+the end of each step, t = (64 - code) x 5 us, a breakpoint of the code's pwl. In time the bit edges are events
+that the capacitances of the DAC, the loop and the vtn filter carry every node through: no operating point is
+solved from a jump. Gear integration (trapezoidal rang point to point in the capacitive current i(vtail),
++-0.3 % in idac at 0.25 us steps, tt, seen 16:55). The board deck is unchanged (its bits, the same floor()
+functions, are driven by the pwl code voltage). Checks in ota.py, each a failed bench, never a figure:
+
+* every step settled: the tail error may move at most `SETTLE_TOL_PCT` = 0.002 percent points over the last
+  quarter (1.25 us) of its step (planted fault in tests/test_ota.py: a 50 ns hold must fail it);
+* the samples are at the intended codes (the code vector read back at each sample time and a quarter step before);
+* the loop gain's operating points (lna_loop.spice, a fresh op per code at 0 / 32 / 63, now run first) carry the
+  same tail current as the code sweep within `ACOP_TOL_PCT` = 0.05 % (one solution of the loop, printed as
+  `acop` lines);
+* a loop without negative feedback at some code (T(0) not a gain, PM = -180) does not run the code sweep (a
+  latched loop's transient only ran into the 1200 s timeout, swapped inputs at tt 17:14-17:34) and reports the
+  tail error as infinite: both LNA rows fail (swapped-input fault: 17 s).
+
+Measured (dev runs of the same deck, `ota.lna_loop` alone, `taskset -c 2-7`, machine load 30-70 from other
+sessions, so wall times are not comparable between runs; ngspice `rusage` counts are):
+
+| check | corner | result |
+|---|---|---|
+| transient vs DC sweep, 64 codes | tt (16:54-16:57) | tail error equal within 7.6e-6 percent points, itail within 0.05 nA |
+| transient vs DC sweep, 64 codes | ss_27_lo (DC 17:14-17:27, no outlier that time) | equal within 4e-7 percent points |
+| hold 2.5 us vs 5 us | ss_m40_lo (17:14-17:25) | tail error equal within 9.4e-5 percent points; drift over the last quarter 1.4e-4 (2.5 us) and 1.8e-6 (5 us) percent points |
+| no single-code outlier (max of \|err(c) - (err(c-1)+err(c+1))/2\|) | ss_m40_hi, fs_m40_lo, ss_27_lo, ss_m40_lo (16:57-17:05) | <= 0.0001 percent points, all converged, no gmin stepping inside the transient |
+| cost of the transient | tt / fs_m40_lo (17:07) | 17972 / 16720 Newton iterations, 5040 / 4754 accepted and 1452 / 1305 rejected time points |
+| DC sweep, for comparison | tt (16:54) | 39 s wall against 16 s for the transient deck at 16:56 (similar load) |
 
 ## Results ({form})
 
@@ -178,7 +194,7 @@ Tail current spread with mismatch (tt, Monte Carlo runs as above, replica vs tai
 mean {mc_mean:.2f} %, sigma {mc_sd:.2f} %, worst {mc_worst:.2f} %.
 Other figures: {extra}
 
-In the LNA (lna_loop.spice): {lna}
+In the LNA (lna_loop.spice, lna_codes.spice): {lna}
 
 ![loop gain](ota_bode.png)
 
@@ -194,8 +210,10 @@ In the LNA (lna_loop.spice): {lna}
   current, tail error, DAC step 45 -> 33.75 uA.
 * `tb/lna_loop.spice`: the loop in its real place, the LNA board with the real 6-bit DAC and lna_core (vref =
   vtn): the same Tian probe placed inside the loop's subcircuit (ota.py writes that copy), loop gain at
-  codes 0 / 32 / 63 (lna_loop_pm_deg: worst), and Mt's drain current against 10 x the DAC current over the
-  64 codes (lna_tail_error_pct).
+  codes 0 / 32 / 63 (lna_loop_pm_deg: worst).
+* `tb/lna_codes.spice`: the same board and loop, the 64 codes stepped down in a transient (5 us per code, the
+  end of each step sampled): Mt's drain current against 10 x the DAC current (lna_tail_error_pct).
 * `tb/ota_offset_mc.spice`: fixed-seed mismatch Monte Carlo; offset read as v(a) - v(vref).
-* Planted fault (tests/test_ota.py): OTA inputs swapped -> T(0) < 0, PM and tail error fail, stand-alone
-  and in the LNA (lna_loop_pm_deg).
+* Planted faults (tests/test_ota.py): OTA inputs swapped -> T(0) < 0, PM and tail error fail, stand-alone
+  and in the LNA (lna_loop_pm_deg, lna_tail_error_pct); the LNA code sweep held 50 ns per code -> the settling
+  check fails the bench; the cascode bias raised (RNC 78 um) -> dc_gain_db fails at ff_85_hi.
