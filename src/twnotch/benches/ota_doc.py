@@ -1,5 +1,6 @@
 """docs/ota.md for issue 6: gm/Id sizing table, figures at the short-set corners (full forms),
-loop-gain Bode plot and offset histogram (PNG, small). `python -m twnotch.benches.ota_doc`."""
+loop-gain Bode plot and offset histogram (PNG, small). `python -m twnotch.benches.ota_doc [--short] [--stored]`
+(--stored: the details kept beside the `twnotch bench ota` records of those corners instead of new runs)."""
 from __future__ import annotations
 
 import json
@@ -8,7 +9,7 @@ from pathlib import Path
 import numpy as np
 
 from .. import corners as C
-from .. import env, runner, spec
+from .. import env, results, runner, spec
 from . import ota, ota_gmid
 
 DOCS = env.REPO / "docs"
@@ -18,12 +19,39 @@ def _one(name, short=False):
     return name, ota.measure(C.get(name), short=short, detail=True)
 
 
-def build(corner_names=C.SHORT, short=False) -> str:
+SOURCES = [env.REPO / "src" / "twnotch" / "benches" / "ota.py", env.REPO / "design" / "lna" / "tb" / "lna_board.spice",
+           *sorted((env.REPO / "design" / "ota").glob("*.sch")), *sorted((env.REPO / "design" / "ota" / "tb").glob("*.spice"))]
+
+
+def _stored(name, short=False) -> dict:
+    """The detail a `twnotch bench ota --corner <name>` run kept beside its record (same form), refused when
+    it is older than the OTA's schematics, benches or ota.py (then the bench has to be run again)."""
+    import pickle
+    rec = results.result_path("ota", "schematic", name)
+    det = rec.with_suffix(".detail.pkl")
+    if not rec.is_file() or not det.is_file():
+        raise runner.SimulationError(f"ota_doc --stored: no stored result for {name} ({rec}); run "
+                                     f"`twnotch bench ota --corner {name}{' --short' if short else ''}` first")
+    newest = max(f.stat().st_mtime for f in SOURCES)
+    if det.stat().st_mtime < newest:
+        raise runner.SimulationError(f"ota_doc --stored: the stored detail of {name} is older than the OTA sources")
+    with open(det, "rb") as f:
+        d = pickle.load(f)
+    if d.get("short") != bool(short):
+        raise runner.SimulationError(f"ota_doc --stored: the stored result of {name} is not the "
+                                     f"{'short' if short else 'full'} form")
+    return d["detail"]
+
+
+def build(corner_names=C.SHORT, short=False, stored=False) -> str:
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
 
-    res = dict(runner.parallel([(_one, (c, short), {}) for c in corner_names]))
+    if stored:
+        res = {c: _stored(c, short) for c in corner_names}
+    else:
+        res = dict(runner.parallel([(_one, (c, short), {}) for c in corner_names]))
     rows = [r for r in spec.load() if r.block == "ota"]
     fig, (a1, a2) = plt.subplots(2, 1, figsize=(5.5, 4.2), sharex=True, dpi=90)
     for c, f in res.items():
@@ -71,7 +99,8 @@ def build(corner_names=C.SHORT, short=False) -> str:
            for c, f in res.items()}
     form = ("short forms: 10-run Monte Carlo, coarse AC grids" if short else
             "full forms: 40-run Monte Carlo, fine AC grids")
-    return TEMPLATE.format(gmid=ota_gmid.sizing_table(), table="\n".join(t), form=form, lna=json.dumps(lna),
+    src = " from the details kept by the `twnotch bench ota` runs of those corners (`--stored`)" if stored else ""
+    return TEMPLATE.format(gmid=ota_gmid.sizing_table(), table="\n".join(t), form=form, lna=json.dumps(lna), stored=src,
                            mc_mean=float(np.mean(mc)), mc_sd=float(np.std(mc, ddof=1)),
                            mc_worst=float(np.max(np.abs(mc))), extra=json.dumps(extra))
 
@@ -81,13 +110,13 @@ def build(corner_names=C.SHORT, short=False) -> str:
 TEMPLATE = ""
 
 
-def main(short=False):
+def main(short=False, stored=False):
     global TEMPLATE
     TEMPLATE = (Path(__file__).with_name("ota_doc_template.md")).read_text()
-    (DOCS / "ota.md").write_text(build(short=short))
+    (DOCS / "ota.md").write_text(build(short=short, stored=stored))
     print(DOCS / "ota.md")
 
 
 if __name__ == "__main__":
     import sys
-    main(short="--short" in sys.argv)
+    main(short="--short" in sys.argv, stored="--stored" in sys.argv)
