@@ -428,7 +428,8 @@ tw::R m7 [expr {min($xgr,$xtr)-$hg}] [expr {$ygb-$hg}] [expr {max($xgr,$xtr)+$hg
 set yvb [expr {$cCh + 6.0}]
 foreach k {0 2} x [list $xL1 $xR1] ys [list $ysL $ysR] {
     lassign [lindex $cn $k] a ya b yb
-    tw::R m6 [expr {$x-5.0}] [expr {$yb-$SW}] [expr {$x+5.0}] [expr {$yvb+5.0}]
+    # (18 um wide, as the stub's strap: 10 um put ~0.1 ohm between the Ln supply and the vdd band)
+    tw::R m6 [expr {$x-9.0}] [expr {$yb-$SW}] [expr {$x+9.0}] [expr {$yvb+5.0}]
     stack67 $x $yvb 3.5 4.0
     if {$k == 0} {
         # the left one also straight from the supply stub (0.5 um out of the marker) up to it on
@@ -453,6 +454,15 @@ tw::R m7 [expr {$xL1-max($h,$wst+1.0)}] [expr {$yvb-$h}] [expr {$xb0 + 8.0}] [ex
 tw::R m7 [expr {$xb1 - 8.0}] [expr {$yvb-$h}] [expr {$xR1}] [expr {$yvb+$hv2}]
 tw::R m6 $xb0 [expr {$yvb-$h}] $xb1 [expr {$yvb+$hv2}]
 foreach xv [list [expr {$xb0 + 4.0}] [expr {$xb1 - 4.0}]] { stack67 $xv [expr {$yvb + 5.0}] 3.0 9.0 }
+# the band's right part doubled on TopMetal1 (free there: the tank straps cross the channel at the Lnd and
+# Ln tank pins, outside it), TopVia2 over its length: the differential current of the two notch tanks
+# closes through this band (its 20 um of TopMetal2 alone were ~0.29 ohm, extracted)
+set xv0 [expr {$xnd2 + $SW/2.0 + 5.0}]
+tw::R m6 $xv0 [expr {$yvb-$h}] [expr {$xR1-8.0}] [expr {$yvb+$hv2}]
+tw::R via6 [expr {$xv0+1.5}] [expr {$yvb-$h+1.5}] [expr {$xR1-9.5}] [expr {$yvb+$hv2-1.5}]
+# the left gnd vertical 29.5 um wide above the vdd band (the gnd port's path down to the notch row;
+# 30 um is the widest TopMetal2 without slits, Slt.c.TM2)
+tw::R m7 [expr {$xgl-14.75}] [expr {$yvb+$hv2+6.0}] [expr {$xgl+14.75}] [expr {$ygt+$h}]
 # input: the two Cin units' top plates joined (TopMetal1), their bottom plates (g1) strapped on
 # Metal5 down to M1's gate track
 lassign [lindex $ct 1] a ya b yb
@@ -517,7 +527,9 @@ proc cut_tails {n {keep ""}} {
         dict set tw::trunk_info(lna_core) $n [list $tx [expr {$ykeep-1.0}] [expr {$ykeep+1.0}]]
     }
 }
-cut_tails ntank $rowCN
+# ntank: no array on the notch tank any more (docs/sca.md), so no feed for a parent's jumper either (the
+# thin Metal3 feed to the trunk field was ~11 fF of dead end on the notch tank)
+cut_tails ntank
 cut_tails ntankd $rowCN
 cut_tails d1
 cut_tails in $rowCT
@@ -654,6 +666,25 @@ proc draw_sca {cell dwide} {
     set rS [expr {[llength $tw::rows] - 1}]
     tw::cap_row $caps
     set rC [expr {[llength $tw::rows] - 1}]
+    # the top plates are one net joined by the TopMetal1 sheet drawn below: only the last unit's top
+    # terminal (next to the trunk field) keeps its via stack and riser to the router's tank track (the
+    # parent's jumper lands on that trunk).  Every other unit's stack, riser and the track along the
+    # row were dead-end copies of the sheet: 28 fF (coarse) and 45 fF (fine) of Metal2-Metal4 on the
+    # dummy tank (extracted, 2026-12-16), which lowered the notch zeros.
+    set tk [tw::net [lindex $caps 0] p]
+    set tpins {}
+    foreach p $tw::pins { if {[lindex $p 3] == $rC && [lindex $p 0] eq $tk} { lappend tpins $p } }
+    set tlast [lindex [lsort -real -index 1 $tpins] end]
+    foreach p $tpins {
+        if {$p eq $tlast} continue
+        lassign $p _ xt ys
+        box values [tw::um [expr {$xt-0.8}]] [tw::um [expr {$ys-0.75}]] [tw::um [expr {$xt+0.8}]] [tw::um [expr {$ys+0.75}]]
+        erase via2; erase via3; erase via4; erase m2; erase m3; erase m4
+        # and its Metal5 riser, up to the island under the tab's TopVia1 (ya + 0.3 = ys + 1.1)
+        box values [tw::um [expr {$xt-0.8}]] [tw::um [expr {$ys-0.75}]] [tw::um [expr {$xt+0.8}]] [tw::um [expr {$ys+1.1}]]
+        erase m5
+    }
+    set tw::pins [lmap p $tw::pins { if {[lindex $p 3] == $rC && [lindex $p 0] eq $tk && $p ne $tlast} continue; set p }]
     # the bottom plates join their switch's drain track in the switch row's channel, where the d tracks
     # come last (topmost): a Metal3 drop from each plate's via stack straight down onto its own track
     # (drawn after tw::finish; inside a bit's x span no other d track runs, and the b / vss tracks lie
