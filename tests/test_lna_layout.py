@@ -3,6 +3,8 @@ inductor devices, guard-ring check, extraction for the benches, and three plante
 built in build/ from the real sources with one change."""
 from __future__ import annotations
 
+import json
+import os
 import re
 
 import pytest
@@ -20,7 +22,34 @@ OD = env.BUILD / "layout" / "lna_pytest"
 
 @pytest.fixture(scope="module")
 def built():
-    return magic.build("lna", out=OD)
+    """One build per test run: under pytest-xdist every worker runs this module fixture, and a second
+    worker's build would delete the GDS another worker is checking.  The first worker builds (under
+    the folder lock) and stamps the folder with the run's id; the others wait for the lock and reuse it."""
+    run = os.environ.get("PYTEST_XDIST_TESTRUNUID") or f"pid{os.getpid()}"
+    stamp, rec = OD / ".built_run", OD / ".built.json"
+    with magic.locked(OD):
+        if stamp.is_file() and stamp.read_text() == run and rec.is_file() and (OD / "lna.gds").is_file():
+            return json.loads(rec.read_text())
+        r = magic.build("lna", out=OD)
+        rec.write_text(json.dumps(r))
+        stamp.write_text(run)
+        return r
+
+
+def _extract_cell(cell):
+    """A cell of the build extracted (Magic RC) under the folder lock (Magic writes its .ext files there)."""
+    with magic.locked(OD):
+        return magic._postprocess_spice(magic._extract_cell(cell, OD, True, parent=False))
+
+
+def _core():
+    """The extracted core for the benches (lna_layout.extracted_core), copied to this worker's own file
+    under the lock (another worker may be rewriting the shared one)."""
+    with magic.locked(OD):
+        p = lna_layout.extracted_core(OD)
+        mine = OD / f"lna_core_extracted_w{os.getpid()}.spice"
+        mine.write_text(p.read_text())
+        return mine
 
 
 def _fault(name):
@@ -72,7 +101,7 @@ def test_sca_bits_local(built, cell, nets, limit):
     """Each SCA bit's capacitor plates reach their own switch through a short local route (the
     netlist router's trip to the trunk field and back gave the extracted arrays so much loss that no
     DAC code reached the notch zero): worst plate-to-switch wire resistance (Magic RC), ohm."""
-    text = magic._postprocess_spice(magic._extract_cell(cell, OD, True, parent=False))
+    text = _extract_cell(cell)
     f = OD / f"{cell}_rc_test.spice"
     f.write_text(text)
     r = lna_layout.route_resistance(f, OD, nets)
@@ -93,7 +122,7 @@ def test_guard_rings(built):
 
 
 def test_extraction_for_benches(built):
-    p = lna_layout.extracted_core(OD)
+    p = _core()
     text = p.read_text()
     want = magic.subckt_ports(built["netlists"]["lna_core"], "lna_core")
     m = re.search(r"^\.subckt lna_core (.*)$", text, re.M)
@@ -130,7 +159,7 @@ def test_rf_routes_short_and_spirals_at_stubs(built):
     """RC extraction: each spiral model sits on the extracted node of its own stub (not on the
     net's label), and the RF nets' wire resistance from the spiral stub to the devices is a few
     ohm (the netlist router's long Metal3/Metal4 trunks gave 490-670 ohm)."""
-    p = lna_layout.extracted_core(OD)
+    p = _core()
     text = p.read_text()
     xs = re.findall(r"^XL(\S+) (\S+) (\S+) \S+ sp_\w+$", text, re.M)
     assert len(xs) == len(DESIGN_SPIRALS)
@@ -157,8 +186,33 @@ def test_rf_routes_short_and_spirals_at_stubs(built):
 def test_rf_wire_capacitance(built):
     """The RF nets' wire capacitance to substrate (Magic, lumped per net) stays at the local-route
     values (issue 8: the router's cell-crossing tracks gave g1 234 fF, g2 140 fF, out 113 fF)."""
-    p = lna_layout.extracted_core(OD)
+    p = _core()
     c = lna_layout.net_capacitance(p)
     limits = {"g1": 120e-15, "g2": 80e-15, "out": 60e-15, "s1": 60e-15, "ntank": 130e-15, "ntankd": 130e-15}
     for net, lim in limits.items():
         assert 0.0 < c[net] < lim, (net, c[net])
+
+
+def test_sca_tank_wiring(built):
+    """The SCA segments' top plates are joined by their TopMetal1 sheet; only the unit next to the trunk
+    field keeps a via stack and riser to the tank track (each unit's own riser and the track along the
+    row were dead-end copies of the sheet: 65 / 76 fF on the dummy tank, now 31 / 32 fF, Magic)."""
+    for cell in ("sca", "sca_fine"):
+        text = _extract_cell(cell)
+        f = OD / f"{cell}_rc_tank_test.spice"
+        f.write_text(text)
+        c = lna_layout.net_capacitance(f)
+        assert 0.0 < c["tank"] < 40e-15, (cell, c["tank"])
+
+
+def test_notch_supply_loop(built):
+    """The two notch tanks are driven differentially: their loop closes through vdd between the
+    spirals' supply ends (and gnd between the tank caps).  vdd band doubled on TopMetal1 and 18 um
+    Cdec straps: 0.40 -> 0.30 ohm between the Ln and Lnd supply ends (extracted, 2026-12-16); each 0.1
+    ohm there costs ~4 tail DAC codes of the notch zero at ss_85_lo (docs/lna.md)."""
+    p = _core()
+    text = p.read_text()
+    ends = dict(re.findall(r"^XL(n|nd) (\S+) \S+ \S+ sp_\w+$", text, re.M))
+    assert ends["n"].startswith("vdd.") and ends["nd"].startswith("vdd."), ends
+    r = lna_layout.node_resistance(p, ends["nd"], ends["n"])
+    assert 0.0 < r < 0.35, r

@@ -440,3 +440,36 @@ def route_resistance(spice: Path, od: Path | None = None, nets=RF_NETS) -> dict:
                     "to_mos": worst(src, sorted(mos.get(net, set()))),
                     "to_mim": max(worst([a], sorted(caps.get(net, set()) - {a})) for a in src)}
     return out
+
+
+def node_resistance(spice: Path, a: str, b: str) -> float:
+    """Wire resistance (ohm) between two extracted nodes of one net (e.g. vdd.t3 and vdd.t4, the notch
+    spirals' supply ends): the R elements of that net only, node a driven, node b grounded."""
+    import numpy as np
+    net = a.split(".")[0]
+    if b.split(".")[0] != net:
+        raise ValueError(f"{a} and {b} are on different nets")
+    edges = []
+    for ln in Path(spice).read_text().splitlines():
+        t = ln.split()
+        if t and t[0].startswith("R") and len(t) >= 4 and "=" not in t[3] and not any("rppd" in x for x in t) \
+                and t[1].split(".")[0] == net and t[2].split(".")[0] == net:
+            try:
+                edges.append((t[1], t[2], float(t[3])))
+            except ValueError:
+                pass
+    nodes = sorted({n for e in edges for n in e[:2]} | {a, b})
+    idx = {n: i for i, n in enumerate(nodes)}
+    G = np.zeros((len(nodes), len(nodes)))
+    for x, y, r in edges:
+        g = 1.0 / max(r, 1e-6)
+        i, j = idx[x], idx[y]
+        G[i, i] += g; G[j, j] += g; G[i, j] -= g; G[j, i] -= g
+    keep = [i for i in range(len(nodes)) if i != idx[b]]
+    rhs = np.zeros(len(keep))
+    rhs[keep.index(idx[a])] = 1.0
+    v = np.linalg.solve(G[np.ix_(keep, keep)] + np.eye(len(keep)) * 1e-12, rhs)
+    r = float(v[keep.index(idx[a])])
+    if not math.isfinite(r) or r > 1e6:
+        raise RuntimeError(f"{spice}: no resistive path between {a} and {b}")
+    return r

@@ -728,8 +728,8 @@ proc draw_sca {cell dwide} {
 }
 
 # RF-drawn SCA segments (after lna_core: the same cell-scoped helpers)
-draw_sca sca {d0 1.0 d1 1.5 d2 2.0 d3 3.0}
-draw_sca sca_fine {d0 0.6 d1 0.6 d2 0.8 d3 1.0 d4 1.5}
+draw_sca sca {d0 1.0 d1 1.5 d2 2.0 d3 3.0 vss 6.0}
+draw_sca sca_fine {d0 0.6 d1 0.6 d2 0.8 d3 1.0 d4 1.5 vss 6.0}
 
 # ---------------------------------------------------------------- cell lna (the whole)
 tw::read_netlist $::TW_NETLIST(lna) lna

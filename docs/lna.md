@@ -302,7 +302,8 @@ with the kit's Magic coefficients, within a few % of Magic's totals):
 | g2 | 140 | 43 | 99 fF of 2 um Metal3 tracks (M2's gate, Rbg2, Cc) to the trunk; Cc now above M2 |
 | out | 113 | 30 | 98 fF of 3 um Metal3 (M2's drain, RL at x = 45 um) to the trunk |
 | nt | 66 | 30 | Metal3 tracks to the trunk |
-| ntank / ntankd | 120 / 82 | 97 / 92 | TopMetal1 straps 41 fF, the 0.3 um feed to the SCA jumper ~30 fF (kept: the SCA is outside the core) |
+| ntank / ntankd | 120 / 82 | 85 / 92 | TopMetal1 straps 41 fF, the 0.3 um feed to the SCA jumper ~30 fF (kept on ntankd: the SCA is outside the core; ntank's feed removed on 2026-12-16 evening, 97 -> 85 fF: no array on the notch tank) |
+| SCA tank (coarse / fine cell) | - | 31 / 32 | 65 / 76 fF until 2026-12-16 evening: every unit's top terminal had its own via stack and Metal2 riser to a tank track along the row, in parallel with the TopMetal1 sheet; now only the unit next to the trunk field keeps one |
 | d1 | 118 | 114 | TopMetal1 strap Cd -> M1's drain (57 fF): absorbed by Cd |
 | in, s1 | 75, 50 | 75, 40 | |
 
@@ -310,7 +311,7 @@ Route resistance (`lna_layout.route_resistance`, from the spiral stub node, or f
 terminal, to all MOS terminals of the net): s1 6.2 -> 2.6 ohm, d1 5.3 -> 1.8, ntank 3.0 -> 1.9, ntankd
 4.5 -> 3.5, out 2.2, nt 2.8; Cin -> M1 gate 18.4 -> 7.6 ohm and Cc -> M2 gate 26.5 -> 15.2 ohm since the gates
 are fed at both ends (bb1cc2b; the rest is Via1/Via2 cuts and the 4 um g1 track). Supply network: between the
-two notch tanks vdd 0.56 -> 0.40 ohm, gnd (Cnd - Cn bottom plates) 0.44 -> 0.29 ohm; gnd port -> Cn / Cnd / Cd
+two notch tanks vdd 0.56 -> 0.40 -> 0.30 ohm (2026-12-16 evening: the band doubled on TopMetal1, 18 um Cdec straps), gnd (Cnd - Cn bottom plates) 0.44 -> 0.29 ohm; gnd port -> Cn / Cnd / Cd
 bottom plates 1.1-1.5 -> 0.38 / 0.29 / 0.46 ohm.
 
 **What the wire R still costs** (morning session, before the SCA cells were extracted into the bench; ad-hoc what-ifs on the extracted netlist, wire R of a net group scaled,
