@@ -229,10 +229,11 @@ by a cubic spline (see IIP3 below). Transients use trapezoidal integration. Runt
 * **Short-form runtime**: ~38 s wall on 3 processes, ~160 s CPU (trim ~240 .ac points ~20 s, 32 start-up
   transients ~50 s, three two-tone runs at 12 ps steps ~75 s) against the ~90 s one-core target. The two-tone step
   cannot be coarser (24 ps moved the fundamental by 0.4 dB).
-* Layout view: see "Layout (issue 8)" below (with the tile's 365 fF pad model the extracted view fails gain,
-  NF, S11 and the 2400 MHz channel's rejection at tt, and has no trim at ss_85_lo). The schematic was re-centred
-  for that pad model (section "Re-centring": board changes and Cd 22 um); the layout view has not been re-run
-  with the new board (the layout must first redraw Cd).
+* Layout view: see "Layout (issue 8)" below. On the re-centred board (Cd 22 um drawn) the layout-view short
+  forms pass gain, S11, S12, mu, IIP3 and start-up at tt and ff_m40_hi, NF at tt (3.98 dB, thin); they fail the
+  image rejection (tt 28.7 dB at 2400 MHz, tail at the DAC's top; ff_m40_hi 32.9 dB at 2441.75 MHz), the
+  current at ff_m40_hi (4.82 mA) and have no trim at ss_85_lo (zeros below the image band, tail beyond the DAC):
+  LAYOUT_VIEW stays off.
 
 ## Layout (issue 8): `design/lna/layout/lna.tcl`, built by `twnotch layout lna` (Magic Tcl, ~5-30 s)
 Cells sca (coarse segment, 4 bits), sca_fine (fine segment, 5 bits), idac, lna_core and the whole lna, connected
@@ -292,6 +293,13 @@ compared), guard-ring check passes; planted faults still caught (notch open -> L
 ring removed -> layout check). `pytest -n 0 tests/test_lna_layout.py`: 17 passed (508 s wall, machine load ~26),
 new: the whole follows the schematic (segments on ntankd, bit and DAC ports), SCA bits' plate-to-switch
 route R (coarse < 12, fine < 25 ohm), gate feeds (g1 < 9, g2 < 17 ohm).
+2026-12-16 evening (34ca873): DRC 0 and LVS match for all five cells after each change;
+`taskset -c 2-7 pytest -q -n 3 tests/test_lna_layout.py`: 19 passed, 905 s wall (load ~50). The module now
+builds once per pytest-xdist run (each worker used to rebuild build/layout/lna_pytest and delete the GDS
+another worker was checking: the first -n 3 run, stopped, had 7 failures among its first 10 results, with
+builds interleaved with other workers' extractions in the folder) and extracts under the folder lock;
+new checks: SCA tank wiring < 40 fF per cell, notch supply loop (Lnd to Ln supply end) < 0.35 ohm.
+design/ota/layout/twlib.tcl is unchanged (the ota, opamp and mux layouts are not affected).
 
 **Where the parasitics were, and are** (Magic, lumped per net to substrate; the split by layer from the GDS
 with the kit's Magic coefficients, within a few % of Magic's totals):
@@ -314,77 +322,148 @@ are fed at both ends (bb1cc2b; the rest is Via1/Via2 cuts and the 4 um g1 track)
 two notch tanks vdd 0.56 -> 0.40 -> 0.30 ohm (2026-12-16 evening: the band doubled on TopMetal1, 18 um Cdec straps), gnd (Cnd - Cn bottom plates) 0.44 -> 0.29 ohm; gnd port -> Cn / Cnd / Cd
 bottom plates 1.1-1.5 -> 0.38 / 0.29 / 0.46 ohm.
 
-**What the wire R still costs** (morning session, before the SCA cells were extracted into the bench; ad-hoc what-ifs on the extracted netlist, wire R of a net group scaled,
-notch_tuning-style sweeps 1.6-3.2 GHz, SCA codes 8/5, tt): the zero
-needs tail code ~42 (layout) against ~26 (schematic); with the vdd/gnd network R x 1e-3 it needs ~20; with the
-upper (port side) gnd R x 1e-3 ~28: the SCAs' ground current comes back through the core's gnd port in the
-benches. At the same codes the layout's zeros are 45-50 MHz below the schematic's (2220-2225 against 2270 MHz
-at 8/5): the wiring on ntank/ntankd; Cn = Cnd 33.7 um (from 34.4) moves them up 30 MHz, ~33.3 um would put
-them back (owned by the trim design, issue 5: stated there, not changed here).
+**Before 2026-12-16 evening** (bb1cc2b layout, old board: Lg 6 nH, 3 ground wires, Cd 21 um, with the tile's 365 fF
+pad model): the tt short form gave gain 9.0 dB, NF 4.90, rejection 10.8 / 42.7 / 43.2 dB, S11 -4.7 dB (3271 s
+wall); ff_m40_hi trimmed (46.0 dB), ss_85_lo had no trim (zeros 2123-2174 MHz, tail codes 76-100 of 0-63). The
+morning what-ifs found the zeros 45-50 MHz low and the notch tail sensitive to the vdd/gnd wiring R; single-net
+C what-ifs did not move the gain peak above the 2.1 GHz sweep edge. Those runs are superseded by the following.
 
-**Layout-view benches** (`twnotch bench lna --corner C --short --view layout`, re-trimmed per corner). Since
-this afternoon the layout view includes the extracted SCA segments and DAC of the same layout
-(`lna_layout.extracted_parts`, benches.lna.includes refuses SCA parameters other than the drawn ones), not only
-the extracted core; the replica loop stays the schematic (its own block). The whole-level wiring between the
-core and the SCA cells is not in the bench: the board joins the cells' ports directly (see Open).
+### Layout view on the re-centred board (2026-12-16 evening, 34ca873)
+All runs below: board of cd4ce7c (Lg 5.6 nH + Cm 1.2 pF, Lo 4.7 nH, ngw 6), extracted lna_core (Magic RC, MOS
+pre_layout=0, spirals as models at their stubs) with the extracted SCA segments and DAC (`--view layout`),
+machine load 45-80 on 8 cores. What-if decks and scripts: build/whatif (not committed).
 
-Changed underneath since the morning table: the board's pad-net capacitance is now the tile's extracted
-365 / 363 fF instead of 31 fF (72d278a, issue 10). With it the schematic itself no longer meets the input match
-and gain at tt (my runs, same trim state 14/2/50: gain at 2441.75 MHz 14.1 dB with its peak at 2308 MHz,
-S11 at 2441.75 MHz -7.2 dB with its minimum at 2400 MHz; `twnotch trim --corner tt`: 42.8 dB rejection,
-13.3 dB gain at 2441.75 MHz): the input match must be re-centred for the pad capacitance before either view can
-pass gain and S11 (Lg is off-chip; not changed here).
+**1. The layout follows the schematic.** Cd is drawn 22 x 22 um (the layout script takes every device size from
+the xschem LVS netlist, so it followed cd4ce7c without an edit; the extracted core has `X42 d1 gnd cap_cmim
+l=22u w=22u`). `twnotch layout lna`: DRC 0 (full deck, no density) and LVS match (deep, sizes compared, spirals
+as kit inductors) for sca, sca_fine, idac, lna_core and lna, after every change below.
 
-| figure | limit | layout tt (this afternoon, bb1cc2b layout) | layout tt, morning (for comparison) |
-|---|---|---|---|
-| voltage gain (min of 3), dB | >= 15 | 9.0 | 15.9 |
-| NF, dB | <= 4 | 4.90 | 3.54 |
-| image rejection (min of 3), dB | >= 35 | 10.8 | 20.5 |
-| ... per channel 2400 / 2441.75 / 2483.5 | | 10.8 / 42.7 / 43.2 | 20.5 / 28.7 / 44.7 |
-| trims (fine, coarse, tail) per channel | | (31,3,60) (13,2,50) (11,0,38) | (3,7,55) (6,5,45) (11,3,37) |
-| IIP3, dBm (IM3 slope) | >= -16 | -8.2 (3.00) | -10.4 |
-| current, mA | <= 4 | 3.87 | 3.83 |
-| S11, dB | <= -10 | -4.7 | -21.9 |
-| S12, dB | <= -30 | -36.0 | -45.6 |
-| mu_min | >= 1 | 1.20 | 1.36 |
-| osc decay ratio | < 1 | 0.035 | 0.06 |
-| run time short form, wall (load ~26 on 8 cores) | | 3271 s | 1053 s |
+**2. Extracted against schematic netlist (flow checks).** Device list: M1 10 fingers w 10u l 0.26u, M2 8 x 10u
+/ 0.13u, M3 + M4 16 x 10u / 0.13u, Mt 10 x 4u / 0.5u, Mb1, Mbn, Mbp, 9 MIMs (Cin 2 x 40 um, Cd 22, Cc 35, Cn /
+Cnd 34.4, Ctf 36, Cdec 4 x 60 um), 5 rppd: same as the schematic, per finger (ng = 1, Magic's as/ad/ps/pd
+given). `pre_layout=0` is on every MOS line; the kit's sg13_lv_nmos/pmos subcircuits of this release do not
+use the parameter (they compute as/ad only when as = 0), so nothing is counted twice. Spirals: XLs (s1, gnd),
+XLd (vdd, d1), XLn (vdd at its Cdec plate, ntank), XLnd (vdd at its Cdec plate, ntankd), each once, the
+schematic's model and pin order; Magic never sees them (merged into the GDS after its run), so no spiral
+metal is extracted twice. cap_cmim has no plate parasitic in the kit model, so the extracted Metal5 bottom-plate
+capacitance is a real addition. One limitation (not changed): without coupling extraction Magic does not
+subtract shielding, so TopMetal1 over a MIM top plate counts as substrate C (~7 fF on ntank, ntankd and d1,
+~18 fF on in) while real coupling (TopMetal2 gnd/vdd over TopMetal1 straps, a few fF) is missing.
+Whole-swap check (tt, trim 15/7/26, .ac 1.6-3.2 GHz + .noise; gain at 2400 / 2441.75 / 2483.5 MHz):
 
-(The morning column had the 31 fF pad model and schematic SCA/DAC cells; gain, S11 and S12 moved with the pad
-model, the schematic's too.)
+| netlist | gain, dB | peak | NF max | S11 worst in band |
+|---|---|---|---|---|
+| schematic core, SCA, DAC | 23.10 / 22.66 / 22.07 | 2110 MHz | 2.91 | -25.4 |
+| extracted core, schematic SCA/DAC (0c31af7) | 20.18 / 19.74 / 19.12 | 2015 | 3.90 | -13.4 |
+| schematic core, extracted SCA + DAC (0c31af7) | 22.93 / 22.46 / 21.85 | 2350 | 2.88 | -24.2 |
+| extracted core + SCA + DAC (b2cb9fa) | 20.05 / 19.59 / 18.95 | 1995 | 3.91 | -13.3 |
+| extracted core (0c31af7) with all wire R x 1e-6 and C = 0 | 23.20 / 22.75 / 22.13 | 2105 | 2.90 | -19.4 |
+| ... C = 0 only / R x 1e-6 only | 22.07 centre / 20.23 centre | 2095 / 2025 | 3.25 / 3.59 | |
 
-Trim at the other two corners (`twnotch trim --corner C --view layout`, centre channel 2441.75 MHz):
-* ff_m40_hi: 46.0 dB rejection, gain 11.7 dB, codes fine 31 / coarse 7 / tail 51, zero at 2222.1 MHz; start-up
-  check at the 18 neighbouring states: worst decay ratio 0.012 (no oscillation); 299 s wall.
-* ss_85_lo: no trim. The zero map (frame, two tails) puts every zero of coarse codes 0-2 at 2123-2174 MHz, below
-  the image band (2180-2263 MHz) even at the smallest capacitance, and needing tail codes 76-100 of a 0-63 DAC:
-  the extracted tanks resonate too low (the wiring capacitance on ntank/ntankd, ~95 fF each) and lose more than
-  the negative-Gm cell can restore at the slow, hot corner. 51 s wall.
-* What-if at ss_85_lo (extracted core with Cn = Cnd redrawn, frame only, not a sign-off figure;
-  build/f8/cnwhatif.py): 33.3 um puts the coarse-0..2 zeros at 2155-2231 MHz (in the image band) but they need
-  tail codes 68-103; 32.5 um: 2193-2273 MHz, tail 63-99. Centring the zeros alone is not enough at ss_85_lo: the
-  extracted tanks need ~10-35 DAC codes (0.6 uA x 10 each) more negative-Gm current than the 6-bit DAC gives.
-* tt (from the short form above): 2400 MHz channel 10.8 dB - its image 2180 MHz needs the fine segment past its
-  top code (31) at coarse 3 and a tail of 60; 2441.75 / 2483.5 MHz trim to 42.7 / 43.2 dB.
+With the wiring removed the extracted core is the schematic again (devices, spirals and models are right):
+the difference is the wiring. (The extracted DAC changes nothing; the extracted SCA moves the notch, which
+shapes the curve below the band.)
 
-What-ifs at tt on the extracted core (not sign-off figures: one net's lumped substrate C set to zero, same trim
-state 14/2/50, bb1cc2b layout; the same state on the build before the gate change: 9.5 dB at 2441.75 MHz, NF 5.06;
-the short form's centre channel at 13/2/50: 9.6 dB): g1 10.3 dB / NF 4.28, d1 10.4 / 4.60, in 10.2 /
-4.42, g2 10.1 / 4.74, ntank+ntankd 9.1 / 5.07; in every case the gain peak stays at or below 2100 MHz (the sweep's
-lower end): no single net's capacitance explains the layout's downward shift of the response (schematic peak
-2308 MHz), so a Cd re-centre alone does not restore the gain.
+**3. Why the gain peak moves (hand analysis).** The highest-Q resonator in the path is the load tank (Ld 5.64 nH,
+Q ~10; the input L-match has Q ~2, the output pad tank ~2.8), so it sets the peak. At f0 = 2.31 GHz its total C
+is 1/(w^2 Ld) = 0.84 pF; moving the peak to 2.10 GHz needs (2.31/2.10)^2 - 1 = 21 % more, +177 fF on d1 (on the
+input side the same ratio is ~25 fF on M1's ~120 fF of Cgs; g1 carries 91 fF of wiring, but the input L-match
+has a Q of ~2: it broadens and lowers the response more than it moves its peak). On the re-centred
+board the schematic's peak is at 2110 MHz (the load tank sits below the band on purpose, for mu; the 2308 MHz
+of the afternoon was the old board) and the layout's at 1985-2015 MHz: (2110/2015)^2 - 1 = 9.7 %, ~100 fF
+equivalent on d1. Extracted: d1 114 fF (TopMetal1 72 fF: the 10 um strap from Cd to M1's drain, ~300 um across
+the cell because M1 sits under the Ls source pin and Cd under the Ld drain pin; Metal2 25 fF: the drain
+fingers' risers) and g2 47 fF, which Cc (35 um, ~1.9 pF) puts almost fully on d1. Per-net what-ifs (tt,
+extracted core, schematic SCA/DAC; centre gain / NF max / peak): C = 0 on d1 20.98 dB / 3.57 / 2050 MHz, g2
+20.32 / 3.73 / 2030, g1 20.07 / 3.61 / 2020, in 19.95 / 3.72 / 2020, ntank + ntankd 19.52 / 3.96 / 2035, every
+other net < 0.1 dB; R x 1e-6 on vdd 20.66 / 3.69, s1 20.11 / 3.73, g1 19.92 / 3.72, ntank 19.94 / 3.86, others
+< 0.1 dB (base 19.74 / 3.90 / 2015). So no single net explains it: the shift is d1's ~35 MHz plus g2, g1 and in
+(~10-15 MHz each), and the wire R lowers the tanks' Q. At tt and ff_m40_hi the layout view now passes gain
+(-3 dB against the schematic) and S11; the NF costs ~1.0 dB at tt and ~1.5 dB at ss_85_lo.
 
-The layout-view rows stay out of the check (benches/lna.py has no LAYOUT_VIEW): they fail gain, NF, S11 and the
-rejection at tt, and the trim at ss_85_lo.
+**4. The notch (where the trim fails).** Zero (f0, tail code t0) of the pairs (fine, coarse) at ss_85_lo
+(`trim.locate`, sweeps at tail 12 and 28; image band 2180-2263.5 MHz, DAC 0-63):
 
-**Open (layout)**: (1) Input match and gain for the tile's pad capacitance (365 fF): schematic and layout alike;
-then Cd for the layout's load (d1 114 fF of wiring). (2) The notch zeros of the extracted tanks: ~45-50 MHz below
-the schematic's and needing more tail than the DAC gives at ss_85_lo: either Cn/Cnd smaller (~33.3 um; but the
-schematic's tuning margin at ss_85_lo is 25 MHz, so the SCA's coarse range would have to grow with it, issue 5)
-and less tank loss, or a larger DAC range (issue 5/6). (3) The SCA cells sit below the core in the whole
-(~300 um of Metal4 trunks and Metal5 jumpers from their tank ports to the core's ntankd, ground through the
-core's gnd port); the bench does not see that wiring. They belong at the Cnd plate with a local ground; the
-left edge of the notch row (the Lnd Cdec's ground plate, a Metal5 path under the tank stubs to the Cnd strap)
-is the place found for it, not drawn. (4) Magic's extraction is RC to substrate only: no net-to-net coupling
-(TopMetal2 gnd/vdd over tank/input plates, ~10 fF each) and no inductance of the straps. (5) The Ls-ground
-Cdec unit's vdd plate reaches vdd only through the router (25 ohm).
+| netlist | (0,0) | (31,0) | (0,4) | (31,4) |
+|---|---|---|---|---|
+| schematic | 2317.3 / 22.4 | 2285.5 / 28.3 | 2212.2 / 44.6 | 2182.4 / 53.0 |
+| extracted core + SCA + DAC at the start (0c31af7) | 2181.2 / 79.0 | 2164.7 / 87.2 | 2100.6 / 128.5 | 2086.4 / 137.1 |
+| extracted core (0c31af7), schematic SCA/DAC | 2251.3 / 57.7 | 2222.9 / 65.7 | 2158.7 / 86.8 | 2132.9 / 96.9 |
+| schematic core, extracted SCA + DAC (0c31af7) | 2238.2 / 38.4 | 2219.5 / 45.1 | - | - |
+| schematic core, extracted SCA after the riser change | 2262.9 / 34.5 | 2243.9 / 40.8 | - | - |
+| after the SCA tank risers and the ntank feed (below) | 2204.6 / 74.3 | 2187.6 / 81.7 | 2121.1 / 123.6 | 2106.2 / 132.2 |
+| after the notch-row vdd band / gnd vertical (b2cb9fa) | 2205.7 / 70.9 | 2188.8 / 78.1 | 2122.6 / 119.0 | 2107.7 / 127.4 |
+| after the SCA vss (34ca873, final) | 2203.1 / 71.5 | 2187.2 / 78.2 | 2120.7 / 108.6 | 2106.6 / 116.2 |
+
+What-ifs on the extracted core of 0c31af7 (schematic SCA/DAC, (0,0)): all wire C = 0 -> 2297.9 MHz / 52.4; all wire R x
+1e-6 -> 2260.8 / 26.4; gnd R only -> 39.0, vdd R only -> 46.2, tank nets' R -> 52.7, nt -> no change. After the riser change,
+with the extracted parts: gnd R between the notch row and the gnd port (y > 370 um) x
+1e-6 -> t0 56.2 (-18 codes), vdd R in the notch row -> 60.4 (-14), the vdd band's one resistor halved -> 69.0
+(-5.3), RL's ground end tied to the port -> 68.6 (-5.7); the SCA's ground returned at the Cnd plate instead of
+the port (an extra core pin in a copy of the board deck, b2cb9fa) -> no change. In the extracted SCA cells (b2cb9fa): wire C = 0
+-> (0,0) 2252.7 MHz, wire R x 1e-6 -> (0,4) t0 95.4 (-24), of which vss R -> 100.9 (-18; d, tank and b nets'
+R: 1-4 codes). At the zero (ss_85_lo, 2.21 GHz, 1 V EMF) Lnd carries 0.33 A and Ln 0.20 A; 0.023 A of ground
+current and 0.069 A of vdd current cross from the notch row towards the ports: the tank loops close through
+the supply wiring, whose R the negative-Gm cell must make up for.
+
+Layout changes made (b2cb9fa, 34ca873; DRC 0, LVS match each time):
+* SCA cells: only the unit next to the trunk field keeps its top-plate via stack and riser (the others and the
+  tank track along the row were dead-end copies of the TopMetal1 sheet): tank net 65 -> 31 fF (coarse), 76 ->
+  32 fF (fine). Zeros +23 MHz.
+* lna_core: no Metal3 feed on ntank (no array on the notch tank): 97 -> 85 fF.
+* Notch row: the vdd band doubled on TopMetal1 over its free length (TopVia2 along it), the two notch-row Cdec
+  straps 10 -> 18 um: Lnd-to-Ln supply 0.40 -> 0.30 ohm; the left gnd vertical 20 -> 29.5 um above the band
+  (30 um is the widest TopMetal2 without slits, Slt.c.TM2). (A 21 um Ls ground stub on TopMetal2 was tried and
+  reverted: the extracted port-to-Cnd R rose from 0.29 to 0.36 ohm.) t0 -3.4 codes.
+* SCA cells: vss routed 6 um wide (was the 1.2 um power track, up to ~200 um from the switches to the trunk):
+  (0,4) t0 -10 codes.
+
+**5. Layout-view short forms (34ca873,** `TWNOTCH_TIMEOUT_SCALE=4 twnotch bench lna --corner C --short --view
+layout`; the first attempt at b2cb9fa timed out in the start-up transients, lna_osc_a 1200 s, at load ~80):
+
+| figure (layout view, short form, 34ca873) | limit | tt | ff_m40_hi | ss_85_lo | schematic tt / ss_85_lo / ff_m40_hi (cd4ce7c) |
+|---|---|---|---|---|---|
+| voltage gain (min of 3 channels), dB | >= 15 | 19.06 | 21.31 | (16.0)* | 22.0 / 19.1 / 24.1 |
+| NF, dB | <= 4 | 3.98 | 2.74 | **(5.63)*** | 2.91 / 4.10 / 2.05 |
+| image rejection (min of 3), dB | >= 35 | **28.65** | **32.94** | **no trim** | 41.9 / 46.6 / 38.2 |
+| ... per channel 2400 / 2441.75 / 2483.5 | | 28.7 / 44.2 / 54.7 | 46.3 / 32.9 / 55.2 | - | |
+| trims (fine, coarse, tail) per channel | | (31,5,63) (23,3,51) (17,1,40) | (31,11,52) (0,9,41) (20,6,32) | - | (12,9,32) (15,7,26) (20,5,20) at tt |
+| IIP3, dBm (IM3 slope) | >= -16 | -7.2 (3.01) | -9.9 (2.96) | - | -6.0 / -2.3 / -9.0 |
+| current, mA | <= 4 | 3.86 | **4.82** | - | 3.34 / 2.79 / 3.96 |
+| S11, dB | <= -10 | -13.6 | -14.0 | (-11.8)* | -19.7 / -15.5 / -23.8 |
+| S12, dB | <= -30 | -40.2 | -40.7 | (-39.7)* | -37.7 / -38.0 / -37.9 |
+| mu_min / k_min | >= 1 | 1.070 / 3.72 | 1.071 / 2.48 | (1.069 / 4.76)* | 1.07 / 1.07 / 1.07 |
+| osc decay ratio | < 1 | 0.055 | 0.081 | - | 0.26 / 0.24 / 0.22 |
+| wall time, s (3 corners at once, load 35-80) | | 2467 | 2464 | 723 (fails in the trim) | 173 / 184 / 156 |
+
+\* ss_85_lo has no trim ("no SCA code pair reaches the images with a DAC tail code", 723 s): the figures in
+brackets are one .ac/.noise and one .sp run of the same extracted netlist at the schematic's centre trim state
+(18, 3, 40) (`benches.lna.job_ac/job_sp`, build/whatif/ss_fixed.py), not bench rows.
+
+**What fails, and why.** At tt the 2400 MHz channel trims to 28.7 dB at tail code 63, the top of the DAC:
+its image (2180 MHz) needs a zero on coarse code 5 whose tail lies beyond 63 (the extracted tanks' loss). At
+ff_m40_hi the centre channel trims to 32.9 dB at (0, 9, 41), the end of a fine ramp (a gap of the zero lattice
+between coarse codes 8 and 9 on the extracted SCA). At ff_m40_hi the block current is 4.82 mA (limit 4; 3.96
+in the schematic): the tail codes the layout needs (32-52 against 6-13 in the schematic) raise the
+negative-Gm tail current (20 x the DAC's). At ss_85_lo there is no trim: the zeros of the extracted tanks lie at
+2106-2205 MHz for coarse codes 0-4 (the image band is 2180-2263.5 MHz) and need tail codes 71-116 (table in 4).
+NF at ss_85_lo fails in both views (schematic 4.10 dB, KNOWN OPEN; layout ~5.6 dB). So LAYOUT_VIEW stays off for
+the LNA (benches/lna.py unchanged; flow.layout_view_ready('lna') is False): the layout-view rows are reported as
+not run by `make test`.
+
+**Open (layout)**: (1) The notch zeros at ss_85_lo: the extracted tanks resonate ~115 MHz below the schematic's
+at code (0,0) (extracted core alone -66 MHz, extracted SCA cells alone -54 MHz, table in 4) and the zeros in the image
+band need tail codes 70-120 of 0-63. Cn = Cnd re-centred for the wiring (a what-if on the extracted core,
+b2cb9fa: 32.5 um -> (0,0) 2305 MHz / 58, (0,2) 2254 / 83, (0,4) 2208 / 114; 31.5 um -> 2361 / 52, 2304 / 79,
+2254 / 112) puts the zeros back in the band but the tail needed still exceeds the DAC from coarse code 1 up: a
+schematic change (Cn/Cnd, SCA range, DAC range: issues 5/6) together with lower tank-loop loss in the layout.
+(2) The remaining loss is the supply wiring of the tank loops (vdd band 0.30 ohm between the notch spirals'
+supply ends, the ground path from the notch row to the port ~0.28 ohm, RL's ground sharing it) and the d1 strap:
+the floor plan puts M1 under the Ls source pin, ~300 um from Cd and the Ld drain pin (d1 114 fF, NF +0.3 dB,
+gain -1.2 dB); an M1 next to the Ld drain pin (s1 carried across instead, where C is harmless) and the two
+notch spirals mirrored so that their supply pins face each other (vdd loop ~70 um instead of ~250 um) are the
+next layout steps. (3) The SCA cells sit below the core in the whole (~300 um of Metal4 trunks and Metal5
+jumpers from their tank ports to ntankd, ground through the core's gnd port); the bench does not see that
+wiring; they belong at the Cnd plate with a local ground. (4) Magic's extraction is RC to substrate only (no
+net-to-net coupling, no shielding, no strap inductance). (5) The Ls-ground Cdec unit's vdd plate reaches vdd
+only through the router (25 ohm).
