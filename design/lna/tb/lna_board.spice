@@ -1,5 +1,5 @@
 * lna_board.spice -- everything outside lna_core that every LNA bench shares (included by each bench).
-* Parameters come from corner.spice (written by twnotch.benches.lna): lg qg cm lo qo ngw rsf lsf lsh cpadi cpado lbw rbw, SCA bits sb0..sb4 (fine)
+* Parameters come from corner.spice (written by twnotch.benches.lna): lg qg cm lo qo ngw cpadi cpado lbw rbw, SCA bits sb0..sb4 (fine)
 * and sd0..sd3 (coarse), tail DAC code tcode (0..63).
 * Off-chip: gate inductor Lg (0402 wire-wound class, Q=qg at 2.44 GHz, 0.1 pF self-capacitance),
 * bond wires 1 nH/mm with 0.2 ohm/mm (25 um gold, skin effect at 2.4 GHz), supply/ground wires in parallel,
@@ -8,21 +8,10 @@
 * design/tile/layout/padcap.py).
 .global sub!
 Vsub sub! gndc 0
-* supply: board 1.2 V with board decoupling, a damped supply feed between the board decoupling and the VDD bond
-* landing, two parallel 1 mm bond wires to the chip. The feed is a 3.3 ohm 0402 thick-film resistor Rsf (rsf, with
-* its ~0.4 nH mounted inductance lsf) in parallel with a 10 nH 0402 wire-wound inductor Lsh (lsh, DCR 0.25 ohm):
-* at DC the inductor carries the current (~1 mV drop at 4 mA, so the block, the DAC's reference and the replica
-* loop see the corner's VDD), at ~1-2 GHz its 60-140 ohm leave Rsf in the loop of the on-chip decoupling
-* (lna_core Cdec, ~22 pF) with the supply and ground bond wires (~0.67 nH, ~1.3 GHz, Q ~ 40 undamped, ~2 damped).
-* Undamped, that loop's bounce on gndc coupled the notch tanks into the input pad's capacitance (cpadi and the
-* ESD diodes return to gndc) and made mu < 1 at ~2.1 GHz at the fast cold corner (docs/lna.md, re-centring).
+* supply: board 1.2 V with board decoupling, two parallel 1 mm bond wires to the chip
 Vsup vsup 0 {vdd}
 Cbrd vsup 0 100n
-Rsf vsup vsfm {rsf}
-Lsh vsup vshm {lsh}
-Rsh vshm vsfm 0.25
-Lsf vsfm vsf {lsf}
-Lbwv vsf vddb {lbw/2}
+Lbwv vsup vddb {lbw/2}
 Rbwv vddb vddc {rbw/2}
 * ground: ngw parallel 1 mm wires (BOARD ngw = 6: the three VSS pads vss, vss_rfi2, vss_rfo double-bonded; with 3
 * wires the pad nets' capacitance returning through the shared ground inductance made mu < 1 at ~2.1 GHz, docs/lna.md)
