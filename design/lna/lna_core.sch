@@ -35,7 +35,7 @@ C {spiral.sym} 1000 0 0 0 {name=Ld model=sp_ld spiceprefix=X}
 C {lab_pin.sym} 1000 -30 0 0 {name=l_Ld_p1 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1000 30 0 0 {name=l_Ld_p2 sig_type=std_logic lab=d1}
 C {lab_pin.sym} 1020 0 0 0 {name=l_Ld_sub sig_type=std_logic lab=gnd}
-C {sg13g2_pr/cap_cmim.sym} 1250 0 0 0 {name=Cd w=22e-6 l=22e-6 m=1 model=cap_cmim spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1250 0 0 0 {name=Cd w=21e-6 l=21e-6 m=1 model=cap_cmim spiceprefix=X}
 C {lab_pin.sym} 1250 -30 0 0 {name=l_Cd_c0 sig_type=std_logic lab=d1}
 C {lab_pin.sym} 1250 30 0 0 {name=l_Cd_c1 sig_type=std_logic lab=gnd}
 C {sg13g2_pr/rppd.sym} 0 250 0 0 {name=Rref w=0.5e-6 l=20e-6 m=1 b=0 body=gnd model=rppd spiceprefix=X}

@@ -43,12 +43,15 @@ SETTLE_FULL = 100e-9       # two-tone settling before the record, full form
 SETTLE_SHORT = 20e-9       # two-tone settling before the record, short form (40 and 150 ns gave the same IM3)
 MAX_PROCS = 3              # at most three ngspice processes at once (shared machine)
 # Board matching for the tile's pad capacitance (docs/lna.md, "Re-centring for the pad capacitance"):
-# lg = 0402 wire-wound 5.6 nH (e.g. Coilcraft 0402HP-5N6 / Murata LQW15AN5N6, E12 value; was 6 nH with 31 fF pads),
+# lg = 0402 wire-wound 6.2 nH (E24; e.g. Coilcraft 0402HP-6N2 / Murata LQW15AN6N2; 5.6 nH with Cd 22 um, 6 nH with
+# 31 fF pads): the larger series reactance moves the input's lossless reflection at ~2.1 GHz away from the
+# negative-resistance region of the fast cold corner, so that lna_core keeps Cd 21 um (as drawn; 22 um cost
+# 0.25 dB of NF at ss_85_lo),
 # cm = 1.2 pF 0402 C0G shunt at the connector side of Lg (L-match: ~26 ohm at the pad -> 50 ohm),
 # lo = 4.7 nH 0402 wire-wound (e.g. 0402HP-4N7 / LQW15AN4N7) shunt from the output bond wire's board end to a DC block (resonates the output pad net).
 # ngw = 6 ground bond wires (the three VSS pads vss, vss_rfi2, vss_rfo double-bonded; was 3): stability with the
-# pad capacitance, with Cd 22 um in lna_core.sch (docs/lna.md: 8-9 wires cost the ff notch range).
-BOARD = dict(lg=5.6e-9, qg=40, cm=1.2e-12, lo=4.7e-9, qo=40, ngw=6, cpadi=365e-15, cpado=363e-15, lbw=1e-9, rbw=0.2)
+# pad capacitance (docs/lna.md: 8-9 wires cost the ff notch range).
+BOARD = dict(lg=6.2e-9, qg=40, cm=1.2e-12, lo=4.7e-9, qo=40, ngw=6, cpadi=365e-15, cpado=363e-15, lbw=1e-9, rbw=0.2)
 # The two segments' instance parameters (unit-cap side wc, switch width per unit wsw), both on the dummy
 # tank ntankd (docs/sca.md); each equals its symbol's defaults (design/sca/sca_fine.sym, sca.sym).
 SCA_FINE = dict(wc=1.45e-6, wsw=0.9e-6)
