@@ -100,11 +100,20 @@ def _spiral_text(model, sp) -> str:
             f"X1 p1 q sub {model}_m\nRcc q p2 {rx:.5f}\n.ends {model}\n")
 
 
+def _write_if_changed(path: Path, text: str):
+    """Shared netlists in build/lna/ are read by concurrent benches (several corners, trim-corners, the LNA
+    bench): rewrite only when the text changes, and atomically (a reader never sees half a file; a plain
+    write_text here made a concurrent run fail with 'unknown subckt ... sp_ls')."""
+    from ..results import write_atomic
+    if not (path.is_file() and path.read_text() == text):
+        write_atomic(path, text)
+
+
 def spiral_lib() -> Path:
     from ..inductor.design import DESIGN_SPIRALS, SCH_MODELS
     out = env.BUILD / "lna" / "spirals.spice"
     out.parent.mkdir(parents=True, exist_ok=True)
-    out.write_text("".join(_spiral_text(SCH_MODELS[role], sp) for role, sp in DESIGN_SPIRALS.items()))
+    _write_if_changed(out, "".join(_spiral_text(SCH_MODELS[role], sp) for role, sp in DESIGN_SPIRALS.items()))
     return out
 
 
@@ -134,7 +143,7 @@ def core_netlist(view: str = "schematic", sch: Path | None = None) -> Path:
     if not m or m.group(1).split() != PORTS:
         raise SimulationError(f"lna_core netlist from {sch} has ports {m.group(1) if m else None}, benches expect {PORTS}")
     out = env.BUILD / "lna" / f"{sch.stem}.spice"
-    out.write_text(txt)
+    _write_if_changed(out, txt)
     return out
 
 
