@@ -2,7 +2,7 @@ v {xschem version=3.4.5 file_version=1.2}
 G {}
 K {type=subcircuit
 format="@name @pinlist @symname wc=@wc wsw=@wsw"
-template="name=x1 wc=7.5u wsw=20u"
+template="name=x1 wc=7.6u wsw=20.3u"
 }
 V {}
 S {}

@@ -55,7 +55,7 @@ BOARD = dict(lg=6.2e-9, qg=40, cm=1.2e-12, lo=4.7e-9, qo=40, ngw=6, cpadi=365e-1
 # The two segments' instance parameters (unit-cap side wc, switch width per unit wsw), both on the dummy
 # tank ntankd (docs/sca.md); each equals its symbol's defaults (design/sca/sca_fine.sym, sca.sym).
 SCA_FINE = dict(wc=1.45e-6, wsw=0.9e-6)
-SCA_COARSE = dict(wc=7.5e-6, wsw=20e-6)
+SCA_COARSE = dict(wc=7.6e-6, wsw=20.3e-6)   # 7.5 / 20 um before 2026-12-16 18:50 UTC (issue 5: tuning margin, docs/sca.md)
 BOARD.update(scaf_wc=SCA_FINE["wc"], scaf_wsw=SCA_FINE["wsw"], scad_wc=SCA_COARSE["wc"], scad_wsw=SCA_COARSE["wsw"])
 # cpadi/cpado: metal capacitance of the rf_in/rf_out pad nets of the tile, which the kit's IOPadAnalog
 # SPICE (ESD devices only) lacks, extracted by Magic from the built tile (design/tile/layout/padcap.py,
