@@ -105,6 +105,31 @@ Short form, RREF 380 um, all corners (I(code) on the real replica loop's iref pi
 | fs_85_lo | 59.12 | 25.65 | 0.531 | 0.211 | 0.99 | 4.28 | 0.13 |
 | fs_85_hi | 80.13 | 34.66 | 0.722 | 0.192 | 0.94 | 5.78 | 0.14 |
 
+## The code window and the tuning margin (issue 5, 2026-12-16 evening)
+
+`twnotch trim-corners` had failed the tuning margin at tt_85_lo by 0.03 MHz (19.97 MHz, limit 20). The DAC is
+unchanged since (RREF 380 um; every idac row passes at all 31 corners, table above); the margin came back from the
+LNA and array side (docs/sca.md, "Trims over the corner set"): with Lg 6.2 nH / Cd 21 um (docs/lna.md) tt_85_lo
+measured 21.9 MHz, and with the coarse array's unit 7.5 -> 7.6 um (switch 20 -> 20.3 um) 25.9 MHz.
+
+**Why the DAC itself cannot give more (hand analysis with the measured tables).** The trims' needs in DAC-equivalent
+current (I0 + t0 x LSB at the corner, from the band zeros' t0 in docs/trim-table.md): ~37-44 uA at -40 C, ~43-58 uA
+at 85 C; from low to high supply +12 % (ff_85_lo 43-52, ff_85_hi 51-58 uA). The reference I = (VDD - VGS)/RREF
+moves +6 % from -40 to 85 C and +36 % from the "lo" to the "hi" corners (tt_85_lo 58.45 / tt_85_hi 79.29 uA at full
+code): the rppd corner (res_wcs 286 / res_bcs 234 ohm/sq, 0.82) times the supply (MREF's VGS is only 0.27 V at tt,
+weak inversion, so S_VDD = VDD/(VDD - VGS) ~ 1.3). The rows bind at ff_85_hi (zero scale 35.68 of 36 uA, LSB 0.746
+of 0.75 uA); tt_85_lo sees 0.722 x that corner's current at every code, so any re-scaling (RREF, the offset
+branch N0) gains at most 0.722 x (36 + 63 x 0.75) - 58.45 = 0.4 uA at tt_85_lo (~0.8 code, ~2.5 MHz) with both
+rows at their limits. Scratch references (build/ref, op points only, 9-14 corners, not design):
+* subtracting a (VDD - 2 VGS)/2R branch (I = VDD/2R, 3 devices + 1 rppd): tt_85_lo / ff_85_hi 0.722 -> 0.735 and
+  ff_m40_hi / ff_85_hi 0.967 -> 0.982 (the wrong way for the top of the band at ff_m40_hi): VGS is too small to
+  matter, the resistor corner dominates;
+* a weak-inversion beta multiplier (PTAT / R, uncascoded, L 4 um, K 8): relative to ff_85_hi, tt_85_lo 0.745,
+  ff_m40_hi 0.62, ss_m40_lo 0.45 - its temperature slope is the need's direction. As the **offset (code-0) branch**
+  only, scaled to 36 uA at ff_85_hi, it would lift code 0 at tt_85_lo from 25.3 to ~27-29.5 uA (+3-8 codes of reach)
+  and drop it at ff_m40_hi to ~22 uA (the top of the band then ~20 codes above code 0). Not drawn: it needs a
+  cascoded, started PTAT cell and its own 31-corner and mismatch runs - the next step if the margins below are to grow.
+
 ## Benches (design/idac/tb/)
 
 * `dac_loop.spice`: the DAC on the real replica loop's iref pin (the pin at its own voltage, 0.38 V at full

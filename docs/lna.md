@@ -7,7 +7,7 @@ Spec rows: spec/lna.toml. Test: `.venv/bin/pytest -q tests/test_lna.py` (rows at
 
 ## Architecture (thesis ch. 2-3, adapted to 1.2 V)
 * **M1** (sg13_lv_nmos 100u/0.26u, 10 fingers): inductively degenerated CS, on-chip Ls, on-chip load tank
-  Ld || Cd, off-chip Lg (5.6 nH, Q 40, with a 1.2 pF board shunt C at the connector; 6 nH alone before the
+  Ld || Cd, off-chip Lg (6.2 nH since 08ddf85, 5.6 nH before; Q 40, with a 1.2 pF board shunt C at the connector; 6 nH alone before the
   tile's pad capacitance, see "Re-centring" below). L = 2x Lmin to lower Cgd/Cgs. The load tank resonates just
   below the band: with gm*Zout ~ 10 the Miller term otherwise makes Re(Zin) negative (mu < 1). A cascode was tried
   (it allows the load tank at/above the band and gives ~8 dB more image selectivity, mu 1.27 at Cd 18 um) but
@@ -32,7 +32,7 @@ Spec rows: spec/lna.toml. Test: `.venv/bin/pytest -q tests/test_lna.py` (rows at
 |---|---|---|---|
 | M1 | nmos 100u/0.26u ng10 | Cin | MIM 2 x 40x40 um |
 | M2 | pmos 80u/0.13u ng8 | Cc | MIM 35x35 um |
-| M3, M4 | nmos 80u/0.13u ng8 each | Cd | MIM 22x22 um (21x21 before the pad re-centring) |
+| M3, M4 | nmos 80u/0.13u ng8 each | Cd | MIM 21x21 um (as drawn; 22x22 in the schematic 15:30-18:00 UTC 2026-12-16) |
 | Mt / Mtd | nmos 40u/0.5u ng4 / 2u/0.5u | Cn, Cnd | MIM 34x34 um each |
 | Mb1, Mbn | nmos 6.6u/0.26u | Cdec | MIM 4 x 60x60 um |
 | Mbp | pmos 8u/0.13u | Rref, Rbg1, Rbg2 | rppd 0.5u/20u; RL rppd 2u/2.3u |
@@ -99,7 +99,8 @@ What was tried, in order (short forms unless said):
   tail code 5 of 0-63: with less ground inductance in the tank loops the zero needs less negative-Gm current than
   the DAC's bottom code gives at the fast cold corner; the tail DAC range is issue 5/6's).
 * ngw 6, Cd 22 um (this state): ff_m40_hi passes every row (mu 1.07, k_min 1.07: thin).
-**Cd is drawn by the layout (LVS compares its size): 21 -> 22 um, the layout must follow.**
+**Cd is drawn by the layout (LVS compares its size): 21 -> 22 um, the layout must follow.** (Superseded: Cd is back
+to the drawn 21 um since 08ddf85, with Lg 6.2 nH; see "Issue 10, second pass" below.)
 
 | figure (short form, schematic, ngw 6, Cd 22 um, 2026-12-16) | limit | tt | ss_85_lo | ff_m40_hi |
 |---|---|---|---|---|
@@ -135,6 +136,98 @@ listed KNOWN OPEN under issue 10).
 
 Run times (this run, `twnotch bench lna --corner C --short`, 3 processes, machine load ~15-20 on 8 cores):
 tt 173 s, ss_85_lo 184 s, ff_m40_hi 156 s wall (each with a fresh zero map). The zero map is re-made whenever BOARD changes (it is in the trim cache key).
+
+**Issue 10, second pass (this session, 2026-12-16 17:00-18:00 UTC): what sets mu < 1 at 2.1 GHz, what Cd costs.**
+What-ifs with lna_sp / lna_ac at fixed trims (scratch harness build/wi/whatif.py: a copy of lna_core.sch with Cd
+changed, BOARD overrides or a copy of the board deck; each point 1-5 s):
+* *mu depends on the notch trim, not only on the LNA.* ff_m40_hi, Cd 21 um, old board (Lg 5.6 nH): centre trim
+  12/12/9 mu 0.85, the 2400 MHz channel's trim 23/14/13 0.08, 3/12/8 1.05, a high-coarse high-tail state
+  16/15/20 -0.23 (|S11| > 1). With Cd 22 um (the committed state) the centre trim gives 1.07 but **the 2400 MHz
+  trim 23/14/13 gives 0.42 and 20/14/13 0.46**: the spec row (centre trim) passed, the lowest channel's trim at
+  the fast cold corner is only conditionally stable. The worst states are the high coarse codes: the SCA sits on
+  ntankd only, so at coarse 12-15 the two tanks are far from symmetric and their return currents through gnd/vdd
+  do not cancel.
+* *The path:* the notch tanks' unbalanced return current bounces the chip ground gndc (ground wires, and the loop
+  of the on-chip decoupling Cdec ~22 pF with the supply and ground wires, ~0.67 nH, ~1.3 GHz); the input pad's
+  365 fF and its ESD diodes are referenced to gndc, so the bounce enters the input, and M1's Miller feedback with
+  its drain tank inductive below resonance (Ld || Cd above 2.1 GHz, most at ff cold: cap_bcs, highest gm) closes
+  the loop. Evidence: cpadi returned to board ground -> k 2.6-3.4 at all three ff states above; Cdec doubled
+  (4 -> 8 units) -> mu 1.07 at all three, but NF at ss_85_lo 3.86 -> 5.0 dB (the supply loop is part of the load
+  tank and of the match: S11 -8.8 dB at ff); ngw 7 -> centre trim 1.07 but 23/14/13 still 0.43.
+* *What Cd costs:* Cd lowers the load tank. At ss_85_lo (cap_wcs, the tank already lowest) NF rises
+  ~0.25 dB per um (Cd 21 / 21.5 / 22: 3.86 / 3.97 / 4.10 dB at trim 18/3/40); noise at 2.44 GHz at ss_85_lo (Cd 21,
+  .noise contributions): M1 ~38 %, the input pad's ESD diodes (series R) ~14 %, M2 ~11 %, RL ~8 %, Lg's loss ~7 %,
+  Ld ~3 %, Rbg1 ~2 %: less first-stage gain lets the notch stage (M2, RL) count more.
+* *The trade is loss against stability everywhere on the input side:* a higher-Q Lg (Q 60 / 80) takes NF to 3.72 /
+  3.65 dB at ss_85_lo but mu at ff_m40_hi 0.28 / 0.06; Rbg1 10 -> 20 kohm (gate bias R) NF -0.05 dB, mu 1.05 -> 0.81;
+  RL 1.5x NF -0.05 dB, mu -> 0.90. Lossless changes of the match cannot move mu; Lg itself can, because a larger
+  series reactance moves the input's near-lossless reflection at ~2.1 GHz (|S11| 0.92-0.95 there) away from the
+  region the negative resistance needs.
+* *Tried and rejected:* (1) **a damped supply feed** on the board (3.3 ohm || 10 nH between the board decoupling
+  and the VDD bond landing, with Cd 19 um and Cm 1.6 pF, 910df7d): stable at every ff state tried (k >= 1.0, also
+  16/15/20) with NF 3.81 dB at ss_85_lo - but **it kills the notch**: trim-corners on it gave 3-8 dB of trimmed
+  rejection and -56 to -84 MHz of tuning margin at the five *_85_lo corners (reachable zeros only 2263-2315 MHz);
+  at tt, trim 15/7, tails 18-34, 9-13 dB with the resistor against 46 dB at tail 26 without it. The notch tanks'
+  return current closes partly through the supply wires and the board, so any loss there is tank loss the DAC must
+  cancel (reverted, 4802915). (2) **Cdec x1.5 / x2**: NF at ss_85_lo 4.25 / 5.0 dB. (3) The input pad's ESD (and
+  pad metal) on the IO ring's own ground iovss (the kit cell's iovss pin; the bench ties it to gndc): with an
+  isolated iovss wire k >= 3.8 at every ff state (a modelling question for the tile - which rail and which bond wire
+  the RF pads' ESD and pad metal return to - not a design change; with both RF pads on one shared iovss rail of
+  1-3 nH the output pad couples into the input, S12 -10 to -16 dB: the tile's real ground plan decides this and
+  should be extracted). (4) Board-only sweeps (Cd 21-22 um x Lg 5.6 / 6.2 / 6.8 nH x Cm 0.8-1.5 pF): no point is
+  stable at the 2400 MHz trim of ff_m40_hi (best 0.84 at Lg 6.8, where NF is 4.3-4.7 dB).
+* **Chosen (08ddf85): Lg 5.6 -> 6.2 nH (E24, board), Cd 22 -> 21 um (the drawn size; no layout change), Cm 1.2 pF
+  kept.** What-ifs at the previous trims: ss_85_lo NF 3.97 dB, S11 -12.6; ff_m40_hi centre mu 1.047 (k 1.02),
+  S11 -11.5; tt NF 2.92, S11 -11.4. The margins are thin (NF 0.03 dB at ss_85_lo, mu 0.05 at ff_m40_hi; the ff
+  centre trim with its tail one code up gives 0.99), and the 2400 MHz channel's trim at ff_m40_hi stays
+  conditionally stable (0.22-0.25, Cd 22 um: 0.42-0.46): **open** - the fix belongs to the ground plan (the
+  unbalanced notch-tank return current, or where the input pad's capacitance returns), not to the match.
+
+| figure (short form, schematic, final state: Lg 6.2 nH, Cd 21 um, ngw 6, coarse SCA 7.6/20.3 um; 9f0eccc, 18:46-18:52 UTC) | limit | tt | ss_85_lo | ff_m40_hi |
+|---|---|---|---|---|
+| voltage gain (min of 3 channels), dB | >= 15 | 22.3 | 19.9 | 24.0 |
+| NF, dB | <= 4 | 2.92 | 3.97 | 2.10 |
+| image rejection (min of 3), dB | >= 35 | 40.2 | 37.7 | 39.4 |
+| IIP3, dBm (IM3 slope, -40/-30 dBm) | >= -16 | -6.1 (3.05) | -2.8 (3.20) | -8.8 (2.96) |
+| current, mA | <= 4 | 3.34 | 2.79 | 3.96 |
+| S11, dB | <= -10 | -11.3 | -12.6 | -11.5 |
+| S12, dB | <= -30 | -36.8 | -36.9 | -37.4 |
+| mu_min / k_min (centre trim) | >= 1 | 1.071 / 1.61 | 1.071 / 2.61 | 1.052 / 1.02 |
+| osc decay ratio | < 1 | 0.26 | 0.26 | 0.23 |
+| ... per channel 2400 / 2441.75 / 2483.5, dB | | 44.2 / 42.8 / 40.2 | 39.8 / 47.7 / 37.7 | 47.4 / 44.3 / 39.4 |
+| trims (fine, coarse, tail) per channel | | (31,8,32) (9,7,26) (15,5,20) | (6,5,49) (15,3,40) (26,1,32) | (8,14,13) (2,12,9) (28,9,6) |
+| run time short form, wall, s (load ~40-50 on 8 cores, 12 of my jobs running) | | 287 | 300 | 303 |
+
+`twnotch check --corners short --blocks lna`: **27 passed, 0 failed** (the KNOWN OPEN ss_85_lo nf_db entry is taken off
+tests/cases/known_open.toml). Margins are thin: NF 0.03 dB at ss_85_lo, mu 0.05 at ff_m40_hi, S11 1.35 dB at tt.
+(The same on 08ddf85 before the coarse-array change, 18:25-18:33 UTC: identical NF / S11 / mu except ff_m40_hi mu 1.047;
+rejection min 42.7 / 48.1 / 37.9 dB.)
+
+**Stability at the other corners (what-ifs, lna_sp at the trims `twnotch trim-corners` chose on this state, and
+at tt_m40_hi's centre trim for the other cold high-supply corners; not bench records):**
+
+| corner | trim | mu_min (f) | k_min | S11 dB | NF dB (centre trim) |
+|---|---|---|---|---|---|
+| ff_m40_hi | 20/14/13 (2400 MHz) | **0.23** (2.10 GHz) | 0.71 | -11.1 | |
+| ff_m40_hi | 12/12/9 (centre) | 1.047 | 1.02 | -11.5 | 2.10 |
+| ff_m40_hi | 10/10/6 (2483.5 MHz) | 1.072 | 1.22 | -11.8 | |
+| tt_m40_hi | 23/14/15 (2400 MHz) | **-0.01** (2.10 GHz) | 0.57 | -10.9 | |
+| tt_m40_hi | 15/12/11 (centre) | **0.89** (2.10 GHz) | 0.95 | -11.3 | 2.16 |
+| tt_m40_hi | 12/10/7 (2483.5 MHz) | 1.072 | 1.17 | -11.6 | |
+| ss_m40_hi / fs_m40_hi / sf_m40_hi | 15/12/11 (tt_m40_hi's centre) | **0.41 / 0.88 / 0.79** | 0.79 / 0.95 / 0.92 | -11.0 / -11.0 / -11.5 | |
+| ff_27_hi / tt_27_hi | 23/14/15 | **0.73 / 0.59** | 0.91 / 0.85 | | |
+| ff_m40_lo | 15/12/11, 23/14/15 | 1.071 | 1.50-1.64 | -10.2 to -10.3 | |
+| tt, ss_85_lo, tt_85_lo, fs_85_lo, sf_85_lo, ff_85_lo | their three trims | 1.071 | 1.24-2.95 | -10.9 to -13.6 | 2.92, 3.97, 3.82, 3.78, 3.85, 3.67 |
+
+The same what-ifs on the previous state (Cd 22 um, Lg 5.6 nH): tt_m40_hi centre 0.94, ss_m40_hi 0.70, fs_m40_hi
+0.94, sf_m40_hi 0.82, ff_27_hi / tt_27_hi at 23/14/15 0.81 / 0.85; the cold high-supply corners were already
+below 1 at their centre trims, and this state (bought back 0.13 dB of NF at ss_85_lo) lowers them further. **Open
+(issue 10): mu < 1 at ~2.1 GHz at the cold and room-temperature high-supply corners, at the centre trim at
+tt/ss/fs/sf_m40_hi and at the high-coarse (2400 MHz) trims everywhere cold or hot-high-supply.** The short-form set
+does not see it (its cold corner is ff_m40_hi, whose lower tail codes leave the tanks less Q-enhanced). The lever is
+the ground plan, not the match (section above): the unbalanced return current of the two notch tanks (the SCA is on
+ntankd only), or where the input pad's capacitance and ESD return (an isolated return: k >= 3.8 at every state);
+`twnotch check --corners full` would show it once the full-corner LNA records exist.
 
 ## Trim (issue 5; design/lna/tb/lna_board.spice, src/twnotch/trim.py)
 * **SCA** (issue 5, docs/sca.md): one segmented 9-bit array on the dummy tank port ntankd: coarse
@@ -208,7 +301,7 @@ trim; S11 0.1-10 GHz with the band edges and centre marked.)
 
 ## Benches (design/lna/tb/)
 lna_board.spice (everything outside lna_core: bond wires 1 nH/0.2 ohm per mm, 2 supply / 3 ground wires, kit
-sg13g2_IOPadAnalog on input and output (`pads=True`, `sub!` tied to the chip ground) + the pad nets' metal extracted from the tile (cpadi/cpado 365/363 fF, docs/pad-ring.md section 4; 31 fF before 2026-12-16), Lg 5.6 nH with the 1.2 pF connector-side shunt Cm, the output bond wire to the board node pcbout
+sg13g2_IOPadAnalog on input and output (`pads=True`, `sub!` tied to the chip ground) + the pad nets' metal extracted from the tile (cpadi/cpado 365/363 fF, docs/pad-ring.md section 4; 31 fF before 2026-12-16), Lg 6.2 nH with the 1.2 pF connector-side shunt Cm, the output bond wire to the board node pcbout
 with the 4.7 nH shunt Lo and its DC block, the two design/sca instances
 and the DAC stand-in), lna_trim (per-point .ac at a channel's RF and image), design/sca/tb/notch_tuning (zero map), lna_ac (gain curve, .noise), lna_sp (S, mu, K),
 lna_iip3 (two-tone), lna_osc (kick, list of trim states in one run), lna_op (current).
@@ -231,7 +324,7 @@ by a cubic spline (see IIP3 below). Transients use trapezoidal integration. Runt
   cannot be coarser (24 ps moved the fundamental by 0.4 dB).
 * Layout view: see "Layout (issue 8)" below (with the tile's 365 fF pad model the extracted view fails gain,
   NF, S11 and the 2400 MHz channel's rejection at tt, and has no trim at ss_85_lo). The schematic was re-centred
-  for that pad model (section "Re-centring": board changes and Cd 22 um); the layout view has not been re-run
+  for that pad model (section "Re-centring": board changes, Cd 21 um = drawn, Lg 6.2 nH); the layout view has not been re-run
   with the new board (the layout must first redraw Cd).
 
 ## Layout (issue 8): `design/lna/layout/lna.tcl`, built by `twnotch layout lna` (Magic Tcl, ~5-30 s)
