@@ -14,7 +14,7 @@ only its fixed Cn (34.4 um side, lna_core); it has no array any more.
 
 | segment | cell | bits | wc | wsw | unit C (tt) | range (tt) | notch step (tt) |
 |---|---|---|---|---|---|---|---|
-| coarse | sca | 4 | 7.5 um | 20 um | ~74 fF | 1.11 pF | 18-26 MHz per code |
+| coarse | sca | 4 | 7.6 um (7.5 before 2026-12-16 18:50 UTC) | 20.3 um (20) | ~76 fF | 1.14 pF | 18-27 MHz per code |
 | fine | sca_fine | 5 | 1.45 um | 0.9 um | ~3.0 fF | 0.092 pF (1.18 coarse steps) | 0.85-1.05 MHz per code |
 
 Code word: fine code k (0..31) + coarse code kd (0..15) = 9 bits; the trim shift register's frame is 20
@@ -128,6 +128,22 @@ Three tail sources: "stand-in" = the ideal 6-bit tail source the LNA bench had u
 design/idac + the OTA replica loop as first put in the bench (f53dab7); "DAC 0028860" = the same after its
 range was reworked (0028860: 44 + 0..63 units of ~0.61 uA, loop mirror 1:2), the state at the end of this
 session. The array rows do not depend on the tail.
+
+**Coarse segment 7.6 / 20.3 um (current; `twnotch bench sca --corner C --short`, 18:46-18:52 UTC, 136 / 87 / 98 s wall;
+notch rows on the LNA of 9f0eccc with the real DAC + loop):**
+
+| figure | limit | tt | ss_85_lo | ff_m40_hi |
+|---|---|---|---|---|
+| sca_c_range_pf (coarse) | >= 0.6 | 1.143 | 1.267 | 1.017 |
+| sca_cmin_pf (coarse) | <= 0.2 | 0.173 | 0.177 | 0.170 |
+| sca_step_max_ff (coarse) | <= 95 | 79.7 | 88.0 | 71.2 |
+| sca_step_min_ff (coarse) | >= 30 | 75.1 | 83.3 | 66.7 |
+| sca_q_min (coarse) | >= 15 | 27.8 | 20.1 | 36.2 |
+| sca_fine_q_min | >= 15 | 25.7 | 17.9 | 34.9 |
+| notch_step_mhz | <= 1.4 | 0.99 | 1.05 | 0.85 |
+| notch_tuning_range_mhz | >= 20 | 93.1 | 24.5 | 21.5 |
+
+`twnotch check --corners short --blocks lna,sca`: 51 passed, 0 failed. Before (7.5 / 20 um, the table below):
 
 | figure | limit | tt | ss_85_lo | ff_m40_hi |
 |---|---|---|---|---|
@@ -271,6 +287,52 @@ current ~2 %, i.e. +1 code there), trimmed rejection >= 37.0 dB, worst decay rat
 
   docs/trim-table.md is rendered against the working tree at the time of rendering: corners without a record of
   that state are FAIL rows there (not run / stale) until `twnotch trim-corners` is run again.
+* **Evening session (2026-12-16 17:00-20:30 UTC), issue 5 closed on this side.** The LNA was changed for issue 10
+  (docs/lna.md: Lg 6.2 nH, Cd 21 um; the damped-supply-feed attempt 910df7d killed the notch - trim-corners on it
+  gave 3-8 dB and -56 to -84 MHz at the *_85_lo corners - and was reverted). Machine note: until main's 3aec517
+  (ngspice num_threads = 1, merged 18:45) every start-up transient ran ~5x slower; the first corners below took
+  ~1450 s each at load ~80, the later ones 120-200 s.
+  **State 1** (08ddf85 + merge: Lg 6.2 nH, Cd 21 um, coarse array 7.5 / 20 um, DAC RREF 380 um; stamp 7e73858b530d;
+  17:57-18:46 UTC, 20 corners before the run was stopped for the array change):
+
+| corner | rejection dB (2400 / 2441.75 / 2483.5) | tuning margin MHz (lowest / highest reachable zero) | step MHz | start-up ratio | status |
+|---|---|---|---|---|---|
+| tt | 43.5 / 42.7 / 61.0 | 95.6 (2054.0 / 2359.1) | 1.00 | 0.265 | pass |
+| tt_m40_hi | 45.5 / 49.4 / 48.2 | 21.9 (2158.1 / 2293.7) | 0.86 | 0.243 | pass |
+| tt_27_lo | 43.7 / 53.1 / 41.1 | 51.9 (2113.3 / 2315.4) | 1.05 | 0.247 | pass |
+| tt_85_lo | 41.0 / 37.0 / 40.4 | 21.9 (2158.1 / 2315.9) | 1.06 | 0.258 | pass |
+| tt_85_hi | 43.0 / 41.2 / 40.0 | 20.7 (2159.3 / 2385.6) | 0.86 | 0.299 | pass |
+| ss_m40_lo | 42.7 / 37.9 / 48.9 | 51.7 (2051.0 / 2315.2) | 1.98 | 0.247 | **FAIL**: notch step 1.98 MHz |
+| ss_27_hi | 49.5 / 43.3 / 43.8 | 18.9 (2161.1 / 2297.9) | 0.86 | 0.307 | **FAIL**: tuning margin 18.9 MHz |
+| ss_85_lo | 49.1 / 48.1 / 50.0 | 20.4 (2159.6 / 2317.3) | 1.06 | 0.256 | pass |
+| ss_85_hi | 52.0 / 57.9 / 47.0 | 19.0 (2161.0 / 2363.4) | 0.86 | 0.322 | **FAIL**: tuning margin 19.0 MHz |
+| ff_m40_lo | 50.0 / 41.8 / 38.3 | 48.0 (2029.6 / 2311.5) | 1.07 | 0.218 | pass |
+| ff_m40_hi | 46.3 / 44.5 / 37.9 | 23.1 (2156.1 / 2286.6) | 0.85 | 0.228 | pass |
+| ff_27_lo | 45.0 / 40.4 / 42.0 | 49.8 (2089.6 / 2313.3) | 1.07 | 0.230 | pass |
+| ff_85_lo | 43.5 / 41.3 / 38.6 | 41.6 (2138.4 / 2313.9) | 1.08 | 0.242 | pass |
+| sf_27_lo | 52.4 / 40.4 / 37.4 | 53.1 (2092.1 / 2316.6) | 1.06 | 0.246 | pass |
+| sf_27_hi | 56.8 / 40.4 / 41.0 | 19.5 (2160.5 / 2319.0) | 0.86 | 0.272 | **FAIL**: tuning margin 19.5 MHz |
+| sf_85_lo | 39.3 / 38.7 / 47.8 | 20.8 (2159.2 / 2317.1) | 1.05 | 0.253 | pass |
+| sf_85_hi | 51.4 / 52.7 / 41.8 | 19.7 (2160.3 / 2367.6) | 0.86 | 0.298 | **FAIL**: tuning margin 19.7 MHz |
+| fs_27_hi | 48.6 / 40.1 / 41.2 | 21.5 (2158.5 / 2316.8) | 0.86 | 0.274 | pass |
+| fs_85_lo | 39.5 / 42.8 / 36.4 | 22.9 (2157.1 / 2314.4) | 1.07 | 0.257 | pass |
+| fs_85_hi | 46.5 / 45.3 / 39.7 | 21.6 (2158.4 / 2384.2) | 0.86 | 0.289 | pass |
+
+  tt_85_lo now passes (21.9 MHz; 19.97 before), but four hot/room **high-supply** corners fail by 0.3-1.1 MHz, and for
+  another reason than tt_85_lo did: their lowest zero (2160-2161 MHz) needs only tail codes 12-30 - it is the
+  array's **top capacitance** (cap_bcs corners: smaller MIM) that ends the range, not the DAC. At the low-supply hot
+  corners the lowest zero ends where t0 reaches code 63 (DAC), at ff_m40_hi the highest where t0 reaches code 0.
+  ss_m40_lo failed the step (1.98 MHz: a gap in its zero lattice). The trimmed-rejection Monte Carlo on state 1
+  (`twnotch trim-mc --full`, 17:57-18:40 UTC, 2562 s wall): **40 of 40 >= 35 dB**, minimum 37.4 dB, median 39.9 dB.
+* **The array change (9325d48): coarse unit 7.5 -> 7.6 um, its switch 20 -> 20.3 um per unit** (same R_on x C, so
+  the same Q). What-ifs (`twnotch.trim.tuning`, short form), margin MHz 7.5/20 -> 7.6/20.3 -> 7.7/20.5 um:
+  ss_85_hi 19.0 -> 26.8 -> 34.5, ss_27_hi 18.9 -> 26.6, tt_85_hi 20.7 -> 28.4, tt_85_lo 21.9 -> 25.9 -> 11.3,
+  ss_85_lo 20.4 -> 24.5, sf_85_lo 20.8 -> 24.9, ff_m40_hi 23.1 -> 21.5 -> 15.2 (7.7 um alone, switch kept: tt_85_lo 11.5,
+  ff_m40_hi 15.8). 7.6 / 20.3 um is the step that moves the array-limited corners without giving the DAC-limited
+  ends away; the margins left are ~21-27 MHz at the binding corners (ff_m40_hi's top the smallest). The DAC's
+  window itself is exhausted by its reference spread (docs/idac.md, "The code window").
+  **LAYOUT MUST FOLLOW: the sca cell's units 7.6 um, switches 20.3 um per unit.**
+  Final state: see the table in docs/trim-table.md and "All corners, final state" below.
 * **Cold corners:** at tt_m40_lo every operating point of the DAC + replica loop needs gmin stepping and one of
   ~90 states of a notch run fell back to a transient op that did not finish in 20 min (the same state alone
   converges). The notch runs now go in chunks of 16 states ordered by tail code, a timed-out run keeps what it
