@@ -84,7 +84,10 @@ def _notch_run(c, incs, short, states, tag, nf, seed):
                                                                    fbl=[s[4] for s in run]))
         return r.run_dir, None
     except SimulationError as e:
-        if "timed out" not in str(e):
+        # a hung run (timeout) or a state whose operating point failed ("did not converge": at ss_m40_lo one
+        # state's op fell back to a transient op that failed, timestep too small, 2026-12-16 18:50 UTC) keeps
+        # the states it wrote; job_notch retries the failing state in a fresh ngspice, then leaves it out
+        if "timed out" not in str(e) and "did not converge" not in str(e):
             raise
         runs = sorted((env.BUILD / "runs" / name).glob("*"), key=lambda d: d.stat().st_mtime)
         return (runs[-1] if runs else None), e
@@ -98,7 +101,8 @@ def job_notch(c, incs, short, states, tag, nf, seed=None):
     falls back to a transient op that does not finish (tt_m40_lo: one state of 90 hung > 20 min, while the
     same state alone converges in a fresh ngspice).  A run that times out keeps what it wrote; the rest
     of its states go to a fresh ngspice, the hung one first; a state that hangs NOTCH_TRIES times is
-    left out (its pair is not located: never a number made up for it)."""
+    left out (its pair is not located: never a number made up for it). A state whose operating point does not
+    converge is handled the same way (a fresh ngspice starts it from its own operating point)."""
     states = sorted(states, key=lambda s: (s[2], s[1], s[0], s[3]))
     out, tries, left, n = {}, {}, list(states), 0
     while left:
@@ -124,7 +128,7 @@ def job_notch(c, incs, short, states, tag, nf, seed=None):
         hung = tuple(left[0])
         tries[hung] = tries.get(hung, 0) + 1
         if tries[hung] >= NOTCH_TRIES:
-            print(f"notch_tuning at {c.name}: state {hung} hung in {tries[hung]} runs; left out ({err})", flush=True)
+            print(f"notch_tuning at {c.name}: state {hung} hung or failed in {tries[hung]} runs; left out ({err})", flush=True)
             left = left[1:]
     return out
 
