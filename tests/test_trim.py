@@ -214,3 +214,62 @@ def test_corners_table_marks_stale_records(tmp_path, monkeypatch):
     assert "1 of 1 corners pass" in trim.corners_md(recs, ["tt_85_lo"], "aaaa")
     md = trim.corners_md(recs, ["tt_85_lo"], "bbbb")
     assert "0 of 1 corners pass" in md and "stale" in md
+
+
+def test_notch_run_keeps_a_run_whose_operating_point_failed(tmp_path, monkeypatch):
+    """_notch_run(): a run that did not converge at one state (or timed out) returns its folder and the error,
+    so that job_notch keeps the states it wrote and retries the failing one in a fresh run; any other
+    simulator error still raises."""
+    import types
+    import pytest
+    from twnotch import env, runner
+    from twnotch.runner import SimulationError
+    monkeypatch.setattr(env, "BUILD", tmp_path)
+    c = types.SimpleNamespace(name="ss_m40_lo")
+    msg = {"e": "sca/notch_tuning_x/ss_m40_lo: did not converge (timestep too small) in bench notch_tuning.spice"}
+
+    def fake_deck(bench, corner, *, name=None, **kw):
+        d = tmp_path / "runs" / name / "20261216-0000"
+        d.mkdir(parents=True)
+        (d / "nt_0").write_text("0 1 0\n")
+        raise SimulationError(msg["e"])
+    monkeypatch.setattr(runner, "run_deck", fake_deck)
+    d, err = trim._notch_run(c, [], True, [(1, 1, 20, 0, 1), (2, 1, 20, 0, 1)], "_x", 1, None)
+    assert err is not None and d is not None and (d / "nt_0").is_file()
+    msg["e"] = "sca/notch_tuning_y/ss_m40_lo: missing include"
+    with pytest.raises(SimulationError):
+        trim._notch_run(c, [], True, [(1, 1, 20, 0, 1)], "_y", 1, None)
+
+
+def test_job_notch_retries_a_state_that_did_not_converge(tmp_path, monkeypatch):
+    """job_notch(): a run whose operating point fails at one state ("did not converge") keeps the states it
+    wrote; the failing state goes first into a fresh run (where it converges here); any other error still
+    raises."""
+    import numpy as np
+    import pytest
+    import types
+    from twnotch.runner import SimulationError
+    nf = 4
+    fail = {(2, 1, 21, 0, 1): 1}
+    calls = []
+
+    def fake_run(c, incs, short, states, tag, nf_, seed):
+        d = tmp_path / f"run{len(calls)}"
+        d.mkdir()
+        calls.append(list(states))
+        for i, s in enumerate(states):
+            if fail.get(tuple(s), 0) > 0:
+                fail[tuple(s)] -= 1
+                return d, SimulationError("x: did not converge (timestep too small) in bench notch_tuning.spice")
+            np.savetxt(d / f"nt_{i}", np.column_stack([np.arange(nf), np.full(nf, s[2]), np.zeros(nf)]))
+        return d, None
+    monkeypatch.setattr(trim, "_notch_run", fake_run)
+    states = [(k, 1, 21, 0, 1) for k in range(4)]
+    out = trim.job_notch(types.SimpleNamespace(name="ss_m40_lo"), [], True, states, "", nf)
+    assert set(out) == set(states) and len(calls) == 2 and calls[1][0] == (2, 1, 21, 0, 1)
+
+    def bad_run(c, incs, short, states, tag, nf_, seed):
+        raise SimulationError("x: missing include")
+    monkeypatch.setattr(trim, "_notch_run", bad_run)
+    with pytest.raises(SimulationError):
+        trim.job_notch(types.SimpleNamespace(name="tt"), [], True, states, "", nf)
