@@ -70,6 +70,8 @@ of the trim register), not a resize. The DAC's devices and pins are unchanged; o
 layout of issue 8 draws the DAC: its rppd must follow, 380 um).
 
 Short form, RREF 380 um, all corners (I(code) on the real replica loop's iref pin; DNL/INL over 10 mismatch draws):
+(Re-run 2026-12-16 18:54-18:58 UTC on the evening's merged tree, same netlists, two processes, ~13 s per corner:
+`twnotch check --corners full --blocks idac` 217 passed, 0 failed; every value below reproduced.)
 
 | corner | full scale uA (>= 50) | zero scale uA (<= 36) | LSB uA (<= 0.75) | DNL LSB (<= 0.33) | INL LSB (<= 2) | supply uA (<= 20) | compliance V (<= 0.25) |
 |---|---|---|---|---|---|---|---|

@@ -408,6 +408,23 @@ Monte Carlo; prediction and figure arithmetic on synthetic input). Layout view: 
 
 ## Trimmed-rejection Monte Carlo (`twnotch trim-mc`, tt, kit mismatch sections, seed 5005, each run re-trimmed at 2400 / 2441.75 / 2483.5 MHz)
 
+**Final state (2026-12-16 evening: LNA Lg 6.2 nH / Cd 21 um, coarse array 7.6 / 20.3 um, DAC RREF 380 um; tree 9f0eccc,
+`twnotch trim-mc --full`, 18:46-19:12 UTC, 1518 s wall, load ~40-50): 40 of 40 runs >= 35 dB**, minimum 35.4 dB
+(seed 5022, 2483.5 MHz channel, trims 5/9/30, 9/7/24, 16/5/19), median 39.8 dB. Per channel: minimum 40.3 / 38.9 /
+35.4 dB, median 45.9 / 43.0 / 40.8 dB (2400 / 2441.75 / 2483.5 MHz). The three lowest runs (35.4, 35.8, 36.0 dB) are
+all the 2483.5 MHz channel: its image at 2263.5 MHz is at the top of the zero lattice, where mismatch moves t0 and a
+zero sits between two tail codes. Per run (seed 5005 + i, min of the three channels, dB):
+43.9 40.5 35.8 38.6 37.9 41.2 41.0 39.5 40.2 38.6 39.7 38.0 40.1 43.1 42.9 42.3 40.2 35.4 41.1 38.9
+39.1 39.5 40.5 37.4 39.7 37.4 39.1 40.0 40.5 39.0 39.2 43.0 40.7 36.0 39.5 40.8 41.7 42.6 40.1 39.4.
+
+| min rejection, dB | 35-36 | 36-37 | 37-38 | 38-39 | 39-40 | 40-41 | 41-42 | 42-43 | 43-45 |
+|---|---|---|---|---|---|---|---|---|---|
+| runs | 3 | 0 | 4 | 4 | 10 | 9 | 4 | 4 | 2 |
+
+On state 1 (coarse array 7.5 / 20 um, same LNA, 17:57-18:40 UTC, 2562 s wall at load ~80): 40 of 40, minimum 37.4 dB,
+median 39.9 dB. The histogram below is the final state's.
+
+Earlier runs of this section (kept for the record):
 Real tail DAC + replica loop (HEAD 2026-12-16 with this array), figures = min over the three channels:
 * Short form (4 runs, CI, tests/test_trim.py): 40.3 / 41.0 / 36.4 / 42.7 dB: **4 of 4 >= 35 dB**.
 * Full form (40 runs, `twnotch trim-mc --full`), re-run 2026-12-16 11:22-11:50 UTC on the reworked DAC (0028860) and
