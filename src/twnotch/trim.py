@@ -283,6 +283,19 @@ def measure(c, incs, short, keys, pred: dict, procs=3, tag="", seed=None, freq_o
     if lost:
         out.update(locate(c, incs, short, {p: (*tails[p], WIDE[0], WIDE[1]) for p in lost}, WIDE[2], procs,
                           tag + "_w", seed))
+    # a pair still lost because one of its tail codes has no operating point (job_notch left that state out:
+    # ss_m40_lo pair 4/3 at tail 16, sf_m40_lo 7/5 at 26, 2026-12-16) is located once more from the tail codes
+    # one above (narrow, then wide); a pair lost again stays out (never a made-up zero)
+    lost = [p for p in keys if p not in out]
+    if lost:
+        sh = {p: tuple(min(t + 1, TAIL_CODES - 1) for t in tails[p]) for p in lost}
+        got = locate(c, incs, short, {p: (*sh[p], pred[p][0] - NARROW[0], pred[p][0] + NARROW[0]) for p in lost},
+                     NARROW[1], procs, tag + "_s", seed)
+        again = [p for p in lost if p not in got]
+        if again:
+            got.update(locate(c, incs, short, {p: (*sh[p], WIDE[0], WIDE[1]) for p in again}, WIDE[2], procs,
+                              tag + "_sw", seed))
+        out.update(got)
     return {p: (f0, pred[p][1] if math.isnan(t0) else t0) for p, (f0, t0) in out.items()}
 
 
