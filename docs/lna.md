@@ -203,27 +203,46 @@ tests/cases/known_open.toml). Margins are thin: NF 0.03 dB at ss_85_lo, mu 0.05 
 (The same on 08ddf85 before the coarse-array change, 18:25-18:33 UTC: identical NF / S11 / mu except ff_m40_hi mu 1.047;
 rejection min 42.7 / 48.1 / 37.9 dB.)
 
-**Stability at the other corners (what-ifs, lna_sp at the trims `twnotch trim-corners` chose on this state, and
-at tt_m40_hi's centre trim for the other cold high-supply corners; not bench records):**
+**Stability and NF at the other corners (what-ifs with the bench's own decks, not bench records: lna_sp and lna_ac at
+the three trims `twnotch trim-corners` chose at each corner on the final state, 18:55-19:10 UTC; the corners whose
+trim-corners record was not ready are left out):**
 
-| corner | trim | mu_min (f) | k_min | S11 dB | NF dB (centre trim) |
-|---|---|---|---|---|---|
-| ff_m40_hi | 20/14/13 (2400 MHz) | **0.23** (2.10 GHz) | 0.71 | -11.1 | |
-| ff_m40_hi | 12/12/9 (centre) | 1.047 | 1.02 | -11.5 | 2.10 |
-| ff_m40_hi | 10/10/6 (2483.5 MHz) | 1.072 | 1.22 | -11.8 | |
-| tt_m40_hi | 23/14/15 (2400 MHz) | **-0.01** (2.10 GHz) | 0.57 | -10.9 | |
-| tt_m40_hi | 15/12/11 (centre) | **0.89** (2.10 GHz) | 0.95 | -11.3 | 2.16 |
-| tt_m40_hi | 12/10/7 (2483.5 MHz) | 1.072 | 1.17 | -11.6 | |
-| ss_m40_hi / fs_m40_hi / sf_m40_hi | 15/12/11 (tt_m40_hi's centre) | **0.41 / 0.88 / 0.79** | 0.79 / 0.95 / 0.92 | -11.0 / -11.0 / -11.5 | |
-| ff_27_hi / tt_27_hi | 23/14/15 | **0.73 / 0.59** | 0.91 / 0.85 | | |
-| ff_m40_lo | 15/12/11, 23/14/15 | 1.071 | 1.50-1.64 | -10.2 to -10.3 | |
-| tt, ss_85_lo, tt_85_lo, fs_85_lo, sf_85_lo, ff_85_lo | their three trims | 1.071 | 1.24-2.95 | -10.9 to -13.6 | 2.92, 3.97, 3.82, 3.78, 3.85, 3.67 |
+| corner | mu_min at the 2400 / 2441.75 / 2483.5 MHz trims (trims fine/coarse/tail) | worst S11 in band, dB | NF at the centre trim, dB |
+|---|---|---|---|
+| tt | 1.07 / 1.07 / 1.07 (31/8/32, 9/7/26, 15/5/20) | -10.9 | 2.92 |
+| tt_m40_lo | 1.07 / 1.07 / 1.07 (2/5/31, 11/3/24, 22/1/18) | -11.6 | 2.46 |
+| tt_m40_hi | **-0.01** / **0.90** / 1.07 (11/14/15, 5/12/11, 4/10/7) | -10.9 | 2.16 |
+| tt_27_lo | 1.07 / 1.07 / 1.07 (30/4/40, 13/3/32, 24/1/25) | -11.9 | 3.17 |
+| tt_27_hi | **-0.00** / **0.93** / 1.07 (14/14/22, 7/12/18, 6/10/14) | -10.7 | 2.77 |
+| tt_85_lo | 1.07 / 1.07 / 1.07 (4/5/50, 13/3/41, 24/1/34) | -12.0 | 3.82 |
+| tt_85_hi | **0.11** / 1.07 / 1.07 (15/14/32, 8/12/26, 7/10/22) | -10.4 | 3.33 |
+| ss_27_lo | 1.07 / 1.07 / 1.07 (5/5/38, 14/3/30, 25/1/24) | -12.0 | 3.29 |
+| ss_27_hi | **-0.13** / **0.70** / 1.07 (16/14/21, 9/12/16, 8/10/12) | -10.4 | 2.85 |
+| ss_85_lo | 1.07 / 1.07 / 1.07 (6/5/49, 15/3/40, 26/1/32) | -12.1 | 3.97 |
+| ss_85_hi | **0.10** / **0.92** / 1.07 (17/14/30, 10/12/25, 9/10/20) | -10.1 | 3.43 |
+| ff_m40_lo | 1.07 / 1.07 / 1.07 (26/4/28, 9/3/22, 20/1/16) | -11.4 | 2.37 |
+| ff_m40_hi | **0.23** / 1.05 / 1.07 (8/14/13, 2/12/9, 28/9/6) | -11.1 | 2.10 |
+| ff_27_lo | 1.07 / 1.07 / 1.07 (28/4/37, 11/3/30, 22/1/23) | -11.8 | 3.05 |
+| ff_27_hi | **0.12** / 1.07 / 1.07 (11/14/21, 4/12/16, 30/9/12) | -11.0 | 2.70 |
+| ff_85_lo | 1.07 / 1.07 / 1.07 (2/5/47, 12/3/39, 22/1/31) | -11.9 | 3.67 |
+| ff_85_hi | **0.25** / 1.07 / 1.07 (12/14/30, 5/12/25, 4/10/20) | -10.7 | 3.24 |
+| sf_27_hi | **-0.02** / **0.86** / 1.07 (15/14/21, 8/12/17, 7/10/12) | -10.9 | 2.79 |
+| sf_85_lo | 1.07 / 1.07 / 1.07 (5/5/48, 14/3/40, 25/1/32) | -12.3 | 3.85 |
+| sf_85_hi | **0.18** / 1.07 / 1.07 (16/14/30, 9/12/25, 8/10/20) | -10.6 | 3.36 |
+| fs_m40_hi | **-0.01** / **0.91** / 1.07 (10/14/15, 31/11/11, 29/9/7) | -10.6 | 2.14 |
+| fs_85_lo | 1.07 / 1.07 / 1.07 (29/4/50, 12/3/41, 23/1/33) | -11.8 | 3.78 |
+| fs_85_hi | **0.15** / 1.07 / 1.07 (13/14/31, 6/12/26, 5/10/21) | -10.2 | 3.31 |
 
-The same what-ifs on the previous state (Cd 22 um, Lg 5.6 nH): tt_m40_hi centre 0.94, ss_m40_hi 0.70, fs_m40_hi
-0.94, sf_m40_hi 0.82, ff_27_hi / tt_27_hi at 23/14/15 0.81 / 0.85; the cold high-supply corners were already
-below 1 at their centre trims, and this state (bought back 0.13 dB of NF at ss_85_lo) lowers them further. **Open
-(issue 10): mu < 1 at ~2.1 GHz at the cold and room-temperature high-supply corners, at the centre trim at
-tt/ss/fs/sf_m40_hi and at the high-coarse (2400 MHz) trims everywhere cold or hot-high-supply.** The short-form set
+Every "lo" corner (VDD 1.14 V, res/cap wcs) is stable at all three trims with NF <= 3.97 dB (ss_85_lo the worst);
+**every "hi" corner (VDD 1.26 V, res/cap bcs) is potentially unstable at ~2.1 GHz at its 2400 MHz trim (coarse code
+14: mu -0.13 to 0.25), and the cold and room-temperature hi corners of the tt/ss/sf/fs models also at their centre
+trim (0.70-0.93)**. Worst S11 in band -10.1 dB (ss_85_hi).
+
+The same what-ifs on the previous state (Cd 22 um, Lg 5.6 nH, coarse array 7.5 um; at the state-1 trims, 15/12/11 and
+23/14/15): tt_m40_hi centre 0.94, ss_m40_hi 0.70, fs_m40_hi 0.94, sf_m40_hi 0.82, ff_27_hi / tt_27_hi at 23/14/15
+0.81 / 0.85; the high-supply corners were already below 1 before this session, and this state (which bought back
+0.13 dB of NF at ss_85_lo) lowers them further. **Open (issue 10): mu < 1 at ~2.1 GHz at the high-supply corners -
+at the 2400 MHz (coarse 14) trim at all of them, at the centre trim at the cold / room-temperature ones.** The short-form set
 does not see it (its cold corner is ff_m40_hi, whose lower tail codes leave the tanks less Q-enhanced). The lever is
 the ground plan, not the match (section above): the unbalanced return current of the two notch tanks (the SCA is on
 ntankd only), or where the input pad's capacitance and ESD return (an isolated return: k >= 3.8 at every state);
