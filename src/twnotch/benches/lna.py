@@ -43,16 +43,19 @@ SETTLE_FULL = 100e-9       # two-tone settling before the record, full form
 SETTLE_SHORT = 20e-9       # two-tone settling before the record, short form (40 and 150 ns gave the same IM3)
 MAX_PROCS = 3              # at most three ngspice processes at once (shared machine)
 # Board matching for the tile's pad capacitance (docs/lna.md, "Re-centring for the pad capacitance"):
-# lg = 0402 wire-wound 5.6 nH (e.g. Coilcraft 0402HP-5N6 / Murata LQW15AN5N6, E12 value; was 6 nH with 31 fF pads),
+# lg = 0402 wire-wound 6.2 nH (E24; e.g. Coilcraft 0402HP-6N2 / Murata LQW15AN6N2; 5.6 nH with Cd 22 um, 6 nH with
+# 31 fF pads): the larger series reactance moves the input's lossless reflection at ~2.1 GHz away from the
+# negative-resistance region of the fast cold corner, so that lna_core keeps Cd 21 um (as drawn; 22 um cost
+# 0.25 dB of NF at ss_85_lo),
 # cm = 1.2 pF 0402 C0G shunt at the connector side of Lg (L-match: ~26 ohm at the pad -> 50 ohm),
 # lo = 4.7 nH 0402 wire-wound (e.g. 0402HP-4N7 / LQW15AN4N7) shunt from the output bond wire's board end to a DC block (resonates the output pad net).
 # ngw = 6 ground bond wires (the three VSS pads vss, vss_rfi2, vss_rfo double-bonded; was 3): stability with the
-# pad capacitance, with Cd 22 um in lna_core.sch (docs/lna.md: 8-9 wires cost the ff notch range).
-BOARD = dict(lg=5.6e-9, qg=40, cm=1.2e-12, lo=4.7e-9, qo=40, ngw=6, cpadi=365e-15, cpado=363e-15, lbw=1e-9, rbw=0.2)
+# pad capacitance (docs/lna.md: 8-9 wires cost the ff notch range).
+BOARD = dict(lg=6.2e-9, qg=40, cm=1.2e-12, lo=4.7e-9, qo=40, ngw=6, cpadi=365e-15, cpado=363e-15, lbw=1e-9, rbw=0.2)
 # The two segments' instance parameters (unit-cap side wc, switch width per unit wsw), both on the dummy
 # tank ntankd (docs/sca.md); each equals its symbol's defaults (design/sca/sca_fine.sym, sca.sym).
 SCA_FINE = dict(wc=1.45e-6, wsw=0.9e-6)
-SCA_COARSE = dict(wc=7.5e-6, wsw=20e-6)
+SCA_COARSE = dict(wc=7.6e-6, wsw=20.3e-6)   # 7.5 / 20 um before 2026-12-16 18:50 UTC (issue 5: tuning margin, docs/sca.md)
 BOARD.update(scaf_wc=SCA_FINE["wc"], scaf_wsw=SCA_FINE["wsw"], scad_wc=SCA_COARSE["wc"], scad_wsw=SCA_COARSE["wsw"])
 # cpadi/cpado: metal capacitance of the rf_in/rf_out pad nets of the tile, which the kit's IOPadAnalog
 # SPICE (ESD devices only) lacks, extracted by Magic from the built tile (design/tile/layout/padcap.py,
@@ -97,11 +100,20 @@ def _spiral_text(model, sp) -> str:
             f"X1 p1 q sub {model}_m\nRcc q p2 {rx:.5f}\n.ends {model}\n")
 
 
+def _write_if_changed(path: Path, text: str):
+    """Shared netlists in build/lna/ are read by concurrent benches (several corners, trim-corners, the LNA
+    bench): rewrite only when the text changes, and atomically (a reader never sees half a file; a plain
+    write_text here made a concurrent run fail with 'unknown subckt ... sp_ls')."""
+    from ..results import write_atomic
+    if not (path.is_file() and path.read_text() == text):
+        write_atomic(path, text)
+
+
 def spiral_lib() -> Path:
     from ..inductor.design import DESIGN_SPIRALS, SCH_MODELS
     out = env.BUILD / "lna" / "spirals.spice"
     out.parent.mkdir(parents=True, exist_ok=True)
-    out.write_text("".join(_spiral_text(SCH_MODELS[role], sp) for role, sp in DESIGN_SPIRALS.items()))
+    _write_if_changed(out, "".join(_spiral_text(SCH_MODELS[role], sp) for role, sp in DESIGN_SPIRALS.items()))
     return out
 
 
@@ -131,7 +143,7 @@ def core_netlist(view: str = "schematic", sch: Path | None = None) -> Path:
     if not m or m.group(1).split() != PORTS:
         raise SimulationError(f"lna_core netlist from {sch} has ports {m.group(1) if m else None}, benches expect {PORTS}")
     out = env.BUILD / "lna" / f"{sch.stem}.spice"
-    out.write_text(txt)
+    _write_if_changed(out, txt)
     return out
 
 

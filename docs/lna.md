@@ -7,7 +7,7 @@ Spec rows: spec/lna.toml. Test: `.venv/bin/pytest -q tests/test_lna.py` (rows at
 
 ## Architecture (thesis ch. 2-3, adapted to 1.2 V)
 * **M1** (sg13_lv_nmos 100u/0.26u, 10 fingers): inductively degenerated CS, on-chip Ls, on-chip load tank
-  Ld || Cd, off-chip Lg (5.6 nH, Q 40, with a 1.2 pF board shunt C at the connector; 6 nH alone before the
+  Ld || Cd, off-chip Lg (6.2 nH since 08ddf85, 5.6 nH before; Q 40, with a 1.2 pF board shunt C at the connector; 6 nH alone before the
   tile's pad capacitance, see "Re-centring" below). L = 2x Lmin to lower Cgd/Cgs. The load tank resonates just
   below the band: with gm*Zout ~ 10 the Miller term otherwise makes Re(Zin) negative (mu < 1). A cascode was tried
   (it allows the load tank at/above the band and gives ~8 dB more image selectivity, mu 1.27 at Cd 18 um) but
@@ -32,7 +32,7 @@ Spec rows: spec/lna.toml. Test: `.venv/bin/pytest -q tests/test_lna.py` (rows at
 |---|---|---|---|
 | M1 | nmos 100u/0.26u ng10 | Cin | MIM 2 x 40x40 um |
 | M2 | pmos 80u/0.13u ng8 | Cc | MIM 35x35 um |
-| M3, M4 | nmos 80u/0.13u ng8 each | Cd | MIM 22x22 um (21x21 before the pad re-centring) |
+| M3, M4 | nmos 80u/0.13u ng8 each | Cd | MIM 21x21 um (as drawn; 22x22 in the schematic 15:30-18:00 UTC 2026-12-16) |
 | Mt / Mtd | nmos 40u/0.5u ng4 / 2u/0.5u | Cn, Cnd | MIM 34x34 um each |
 | Mb1, Mbn | nmos 6.6u/0.26u | Cdec | MIM 4 x 60x60 um |
 | Mbp | pmos 8u/0.13u | Rref, Rbg1, Rbg2 | rppd 0.5u/20u; RL rppd 2u/2.3u |
@@ -99,7 +99,8 @@ What was tried, in order (short forms unless said):
   tail code 5 of 0-63: with less ground inductance in the tank loops the zero needs less negative-Gm current than
   the DAC's bottom code gives at the fast cold corner; the tail DAC range is issue 5/6's).
 * ngw 6, Cd 22 um (this state): ff_m40_hi passes every row (mu 1.07, k_min 1.07: thin).
-**Cd is drawn by the layout (LVS compares its size): 21 -> 22 um, the layout must follow.**
+**Cd is drawn by the layout (LVS compares its size): 21 -> 22 um, the layout must follow.** (Superseded: Cd is back
+to the drawn 21 um since 08ddf85, with Lg 6.2 nH; see "Issue 10, second pass" below.)
 
 | figure (short form, schematic, ngw 6, Cd 22 um, 2026-12-16) | limit | tt | ss_85_lo | ff_m40_hi |
 |---|---|---|---|---|
@@ -135,6 +136,117 @@ listed KNOWN OPEN under issue 10).
 
 Run times (this run, `twnotch bench lna --corner C --short`, 3 processes, machine load ~15-20 on 8 cores):
 tt 173 s, ss_85_lo 184 s, ff_m40_hi 156 s wall (each with a fresh zero map). The zero map is re-made whenever BOARD changes (it is in the trim cache key).
+
+**Issue 10, second pass (this session, 2026-12-16 17:00-18:00 UTC): what sets mu < 1 at 2.1 GHz, what Cd costs.**
+What-ifs with lna_sp / lna_ac at fixed trims (scratch harness build/wi/whatif.py: a copy of lna_core.sch with Cd
+changed, BOARD overrides or a copy of the board deck; each point 1-5 s):
+* *mu depends on the notch trim, not only on the LNA.* ff_m40_hi, Cd 21 um, old board (Lg 5.6 nH): centre trim
+  12/12/9 mu 0.85, the 2400 MHz channel's trim 23/14/13 0.08, 3/12/8 1.05, a high-coarse high-tail state
+  16/15/20 -0.23 (|S11| > 1). With Cd 22 um (the committed state) the centre trim gives 1.07 but **the 2400 MHz
+  trim 23/14/13 gives 0.42 and 20/14/13 0.46**: the spec row (centre trim) passed, the lowest channel's trim at
+  the fast cold corner is only conditionally stable. The worst states are the high coarse codes: the SCA sits on
+  ntankd only, so at coarse 12-15 the two tanks are far from symmetric and their return currents through gnd/vdd
+  do not cancel.
+* *The path:* the notch tanks' unbalanced return current bounces the chip ground gndc (ground wires, and the loop
+  of the on-chip decoupling Cdec ~22 pF with the supply and ground wires, ~0.67 nH, ~1.3 GHz); the input pad's
+  365 fF and its ESD diodes are referenced to gndc, so the bounce enters the input, and M1's Miller feedback with
+  its drain tank inductive below resonance (Ld || Cd above 2.1 GHz, most at ff cold: cap_bcs, highest gm) closes
+  the loop. Evidence: cpadi returned to board ground -> k 2.6-3.4 at all three ff states above; Cdec doubled
+  (4 -> 8 units) -> mu 1.07 at all three, but NF at ss_85_lo 3.86 -> 5.0 dB (the supply loop is part of the load
+  tank and of the match: S11 -8.8 dB at ff); ngw 7 -> centre trim 1.07 but 23/14/13 still 0.43.
+* *What Cd costs:* Cd lowers the load tank. At ss_85_lo (cap_wcs, the tank already lowest) NF rises
+  ~0.25 dB per um (Cd 21 / 21.5 / 22: 3.86 / 3.97 / 4.10 dB at trim 18/3/40); noise at 2.44 GHz at ss_85_lo (Cd 21,
+  .noise contributions): M1 ~38 %, the input pad's ESD diodes (series R) ~14 %, M2 ~11 %, RL ~8 %, Lg's loss ~7 %,
+  Ld ~3 %, Rbg1 ~2 %: less first-stage gain lets the notch stage (M2, RL) count more.
+* *The trade is loss against stability everywhere on the input side:* a higher-Q Lg (Q 60 / 80) takes NF to 3.72 /
+  3.65 dB at ss_85_lo but mu at ff_m40_hi 0.28 / 0.06; Rbg1 10 -> 20 kohm (gate bias R) NF -0.05 dB, mu 1.05 -> 0.81;
+  RL 1.5x NF -0.05 dB, mu -> 0.90. Lossless changes of the match cannot move mu; Lg itself can, because a larger
+  series reactance moves the input's near-lossless reflection at ~2.1 GHz (|S11| 0.92-0.95 there) away from the
+  region the negative resistance needs.
+* *Tried and rejected:* (1) **a damped supply feed** on the board (3.3 ohm || 10 nH between the board decoupling
+  and the VDD bond landing, with Cd 19 um and Cm 1.6 pF, 910df7d): stable at every ff state tried (k >= 1.0, also
+  16/15/20) with NF 3.81 dB at ss_85_lo - but **it kills the notch**: trim-corners on it gave 3-8 dB of trimmed
+  rejection and -56 to -84 MHz of tuning margin at the five *_85_lo corners (reachable zeros only 2263-2315 MHz);
+  at tt, trim 15/7, tails 18-34, 9-13 dB with the resistor against 46 dB at tail 26 without it. The notch tanks'
+  return current closes partly through the supply wires and the board, so any loss there is tank loss the DAC must
+  cancel (reverted, 4802915). (2) **Cdec x1.5 / x2**: NF at ss_85_lo 4.25 / 5.0 dB. (3) The input pad's ESD (and
+  pad metal) on the IO ring's own ground iovss (the kit cell's iovss pin; the bench ties it to gndc): with an
+  isolated iovss wire k >= 3.8 at every ff state (a modelling question for the tile - which rail and which bond wire
+  the RF pads' ESD and pad metal return to - not a design change; with both RF pads on one shared iovss rail of
+  1-3 nH the output pad couples into the input, S12 -10 to -16 dB: the tile's real ground plan decides this and
+  should be extracted). (4) Board-only sweeps (Cd 21-22 um x Lg 5.6 / 6.2 / 6.8 nH x Cm 0.8-1.5 pF): no point is
+  stable at the 2400 MHz trim of ff_m40_hi (best 0.84 at Lg 6.8, where NF is 4.3-4.7 dB).
+* **Chosen (08ddf85): Lg 5.6 -> 6.2 nH (E24, board), Cd 22 -> 21 um (the drawn size; no layout change), Cm 1.2 pF
+  kept.** What-ifs at the previous trims: ss_85_lo NF 3.97 dB, S11 -12.6; ff_m40_hi centre mu 1.047 (k 1.02),
+  S11 -11.5; tt NF 2.92, S11 -11.4. The margins are thin (NF 0.03 dB at ss_85_lo, mu 0.05 at ff_m40_hi; the ff
+  centre trim with its tail one code up gives 0.99), and the 2400 MHz channel's trim at ff_m40_hi stays
+  conditionally stable (0.22-0.25, Cd 22 um: 0.42-0.46): **open** - the fix belongs to the ground plan (the
+  unbalanced notch-tank return current, or where the input pad's capacitance returns), not to the match.
+
+| figure (short form, schematic, final state: Lg 6.2 nH, Cd 21 um, ngw 6, coarse SCA 7.6/20.3 um; 9f0eccc, 18:46-18:52 UTC) | limit | tt | ss_85_lo | ff_m40_hi |
+|---|---|---|---|---|
+| voltage gain (min of 3 channels), dB | >= 15 | 22.3 | 19.9 | 24.0 |
+| NF, dB | <= 4 | 2.92 | 3.97 | 2.10 |
+| image rejection (min of 3), dB | >= 35 | 40.2 | 37.7 | 39.4 |
+| IIP3, dBm (IM3 slope, -40/-30 dBm) | >= -16 | -6.1 (3.05) | -2.8 (3.20) | -8.8 (2.96) |
+| current, mA | <= 4 | 3.34 | 2.79 | 3.96 |
+| S11, dB | <= -10 | -11.3 | -12.6 | -11.5 |
+| S12, dB | <= -30 | -36.8 | -36.9 | -37.4 |
+| mu_min / k_min (centre trim) | >= 1 | 1.071 / 1.61 | 1.071 / 2.61 | 1.052 / 1.02 |
+| osc decay ratio | < 1 | 0.26 | 0.26 | 0.23 |
+| ... per channel 2400 / 2441.75 / 2483.5, dB | | 44.2 / 42.8 / 40.2 | 39.8 / 47.7 / 37.7 | 47.4 / 44.3 / 39.4 |
+| trims (fine, coarse, tail) per channel | | (31,8,32) (9,7,26) (15,5,20) | (6,5,49) (15,3,40) (26,1,32) | (8,14,13) (2,12,9) (28,9,6) |
+| run time short form, wall, s (load ~40-50 on 8 cores, 12 of my jobs running) | | 287 | 300 | 303 |
+
+`twnotch check --corners short --blocks lna`: **27 passed, 0 failed** (the KNOWN OPEN ss_85_lo nf_db entry is taken off
+tests/cases/known_open.toml). Margins are thin: NF 0.03 dB at ss_85_lo, mu 0.05 at ff_m40_hi, S11 1.35 dB at tt.
+(The same on 08ddf85 before the coarse-array change, 18:25-18:33 UTC: identical NF / S11 / mu except ff_m40_hi mu 1.047;
+rejection min 42.7 / 48.1 / 37.9 dB.)
+
+**Stability and NF at the other corners (what-ifs with the bench's own decks, not bench records: lna_sp and lna_ac at
+the three trims `twnotch trim-corners` chose at each corner on the final state, 18:55-19:10 UTC; the corners whose
+trim-corners record was not ready are left out):**
+
+| corner | mu_min at the 2400 / 2441.75 / 2483.5 MHz trims (trims fine/coarse/tail) | worst S11 in band, dB | NF at the centre trim, dB |
+|---|---|---|---|
+| tt | 1.07 / 1.07 / 1.07 (31/8/32, 9/7/26, 15/5/20) | -10.9 | 2.92 |
+| tt_m40_lo | 1.07 / 1.07 / 1.07 (2/5/31, 11/3/24, 22/1/18) | -11.6 | 2.46 |
+| tt_m40_hi | **-0.01** / **0.90** / 1.07 (11/14/15, 5/12/11, 4/10/7) | -10.9 | 2.16 |
+| tt_27_lo | 1.07 / 1.07 / 1.07 (30/4/40, 13/3/32, 24/1/25) | -11.9 | 3.17 |
+| tt_27_hi | **-0.00** / **0.93** / 1.07 (14/14/22, 7/12/18, 6/10/14) | -10.7 | 2.77 |
+| tt_85_lo | 1.07 / 1.07 / 1.07 (4/5/50, 13/3/41, 24/1/34) | -12.0 | 3.82 |
+| tt_85_hi | **0.11** / 1.07 / 1.07 (15/14/32, 8/12/26, 7/10/22) | -10.4 | 3.33 |
+| ss_27_lo | 1.07 / 1.07 / 1.07 (5/5/38, 14/3/30, 25/1/24) | -12.0 | 3.29 |
+| ss_27_hi | **-0.13** / **0.70** / 1.07 (16/14/21, 9/12/16, 8/10/12) | -10.4 | 2.85 |
+| ss_85_lo | 1.07 / 1.07 / 1.07 (6/5/49, 15/3/40, 26/1/32) | -12.1 | 3.97 |
+| ss_85_hi | **0.10** / **0.92** / 1.07 (17/14/30, 10/12/25, 9/10/20) | -10.1 | 3.43 |
+| ff_m40_lo | 1.07 / 1.07 / 1.07 (26/4/28, 9/3/22, 20/1/16) | -11.4 | 2.37 |
+| ff_m40_hi | **0.23** / 1.05 / 1.07 (8/14/13, 2/12/9, 28/9/6) | -11.1 | 2.10 |
+| ff_27_lo | 1.07 / 1.07 / 1.07 (28/4/37, 11/3/30, 22/1/23) | -11.8 | 3.05 |
+| ff_27_hi | **0.12** / 1.07 / 1.07 (11/14/21, 4/12/16, 30/9/12) | -11.0 | 2.70 |
+| ff_85_lo | 1.07 / 1.07 / 1.07 (2/5/47, 12/3/39, 22/1/31) | -11.9 | 3.67 |
+| ff_85_hi | **0.25** / 1.07 / 1.07 (12/14/30, 5/12/25, 4/10/20) | -10.7 | 3.24 |
+| sf_27_hi | **-0.02** / **0.86** / 1.07 (15/14/21, 8/12/17, 7/10/12) | -10.9 | 2.79 |
+| sf_85_lo | 1.07 / 1.07 / 1.07 (5/5/48, 14/3/40, 25/1/32) | -12.3 | 3.85 |
+| sf_85_hi | **0.18** / 1.07 / 1.07 (16/14/30, 9/12/25, 8/10/20) | -10.6 | 3.36 |
+| fs_m40_hi | **-0.01** / **0.91** / 1.07 (10/14/15, 31/11/11, 29/9/7) | -10.6 | 2.14 |
+| fs_85_lo | 1.07 / 1.07 / 1.07 (29/4/50, 12/3/41, 23/1/33) | -11.8 | 3.78 |
+| fs_85_hi | **0.15** / 1.07 / 1.07 (13/14/31, 6/12/26, 5/10/21) | -10.2 | 3.31 |
+
+Every "lo" corner (VDD 1.14 V, res/cap wcs) is stable at all three trims with NF <= 3.97 dB (ss_85_lo the worst);
+**every "hi" corner (VDD 1.26 V, res/cap bcs) is potentially unstable at ~2.1 GHz at its 2400 MHz trim (coarse code
+14: mu -0.13 to 0.25), and the cold and room-temperature hi corners of the tt/ss/sf/fs models also at their centre
+trim (0.70-0.93)**. Worst S11 in band -10.1 dB (ss_85_hi).
+
+The same what-ifs on the previous state (Cd 22 um, Lg 5.6 nH, coarse array 7.5 um; at the state-1 trims, 15/12/11 and
+23/14/15): tt_m40_hi centre 0.94, ss_m40_hi 0.70, fs_m40_hi 0.94, sf_m40_hi 0.82, ff_27_hi / tt_27_hi at 23/14/15
+0.81 / 0.85; the high-supply corners were already below 1 before this session, and this state (which bought back
+0.13 dB of NF at ss_85_lo) lowers them further. **Open (issue 10): mu < 1 at ~2.1 GHz at the high-supply corners -
+at the 2400 MHz (coarse 14) trim at all of them, at the centre trim at the cold / room-temperature ones.** The short-form set
+does not see it (its cold corner is ff_m40_hi, whose lower tail codes leave the tanks less Q-enhanced). The lever is
+the ground plan, not the match (section above): the unbalanced return current of the two notch tanks (the SCA is on
+ntankd only), or where the input pad's capacitance and ESD return (an isolated return: k >= 3.8 at every state);
+`twnotch check --corners full` would show it once the full-corner LNA records exist.
 
 ## Trim (issue 5; design/lna/tb/lna_board.spice, src/twnotch/trim.py)
 * **SCA** (issue 5, docs/sca.md): one segmented 9-bit array on the dummy tank port ntankd: coarse
@@ -208,7 +320,7 @@ trim; S11 0.1-10 GHz with the band edges and centre marked.)
 
 ## Benches (design/lna/tb/)
 lna_board.spice (everything outside lna_core: bond wires 1 nH/0.2 ohm per mm, 2 supply / 3 ground wires, kit
-sg13g2_IOPadAnalog on input and output (`pads=True`, `sub!` tied to the chip ground) + the pad nets' metal extracted from the tile (cpadi/cpado 365/363 fF, docs/pad-ring.md section 4; 31 fF before 2026-12-16), Lg 5.6 nH with the 1.2 pF connector-side shunt Cm, the output bond wire to the board node pcbout
+sg13g2_IOPadAnalog on input and output (`pads=True`, `sub!` tied to the chip ground) + the pad nets' metal extracted from the tile (cpadi/cpado 365/363 fF, docs/pad-ring.md section 4; 31 fF before 2026-12-16), Lg 6.2 nH with the 1.2 pF connector-side shunt Cm, the output bond wire to the board node pcbout
 with the 4.7 nH shunt Lo and its DC block, the two design/sca instances
 and the DAC stand-in), lna_trim (per-point .ac at a channel's RF and image), design/sca/tb/notch_tuning (zero map), lna_ac (gain curve, .noise), lna_sp (S, mu, K),
 lna_iip3 (two-tone), lna_osc (kick, list of trim states in one run), lna_op (current).
@@ -229,11 +341,12 @@ by a cubic spline (see IIP3 below). Transients use trapezoidal integration. Runt
 * **Short-form runtime**: ~38 s wall on 3 processes, ~160 s CPU (trim ~240 .ac points ~20 s, 32 start-up
   transients ~50 s, three two-tone runs at 12 ps steps ~75 s) against the ~90 s one-core target. The two-tone step
   cannot be coarser (24 ps moved the fundamental by 0.4 dB).
-* Layout view: see "Layout (issue 8)" below. On the re-centred board (Cd 22 um drawn) the layout-view short
+* Layout view: see "Layout (issue 8)" below. On the board of 0c31af7 (Lg 5.6 nH, Cd 22 um) the layout-view short
   forms pass gain, S11, S12, mu, IIP3 and start-up at tt and ff_m40_hi, NF at tt (3.98 dB, thin); they fail the
   image rejection (tt 28.7 dB at 2400 MHz, tail at the DAC's top; ff_m40_hi 32.9 dB at 2441.75 MHz), the
   current at ff_m40_hi (4.82 mA) and have no trim at ss_85_lo (zeros below the image band, tail beyond the DAC):
-  LAYOUT_VIEW stays off.
+  LAYOUT_VIEW stays off. Not re-run on the final board (Lg 6.2 nH, Cd 21 um, coarse SCA 7.6/20.3 um); the layout
+  draws Cd and the SCA units from the schematic's sizes (LVS compares them).
 
 ## Layout (issue 8): `design/lna/layout/lna.tcl`, built by `twnotch layout lna` (Magic Tcl, ~5-30 s)
 Cells sca (coarse segment, 4 bits), sca_fine (fine segment, 5 bits), idac, lna_core and the whole lna, connected
