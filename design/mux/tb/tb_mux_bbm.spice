@@ -21,6 +21,10 @@ R6 s in6 10k
 R7 s in7 10k
 Ccom com 0 0.1p
 X1 vdd 0 in0 in1 in2 in3 in4 in5 in6 in7 com sel0 sel1 sel2 en mux
+* 1 Tohm from every node to ground (a simulator aid, ~1 pA per node): the extracted mux's operating point at
+* ss_m40_hi failed every stepping method without it (full form, 2026-12-16); at tt the gap (10.82714 ns) and the
+* glitch (3.3747 mV) agree to five digits with and without it
+.option rshunt=1e12
 .control
 if $short = 1
   tran 20p 100n
