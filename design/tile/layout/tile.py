@@ -271,6 +271,7 @@ class Tile:
         self.own = None
         self.net_ids: dict[str, int] = {}
         self.terms: dict[str, list] = {}      # net -> list of terminal groups (lists of nodes)
+        self.special_y: dict[str, float] = {}  # net -> y of its straight escape strip (escapes(), `special`)
         self.log: list[str] = []
 
     # coordinates
@@ -559,10 +560,38 @@ class Tile:
                     self.via4(xc, y, net=net, pad4=0)
                     add(dbox(xc - WW / 2, y - WW / 2, x_t, y + WW / 2), net)
                     used.add(j)
+                    if net in special:
+                        self.special_y[net] = y
                     done = True
                     break
             if not done and net in special:
-                raise RuntimeError(f"{blk['cell']}.{pin}: no free grid row for the straight escape of {net}")
+                # no grid row inside the trunk is free (the block's own Metal5 jumpers beside its pin trunks):
+                # the straight strip at the free y nearest the trunk's centre, off the grid (its Metal5 is
+                # marked for the router like every drawn shape; the RF line takes its y from special_y)
+                ys = [float(round(y, 3)) for y in np.arange(lo, hi + 1e-9, 0.005)]
+                for y in sorted(ys, key=lambda y_: abs(y_ - (lo + hi) / 2)):
+                    st = dbox(xc - WW / 2, y - WW / 2, x_t, y + WW / 2)
+                    if clear(st):
+                        self.via4(xc, y, net=net, pad4=0)
+                        add(st, net)
+                        self.special_y[net] = y
+                        out[pin] = (net, [self.gi(y)])
+                        done = True
+                        break
+                if done:
+                    continue
+                why = []
+                for j in range(self.gi(lo) - 1, self.gi(hi) + 2):
+                    y = self.gy0 + j * GRID
+                    if not lo <= y <= hi:
+                        continue
+                    hit = m5w.interacting(db.Region(dbox(xc - WW / 2, y - WW / 2, x_t, y + WW / 2)
+                                                    .enlarged(0.26, 0.26).to_itype(dbu)))
+                    why.append(f"y={y:.2f}: " + ("row taken" if j in used else
+                                                 ", ".join(str(b.to_dtype(dbu)) for b in list(hit.each())[:3])))
+                raise RuntimeError(f"{blk['cell']}.{pin}: no free grid row for the straight escape of {net} "
+                                   f"(pin trunk y {lo:.2f}..{hi:.2f}, x {xc:.2f} -> {x_t:.2f}; Metal5 in the way: "
+                                   f"{'; '.join(why) or 'no grid row inside the trunk'})")
             # first the rows next to the jog (+-1), then further ones (+-4: a cluster of short trunks,
             # e.g. the DAC bits, has more pins than rows beside it)
             for reach in (1, 4):
@@ -751,7 +780,7 @@ def build(rebuild_blocks: bool = False, out: Path = BUILD, mode: str = BLOCKS_RE
     rf = {}
     for pin in ("in", "out"):
         net = NETS["lna"][pin]
-        y = T.gy0 + esc_l[pin][1][0] * GRID   # its straight Metal5 escape (escapes(), special)
+        y = T.special_y[net]                  # its straight Metal5 escape (escapes(), special)
         xs = lx + 44
         T.stack(dbox(xs - 4, y - 4, xs + 4, y + 4), "M5", "TM2")
         T.block_area(dbox(xs - 4, y - 4, xs + 4, y + 4), 1.0)
