@@ -95,3 +95,9 @@ and reads the simulator's own `num_threads`; it fails without the line).
 The spec check passed (every row but the one KNOWN OPEN row, lna nf_db ss_85_lo 4.10 dB). Slowest tests on 2 cores:
 tile routing set-up 158 s, whole-tile LVS with its planted faults 77 s, trim MC short 64 s, ORFS shift register 62 s.
 The 60-minute budget on 2 cores now has room for the LNA layout-view short forms (issue 8) once they are signed off.
+
+Fresh clone after merging this session's work (2afd06f: OTA transient code sweep, LNA board Lg 6.2 nH / Cd 21 um, coarse
+SCA 7.6 um, LNA layout 34ca873, whole-tile LVS step), `CI=true bash .ci/run` on all 8 cores while the tile's DRC and
+one engineer's trim runs shared the machine (load ~15): benches 307 s (27 benches, the mux layout view the longest at
+~290 s per corner), spec check pass with no KNOWN OPEN row left, pytest 213 s (**231 passed**), 9 min 22 s in all
+(27 CPU-min user).
