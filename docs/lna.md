@@ -250,7 +250,7 @@ ntankd only), or where the input pad's capacitance and ESD return (an isolated r
 
 ## Trim (issue 5; design/lna/tb/lna_board.spice, src/twnotch/trim.py)
 * **SCA** (issue 5, docs/sca.md): one segmented 9-bit array on the dummy tank port ntankd: coarse
-  segment `design/sca/sca.sch` (4 bits, wc 7.5 um, wsw 20 um, ~74 fF unit, 18-26 MHz of notch per code)
+  segment `design/sca/sca.sch` (4 bits, wc 7.6 um, wsw 20.3 um since 9325d48 (7.5 / 20 before), ~76 fF unit, 18-27 MHz of notch per code)
   and fine segment `design/sca/sca_fine.sch` (5 bits, wc 1.45 um, wsw 0.9 um, ~3 fF unit, 0.85-1.05 MHz
   per code, range ~1.2 coarse steps); sizes in `benches/lna.py` SCA_FINE / SCA_COARSE. The notch tank
   keeps its fixed Cn only (its array was removed: on the notch tank the zero's sensitivity halves over

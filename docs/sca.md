@@ -332,7 +332,22 @@ current ~2 %, i.e. +1 code there), trimmed rejection >= 37.0 dB, worst decay rat
   ends away; the margins left are ~21-27 MHz at the binding corners (ff_m40_hi's top the smallest). The DAC's
   window itself is exhausted by its reference spread (docs/idac.md, "The code window").
   **LAYOUT MUST FOLLOW: the sca cell's units 7.6 um, switches 20.3 um per unit.**
-  Final state: see the table in docs/trim-table.md and "All corners, final state" below.
+  **Final state** (9f0eccc and later trim.py robustness commits, stamp in docs/trim-table.md; `twnotch trim-corners`,
+  short form, 18:46-20:05 UTC in 8-13 parallel processes, TWNOTCH_TIMEOUT_SCALE=3; 54-740 s per corner once the
+  num_threads fix was in, the cold high-supply corners 40-80 min): the table is in **docs/trim-table.md**
+  ("Trims at every corner"). @@SUMMARY@@
+  * Tuning margin, smallest per family: ff_m40_hi 21.5 MHz (top side, the DAC's code 0), fs_m40_hi 22.5, tt_m40_hi
+    23.9, ss_85_lo 24.5, sf_85_lo 24.9, tt_85_lo 25.9 MHz (low side); tt_85_lo was 19.97 (FAIL) at the start.
+  * **ss_m40_lo fails the notch step (1.91 MHz, limit 1.4) - a real non-monotonic step of the fine segment**, not a
+    lost pair: the zeros at coarse code 4 run 2188.83 (fine 20) ... 2191.63 (17), then 2193.54 (15), 2194.46 (14) and
+    2194.58 MHz for fine **16** - the MSB code (16 units on, 15 off) gives less capacitance than code 15 at this cold,
+    slow corner, so 16 lands above 15 and leaves a 1.9 MHz hole. State 1 showed the same (1.98 MHz). The fix is in
+    sca_fine's MSB (its unit count or its switch's off-state parasitic against the four lower branches'), not done.
+  * Operating points at the cold corners: one notch_tuning state at ss_m40_lo (pair 4/3, tail 16) and one at
+    sf_m40_lo (7/5, tail 26) have no DC solution (source stepping and the transient op fail, timestep too small);
+    trim.job_notch now retries such a state in a fresh ngspice and trim.measure locates the pair from the tail codes
+    one above (both located that way: 4/3 at 2230.14 MHz, t0 20.8). The frame runs of ss_m40_hi / sf_m40_hi /
+    fs_m40_lo need gmin stepping at every state and took 25-40 min per 16-state chunk.
 * **Cold corners:** at tt_m40_lo every operating point of the DAC + replica loop needs gmin stepping and one of
   ~90 states of a notch run fell back to a transient op that did not finish in 20 min (the same state alone
   converges). The notch runs now go in chunks of 16 states ordered by tail code, a timed-out run keeps what it
