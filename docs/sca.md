@@ -335,7 +335,7 @@ current ~2 %, i.e. +1 code there), trimmed rejection >= 37.0 dB, worst decay rat
   **Final state** (9f0eccc and later trim.py robustness commits, stamp in docs/trim-table.md; `twnotch trim-corners`,
   short form, 18:46-20:05 UTC in 8-13 parallel processes, TWNOTCH_TIMEOUT_SCALE=3; 54-740 s per corner once the
   num_threads fix was in, the cold high-supply corners 40-80 min): the table is in **docs/trim-table.md**
-  ("Trims at every corner"). @@SUMMARY@@
+  ("Trims at every corner"). **27 of 31 corners pass** (design stamp 7e903b8d9059; rendered 20:02 UTC): trimmed rejection >= 36.7 dB (ss_27_lo), worst start-up decay ratio 0.32 (ss_85_hi, 9.9 dB margin), tuning margin >= 21.5 MHz, DAC headroom >= 13 codes above the highest chosen tail and >= 5.5 codes below the band's zeros (ff_m40_hi). **ss_m40_lo fails the notch step (1.91 MHz)**; **ss_m40_hi, sf_m40_hi and fs_m40_lo are not run** (FAIL rows): at these -40 C corners every DC operating point of the DAC + replica loop + LNA needs gmin stepping, ~1-2 CPU-min per notch_tuning state; at 20:02 UTC ss_m40_hi was still in its frame (one 16-state chunk had timed out after 38 min and was resumed, the next at 37 CPU-min), fs_m40_lo and sf_m40_hi in the band-pair sweeps (~340 states) - hours at that rate, so they were stopped. They stay open on this state.
   * Tuning margin, smallest per family: ff_m40_hi 21.5 MHz (top side, the DAC's code 0), fs_m40_hi 22.5, tt_m40_hi
     23.9, ss_85_lo 24.5, sf_85_lo 24.9, tt_85_lo 25.9 MHz (low side); tt_85_lo was 19.97 (FAIL) at the start.
   * **ss_m40_lo fails the notch step (1.91 MHz, limit 1.4) - a real non-monotonic step of the fine segment**, not a
