@@ -70,11 +70,11 @@ GDS and compares them with this table.
 ## 2. Board
 
 The board network below is `design/lna/tb/lna_board.spice` with the values of `BOARD` in
-`src/twnotch/benches/lna.py` (lg 5.6 nH, qg 40, cm 1.2 pF, lo 4.7 nH, qo 40, ngw 6, cpadi 365 fF,
+`src/twnotch/benches/lna.py` (lg 6.2 nH, qg 40, cm 1.2 pF, lo 4.7 nH, qo 40, ngw 6, cpadi 365 fF,
 cpado 363 fF, lbw 1 nH, rbw 0.2 ohm). The reasons for each value are in `docs/lna.md`, "Re-centring".
 
 * **Input L-match.** The path from the generator is: DC block (100 pF C0G) -> connector node `p1` -> off-chip
-  gate inductor **Lg = 5.6 nH** (0402 wire-wound, Coilcraft 0402HP-5N6 or Murata LQW15AN5N6; Q 40 and
+  gate inductor **Lg = 6.2 nH** (0402 wire-wound, Coilcraft 0402HP-6N2 or Murata LQW15AN6N2; Q 40 and
   0.1 pF self-capacitance in the model) -> 1 mm bond wire -> rf_in pad. A **1.2 pF shunt capacitor Cm**
   (0402 C0G, Q 200 in the model) sits from `p1` to ground on the connector side of Lg. Lg with the bond
   wire and Cm lifts the ~26 ohm of the pad net (gate branch || 365 fF) to 50 ohm. Before the tile's pads
@@ -131,26 +131,31 @@ first. Read N from the RTL; do not assume it.
 The LNA values are the schematic-view short forms at tt, ss_85_lo and ff_m40_hi on the re-centred board
 of section 2. They are quoted as tt [ss_85_lo .. ff_m40_hi], and they come from:
 
-* **[R]** `docs/lna.md`, "Re-centring for the pad capacitance", the table "short form, schematic, ngw 6,
-  Cd 22 um, 2026-12-16": each corner re-trimmed; run times 173 / 184 / 156 s wall.
+* **[R]** `docs/lna.md`, "Re-centring for the pad capacitance", the table "short form, schematic, final state:
+  Lg 6.2 nH, Cd 21 um, ngw 6, coarse SCA 7.6/20.3 um": each corner re-trimmed; run times 287 / 300 / 303 s wall.
+* **[S]** `docs/lna.md`, the what-if table "Stability and NF at the other corners": mu at each corner's own three
+  trims (bench decks, not bench records).
 * **[T]** `docs/lna.md`, "Two-tone powers moved to -40/-30 dBm (6fbd123)": the IIP3 after the change of the
   two-tone input powers (short forms of 16:15 UTC).
 
-`twnotch check --corners short --blocks lna` on that state gives 26 rows passed and 1 failed:
-ss_85_lo `nf_db` 4.10 dB (limit 4), listed KNOWN OPEN under issue 10 ([T]). The LNA's layout view has not
+`twnotch check --corners short --blocks lna` on that state gives 27 rows passed, 0 failed (NF at ss_85_lo 3.97 dB:
+0.03 dB margin). **Stability is not met at the high-supply corners** ([S]): every VDD 1.26 V corner has mu < 1 at
+~2.1 GHz at its 2400 MHz trim (-0.13 to 0.25), and the cold / room-temperature ones also at the centre trim
+(0.70-0.93); the short-form corners do not show it. On the bench, watch `pcbout` with the spectrum analyser for a
+tone near 2.1 GHz at every trim before any other measurement, at high supply first. The LNA's layout view has not
 been re-simulated with this board (`docs/lna.md`, "Open"), so the numbers are for the schematic with the
 tile's extracted pad capacitance (365 / 363 fF) in the board model. For the other blocks the values come
 from their block notes, as cited in each row. `docs/datasheet.md` has all 31 corners after `make datasheet`.
 
 | measurement | instrument and method | spec rows | expected (simulation) |
 |---|---|---|---|
-| S11, S21, S12, S22 0.1-10 GHz | 2-port VNA on the bonded board. Port 1 at the connector node `p1` (before Cm and Lg), port 2 at `pcbout` through a DC block. These are the reference planes of the bench's S-parameter deck (lna_sp), which simulates the bond wires, Lg, Cm, Lo, the six ground wires and the pads (kit IOPadAnalog + the extracted 365 / 363 fF). Calibrate SOLT at the board's connectors. The SMA-to-`p1` and `pcbout`-to-SMA traces are de-embedded with a thru/open fixture board (the same traces without the die). Both raw and de-embedded data are reported. The die's pads are not de-embedded, because the design includes them | `s11_db` (<= -10), `s12_db` (<= -30), `mu_min` (>= 1, 0.1-10 GHz) | S11 -19.7 [-15.5 .. -23.8] dB; S12 -37.7 [-38.0 .. -37.9] dB; mu_min 1.07 [1.07 .. 1.07], k_min 1.76 [2.85 .. 1.07] ([R]; `docs/lna.md` calls the ff_m40_hi margin thin). S21 into 50 ohm at `pcbout` is information only and is not in the [R] table |
-| voltage gain at 2400 / 2441.75 / 2483.5 MHz | Signal generator at -40 dBm into `p1`; active probe + spectrum analyser at the rf_out pad (section 2). Probe gain and cable loss are calibrated out. The available source voltage comes from the generator power (EMF/2 into 50 ohm). At each channel the trim of section 3 is set first | `voltage_gain_db` (>= 15, min of the 3 channels) | 22.0 [19.1 .. 24.1] dB ([R]) |
-| image rejection | As the gain, at f_RF and at f_RF - 220 MHz, after the trim of section 3 | `image_rejection_db` (>= 35) | worst channel 41.9 [46.6 .. 38.2] dB; per channel 2400 / 2441.75 / 2483.5 MHz: tt 42.5 / 41.9 / 55.2, ss_85_lo 46.6 / 51.0 / 51.0, ff_m40_hi 49.1 / 46.9 / 38.2 dB. Trims (fine, coarse, tail) per channel: tt (12,9,32) (15,7,26) (20,5,20); ss_85_lo (10,5,49) (18,3,40) (1,2,32); ff_m40_hi (20,14,13) (12,12,9) (10,10,6) ([R]) |
-| noise figure | Y-factor. A calibrated noise source (ENR 5-6 dB, 28 V drive) goes into `p1` through the DC block, so Cm, Lg and the bond wire are in the measured path as in the bench. At rf_out: a spectrum analyser with a low-noise preamplifier, or an NF meter, at `pcbout`. Y = N_hot / N_cold; F_total = ENR / (Y - 1). The second-stage contribution is removed with the measured gain (Friis). The board losses before `p1` are de-embedded | `nf_db` (<= 4) | 2.91 [4.10 .. 2.05] dB ([R]); **fails at ss_85_lo**, KNOWN OPEN (issue 10, [T]) |
-| IIP3 | Two generators 3 MHz apart (2439 / 2442 MHz, the bench's full form), each through an isolator into a resistive combiner, then into `p1`; spectrum analyser at `pcbout`. Input powers -40, -35 and -30 dBm per tone (full form; the short form uses -40 and -30 dBm). Check the IM3 slope is 3 +/- 0.3 before extrapolating: at ss_85_lo the old -45 dBm point sat in the bench's floor ([T]: slopes 3.66 / 3.28 / 3.10 per 5 dB step from -45 to -30 dBm). Measure the analyser's own IM3 with the DUT bypassed; it must sit 10 dB below | `iip3_dbm` (>= -16) | -6.0 [-2.3 .. -9.0] dBm, IM3 slope 3.04 [3.19 .. 2.95] ([T], short form, two powers) |
+| S11, S21, S12, S22 0.1-10 GHz | 2-port VNA on the bonded board. Port 1 at the connector node `p1` (before Cm and Lg), port 2 at `pcbout` through a DC block. These are the reference planes of the bench's S-parameter deck (lna_sp), which simulates the bond wires, Lg, Cm, Lo, the six ground wires and the pads (kit IOPadAnalog + the extracted 365 / 363 fF). Calibrate SOLT at the board's connectors. The SMA-to-`p1` and `pcbout`-to-SMA traces are de-embedded with a thru/open fixture board (the same traces without the die). Both raw and de-embedded data are reported. The die's pads are not de-embedded, because the design includes them | `s11_db` (<= -10), `s12_db` (<= -30), `mu_min` (>= 1, 0.1-10 GHz) | S11 -11.3 [-12.6 .. -11.5] dB; S12 -36.8 [-36.9 .. -37.4] dB; mu_min 1.071 [1.071 .. 1.052], k_min 1.61 [2.61 .. 1.02] at the centre trim ([R]; thin at ff_m40_hi), but < 1 at the high-supply corners ([S], above). S21 into 50 ohm at `pcbout` is information only and is not in the [R] table |
+| voltage gain at 2400 / 2441.75 / 2483.5 MHz | Signal generator at -40 dBm into `p1`; active probe + spectrum analyser at the rf_out pad (section 2). Probe gain and cable loss are calibrated out. The available source voltage comes from the generator power (EMF/2 into 50 ohm). At each channel the trim of section 3 is set first | `voltage_gain_db` (>= 15, min of the 3 channels) | 22.3 [19.9 .. 24.0] dB ([R]) |
+| image rejection | As the gain, at f_RF and at f_RF - 220 MHz, after the trim of section 3 | `image_rejection_db` (>= 35) | worst channel 40.2 [37.7 .. 39.4] dB; per channel 2400 / 2441.75 / 2483.5 MHz: tt 44.2 / 42.8 / 40.2, ss_85_lo 39.8 / 47.7 / 37.7, ff_m40_hi 47.4 / 44.3 / 39.4 dB. Trims (fine, coarse, tail) per channel: tt (31,8,32) (9,7,26) (15,5,20); ss_85_lo (6,5,49) (15,3,40) (26,1,32); ff_m40_hi (8,14,13) (2,12,9) (28,9,6) ([R]) |
+| noise figure | Y-factor. A calibrated noise source (ENR 5-6 dB, 28 V drive) goes into `p1` through the DC block, so Cm, Lg and the bond wire are in the measured path as in the bench. At rf_out: a spectrum analyser with a low-noise preamplifier, or an NF meter, at `pcbout`. Y = N_hot / N_cold; F_total = ENR / (Y - 1). The second-stage contribution is removed with the measured gain (Friis). The board losses before `p1` are de-embedded | `nf_db` (<= 4) | 2.92 [3.97 .. 2.10] dB ([R]; 0.03 dB margin at ss_85_lo) |
+| IIP3 | Two generators 3 MHz apart (2439 / 2442 MHz, the bench's full form), each through an isolator into a resistive combiner, then into `p1`; spectrum analyser at `pcbout`. Input powers -40, -35 and -30 dBm per tone (full form; the short form uses -40 and -30 dBm). Check the IM3 slope is 3 +/- 0.3 before extrapolating: at ss_85_lo the old -45 dBm point sat in the bench's floor ([T]: slopes 3.66 / 3.28 / 3.10 per 5 dB step from -45 to -30 dBm). Measure the analyser's own IM3 with the DUT bypassed; it must sit 10 dB below | `iip3_dbm` (>= -16) | -6.1 [-2.8 .. -8.8] dBm, IM3 slope 3.05 [3.20 .. 2.96] ([R], short form, two powers) |
 | LNA current | VDD current meter, LNA enabled, tail at its trimmed code | `lna_current_ma` (<= 4) | 3.34 [2.79 .. 3.96] mA ([R]) |
-| negative-Gm start-up | Generator off, spectrum analyser on `pcbout`. Step through every SCA code at the trimmed tail code and at one code above it: there must be no tone | `osc_decay_ratio` (< 1) | decay ratio 0.26 [0.24 .. 0.22], i.e. decays at every simulated state ([R]) |
+| negative-Gm start-up | Generator off, spectrum analyser on `pcbout`. Step through every SCA code at the trimmed tail code and at one code above it: there must be no tone | `osc_decay_ratio` (< 1) | decay ratio 0.26 [0.26 .. 0.23], i.e. decays at every simulated state ([R]) |
 | notch tuning | Swept generator; find the rejection minimum for each SCA code | `notch_tuning_range_mhz`, `notch_step_mhz` | `docs/sca.md` |
 | tail current and DAC | Mux to the tail node (ch 3) and the iref pin (ch 4); buf_out on a DMM; step every DAC code | idac rows, ota `tail_error_pct` (<= 2 %) | DAC full scale 66.4 [55.7 .. 80.1] uA, zero scale 28.8 [24.1 .. 34.8] uA, LSB 0.597 [0.501 .. 0.719] uA; tail = 10 x DAC (`docs/idac.md`, all-corner table, RREF 380 um, short form); tail error in the LNA (lna_tail_error_pct) at most 0.345 % over the 31 corners (ff_m40_lo), the OTA's own tail_error_pct at most 0.305 % (ff_85_hi) (`docs/ota.md`, "Full form, 31 corners") |
 | op-amp buffer | Mux to a DC node, buf_out on the scope. Offset: channel 0 tied to ground. Swing: the bias pad swept. Step response: the mux switched between two DC nodes | opamp rows: `opamp_swing_v` (>= 0.5), `slew_v_per_us` (>= 2), `settling_ns` (<= 1000), `opamp_offset_sigma_mv` (<= 3, over parts) | swing 0.87 V tt (worst 0.755, ss_85_lo); slew 5.68 V/us (worst 3.20, fs_85_lo); settling 143.5 ns (worst 678 ns, fs_27_lo); offset sigma 0.751 mV (worst 0.766, ss_85_lo) (`docs/opamp.md`, "Results", schematic, full forms, 31 corners) |

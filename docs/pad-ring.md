@@ -492,11 +492,14 @@ and mu_min fail at tt.
 ## What remains
 
 * **The LNA with the real pads.** Section 4 is the state before the re-centring. The LNA was then
-  re-centred on the board for the ~365 fF pads (`docs/lna.md`, "Re-centring": Lg 5.6 nH with a 1.2 pF
-  shunt at the connector, a 4.7 nH shunt with a DC block at the output, six ground wires, Cd 22 um).
-  In the short forms, tt and ff_m40_hi pass every row. ss_85_lo fails `nf_db` at 4.10 dB (KNOWN OPEN,
-  issue 10). The LNA's layout view has not been re-simulated on that board. The board and the bonding
-  are in `docs/measurement-plan.md`, sections 1-2.
+  re-centred on the board for the ~365 fF pads (`docs/lna.md`, "Re-centring": final state Lg 6.2 nH with a
+  1.2 pF shunt at the connector, a 4.7 nH shunt with a DC block at the output, six ground wires, Cd 21 um).
+  In the short forms every row passes at tt, ss_85_lo and ff_m40_hi (NF 3.97 dB at ss_85_lo). **Open: the
+  LNA is not unconditionally stable at the high-supply corners** (mu < 1 at ~2.1 GHz at the 2400 MHz trim of
+  every VDD 1.26 V corner, and at the centre trim of the cold / room-temperature ones; `docs/lna.md`, what-if
+  table): the pad net's capacitance and ESD return through the chip ground that the unbalanced notch-tank
+  currents move; the lever is the ground plan. The LNA's layout view was last run on the board of 0c31af7.
+  The board and the bonding are in `docs/measurement-plan.md`, sections 1-2.
 * **The inside of the IO cells** cannot be compared with the kit's deck (section 3: no PolyRes on the
   secondary-protection resistor, the kit SPICE reads as an empty reference, guard-ring tap devices).
   The whole-tile LVS (`lvs_tile`) compares the pads as black boxes, with their pins as named ports. It
