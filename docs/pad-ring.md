@@ -139,8 +139,8 @@ twnotch tile --steps build,drc,fill,drcd,lvs,lvs_tile   # default: all steps; pe
 
 ![tile](img/tile_layout.png)
 
-(`tile.picture()`: `tile_merged.gds` of the build of 2026-12-16 16:56, blocks from the working tree at 0c31af7,
-kit layer properties, texts off.)
+(`tile.picture()`: `tile_merged.gds` of the build of 2026-12-16 19:39, blocks from the tree at 2afd06f (final LNA
+layout 34ca873, coarse SCA 7.6 um), kit layer properties, texts off.)
 
 **Size.** 1800 x 1800 um, with 14 pad slots per side. The LNA cell is 592 x 1021 um, so the
 1 mm frame was too small for it. The frame code is `padring.draw_ring`, the same as section 2:
@@ -308,7 +308,26 @@ Metal1-5, TopMetal1-2 inside the seal ring. It keeps off every `*.nofill`, TRANS
 NoMetFiller area, for example the LNA's spirals. The kit's full deck is then run with density
 on `tile_filled.gds`.
 
-**Sign-off of the current blocks (2026-12-16, 16:53-17:45 UTC; blocks from the working tree at 0c31af7, clean,
+**Sign-off of the final blocks (2026-12-16, 19:39-20:44 UTC; blocks from the tree at 2afd06f, clean: the LNA layout
+of 34ca873 (SCA cells with one top-plate riser, 6 um SCA vss, doubled notch-row vdd band), the LNA schematic with
+Lg 6.2 nH / Cd 21 um on the board and the coarse SCA at 7.6 / 20.3 um (LVS compares the drawn sizes), the OTA of
+d9e30a3).** `.venv/bin/twnotch tile` (all steps, 3883 s wall, machine shared with the datasheet run, load ~25):
+the build first failed on the new LNA layout - the rf_out escape's one grid row inside the LNA's `out` pin trunk
+lay 0.3 um from the LNA's own vtn Metal5 jumper ("no free grid row for the straight escape of rf_out_c") - and
+tile.py now lets the two RF escapes run straight at a free y off the routing grid (the RF line takes its y from
+the escape; 2afd06f). Records in `build/tile/signoff_<step>.json`; `build/tile/signoff.json` **PASS**:
+
+| step | result | time |
+|---|---|---|
+| build | 31 nets routed, none unrouted; 11 pad links; open pin `lna_en` only; pin-out agrees with the measurement plan | 22 s (blocks already built) |
+| DRC, kit full deck, no density, `tile_merged.gds` | **0 violations** | 718 s |
+| seal ring + kit filler -> `tile_filled.gds` | done | 1225 s |
+| DRC, kit full deck **with density**, `tile_filled.gds` | **0 violations**, no density rule hit | 1881 s |
+| LVS `tile_core` vs `tile_core.sch` (deep) | **PASS (netlists match)** | 17.2 s |
+| LVS whole tile vs `tile.sch`, IO cells as black boxes (`lvs_tile`, deep) | **PASS (netlists match)** | 23.4 s |
+| pad capacitance (`padcap.py`) on this build | rf_in 365.4 fF, rf_out 363.6 fF (route 33.4 / 31.5 fF); the bench's 365 / 363 fF agree within 5 % | 27 s |
+
+**Sign-off of the earlier blocks (2026-12-16, 16:53-17:45 UTC; blocks from the working tree at 0c31af7, clean,
 = main at that time: the re-centred LNA with Cd 22 um, RREF 380 um).** `taskset -c 2-7 .venv/bin/twnotch tile`
 (all steps of 0c31af7's tile.py, 50 min 18 s wall), then `twnotch tile --steps lvs_tile` on the same build
 with a29437f's tile.py. The machine was shared: load average 19-74 on 8 cores. Records are in
