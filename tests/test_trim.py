@@ -178,18 +178,7 @@ def test_job_notch_resumes_after_a_hung_run(tmp_path, monkeypatch):
     nf = 5
     hang = {(3, 1, 20, 0, 1): 99, (1, 1, 22, 0, 1): 1}        # state: number of runs in which it hangs
     calls = []
-
-    def fake_run(c, incs, short, states, tag, nf_, seed):
-        d = tmp_path / f"run{len(calls)}"
-        d.mkdir()
-        calls.append(list(states))
-        for i, s in enumerate(states):
-            if hang.get(tuple(s), 0) > 0:
-                hang[tuple(s)] -= 1
-                return d, SimulationError("bench timed out after 1 s")
-            np.savetxt(d / f"nt_{i}", np.column_stack([np.arange(nf), np.full(nf, s[2]), np.zeros(nf)]))
-        return d, None
-    monkeypatch.setattr(trim, "_notch_run", fake_run)
+    monkeypatch.setattr(trim, "_notch_run", _fake_notch_run(tmp_path, nf, hang, "bench timed out after 1 s", calls))
     states = [(k, 1, t, 0, 1) for k in range(4) for t in (20, 22)]
     import types
     out = trim.job_notch(types.SimpleNamespace(name="tt"), [], True, states, "", nf)
@@ -252,18 +241,8 @@ def test_job_notch_retries_a_state_that_did_not_converge(tmp_path, monkeypatch):
     nf = 4
     fail = {(2, 1, 21, 0, 1): 1}
     calls = []
-
-    def fake_run(c, incs, short, states, tag, nf_, seed):
-        d = tmp_path / f"run{len(calls)}"
-        d.mkdir()
-        calls.append(list(states))
-        for i, s in enumerate(states):
-            if fail.get(tuple(s), 0) > 0:
-                fail[tuple(s)] -= 1
-                return d, SimulationError("x: did not converge (timestep too small) in bench notch_tuning.spice")
-            np.savetxt(d / f"nt_{i}", np.column_stack([np.arange(nf), np.full(nf, s[2]), np.zeros(nf)]))
-        return d, None
-    monkeypatch.setattr(trim, "_notch_run", fake_run)
+    monkeypatch.setattr(trim, "_notch_run", _fake_notch_run(
+        tmp_path, nf, fail, "x: did not converge (timestep too small) in bench notch_tuning.spice", calls))
     states = [(k, 1, 21, 0, 1) for k in range(4)]
     out = trim.job_notch(types.SimpleNamespace(name="ss_m40_lo"), [], True, states, "", nf)
     assert set(out) == set(states) and len(calls) == 2 and calls[1][0] == (2, 1, 21, 0, 1)
@@ -273,3 +252,22 @@ def test_job_notch_retries_a_state_that_did_not_converge(tmp_path, monkeypatch):
     monkeypatch.setattr(trim, "_notch_run", bad_run)
     with pytest.raises(SimulationError):
         trim.job_notch(types.SimpleNamespace(name="tt"), [], True, states, "", nf)
+
+
+def _fake_notch_run(tmp_path, nf, bad, message, calls):
+    """A stand-in for trim._notch_run: writes nf points per state into a fresh folder; a state listed in `bad`
+    (state -> number of runs in which it fails) ends the run there with SimulationError(message)."""
+    import numpy as np
+    from twnotch.runner import SimulationError
+
+    def fake_run(c, incs, short, states, tag, nf_, seed):
+        d = tmp_path / f"run{len(calls)}"
+        d.mkdir()
+        calls.append(list(states))
+        for i, s in enumerate(states):
+            if bad.get(tuple(s), 0) > 0:
+                bad[tuple(s)] -= 1
+                return d, SimulationError(message)
+            np.savetxt(d / f"nt_{i}", np.column_stack([np.arange(nf), np.full(nf, s[2]), np.zeros(nf)]))
+        return d, None
+    return fake_run
