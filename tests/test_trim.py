@@ -173,7 +173,6 @@ def test_job_notch_resumes_after_a_hung_run(tmp_path, monkeypatch):
     """job_notch(): a run that times out keeps the states it wrote, the rest go to a fresh run (hung state
     first); a state that hangs NOTCH_TRIES times is left out, never given data, and locate() then leaves its
     pair out."""
-    import numpy as np
     from twnotch.runner import SimulationError
     nf = 5
     hang = {(3, 1, 20, 0, 1): 99, (1, 1, 22, 0, 1): 1}        # state: number of runs in which it hangs
@@ -234,7 +233,6 @@ def test_job_notch_retries_a_state_that_did_not_converge(tmp_path, monkeypatch):
     """job_notch(): a run whose operating point fails at one state ("did not converge") keeps the states it
     wrote; the failing state goes first into a fresh run (where it converges here); any other error still
     raises."""
-    import numpy as np
     import pytest
     import types
     from twnotch.runner import SimulationError
